@@ -1,0 +1,1 @@
+"""Sizing tool for the PDRO frequency reference."""

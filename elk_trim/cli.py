@@ -1,0 +1,40 @@
+"""elk-trim command line"""
+
+import argparse
+import sys
+
+from elk_trim import netlist, rcomp_table, sizing, spec
+
+
+def run_layout():
+    from elk_trim import layout
+    layout.main()
+
+
+COMMANDS = {
+    "spec": ("check the spec file", spec.main),
+    "netlist": ("write the sized netlist into build/netlist", netlist.main),
+    "layout": ("write the Magic Tcl and run it into build/layout", run_layout),
+    "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
+                    rcomp_table.main),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="elk-trim", description="PDRO sizing tool")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, (about, _) in COMMANDS.items():
+        commands.add_parser(name, help=about)
+    arguments = parser.parse_args(argv)
+
+    try:
+        COMMANDS[arguments.command][1]()
+    except (spec.SpecError, sizing.SizingError, netlist.NetlistError,
+            rcomp_table.TableError) as error:
+        print(f"elk-trim {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

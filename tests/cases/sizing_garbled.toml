@@ -1,0 +1,28 @@
+# Sizing case: garbled TOML, a value with no closing quote
+
+[rcomp]
+device = "sky130_fd_pr__res_high_po_0p35
+# main section, two parallel strings
+main_segments = 26
+main_segment_l_um = 40.0
+# series section, in series with the main section
+series_segments = 2
+series_segment_l_um = 30.0
+
+[psa]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+unit_w_um = 0.42
+l_um = 0.5
+g0_units = 1
+bit_units = [1, 2, 4, 8, 16, 32, 64, 128]
+
+[driver]
+nfet_w_um = 0.42
+nfet_l_um = 0.15
+pfet_w_um = 0.42
+pfet_l_um = 0.35
+
+[operating]
+i1_ua = 0.5
+vg_v = 0.66
+default_code = 128
