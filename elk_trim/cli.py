@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from elk_trim import netlist, rcomp_table, sizing, spec
+from elk_trim.layout import LayoutError
 
 
 def run_layout():
@@ -30,7 +31,7 @@ def main(argv=None):
     try:
         COMMANDS[arguments.command][1]()
     except (spec.SpecError, sizing.SizingError, netlist.NetlistError,
-            rcomp_table.TableError) as error:
+            rcomp_table.TableError, LayoutError) as error:
         print(f"elk-trim {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

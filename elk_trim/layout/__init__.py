@@ -1,0 +1,5 @@
+"""Layout generators"""
+
+from elk_trim.layout.rcomp import LayoutError, main
+
+__all__ = ["LayoutError", "main"]

@@ -1,0 +1,138 @@
+"""Layout generator tests"""
+
+import os
+import re
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from elk_trim import netlist, sizing
+from elk_trim.layout import rcomp
+
+CASES = Path(__file__).parent / "cases"
+PLACED = re.compile(r"^put_device \$(\w+) (\S+) ")
+
+# Netlist device name to the generated cell that draws it
+CELL_OF_DEVICE = {
+    "sky130_fd_pr__res_high_po_0p35": "resistor",
+    "sky130_fd_pr__nfet_01v8_lvt": "nfet",
+    "sky130_fd_pr__pfet_01v8_lvt": "pfet",
+}
+CELL_OF_VARIABLE = {
+    "main_resistor": "resistor",
+    "series_resistor": "resistor",
+    "switch": "nfet",
+    "driver_nfet": "nfet",
+    "driver_pfet": "pfet",
+}
+
+
+def netlist_devices(data):
+    text = netlist.render(Path("cells/pdro_rcomp.spice").read_text(), data)
+    devices = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
+            devices[fields[0]] = CELL_OF_DEVICE[model]
+    return devices
+
+
+def test_tcl_places_every_netlist_device(tmp_path):
+    print("layout: the Tcl for the start sizing places each netlist device once")
+    data = sizing.load()
+    script, (width, height) = rcomp.write(data, tmp_path)
+    placed = {}
+    for line in script.read_text().splitlines():
+        match = PLACED.match(line)
+        if match:
+            variable, name = match.groups()
+            assert name not in placed, f"{name} is placed twice"
+            placed[name] = CELL_OF_VARIABLE[variable]
+    expected = netlist_devices(data)
+    print(f"layout: {len(placed)} placed, {len(expected)} in the netlist, "
+          f"by type {dict(Counter(placed.values()))}")
+    assert Counter(placed.values()) == Counter(expected.values())
+    assert placed == expected
+    assert width > 0 and height > 0
+
+
+def test_tcl_labels_every_port(tmp_path):
+    print("layout: the Tcl labels each schematic port as a port, in order")
+    script, _ = rcomp.write(sizing.load(), tmp_path)
+    lines = script.read_text().splitlines()
+    labels = [re.match(r"label \{(.+)\} c", line).group(1) for line in lines
+              if line.startswith("label ")]
+    indices = [int(line.split()[-1]) for line in lines if line.startswith("port make")]
+    assert sorted(labels) == sorted(rcomp.PORTS)
+    assert [rcomp.PORTS[index - 1] for index in indices] == labels
+
+
+def test_missing_sizing_file_stops(tmp_path):
+    print("layout: a missing sizing file must stop with LayoutError")
+    with pytest.raises(rcomp.LayoutError, match="cannot read"):
+        rcomp.main(CASES / "no_such_sizing.toml", build_dir=tmp_path)
+
+
+def test_garbled_sizing_file_stops(tmp_path):
+    print("layout: a garbled sizing file must stop with LayoutError")
+    with pytest.raises(rcomp.LayoutError, match="sizing_garbled.toml: not valid TOML"):
+        rcomp.main(CASES / "sizing_garbled.toml", build_dir=tmp_path)
+
+
+def test_size_off_the_grid_stops(tmp_path):
+    print("layout: a switch length off the 5 nm grid must stop")
+    with pytest.raises(rcomp.LayoutError, match=r"psa.l_um = 0.505 um cannot be drawn"):
+        rcomp.main(CASES / "layout_off_grid.toml", build_dir=tmp_path)
+
+
+def test_odd_main_segments_stop():
+    print("layout: an odd number of main segments must stop")
+    data = sizing.load()
+    data["rcomp"]["main_segments"] = 25
+    with pytest.raises(rcomp.LayoutError, match="main_segments must be even"):
+        rcomp.build(data)
+
+
+def test_missing_magic_stops(tmp_path, monkeypatch):
+    print("layout: with no magic on PATH the run must stop")
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(rcomp.LayoutError, match="magic is not on PATH"):
+        rcomp.main(build_dir=tmp_path)
+    assert not (tmp_path / "pdro_rcomp.gds").exists()
+
+
+def test_failing_magic_stops(tmp_path, monkeypatch):
+    print("layout: a magic that exits with an error must stop")
+    fake = tmp_path / "bin" / "magic"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'Error parsing script' >&2\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(fake.parent))
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not rcomp_rcfile_exists():
+        pytest.skip("no sky130A magicrc under PDK_ROOT")
+    with pytest.raises(rcomp.LayoutError, match="magic exited with 1"):
+        rcomp.main(build_dir=tmp_path / "layout")
+
+
+def rcomp_rcfile_exists():
+    try:
+        rcomp.rcfile()
+    except rcomp.LayoutError:
+        return False
+    return True
+
+
+@pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
+def test_real_magic_writes_the_gds(tmp_path):
+    print("layout: running the real magic for the start sizing")
+    if not rcomp_rcfile_exists():
+        pytest.skip("no sky130A magicrc under PDK_ROOT")
+    rcomp.main(build_dir=tmp_path)
+    gds = tmp_path / "pdro_rcomp.gds"
+    print(f"layout: {gds} holds {gds.stat().st_size} bytes")
+    assert gds.stat().st_size > 0
+    assert (tmp_path / "pdro_rcomp.mag").is_file()
