@@ -37,35 +37,35 @@ XSD1 VSS VSS VSS VSS {psa.device} w={psa.unit_w_um} l={psa.l_um}
 XSD2 VSS VSS VSS VSS {psa.device} w={psa.unit_w_um} l={psa.l_um}
 
 * gate drivers supplied from VG, D[k] high puts VG on G[k]
-XDP0 N[0] D[0] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
+XDP0 N[0] D[0] VDD VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XDN0 N[0] D[0] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
 XEP0 G[0] N[0] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XEN0 G[0] N[0] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
-XDP1 N[1] D[1] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
+XDP1 N[1] D[1] VDD VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XDN1 N[1] D[1] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
 XEP1 G[1] N[1] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XEN1 G[1] N[1] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
-XDP2 N[2] D[2] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
+XDP2 N[2] D[2] VDD VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XDN2 N[2] D[2] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
 XEP2 G[2] N[2] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XEN2 G[2] N[2] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
-XDP3 N[3] D[3] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
+XDP3 N[3] D[3] VDD VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XDN3 N[3] D[3] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
 XEP3 G[3] N[3] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XEN3 G[3] N[3] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
-XDP4 N[4] D[4] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
+XDP4 N[4] D[4] VDD VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XDN4 N[4] D[4] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
 XEP4 G[4] N[4] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XEN4 G[4] N[4] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
-XDP5 N[5] D[5] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
+XDP5 N[5] D[5] VDD VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XDN5 N[5] D[5] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
 XEP5 G[5] N[5] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XEN5 G[5] N[5] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
-XDP6 N[6] D[6] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
+XDP6 N[6] D[6] VDD VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XDN6 N[6] D[6] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
 XEP6 G[6] N[6] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XEN6 G[6] N[6] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
-XDP7 N[7] D[7] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
+XDP7 N[7] D[7] VDD VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XDN7 N[7] D[7] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}
 XEP7 G[7] N[7] VG VDD sky130_fd_pr__pfet_01v8_lvt w={driver.pfet_w_um} l={driver.pfet_l_um}
 XEN7 G[7] N[7] VSS VSS sky130_fd_pr__nfet_01v8_lvt w={driver.nfet_w_um} l={driver.nfet_l_um}

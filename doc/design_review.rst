@@ -75,3 +75,28 @@ Findings on the plan
      - medium
      - Covered by the reset on ST_UP.
      - Not built yet (elk:check:modes).
+
+Findings on the design
+----------------------
+
+These cases were found after the plan was taken up, by a second reading of the plan and by simulation of pdro_rcomp. Each was run as the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The plan's main body of res_xhigh_po_0p35 carries a model-card TC of about -2,470 ppm/K that ngspice does not apply. A temperature bench would pass on a resistor that in silicon moves f by about 13% from 27 to 100 C. In pdro_rcomp at tt and code 255 the composite moved by -0.64 ppm/K with the xhigh_po body, against +529 ppm/K with a res_high_po body.
+     - high
+     - The main and series sections are res_high_po_0p35, whose TC ngspice applies. Its +529 ppm/K is to be cancelled by the short switches of the PSA, and f_temperature stays pending until the tempco bench shows it met.
+     - Row rcomp_body_tc of signoff/pdro.toml (at least 300 ppm/K at every corner), and pdro:spec:f_temperature.
+   * - D2
+     - With the start sizes a unit switch is about 37 kOhm at VG = 0.66 V and 0.5 uA (the schematic resistance table at tt, codes 0 and 255), so R_ON is at most about 6% of R (code 0) and falls as 1/(1 + code). Cancelling +529 ppm/K needs a share of about 20%, so no code trims the TC to zero.
+     - high
+     - None yet. The unit's resistance must rise by about two orders of magnitude, which is the search's job, with the trim range as its constraint.
+     - pdro:spec:f_temperature and elk:part:search.

@@ -13,10 +13,12 @@ and the composite resistance is R = R_main + R_series + R_ON. Each switch is bui
 | RTOP | inout | top of the composite resistor, the V_R node |
 | VG | input | regulated switch gate voltage, about 0.66 V at tt and 27 C |
 | D[7:0] | input | trim code at VDD level, D[7] is the most significant bit |
-| VDD | supply | n-well of the gate drivers |
+| VDD | supply | first inverter of each gate driver, and the drivers' n-well |
 | VSS | ground | switch sources, resistor bodies and guard ring |
 
-D[k] high puts VG on the gate of bit k, and D[k] low puts VSS on it. Each gate driver is two inverters supplied from VG, so that the switch gate never sees VDD and R_ON does not follow the supply.
+D[k] high puts VG on the gate of bit k, and D[k] low puts VSS on it. Each gate driver is two inverters. The first runs from VDD and the second from VG, so that the switch gate sees VG or VSS, never VDD, and R_ON does not follow the supply.
+
+VG comes from a diode-connected nfet at about 0.125 uA, so every nA that the cell draws from VG moves the gate voltage and R_ON. An off pfet in the second inverter has VDD - VG on its gate, not zero, and all driver devices are 1 um long to keep their leakage down. The rcomp_vg bench holds VG at 0.7 V and prints the current between the cell and VG at codes 0 and 255, from -20 to 100 C at 1.1 and 1.8 V at every corner. The cell's own rows in signoff/pdro.toml hold it under 1 nA. In the full sign-off run the largest value was 0.17 nA, at sf, 100 C and 1.1 V with code 255, where the off nfets of the second inverters leak.
 
 ## Devices
 
@@ -27,23 +29,40 @@ D[k] high puts VG on the gate of bit k, and D[k] low puts VSS on it. Each gate d
 | resistor dummies | res_high_po_0p35 | one at each end of each string, every terminal at VSS |
 | switch unit | nfet_01v8_lvt | W/L = 0.42/0.5 um, g_0 is 1 unit and bit k is 2^k units |
 | switch dummies | nfet_01v8_lvt | one unit at each end of the row, every terminal at VSS |
-| gate drivers | pfet_01v8_lvt 0.42/0.35, nfet_01v8_lvt 0.42/0.15 | two inverters per bit |
+| gate drivers | pfet_01v8_lvt 0.42/1.0, nfet_01v8_lvt 0.42/1.0 | two inverters per bit |
 
 The sizes are start values from the hand equations in design/pdro.sizing.toml. The search will replace them.
 
+## Layout
+
+`make layout` writes build/layout/pdro_rcomp.tcl from the sizing file, and Magic runs it into pdro_rcomp.mag and pdro_rcomp.gds. Every device comes from Magic's sky130 generators and keeps its schematic name. The cell is 206.05 x 57.92 um.
+
+| Area | Contents |
+|---|---|
+| bottom | the switch row, 258 units at the generator's finger pitch with XSD1 and XSD2 at its ends, in a p+ ring at VSS |
+| middle | a channel of nine metal3 tracks that carries VG and G[7:0] from the drivers to the switch gates |
+| top left | the 60 resistor segments side by side (dummy, A1 to A26, dummy, dummy, S1, S2, dummy, dummy, B26 to B1, dummy) in a p+ ring at VSS |
+| top right | the eight gate drivers, the pfets in an n-well inside an n+ ring at VDD |
+
+VSS is the only net that taps the substrate. The D[k] labels sit on metal1 at the driver inputs inside the cell, so the level above must reach them there. The single switch row sets the width, and two rows would need two more dummies.
+
+In the sign-off run (`signoff run signoff/pdro.toml`) the cell was clean in the kit's KLayout deck and in Magic's full rules, and LVS matched 350 devices and 12 ports. The extraction keeps capacitance only (387.9 fF of wiring), since the resistor bodies dominate R.
+
 ## Changes from the plan
 
-The plan builds the main section from res_xhigh_po_0p35. That resistor's body is an expression of its terminal voltage in the kit's ngspice model, so ngspice applies none of the TC in its model card (about -2,470 ppm/K at 2 kOhm/sq). In a tt run at -20, 27 and 100 C a 20 um segment moved by about -1 ppm/K. A temperature bench would then pass on a resistor that in silicon would move f by about 13% from 27 to 100 C, and no PSA code could correct that.
+The plan builds the main section from res_xhigh_po_0p35. That resistor's body is an expression of its terminal voltage in the kit's ngspice model, so ngspice applies none of the TC in its model card (about -2,470 ppm/K). The rcomp_tc bench at tt (`signoff sim signoff/pdro.toml rcomp_tc --schematic --corner tt`), run once more on a copy of the schematic netlist with res_xhigh_po_0p35 swapped in, gives -0.64 ppm/K for the whole cell from -20 to 100 C. A temperature bench would then pass on a resistor that in silicon would move f by about 13% from 27 to 100 C, and no PSA code could correct that.
 
-The main and series sections are therefore built from res_high_po_0p35, whose body TC ngspice applies (about +520 ppm/K from -20 to 100 C in the same run). Its mismatch coefficient in the kit is 2.06% um against 4.64% um for xhigh_po, and the two strings hold about 730 um2 of body, so R itself contributes well under 0.1% to the sigma of f. The price is area: 325 Ohm/sq needs about 1,800 squares for 600 kOhm, so the strings are 2,080 um of 0.35 um poly.
+The main and series sections are therefore built from res_high_po_0p35, whose body TC ngspice applies. The same bench gives +529 ppm/K for the cell with the res_high_po_0p35 body. Its mismatch coefficient in the kit is 2.06% um against 4.64% um for xhigh_po, and the two strings hold about 730 um2 of body, so R itself contributes well under 0.1% to the sigma of f. The price is area: 325 Ohm/sq needs about 1,800 squares for 600 kOhm, so the strings are 2,080 um of 0.35 um poly.
 
-The +520 ppm/K must then be cancelled by the PSA. Short lvt switches (L = 0.5 um) have a strongly negative TC of R_ON (about -1,400 to -2,100 ppm/K, depending on the voltage across the unit, with the gate from the regulator's diode at a PTAT current), so the plan's mechanism is kept and its sign is used the other way round. Cancelling needs an R_ON share of R of about 20% at the chosen code.
+The +529 ppm/K must then be cancelled by the PSA. Short lvt switches (L = 0.5 um) have a strongly negative TC of R_ON, so the plan's mechanism is kept and its sign is used the other way round. Device characterisation will give the figure at each corner with the gate from the regulator's diode at a PTAT current. Cancelling needs an R_ON share of R of about 20% at the chosen code.
+
+The plan supplies both inverters of each gate driver from VG. Their off devices then leak into the regulator's diode, and with both inverters on VG and 0.35 um pfets the rcomp_vg bench (`signoff sim signoff/pdro.toml rcomp_vg --schematic --corner fs`) found 1.5 uA drawn from a stiff 0.7 V VG at 100 C and 1.1 V at code 0, about ten times the regulator's own current. The first inverter now runs from VDD, and the devices are 1 um long, which brings the worst case to 0.17 nA.
 
 Each switch is written as repeated unit instances, not as one device with fingers. The kit's nfet_01v8_lvt at L = 0.5 um stops with "Pclm negative" in ngspice for nf of 4 or more, and repeated units also make every code an exact multiple of one characterised conductance.
 
 ## Known limits of the start values
 
-With the start values the PSA cannot yet trim the TC to zero. A unit switch at VG = 0.66 V is about 42 kOhm, so R_ON is about 6% of R at code 0 and falls as 1/(1 + code). The largest share is therefore a third of what cancelling the +520 ppm/K needs, and above code 16 the code hardly moves R at all. The unit's resistance must rise by about two orders of magnitude (a lower gate voltage, nearer the short switch's threshold, or another unit), and the search has to find it. Near threshold the corner spread and the curvature of R_ON grow, and a short switch's R_ON already has a positive curvature of about 16 ppm/K2, so the second-order term left after trimming is about 0.8 to 1% of R over -20 to 100 C. The f_temperature row stays pending until a tempco bench on the whole block shows it met.
+With the start values the PSA cannot yet trim the TC to zero. A unit switch at VG = 0.66 V and 0.5 uA is about 37 kOhm (codes 0 and 255 of the schematic resistance table at tt differ by 37.2 kOhm), so R_ON is about 6% of R at code 0 and falls as 1/(1 + code). The largest share is therefore a third of what cancelling the +529 ppm/K needs, and above code 16 the code hardly moves R at all. The unit's resistance must rise by about two orders of magnitude (a lower gate voltage, nearer the short switch's threshold, or another unit), and the search has to find it. Near threshold the corner spread and the curvature of R_ON grow, and the second-order term of R_ON is left after trimming, so the curvature has to be weighed against the 1% row when the search chooses the unit. The f_temperature row stays pending until a tempco bench on the whole block shows it met.
 
 ## Resistance by code
 

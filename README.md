@@ -1,0 +1,102 @@
+# elk-trim
+
+elk-trim sizes, lays out and signs off a trimmed relaxation-oscillator frequency reference (PDRO) on SKY130. The block gives a crystal-less 130 kHz wake-up clock for a wireless-sensor SoC from a 1.1 to 1.8 V supply, and an 8-bit programmable switch array (PSA) trims its temperature coefficient. The oscillator charges two interleaved capacitors from a current I2 and compares the ramp with V_R = I1 R, where R is a composite resistor that ends in the PSA.
+
+Only the composite resistor, pdro_rcomp, is built so far. Its schematic, layout, LVS and sign-off benches run in CI. The rest of the block is listed in signoff/pending.
+
+## Getting started
+
+On a fresh machine two commands do all set-up and run everything:
+
+    make        # netlist, layout, then the full sign-off
+    make test   # unit tests, then the same, then the resistance table from the extracted netlist
+
+The build needs these tools on PATH, and the SKY130 PDK (sky130A) under PDK_ROOT:
+
+| Tool | Used for |
+|---|---|
+| python3 (3.11 or later) | the elk-trim package, in a virtual environment that `make` creates with pytest |
+| magic | the layout, from Magic Tcl that elk-trim writes |
+| netgen, klayout | LVS and DRC, called by `signoff` |
+| ngspice | the benches and the resistance table |
+| signoff | the project's sign-off |
+
+`signoff run signoff/pdro.toml` judges the block. Only a last line of SIGNOFF PASS is signed off. While rows of signoff/pending are open the last line reads SIGNOFF OPEN, which is not a sign-off.
+
+## The block
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.1 to 1.8 V, 1.2 V nominal |
+| VSS | ground | |
+| ST_UP | input | one-shot start pulse from the system, low in normal operation |
+| D[7:0] | input | trim code at VDD level, static |
+| CLK | output | 130 kHz clock, buffered flip-flop output |
+
+The block is made of pdro_core (comparator, flip-flop, switches and capacitors), pdro_rcomp, pdro_bias (current reference and mirrors), pdro_vreg (the PSA gate regulator) and pdro_startup. The limits that it must meet are the specification's, in signoff/pdro.limits.toml.
+
+## The composite resistor
+
+| Port | Direction | Function |
+|---|---|---|
+| RTOP | inout | top of the composite resistor, the V_R node |
+| VG | input | regulated switch gate voltage, about 0.66 V at tt and 27 C |
+| D[7:0] | input | trim code at VDD level, D[7] is the most significant bit |
+| VDD | supply | first inverter of each gate driver, and the drivers' n-well |
+| VSS | ground | switch sources, resistor bodies and guard rings |
+
+The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the plan.
+
+## Current state
+
+| Item | State | Run |
+|---|---|---|
+| pdro_rcomp DRC | clean in the kit's KLayout deck and Magic's full rules | `signoff run signoff/pdro.toml` |
+| pdro_rcomp LVS | 350 devices and 12 ports match | same run |
+| pdro_rcomp area | 11,966 um2 (206.05 x 57.92 um) | same run |
+| pdro_rcomp TC at code 255 | 528.6 to 529.5 ppm/K over the five corners, the row asks at least 300 | same run, extracted netlist |
+| pdro_rcomp at code 255, 27 C | 591.65 kOhm at tt, 522 to 651.6 kOhm over the corners | same run, extracted netlist |
+| current between pdro_rcomp and VG | at most 0.17 nA (sf, 100 C, 1.1 V, code 255), the row asks at most 1 nA | same run, extracted netlist |
+| the whole block | not built, every row of the specification is pending | |
+
+The resistance between RTOP and VSS at 27 C and tt, with VG at 0.66 V and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch array's resistance, taken from the simulated conductance of one unit times its number of units.
+
+| Code | Simulated (kOhm) | Hand (kOhm) | Difference |
+|---:|---:|---:|---:|
+| 0 | 628.80 | 628.60 | +0.03% |
+| 1 | 609.55 | 610.51 | -0.16% |
+| 128 | 591.79 | 592.69 | -0.15% |
+| 255 | 591.65 | 592.55 | -0.15% |
+
+The same table is written to doc/rcomp_table.md on every run. With the start sizes the PSA moves R by only 6%, which cannot cancel the +529 ppm/K of the resistor body (doc/rcomp.md, "Known limits of the start values").
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make netlist` | checks spec/pdro.toml and writes build/netlist/pdro_rcomp.spice from cells/ and design/pdro.sizing.toml |
+| `make layout` | writes build/layout/pdro_rcomp.tcl and runs Magic into pdro_rcomp.mag and pdro_rcomp.gds |
+| `make signoff` | `signoff run signoff/pdro.toml` |
+| `make extract` | writes build/extracted/pdro_rcomp.spice |
+| `make rcomp-table` | simulates the extracted pdro_rcomp at codes 0, 1, 128 and 255 against the hand value, and fails beyond 15% |
+| `make unit` | the unit tests |
+| `make test` | the unit tests, the full sign-off and the resistance table |
+
+The same steps run as `python -m elk_trim spec`, `netlist`, `layout` and `rcomp-table` inside the virtual environment, and pyproject.toml declares them as the `elk-trim` console command of an installed package.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spec/ | pdro.toml, the tool's spec file |
+| design/ | pdro.sizing.toml, the sizes (start values until the search writes them) |
+| cells/ | SPICE subcircuit templates |
+| benches/ | ngspice decks for sign-off and for the tool's own runs |
+| elk_trim/ | the Python package |
+| signoff/ | the sign-off configuration, a copy of the specification's limits, and the pending list |
+| doc/ | the cell guide, the design review and the resistance table |
+| tests/ | unit tests, with their inputs in tests/cases/ |
+
+## Open items
+
+signoff/pending lists every row, part, bench, check, fault and view that is not built or not met yet, each with its reason. `.ci/run` prints it at the end. No release is cut while it holds a row.
