@@ -1,9 +1,9 @@
 # elk-trim build and sign-off
 
-PYTHON_BASE ?= python3
+PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-ELK := $(PYTHON) -m elk_trim
+ELK := $(VENV)/bin/elk-trim
 CONFIG := signoff/pdro.toml
 
 .PHONY: all setup netlist layout signoff extract rcomp-table unit test clean
@@ -12,7 +12,8 @@ all: netlist layout signoff
 
 # Python environment
 $(VENV)/ready: pyproject.toml
-	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps --no-index -e .
 	$(PYTHON) -m pip install --quiet pytest
 	touch $@
 

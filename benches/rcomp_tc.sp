@@ -1,30 +1,37 @@
-* pdro_rcomp temperature coefficient at code 255
+* pdro_rcomp temperature coefficient at codes 0 and 255
 
 VDD VDD 0 {vdd}
 VG VG 0 0.66
 
-* code 255, where the switches are a small share of R
+* code 255, where the switches are the smallest share of R
 X255 T255 VG VDD VDD VDD VDD VDD VDD VDD VDD VDD 0 pdro_rcomp
 I255 0 T255 0.5u
+
+* code 0, where they are the largest
+X0 T0 VG 0 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
+I0 0 T0 0.5u
 
 .control
 * sweep the temperature at the operating point
 option temp=-20
 op
-let r = v(T255) / 0.5u
-set r_cold = $&r
+set r_cold = "$&v(T255)"
+set r0_cold = "$&v(T0)"
 option temp=27
 op
-let r = v(T255) / 0.5u
-set r_room = $&r
+set r_room = "$&v(T255)"
+set r0_room = "$&v(T0)"
 option temp=100
 op
-let r = v(T255) / 0.5u
-set r_hot = $&r
+set r_hot = "$&v(T255)"
+set r0_hot = "$&v(T0)"
 
+* first-order TC over -20 to 100 C, both codes carry the same 0.5 uA
 let tc1 = 1e6 * ($r_hot - $r_cold) / ($r_room * 120)
-let r_kohm = $r_room / 1000
+let tc1_code0 = 1e6 * ($r0_hot - $r0_cold) / ($r0_room * 120)
+let r_kohm = $r_room / 0.5u / 1000
 echo "tc1_ppm_k = $&tc1"
+echo "tc1_code0_ppm_k = $&tc1_code0"
 echo "r27_kohm = $&r_kohm"
 .endc
 .end

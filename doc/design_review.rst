@@ -79,7 +79,7 @@ Findings on the plan
 Findings on the design
 ----------------------
 
-These cases were found after the plan was taken up, by a second reading of the plan and by simulation of pdro_rcomp. Each was run as the shortest simulation that shows it.
+These cases were found after the plan was taken up. D1 and D2 come from a second reading of the plan and from simulation of pdro_rcomp. D3 to D10 come from a fresh review of the plan and of the change to the composite resistor, which was given only the specification table, the plan, the cell guide, the cell's template and sizes, and the kit's models. Its decks ran one cell at one corner at a time and were not kept in the repository, so their figures are quoted here as the review gave them.
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +93,50 @@ These cases were found after the plan was taken up, by a second reading of the p
    * - D1
      - The plan's main body of res_xhigh_po_0p35 carries a model-card TC of about -2,470 ppm/K that ngspice does not apply. A temperature bench would pass on a resistor that in silicon moves f by about 13% from 27 to 100 C. In pdro_rcomp at tt and code 255 the composite moved by -0.64 ppm/K with the xhigh_po body, against +529 ppm/K with a res_high_po body.
      - high
-     - The main and series sections are res_high_po_0p35, whose TC ngspice applies. Its +529 ppm/K is to be cancelled by the short switches of the PSA, and f_temperature stays pending until the tempco bench shows it met.
+     - The main and series sections are res_high_po_0p35, whose TC ngspice applies. Cancelling its +529 ppm/K with short switches was the proposed route, but D5 shows that it fails near threshold, so how to cancel it is open and f_temperature stays pending.
      - Row rcomp_body_tc of signoff/pdro.toml (at least 300 ppm/K at every corner), and pdro:spec:f_temperature.
    * - D2
      - With the start sizes a unit switch is about 37 kOhm at VG = 0.66 V and 0.5 uA (the schematic resistance table at tt, codes 0 and 255), so R_ON is at most about 6% of R (code 0) and falls as 1/(1 + code). Cancelling +529 ppm/K needs a share of about 20%, so no code trims the TC to zero.
      - high
      - None yet. The unit's resistance must rise by about two orders of magnitude, which is the search's job, with the trim range as its constraint.
      - pdro:spec:f_temperature and elk:part:search.
+   * - D3
+     - Both inverters of each gate driver ran from VG, so their off devices leaked into the regulator's diode. With VG from the plan's diode at fs, 27 C and code 0, R was 5.06 MOhm at 1.1 V against 0.64 MOhm at 1.8 V, and at fs, 100 C the drivers took 141 nA of the regulator's 156 nA. The rcomp_vg bench, with VG held at 0.7 V, found 1.5 uA at fs, 100 C, 1.1 V and code 0.
+     - high
+     - The first inverter runs from VDD, so the off pfet of the second inverter sees VDD - VG on its gate, and every driver device is 1 um long. The sign-off run gives at most 0.17 nA.
+     - Rows rcomp_vg_load_code0 and rcomp_vg_load_code255 (at most 1 nA at -20 and 100 C, 1.1 and 1.8 V, every corner).
+   * - D4
+     - R_ON follows 1/(1 + code) from a g_0 of one unit. A 20% share at code 128 needs a 15.5 MOhm unit, which gives V_R of 8 V at code 0 and above 0.45 V for every code below about 36. A simulation with VG lowered to 0.339 V gave V_R above 0.5 V for every code below about 100.
+     - high
+     - Not applied in the start sizes, whose largest share is 6%. The search must choose g_0 so that R_ON spans about 2:1 over the codes. Rows that bound V_R at codes 0 and 255 fail any sizing that breaks the headroom.
+     - Rows rcomp_vr_code0 (pending at 0.455 V against 0.45 V) and rcomp_vr_code255, and elk:part:search.
+   * - D5
+     - A switch that carries 20% of V_R near threshold drops about 2.3 V_T and runs at 90% of its saturation current, so it acts as a current source. With VG lowered to 0.339 V, R at code 128 moved 5% per mV of VG, f moved 63% from 27 to -20 C, and 40 mismatch samples gave a sigma of f of 2.7% with 6 samples above 143 kHz from R alone.
+     - high
+     - None yet. Cancelling the +529 ppm/K of the res_high_po body with short near-threshold switches, as the fix of D1 proposed, fails. The trim structure needs a decision (series stacks of strong-inversion units, or another element with a negative TC), and the f_temperature row stays pending.
+     - pdro:spec:f_temperature and elk:part:search. The rcomp_tc bench prints the TC at codes 0 and 255 at every corner.
+   * - D6
+     - The comparator tail keeps about 0.2 V at ss, -20 C and 1.1 V only for a 34/5 input device. A 13/13 device of the same 170 um2 leaves 0.06 V, so the tail is in triode and t_delay follows VDD.
+     - medium
+     - The input pair's shape is to be chosen with the tail's V_SD at ss_cold and 1.1 V at least 0.1 V above its own saturation voltage, as a search constraint.
+     - Not built yet (elk:part:core).
+   * - D7
+     - A 500 um2 mirror device at 0.2 to 0.3 V of overdrive needs W/L of about 10/50 um, and ngspice finds no pfet_01v8_lvt model beyond L = 20 um.
+     - low
+     - Each mirror device is to be a series stack of devices no longer than 20 um, and the netlist writer is to refuse a length outside the model's range.
+     - Not built yet (elk:part:bias).
+   * - D8
+     - Slewing 0.35 V into 20 to 40 fF at 1.6 uA takes 4 to 9 ns, not the plan's 100 to 150 ns, which matches the 0.1 uA second stage or the input overdrive on the ramp instead. This was reasoned only.
+     - low
+     - t_delay is to be taken from the core bench and the decomposition check, not from the slew estimate.
+     - Not built yet (elk:part:core, elk:check:decomposition).
+   * - D9
+     - Smaller points. The xhigh_po card TC moves a whole xhigh_po resistor by -16.6% from 27 to 100 C (f by +19.9%), where the 13% of the cell guide is for the plan's composite, whose body is about 78% of R. The cell guide's count of squares ignored that two parallel strings need four times the squares of one. Corners with non-nominal resistors and capacitors exist in no kit section. Worst cases do not always fall at the corner that the name suggests.
+     - low
+     - The cell guide now states the 13% for the composite and gives the string resistance. signoff builds each corner from the kit's parameter files (the ss_cold run includes the ss transistors with the high resistor and capacitor sets), so the third point does not apply. Every bench of the cell runs at every corner.
+     - The cell guide, and every corner of the sign-off run.
+   * - D10
+     - With near-threshold units a unit's conductance has a sigma of about 33%, so in 5 of 12 mismatch samples R rose from code 127 to 128. The bisection for the best code assumes a monotonic code.
+     - medium
+     - None yet. The trim structure of D5 must also keep the code monotonic under mismatch (for example thermometer-coded upper bits), and the search is to check the neighbours of the code that it finds.
+     - elk:part:search and elk:bench:tempco.

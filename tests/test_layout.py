@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 from collections import Counter
 from pathlib import Path
 
@@ -112,25 +111,12 @@ def test_failing_magic_stops(tmp_path, monkeypatch):
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", str(fake.parent))
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
-    if not rcomp_rcfile_exists():
-        pytest.skip("no sky130A magicrc under PDK_ROOT")
     with pytest.raises(rcomp.LayoutError, match="magic exited with 1"):
         rcomp.main(build_dir=tmp_path / "layout")
 
 
-def rcomp_rcfile_exists():
-    try:
-        rcomp.rcfile()
-    except rcomp.LayoutError:
-        return False
-    return True
-
-
-@pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
 def test_real_magic_writes_the_gds(tmp_path):
     print("layout: running the real magic for the start sizing")
-    if not rcomp_rcfile_exists():
-        pytest.skip("no sky130A magicrc under PDK_ROOT")
     rcomp.main(build_dir=tmp_path)
     gds = tmp_path / "pdro_rcomp.gds"
     print(f"layout: {gds} holds {gds.stat().st_size} bytes")

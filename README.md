@@ -15,7 +15,7 @@ The build needs these tools on PATH, and the SKY130 PDK (sky130A) under PDK_ROOT
 
 | Tool | Used for |
 |---|---|
-| python3 (3.11 or later) | the elk-trim package, in a virtual environment that `make` creates with pytest |
+| /usr/bin/python3 (3.11 or later, with setuptools) | the elk-trim package, installed from the checkout into a virtual environment that `make` creates, with pytest added |
 | magic | the layout, from Magic Tcl that elk-trim writes |
 | netgen, klayout | LVS and DRC, called by `signoff` |
 | ngspice | the benches and the resistance table |
@@ -55,6 +55,8 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | pdro_rcomp LVS | 350 devices and 12 ports match | same run |
 | pdro_rcomp area | 11,966 um2 (206.05 x 57.92 um) | same run |
 | pdro_rcomp TC at code 255 | 528.6 to 529.5 ppm/K over the five corners, the row asks at least 300 | same run, extracted netlist |
+| pdro_rcomp TC at code 0 | 155.6 to 542.6 ppm/K over the corners, 469.0 at tt | same run, extracted netlist |
+| V_R at codes 0 and 255 with a PTAT I1 | at most 0.455 V (ss_cold, 100 C, code 0), the row asks at most 0.45 V, so it is pending | same run, extracted netlist |
 | pdro_rcomp at code 255, 27 C | 591.65 kOhm at tt, 522 to 651.6 kOhm over the corners | same run, extracted netlist |
 | current between pdro_rcomp and VG | at most 0.17 nA (sf, 100 C, 1.1 V, code 255), the row asks at most 1 nA | same run, extracted netlist |
 | the whole block | not built, every row of the specification is pending | |
@@ -68,7 +70,7 @@ The resistance between RTOP and VSS at 27 C and tt, with VG at 0.66 V and 0.5 uA
 | 128 | 591.79 | 592.69 | -0.15% |
 | 255 | 591.65 | 592.55 | -0.15% |
 
-The same table is written to doc/rcomp_table.md on every run. With the start sizes the PSA moves R by only 6%, which cannot cancel the +529 ppm/K of the resistor body (doc/rcomp.md, "Known limits of the start values").
+The same table is written to doc/rcomp_table.md on every run. With the start sizes the PSA moves R by only 6% and its TC by about 60 ppm/K at tt, which cannot cancel the +529 ppm/K of the resistor body. The cell guide explains why a larger share alone does not cure this ("Known limits of the start values").
 
 ## Commands
 
@@ -82,7 +84,7 @@ The same table is written to doc/rcomp_table.md on every run. With the start siz
 | `make unit` | the unit tests |
 | `make test` | the unit tests, the full sign-off and the resistance table |
 
-The same steps run as `python -m elk_trim spec`, `netlist`, `layout` and `rcomp-table` inside the virtual environment, and pyproject.toml declares them as the `elk-trim` console command of an installed package.
+The same steps run as `.venv/bin/elk-trim spec`, `netlist`, `layout` and `rcomp-table`.
 
 ## Repository
 

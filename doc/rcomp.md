@@ -50,9 +50,9 @@ In the sign-off run (`signoff run signoff/pdro.toml`) the cell was clean in the 
 
 ## Changes from the plan
 
-The plan builds the main section from res_xhigh_po_0p35. That resistor's body is an expression of its terminal voltage in the kit's ngspice model, so ngspice applies none of the TC in its model card (about -2,470 ppm/K). The rcomp_tc bench at tt (`signoff sim signoff/pdro.toml rcomp_tc --schematic --corner tt`), run once more on a copy of the schematic netlist with res_xhigh_po_0p35 swapped in, gives -0.64 ppm/K for the whole cell from -20 to 100 C. A temperature bench would then pass on a resistor that in silicon would move f by about 13% from 27 to 100 C, and no PSA code could correct that.
+The plan builds the main section from res_xhigh_po_0p35. That resistor's body is an expression of its terminal voltage in the kit's ngspice model, so ngspice applies none of the TC in its model card (about -2,470 ppm/K). The rcomp_tc bench at tt (`signoff sim signoff/pdro.toml rcomp_tc --schematic --corner tt`), run once more on a copy of the schematic netlist with res_xhigh_po_0p35 swapped in, gives -0.64 ppm/K for the whole cell from -20 to 100 C. A temperature bench would then pass on a composite resistor whose body, about 78% of R in the plan, would in silicon move f by about 13% from 27 to 100 C, and no PSA code could correct that.
 
-The main and series sections are therefore built from res_high_po_0p35, whose body TC ngspice applies. The same bench gives +529 ppm/K for the cell with the res_high_po_0p35 body. Its mismatch coefficient in the kit is 2.06% um against 4.64% um for xhigh_po, and the two strings hold about 730 um2 of body, so R itself contributes well under 0.1% to the sigma of f. The price is area: 325 Ohm/sq needs about 1,800 squares for 600 kOhm, so the strings are 2,080 um of 0.35 um poly.
+The main and series sections are therefore built from res_high_po_0p35, whose body TC ngspice applies. The same bench gives +529 ppm/K for the cell with the res_high_po_0p35 body. Its mismatch coefficient in the kit is 2.06% um against 4.64% um for xhigh_po, and the two strings hold about 730 um2 of body, so R itself contributes well under 0.1% to the sigma of f. The price is area. At 325 Ohm/sq each string of 26 segments of 40 um is about 1.06 MOhm (the model narrows the 0.35 um width and adds a head to every segment), and the two strings in parallel with the 62 kOhm series section make the 592 kOhm at code 255. The strings hold 2,080 um of poly.
 
 The +529 ppm/K must then be cancelled by the PSA. Short lvt switches (L = 0.5 um) have a strongly negative TC of R_ON, so the plan's mechanism is kept and its sign is used the other way round. Device characterisation will give the figure at each corner with the gate from the regulator's diode at a PTAT current. Cancelling needs an R_ON share of R of about 20% at the chosen code.
 
@@ -62,7 +62,23 @@ Each switch is written as repeated unit instances, not as one device with finger
 
 ## Known limits of the start values
 
-With the start values the PSA cannot yet trim the TC to zero. A unit switch at VG = 0.66 V and 0.5 uA is about 37 kOhm (codes 0 and 255 of the schematic resistance table at tt differ by 37.2 kOhm), so R_ON is about 6% of R at code 0 and falls as 1/(1 + code). The largest share is therefore a third of what cancelling the +529 ppm/K needs, and above code 16 the code hardly moves R at all. The unit's resistance must rise by about two orders of magnitude (a lower gate voltage, nearer the short switch's threshold, or another unit), and the search has to find it. Near threshold the corner spread and the curvature of R_ON grow, and the second-order term of R_ON is left after trimming, so the curvature has to be weighed against the 1% row when the search chooses the unit. The f_temperature row stays pending until a tempco bench on the whole block shows it met.
+With the start values the PSA cannot trim the TC to zero. A unit switch at VG = 0.66 V and 0.5 uA is about 37 kOhm (codes 0 and 255 of the resistance table differ by 37.2 kOhm), so R_ON is about 6% of R at code 0 and falls as 1/(1 + code). Above code 16 the code hardly moves R at all.
+
+The rcomp_tc bench prints the TC at both ends of the code range with VG held at 0.66 V. In the sign-off run (`signoff run signoff/pdro.toml`, extracted netlist) the cell gave:
+
+| Corner | TC at code 255 (ppm/K) | TC at code 0 (ppm/K) |
+|---|---:|---:|
+| tt | 529.3 | 469.0 |
+| ss_cold | 528.9 | 325.3 |
+| ff_hot | 529.3 | 523.9 |
+| sf | 529.5 | 542.6 |
+| fs | 528.6 | 155.6 |
+
+The whole code range therefore trims about 60 ppm/K at tt, and the trim range spreads by a factor of ten over the corners, because a slow nfet at a fixed VG sits near its threshold. In the block VG comes from a diode-connected nfet and follows the threshold, so the spread will be smaller there, and device characterisation will give the figure.
+
+A larger R_ON share does not cure this by itself. Raising the unit's resistance by a lower gate voltage puts the switch near threshold, where it acts as a current source rather than a resistor. The design review (findings D4 and D5) shows that such a share puts V_R far above the supply at low codes, moves R by 5% per mV of VG and spreads f by 2.7% over mismatch, and that no code then meets the 1% temperature row. The trim structure needs a decision that is still open (a wide g_0, series stacks of strong-inversion units, or another element with a negative TC), so the f_temperature row stays pending.
+
+The rcomp_vr bench feeds the cell a PTAT I1 and prints V_R at codes 0 and 255, which bound every code. The cell's own rows hold it under 0.45 V at -20 and 100 C, since the I1 cascode needs V_R + 0.6 V below the 1.1 V supply. In the sign-off run code 0 gave 0.455 V at ss_cold (high resistor corner) and 100 C, because the body's TC is not cancelled yet, and that row is pending.
 
 ## Resistance by code
 
