@@ -1,7 +1,8 @@
 """Sizing file"""
 
-import tomllib
 from pathlib import Path
+
+from elk_trim import tomlfile
 
 SIZING_PATH = Path("design/pdro.sizing.toml")
 
@@ -12,14 +13,7 @@ class SizingError(Exception):
 
 def load(path=SIZING_PATH):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read the sizing file ({error.strerror})") from None
-    try:
-        sizing = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    sizing = tomlfile.read(path, SizingError, "sizing file")
     _derive(sizing, path)
     return sizing
 

@@ -2,8 +2,9 @@
 
 import os
 import re
-import tomllib
 from pathlib import Path
+
+from elk_trim import tomlfile
 
 SPEC_PATH = Path("spec/pdro.toml")
 
@@ -56,14 +57,7 @@ class SpecError(Exception):
 
 def load(path=SPEC_PATH, pdk_root=None):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpecError(f"{path}: cannot read the spec file ({error.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, SpecError, "spec file")
 
     check_keys(data, path)
     check_ranges(data, path)
