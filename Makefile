@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 ELK := $(VENV)/bin/elk-trim
 CONFIG := signoff/pdro.toml
 
-.PHONY: all setup netlist layout signoff extract rcomp-table unit test clean
+.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check unit test clean
 
 all: netlist layout signoff
 
@@ -14,7 +14,7 @@ all: netlist layout signoff
 $(VENV)/ready: pyproject.toml
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps --no-index -e .
-	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet numpy spicelib pytest
 	touch $@
 
 setup: $(VENV)/ready
@@ -37,11 +37,22 @@ extract: layout
 rcomp-table: extract
 	$(ELK) rcomp-table
 
+# Device characterisation
+characterise: setup
+	$(ELK) characterise
+
+characterise-check: setup
+	mkdir -p build
+	cp design/characterisation.csv build/characterisation.committed.csv
+	$(ELK) characterise
+	cmp build/characterisation.committed.csv design/characterisation.csv
+	@echo "characterise: design/characterisation.csv is reproduced"
+
 # Tests
 unit: setup
 	$(PYTHON) -m pytest tests
 
-test: unit all rcomp-table
+test: unit characterise-check all rcomp-table
 
 clean:
 	rm -rf build

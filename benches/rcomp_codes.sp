@@ -20,5 +20,6 @@ op
 {measures}
 let g_unit = -i(VU) / {unit_vds}
 echo "g_unit = $&g_unit"
+{finish}
 .endc
 .end

@@ -59,7 +59,7 @@ Findings on the plan
      - A weak-inversion regulator diode makes R_ON follow R_B, so the PSA trims only 13 to 27 ppm/K, and an ideal gate source overstates the TC of R_ON.
      - medium
      - Regulator diode in strong inversion, R_ON characterised at I1 with a PTAT-fed regulator, trim range as a search constraint.
-     - Not built yet (elk:part:characterisation, elk:part:bias).
+     - `make characterise` feeds the regulator diode (0.42/17 um) from a PTAT current and holds the switch drain current at I1. The unit switch's R_ON TC was -1,049 to -2,963 ppm/K over the corners, with the diode at 0.62 to 0.70 V. The bias cell is not built yet (elk:part:bias).
    * - R10
      - A 1.2 uA first stage makes 2 t_delay 3 to 4.5% of the period, not 2%.
      - medium
@@ -69,7 +69,7 @@ Findings on the plan
      - The search simulated 256 codes at every temperature and corner as separate operating points.
      - medium
      - The DC run measures the conductance of each of the nine switches, and codes follow by summation.
-     - Partly: the resistance table adds unit conductances by code and agrees with the simulated codes within 0.2% on the schematic. The unit test against a direct code simulation is not built yet (elk:part:characterisation).
+     - `make characterise` simulates each switch's conductance at eight drain voltages and solves each code by summation. At codes 1, 128 and 255 it agreed with a direct simulation within 0.01% at every corner and temperature, and the command fails beyond 1%.
    * - R12
      - Leakage at 100 C can lift a floating capacitor above V_R before ST_UP, which is the dead state of R1.
      - medium

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from elk_trim import netlist, rcomp_table, sizing, spec
+from elk_trim import characterise, netlist, ngspice, rcomp_table, sizing, spec
 from elk_trim.layout import LayoutError
 
 
@@ -16,6 +16,8 @@ COMMANDS = {
     "spec": ("check the spec file", spec.main),
     "netlist": ("write the sized netlist into build/netlist", netlist.main),
     "layout": ("write the Magic Tcl and run it into build/layout", run_layout),
+    "characterise": ("characterise the candidate devices over temperature at every corner",
+                     characterise.main),
     "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
                     rcomp_table.main),
 }
@@ -31,7 +33,8 @@ def main(argv=None):
     try:
         COMMANDS[arguments.command][1]()
     except (spec.SpecError, sizing.SizingError, netlist.NetlistError,
-            rcomp_table.TableError, LayoutError) as error:
+            rcomp_table.TableError,
+            characterise.CharacteriseError, ngspice.SimulationError, LayoutError) as error:
         print(f"elk-trim {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,11 +1,9 @@
 """Resistance of pdro_rcomp by code"""
 
-import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
+from elk_trim import ngspice
 from elk_trim import sizing as sizing_file
 from elk_trim import spec as spec_file
 
@@ -25,17 +23,22 @@ CROWDING_UM = 0.0672
 HEAD_DW_UM = 0.1558
 LENGTH_ADD_UM = 0.247
 
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
+NAMES = [f"r_code{code}" for code in CODES] + ["g_unit"]
 
 
 class TableError(Exception):
     pass
 
 
+def segment_parts(length_um, width_um=0.35):
+    """Return the body and the heads of one res_high_po segment, in Ohm."""
+    weff = width_um + BODY_DW_UM - CROWDING_UM * max(0.69 - width_um, 0.0)
+    return SHEET_OHM * (length_um + LENGTH_ADD_UM) / weff, HEAD_OHM_UM / (weff + HEAD_DW_UM)
+
+
 def segment_ohm(length_um, width_um=0.35):
     """Return one res_high_po segment from the sheet and head resistance."""
-    weff = width_um + BODY_DW_UM - CROWDING_UM * max(0.69 - width_um, 0.0)
-    return SHEET_OHM * (length_um + LENGTH_ADD_UM) / weff + HEAD_OHM_UM / (weff + HEAD_DW_UM)
+    return sum(segment_parts(length_um, width_um))
 
 
 def code_units(sizing, code):
@@ -90,6 +93,7 @@ def write_deck(sizing, library, netlist, run_dir=RUN_DIR, template=DECK_TEMPLATE
         "unit_w": f"{psa['unit_w_um']:g}",
         "unit_l": f"{psa['l_um']:g}",
         "unit_vds": f"{UNIT_VDS:g}",
+        "finish": ngspice.finish_line(),
     }
     text = Path(template).read_text()
     for key, value in fields.items():
@@ -104,30 +108,23 @@ def write_deck(sizing, library, netlist, run_dir=RUN_DIR, template=DECK_TEMPLATE
     return deck
 
 
-def parse(output, where):
-    """Read every 'name = value' figure, and stop on a missing or garbled one."""
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableError(f"{where}: figure {name} is not a number ({text})") from None
-        if not math.isfinite(value):
-            raise TableError(f"{where}: figure {name} is not finite ({text})")
-        figures[name] = value
-
-    wanted = [f"r_code{code}" for code in CODES] + ["g_unit"]
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        raise TableError(f"{where}: ngspice printed no {', '.join(missing)}")
-    for name in wanted:
+def figures_from(values, where):
+    """Take the last value printed under each name, and stop on one that is not above zero."""
+    figures = {name: found[-1] for name, found in values.items()}
+    for name in NAMES:
+        if name not in figures:
+            raise TableError(f"{where}: ngspice printed no {name}")
         if figures[name] <= 0:
             raise TableError(f"{where}: figure {name} must be above zero, not {figures[name]}")
     return figures
+
+
+def parse(output, where):
+    """Read the figures from ngspice output, and stop on a missing or garbled one."""
+    try:
+        return figures_from(ngspice.parse(output, NAMES, where), where)
+    except ngspice.SimulationError as error:
+        raise TableError(str(error)) from None
 
 
 def compare(sizing, figures, tolerance=TOLERANCE):
@@ -142,22 +139,11 @@ def compare(sizing, figures, tolerance=TOLERANCE):
 
 
 def run(deck):
-    command = ["ngspice", "-b", deck.name]
     try:
-        result = subprocess.run(command, cwd=deck.parent, capture_output=True, text=True,
-                                env=single_thread_env())
-    except FileNotFoundError:
-        raise TableError("ngspice is not on PATH") from None
-    (deck.parent / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise TableError(f"{deck.parent}: ngspice exited with {result.returncode}")
-    return result.stdout
-
-
-def single_thread_env():
-    env = dict(os.environ)
-    env["OMP_NUM_THREADS"] = "1"
-    return env
+        values = ngspice.run(deck.read_text(), deck.parent, NAMES)
+    except ngspice.SimulationError as error:
+        raise TableError(str(error)) from None
+    return figures_from(values, str(deck.parent))
 
 
 def table_text(rows, netlist):
@@ -182,7 +168,7 @@ def main(netlist=EXTRACTED, table_path=TABLE_PATH):
 
     deck = write_deck(sizing, library, netlist)
     print(f"rcomp-table: running ngspice on {deck}")
-    figures = parse(run(deck), str(deck.parent))
+    figures = run(deck)
     rows = compare(sizing, figures)
     for row in rows:
         print(f"rcomp-table: code {row['code']:3d} simulated {row['simulated']:.0f} Ohm, "

@@ -70,13 +70,19 @@ def test_parse_ngspice_output():
     assert figures["g_unit"] == pytest.approx(2.76265e-05)
 
 
+END = "elk_trim_run_complete = 1\n"
+
+
 @pytest.mark.parametrize("text, message", [
-    ("r_code0 = 1\nr_code1 = 1\nr_code128 = 1\ng_unit = 1\n", "printed no r_code255"),
-    ("r_code0 = 6288O2\n", "r_code0 is not a number"),
-    ("r_code0 = nan\n", "r_code0 is not finite"),
-    ("r_code0 = -5\nr_code1 = 1\nr_code128 = 1\nr_code255 = 1\ng_unit = 1\n",
+    ("r_code0 = 1\nr_code1 = 1\nr_code128 = 1\ng_unit = 1\n" + END,
+     "no value printed for r_code255"),
+    ("r_code0 = 6288O2\n" + END, "cannot read 'r_code0 = 6288O2'"),
+    ("r_code0 = nan\n" + END, "r_code0 is nan"),
+    ("r_code0 = -5\nr_code1 = 1\nr_code128 = 1\nr_code255 = 1\ng_unit = 1\n" + END,
      "r_code0 must be above zero"),
-    ("", "printed no r_code0"),
+    ("r_code0 = 1\nr_code1 = 1\nr_code128 = 1\nr_code255 = 1\ng_unit = 1\n",
+     "stops before the end"),
+    ("", "stops before the end"),
 ])
 def test_parse_stops_on_bad_output(text, message):
     print(f"rcomp-table: bad output must stop ({message})")

@@ -2,20 +2,20 @@
 
 elk-trim sizes, lays out and signs off a trimmed relaxation-oscillator frequency reference (PDRO) on SKY130. The block gives a crystal-less 130 kHz wake-up clock for a wireless-sensor SoC from a 1.1 to 1.8 V supply, and an 8-bit programmable switch array (PSA) trims its temperature coefficient. The oscillator charges two interleaved capacitors from a current I2 and compares the ramp with V_R = I1 R, where R is a composite resistor that ends in the PSA.
 
-Only the composite resistor, pdro_rcomp, is built so far. Its schematic, layout, LVS and sign-off benches run in CI. The rest of the block is listed in signoff/pending.
+Only the composite resistor, pdro_rcomp, and the device characterisation are built so far. The cell's schematic, layout, LVS and sign-off benches run in CI. The rest of the block is listed in signoff/pending.
 
 ## Getting started
 
 On a fresh machine two commands do all set-up and run everything:
 
     make        # netlist, layout, then the full sign-off
-    make test   # unit tests, then the same, then the resistance table from the extracted netlist
+    make test   # unit tests, the characterisation, the same as make, then the resistance table
 
 The build needs these tools on PATH, and the SKY130 PDK (sky130A) under PDK_ROOT:
 
 | Tool | Used for |
 |---|---|
-| /usr/bin/python3 (3.11 or later, with setuptools) | the elk-trim package, installed from the checkout into a virtual environment that `make` creates, with pytest added |
+| /usr/bin/python3 (3.11 or later, with setuptools) | the elk-trim package, installed from the checkout into a virtual environment that `make` creates, with numpy, spicelib and pytest from PyPI |
 | magic | the layout, from Magic Tcl that elk-trim writes |
 | netgen, klayout | LVS and DRC, called by `signoff` |
 | ngspice | the benches and the resistance table |
@@ -59,6 +59,8 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | V_R at codes 0 and 255 with a PTAT I1 | at most 0.455 V (ss_cold, 100 C, code 0), the row asks at most 0.45 V, so it is pending | same run, extracted netlist |
 | pdro_rcomp at code 255, 27 C | 591.65 kOhm at tt, 522 to 651.6 kOhm over the corners | same run, extracted netlist |
 | current between pdro_rcomp and VG | at most 0.17 nA (sf, 100 C, 1.1 V, code 255), the row asks at most 1 nA | same run, extracted netlist |
+| unit switch R_ON at 0.5 uA, gate from the regulator diode | 37.58 kOhm and -1,863 ppm/K at tt, -1,049 to -2,963 ppm/K over the corners | `make characterise` |
+| res_high_po_0p35 segment, 40 um | 498.5 ppm/K at tt, the card's TC within 0.03% | same run |
 | the whole block | not built, every row of the specification is pending | |
 
 The resistance between RTOP and VSS at 27 C and tt, with VG at 0.66 V and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch array's resistance, taken from the simulated conductance of one unit times its number of units.
@@ -81,22 +83,24 @@ The same table is written to doc/rcomp_table.md on every run. With the start siz
 | `make signoff` | `signoff run signoff/pdro.toml` |
 | `make extract` | writes build/extracted/pdro_rcomp.spice |
 | `make rcomp-table` | simulates the extracted pdro_rcomp at codes 0, 1, 128 and 255 against the hand value, and fails beyond 15% |
+| `make characterise` | characterises every candidate device at every corner over temperature into design/characterisation.csv, and compares it with the model cards, equation (5) and direct code simulations |
+| `make characterise-check` | runs the characterisation and fails unless design/characterisation.csv is reproduced |
 | `make unit` | the unit tests |
-| `make test` | the unit tests, the full sign-off and the resistance table |
+| `make test` | the unit tests, the characterisation check, the full sign-off and the resistance table |
 
-The same steps run as `.venv/bin/elk-trim spec`, `netlist`, `layout` and `rcomp-table`.
+The same steps run as `.venv/bin/elk-trim spec`, `netlist`, `layout`, `characterise` and `rcomp-table`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spec/ | pdro.toml, the tool's spec file |
-| design/ | pdro.sizing.toml, the sizes (start values until the search writes them) |
+| design/ | pdro.sizing.toml, the sizes (start values until the search writes them), and characterisation.csv |
 | cells/ | SPICE subcircuit templates |
 | benches/ | ngspice decks for sign-off and for the tool's own runs |
 | elk_trim/ | the Python package |
 | signoff/ | the sign-off configuration, a copy of the specification's limits, and the pending list |
-| doc/ | the cell guide, the design review and the resistance table |
+| doc/ | the cell guide, the characterisation guide and tables, the design review and the resistance table |
 | tests/ | unit tests, with their inputs in tests/cases/ |
 
 ## Open items
