@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and the findings R1 to R12 are listed in the design review of the PDRO plan. Each row below gives the failing case in short, its severity, the fix that the plan took, and the test or run that covers it. Where that test does not exist yet, the row names the pending row in signoff/pending that stands for it.
+The findings R1 to R12 come from the design review of the PDRO plan, which was written before design work began. Each row below gives the failing case in short, its severity, the fix that the plan took, and the test or run that covers it. Where that test does not exist yet, the row names the pending row in signoff/pending that stands for it.
 
 Findings on the plan
 --------------------

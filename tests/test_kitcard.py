@@ -59,7 +59,7 @@ def test_long_lvt_bin_differs():
 
 
 def test_short_lvt_binned_mobility():
-    print("kitcard: nfet_01v8_lvt u0 with its L, W and P terms worked by hand")
+    print("kitcard: nfet_01v8_lvt u0 with its L, W and P terms from the card numbers")
     found = kitcard.mos_bin(LVT, 0.42, 0.5)
     # continuous/models_fet.spice line 7357: lint = {1.2025E-8-sw_polycd}; line 7355: wint = {2.6E-8+...}
     leff = 0.5e-6 - 2 * 1.2025e-8

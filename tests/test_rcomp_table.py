@@ -24,7 +24,7 @@ def figures_at(data, scale):
 
 
 def test_segment_against_hand_value():
-    print("rcomp-table: one 40 um segment against the model card worked by hand")
+    print("rcomp-table: one 40 um segment against the model card equation")
     # weff = 0.35 - 0.001 - 0.0672 * 0.34 = 0.326152 um
     hand = 325 * 40.247 / 0.326152 + 345.8312 / (0.326152 + 0.1558)
     assert rcomp_table.segment_ohm(40.0) == pytest.approx(hand, rel=1e-9)
