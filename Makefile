@@ -3,10 +3,10 @@
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-ELK := $(VENV)/bin/elk-trim
+ELK := $(PYTHON) -m elk_trim
 CONFIG := signoff/pdro.toml
 
-.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check unit test clean
+.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite unit test clean
 
 all: netlist layout signoff
 
@@ -48,11 +48,15 @@ characterise-check: setup
 	cmp build/characterisation.committed.csv design/characterisation.csv
 	@echo "characterise: design/characterisation.csv is reproduced"
 
+# Own checks
+check-composite: netlist
+	$(ELK) check-composite
+
 # Tests
 unit: setup
 	$(PYTHON) -m pytest tests
 
-test: unit characterise-check all rcomp-table
+test: unit characterise-check check-composite all rcomp-table
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ Findings on the plan
      - A planted tc2 sign flip is missed if the composite check fits with the same patched code or reads the committed characterisation.
      - high
      - The fault's check re-characterises at tt and fits the direct sweep with its own code. An undecided tc2 fails.
-     - Not built yet (elk:fault:tc2_sign_flip, elk:check:composite_tc).
+     - `make check-composite` and the fault tc2_sign_flip in signoff/pdro.toml, which signoff's faults check lists as caught. A unit test applies the patch to a copy and runs the check beside a clean copy.
    * - R3
      - A bench passes on a stopped oscillator through an empty window, a dropped measure, a wrapped code or a zero error.
      - high

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from elk_trim import characterise, netlist, ngspice, rcomp_table, sizing, spec
+from elk_trim import characterise, composite, netlist, ngspice, rcomp_table, sizing, spec
 from elk_trim.layout import LayoutError
 
 
@@ -18,6 +18,8 @@ COMMANDS = {
     "layout": ("write the Magic Tcl and run it into build/layout", run_layout),
     "characterise": ("characterise the candidate devices over temperature at every corner",
                      characterise.main),
+    "check-composite": ("sweep pdro_rcomp over temperature against the element TCs",
+                        composite.main),
     "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
                     rcomp_table.main),
 }
@@ -34,7 +36,8 @@ def main(argv=None):
         COMMANDS[arguments.command][1]()
     except (spec.SpecError, sizing.SizingError, netlist.NetlistError,
             rcomp_table.TableError,
-            characterise.CharacteriseError, ngspice.SimulationError, LayoutError) as error:
+            characterise.CharacteriseError, ngspice.SimulationError,
+            composite.CompositeError, LayoutError) as error:
         print(f"elk-trim {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

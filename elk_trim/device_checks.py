@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from elk_trim import characterise, kitcard, rcomp_table
+from elk_trim import characterise, equations, kitcard, rcomp_table
 
 CARD_TOLERANCE = 0.10
 SUM_TOLERANCE = 0.01
@@ -82,12 +82,11 @@ def card_checks(table, corners, sizing, pdk_root=None):
 
 
 def equation5_ohm(bias_current, mu_cox, switch_ratio, diode_ratio):
-    """Return R_ON from equation (5): 1 / sqrt(I_B mu Cox (W/L)_SW^2 / (W/L)_B)."""
-    product = bias_current * mu_cox * switch_ratio ** 2 / diode_ratio
-    if not product > 0:
-        raise CheckError(f"equation (5) needs positive terms, not I_B = {bias_current}, "
-                         f"mu Cox = {mu_cox}, W/L = {switch_ratio} and {diode_ratio}")
-    return 1 / math.sqrt(product)
+    """Return R_ON from equation (5), stopping on a term that is not positive."""
+    try:
+        return equations.on_resistance_ohm(bias_current, mu_cox, switch_ratio, diode_ratio)
+    except equations.EquationError as error:
+        raise CheckError(f"equation (5) needs positive terms: {error}") from None
 
 
 def equation5_checks(table, corners, sizing, pdk_root=None):

@@ -670,3 +670,8 @@ def mos_bin(device, w_um, l_um, corner="tt", pdk_root=None, rule="ngspice"):
         delvto=delvto,
         cox=values["epsrox"] * EPSILON_0 / values["toxe"], scale=kit_read.scale,
         source=f"{card.path}:{card.line}", files=kit_read.read_files())
+
+
+def parameter(name, corner="tt", pdk_root=None):
+    """Return one global .param of a corner, such as a mismatch coefficient."""
+    return kit(corner, pdk_root).scope.value(name, f"parameter {name}")
