@@ -7,11 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from elk_trim import netlist, sizing
-from elk_trim.layout import rcomp
+from elk_trim import layout, netlist, sizing
+from elk_trim.layout import comp, ff, rcomp
 
 CASES = Path(__file__).parent / "cases"
 PLACED = re.compile(r"^put_device \$(\w+) (\S+) ")
+MADE = re.compile(r"^set (\w+) \[make_device (\S+) ")
+NEW_CELLS = [comp, ff]
 
 # Netlist device name to the generated cell that draws it
 CELL_OF_DEVICE = {
@@ -122,3 +124,95 @@ def test_real_magic_writes_the_gds(tmp_path):
     print(f"layout: {gds} holds {gds.stat().st_size} bytes")
     assert gds.stat().st_size > 0
     assert (tmp_path / "pdro_rcomp.mag").is_file()
+
+
+def rendered_devices(cell, data):
+    """Netlist device name to the type that draws it, from the cell's template."""
+    text = netlist.render(Path(f"cells/{cell}.spice").read_text(), data)
+    devices = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            model = next(field for field in line.split() if field.startswith("sky130_fd_pr__"))
+            devices[line.split()[0]] = CELL_OF_DEVICE[model]
+    return devices
+
+
+@pytest.mark.parametrize("generator", NEW_CELLS, ids=lambda generator: generator.CELL)
+def test_new_cell_places_every_netlist_device(generator, tmp_path):
+    print(f"layout: the {generator.CELL} Tcl places each netlist device once, by type")
+    data = sizing.load()
+    script, (width, height) = generator.write(data, tmp_path)
+    made, placed = {}, {}
+    for line in script.read_text().splitlines():
+        match = MADE.match(line)
+        if match:
+            made[match.group(1)] = CELL_OF_DEVICE[match.group(2)]
+        match = PLACED.match(line)
+        if match:
+            variable, name = match.groups()
+            assert name not in placed, f"{name} is placed twice"
+            placed[name] = made[variable]
+    expected = rendered_devices(generator.CELL, data)
+    print(f"layout: {len(placed)} placed, {len(expected)} in the netlist, "
+          f"by type {dict(Counter(placed.values()))}; {width / 1000:.2f} x {height / 1000:.2f} um")
+    assert Counter(placed.values()) == Counter(expected.values())
+    assert placed == expected
+
+
+@pytest.mark.parametrize("generator", NEW_CELLS, ids=lambda generator: generator.CELL)
+def test_new_cell_labels_every_port(generator, tmp_path):
+    print(f"layout: the {generator.CELL} Tcl labels each schematic port as a port, in order")
+    script, _ = generator.write(sizing.load(), tmp_path)
+    lines = script.read_text().splitlines()
+    labels = [re.match(r"label \{(.+)\} c", line).group(1) for line in lines
+              if line.startswith("label ")]
+    indices = [int(line.split()[-1]) for line in lines if line.startswith("port make")]
+    subckt = next(line for line in Path(f"cells/{generator.CELL}.spice").read_text().splitlines()
+                  if line.startswith(".subckt"))
+    print(f"layout: labels {labels}")
+    assert tuple(subckt.split()[2:]) == generator.PORTS
+    assert sorted(labels) == sorted(generator.PORTS)
+    assert [generator.PORTS[index - 1] for index in indices] == labels
+
+
+def test_comparator_needs_an_odd_number_of_load_pairs():
+    print("layout: comparator load units that make an even number of rows must stop")
+    data = sizing.load()
+    data["comparator"]["load_units"] = 8
+    with pytest.raises(comp.LayoutError, match="odd number of pairs"):
+        comp.build(data)
+
+
+def test_comparator_size_off_the_grid_stops():
+    print("layout: a comparator input length off the 10 nm grid must stop")
+    data = sizing.load()
+    data["comparator"]["input_l_um"] = 2.005
+    with pytest.raises(comp.LayoutError, match=r"comparator.input_l_um = 2.005 um cannot be drawn"):
+        comp.build(data)
+
+
+def test_flip_flop_size_off_the_grid_stops():
+    print("layout: a flip-flop width off the 10 nm grid must stop")
+    data = sizing.load()
+    data["logic"]["nfet_w_um"] = 0.425
+    with pytest.raises(ff.LayoutError, match=r"XSN1 w = 0.425 um cannot be drawn"):
+        ff.build(data)
+
+
+@pytest.mark.parametrize("generator", NEW_CELLS, ids=lambda generator: generator.CELL)
+def test_new_cell_real_magic_writes_the_gds(generator, tmp_path):
+    print(f"layout: running the real magic on {generator.CELL} for the start sizing")
+    generator.main(build_dir=tmp_path)
+    gds = tmp_path / f"{generator.CELL}.gds"
+    print(f"layout: {gds} holds {gds.stat().st_size} bytes")
+    assert gds.stat().st_size > 0
+    assert (tmp_path / f"{generator.CELL}.mag").is_file()
+
+
+def test_layout_command_draws_every_cell(tmp_path):
+    print("layout: the layout command draws pdro_rcomp, pdro_comp and pdro_ff")
+    layout.main(build_dir=tmp_path)
+    for cell in ("pdro_rcomp", "pdro_comp", "pdro_ff"):
+        gds = tmp_path / f"{cell}.gds"
+        print(f"layout: {gds.name} holds {gds.stat().st_size} bytes")
+        assert gds.stat().st_size > 0
