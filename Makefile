@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 ELK := $(PYTHON) -m elk_trim
 CONFIG := signoff/pdro.toml
 
-.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite unit test clean
+.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition unit test clean
 
 all: netlist layout signoff
 
@@ -52,11 +52,14 @@ characterise-check: setup
 check-composite: netlist
 	$(ELK) check-composite
 
+check-decomposition: netlist
+	$(ELK) check-decomposition
+
 # Tests
 unit: setup
 	$(PYTHON) -m pytest tests
 
-test: unit characterise-check check-composite all rcomp-table
+test: unit characterise-check check-composite check-decomposition all rcomp-table
 
 clean:
 	rm -rf build

@@ -119,7 +119,7 @@ These cases were found after the plan was taken up. D1 and D2 come from a second
      - The comparator tail keeps about 0.2 V at ss, -20 C and 1.1 V only for a 34/5 input device. A 13/13 device of the same 170 um2 leaves 0.06 V, so the tail is in triode and t_delay follows VDD.
      - medium
      - The input pair's shape is to be chosen with the tail's V_SD at ss_cold and 1.1 V at least 0.1 V above its own saturation voltage, as a search constraint.
-     - Not built yet (elk:part:core).
+     - Row comp_tail_margin of signoff/pdro.toml, which allows the comparator's current to fall by at most 5% with 0.1 V less supply. The input pair is 10 units of 8.5/2 um (170 um2), and at ss_cold the schematic's tail keeps 0.174 V above its saturation voltage.
    * - D7
      - A 500 um2 mirror device at 0.2 to 0.3 V of overdrive needs W/L of about 10/50 um, and ngspice finds no pfet_01v8_lvt model beyond L = 20 um.
      - low

@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from elk_trim import characterise, composite, netlist, ngspice, rcomp_table, sizing, spec
+from elk_trim import (characterise, composite, decomposition, netlist, ngspice, rcomp_table,
+                      sizing, spec)
 from elk_trim.layout import LayoutError
 
 
@@ -20,6 +21,8 @@ COMMANDS = {
                      characterise.main),
     "check-composite": ("sweep pdro_rcomp over temperature against the element TCs",
                         composite.main),
+    "check-decomposition": ("check the period of pdro_core against (C1 + C2) R + 2 t_delay",
+                            decomposition.main),
     "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
                     rcomp_table.main),
 }
@@ -37,7 +40,7 @@ def main(argv=None):
     except (spec.SpecError, sizing.SizingError, netlist.NetlistError,
             rcomp_table.TableError,
             characterise.CharacteriseError, ngspice.SimulationError,
-            composite.CompositeError, LayoutError) as error:
+            composite.CompositeError, decomposition.DecompositionError, LayoutError) as error:
         print(f"elk-trim {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

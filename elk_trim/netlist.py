@@ -5,7 +5,7 @@ from pathlib import Path
 
 from elk_trim import sizing as sizing_file
 
-CELLS = ("pdro_rcomp",)
+CELLS = ("pdro_rcomp", "pdro_comp", "pdro_ff", "pdro_core")
 TEMPLATE_DIR = Path("cells")
 BUILD_DIR = Path("build/netlist")
 

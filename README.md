@@ -2,7 +2,7 @@
 
 elk-trim sizes, lays out and signs off a trimmed relaxation-oscillator frequency reference (PDRO) on SKY130. The block gives a crystal-less 130 kHz wake-up clock for a wireless-sensor SoC from a 1.1 to 1.8 V supply, and an 8-bit programmable switch array (PSA) trims its temperature coefficient. The oscillator charges two interleaved capacitors from a current I2 and compares the ramp with V_R = I1 R, where R is a composite resistor that ends in the PSA.
 
-Only the composite resistor, pdro_rcomp, the device characterisation and the hand equations are built so far. The cell's schematic, layout, LVS and sign-off benches run in CI. The rest of the block is listed in signoff/pending.
+The composite resistor (pdro_rcomp), the oscillator core (pdro_core, in schematic, with its comparator pdro_comp and flip-flop pdro_ff laid out), the device characterisation and the hand equations are built so far. The cell's schematic, layout, LVS and sign-off benches run in CI. The rest of the block is listed in signoff/pending.
 
 ## Getting started
 
@@ -62,6 +62,9 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | unit switch R_ON at 0.5 uA, gate from the regulator diode | 37.58 kOhm and -1,863 ppm/K at tt, -1,049 to -2,963 ppm/K over the corners | `make characterise` |
 | res_high_po_0p35 segment, 40 um | 498.5 ppm/K at tt, the card's TC within 0.03% | same run |
 | pdro_rcomp TC with the gate from the PTAT-fed diode | 356.6 ppm/K at code 0 and 497.8 ppm/K at code 255, predicted 357.5 and 498.1 | `make check-composite` |
+| pdro_comp and pdro_ff | DRC and LVS clean, 1,849 um2 and 863 um2 | `signoff run signoff/pdro.toml` |
+| pdro_core at tt, 27 C, 1.2 V | 127.37 kHz, duty cycle 50.01%, 2 t_delay 2.7% of the period | `signoff sim signoff/pdro.toml core_period --schematic` |
+| pdro_core at fs and ff_hot at 27 C, and at tt and 1.8 V | no period, open faults of the core | same |
 | the whole block | not built, every row of the specification is pending | |
 
 The resistance between RTOP and VSS at 27 C and tt, with VG at 0.66 V and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch array's resistance, taken from the simulated conductance of one unit times its number of units.
@@ -87,8 +90,9 @@ The same table is written to doc/rcomp_table.md on every run. With the start siz
 | `make characterise` | characterises every candidate device at every corner over temperature into design/characterisation.csv, and compares it with the model cards, equation (5) and direct code simulations |
 | `make characterise-check` | runs the characterisation and fails unless design/characterisation.csv is reproduced |
 | `make check-composite` | characterises the elements at tt again and checks the TC of the assembled pdro_rcomp against their weighted TCs |
+| `make check-decomposition` | checks the simulated period of pdro_core against (C1 + C2) R + 2 t_delay, and runs it again with C1 at +5% and C2 at -5% |
 | `make unit` | the unit tests |
-| `make test` | the unit tests, the characterisation check, the composite check, the full sign-off and the resistance table |
+| `make test` | the unit tests, the characterisation check, the composite and decomposition checks, the full sign-off and the resistance table |
 
 The same steps run as `.venv/bin/elk-trim spec`, `netlist`, `layout`, `characterise` and `rcomp-table`.
 
@@ -102,7 +106,7 @@ The same steps run as `.venv/bin/elk-trim spec`, `netlist`, `layout`, `character
 | benches/ | ngspice decks for sign-off and for the tool's own runs |
 | elk_trim/ | the Python package |
 | signoff/ | the sign-off configuration, a copy of the specification's limits, and the pending list |
-| doc/ | the cell guide, the characterisation guide and tables, the composite check, the design review and the resistance table |
+| doc/ | the guides to the composite resistor, the oscillator core, the characterisation and the composite check, the design review and the resistance table |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Open items

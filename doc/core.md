@@ -1,0 +1,85 @@
+# Oscillator core
+
+pdro_core turns I1, I2 and the composite resistor into a clock. I2 enters at VC and charges C1 through S1 or C2 through S2, while S3 or S4 discharges the other capacitor. V_R = I1 R sits on VR, filtered by C3. When VC rises past VR, the comparator's output falls hard, the flip-flop toggles and the capacitors swap. Each half period is then C V_R / I2 + t_delay, and the whole period is T = (I1/I2)(C1 + C2) R + 2 t_delay, as in equation (2) of the reference brief (Section II, Circuit Implementation).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VC | input | I2 enters here, the node of the capacitor being charged |
+| VR | input | V_R, the top of the composite resistor, where I1 enters |
+| IB | input | comparator bias diode, the bias cell draws 0.1 uA from it |
+| RST | input | active high, resets the flip-flop, opens S1 and S2 and closes S3 and S4 |
+| CLK | output | the clock, buffered from the flip-flop output |
+| VDD | supply | 1.1 to 1.8 V |
+| VSS | ground | |
+
+## Cells
+
+pdro_core holds two laid-out cells, pdro_comp and pdro_ff, with the switches S1 to S4, the capacitors and the output buffer. The capacitors and the placement of the whole core wait for the block's layout.
+
+| Cell | Contents | Layout |
+|---|---|---|
+| pdro_comp | PMOS input pair (pfet_01v8_lvt, 10 units of 8.5/2 um each, 170 um2) in its own n-well at the tail, NMOS mirror load (10 units of 0.46/9.2 um each), a 1.6 uA tail and a second stage of an nfet (2/1 um) against a 0.1 uA pfet | 50.5 x 36.6 um, DRC and LVS clean |
+| pdro_ff | Schmitt trigger on the comparator output, an edge-triggered flip-flop of six NAND gates with reset, and three-input NORs for the switch phases | 59.8 x 14.3 um, DRC and LVS clean |
+
+The comparator's output falls hard when VC crosses VR, because the second-stage nfet is much stronger than its 0.1 uA load, and the flip-flop is clocked by that edge. After the swap the output rises slowly on the 0.1 uA load, which is after the capacitors have swapped and so does not set the period. The Schmitt trigger keeps a slow or shallow comparator edge from clocking the flip-flop twice, and two slow inverters in the toggle feedback hold D past the clock edge, which the flip-flop needs at 1.8 V.
+
+S1 and S2 (2/0.35 um) are closed by PH1 and PH2. Each phase is a three-input NOR of the flip-flop output, RST and the other phase, with weak pull-ups (0.42/1 um) and strong pull-downs (0.84/0.15 um), so that a phase rises only after the other has fallen. S3 and S4 (0.42/1 um) are driven from the inverted phases. C1 and C2 are four 28 x 28 um units of cap_mim_m3_1 each (6.34 pF), and C3 is one unit (1.58 pF).
+
+## Comparator currents
+
+From a DC operating point at tt, 27 C and 1.2 V with 0.1 uA drawn from IB and both inputs at 0.30 V, each tail unit carries 0.0998 uA, so the first stage takes 1.60 uA, and the second stage takes 0.103 uA. The comparator draws 1.80 uA from VDD with its reference.
+
+The design review (D6) asks that the tail keep 0.1 V above its saturation voltage at ss, -20 C and 1.1 V. The comp_headroom bench holds both inputs at a PTAT V_R (0.30 V at 27 C) with the bias PTAT too, and prints the tail's voltage and how much the comparator's supply current falls when VDD drops by 0.1 V. A tail with 0.1 V of margin loses only its channel-length modulation there, and the row comp_tail_margin of signoff/pdro.toml allows at most 5%. At ss_cold on the schematic (`signoff sim signoff/pdro.toml comp_headroom --schematic --corner ss_cold`) the tail keeps 0.281 V and the current falls by 2.7%. A DC run of the same point at ss_cold that read the tail device's own saturation voltage (0.106 V) gave a margin of 0.174 V. That probe cannot run in sign-off, where the extracted devices are renamed, and the 5% limit was set from the schematic's 2.7% without a run that forces the tail into triode.
+
+The mirror load is 42 um2 per device, not the plan's 170 um2. At 170 um2 its gate capacitance put the mirror's pole near 4 MHz, and t_delay at the crossing of a 79 mV/us ramp was 270 ns. At 42 um2 it is about 100 ns. The load's threshold mismatch reaches the offset through the ratio of its gm to the input's, and the load runs in strong inversion while the input pair is in weak inversion, so its share of the offset is small. This is a change to the plan's mismatch budget, and the f_mismatch and f_sigma rows will judge it once the block is built.
+
+## Core bench
+
+benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.125 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from the CLK edges and switch gates of four whole periods after the first one. A measurement that finds too few edges prints no figure. The bench uses Gear integration and a 1 ns step limit, because with larger steps ngspice was seen to leave the flip-flop in states that the circuit does not reach.
+
+These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at each corner named, on the schematic.
+
+| Corner | VDD (V) | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | Phase gap (ns) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt, 27 C | 1.1 | 127.58 | 7.8384 | 50.01 | 107.6 | 4.36 |
+| tt, 27 C | 1.2 | 127.37 | 7.8509 | 50.01 | 106.1 | 3.79 |
+| tt, 27 C | 1.8 | no figure | | | | |
+| ss_cold at 27 C | 1.2 | 102.87 | 9.7214 | 50.01 | 126.0 | 4.78 |
+| sf, 27 C | 1.2 | 125.39 | 7.9752 | 50.01 | 130.7 | 4.82 |
+| ff_hot at 27 C | 1.2 | no figure | | | | |
+| fs, 27 C | 1.2 | no figure | | | | |
+
+At tt and 1.2 V, 2 t_delay is 212 ns, 2.7% of the period, inside the plan's 4.5%. t_delay moves by 1.5 ns from 1.1 to 1.2 V. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+
+The ss_cold row uses the high resistor and capacitor corners, so f is 19% lower. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
+
+Three runs give no figure, and they are open faults of the core:
+
+- At fs (fast nfet, slow pfet), 27 C and 1.2 V, the comparator output stays low after the reset, although VC falls below VR, so the oscillator never starts.
+- At ff_hot at 27 C, the oscillator does not run either.
+- At tt and 1.8 V the core ran in an earlier run of the same circuit before the clock buffer was added (127.21 kHz, t_delay 102.6 ns), and in the last run it stopped after a few periods.
+
+Each of these must be found and fixed before the block's benches can run at every corner, and elk:part:core stays pending until they are.
+
+## Decomposition check
+
+`make check-decomposition` measures each term of the period on the schematic at tt, 27 C and 1.2 V: C1 and C2 from the netlist by the kit's capacitor equation, R between VR and VSS at 0.5 uA by a DC run, t_delay and the period from the core bench. It passes when the simulated period is within 5% of (C1 + C2) R + 2 t_delay. The same command runs the core again with C1 at +5% and C2 at -5%, and passes when f stays within 0.2% and the duty cycle within 1% of C1 / (C1 + C2).
+
+From `make check-decomposition` on the start sizes:
+
+| Term | Value |
+|---|---:|
+| C1 | 6.3394 pF |
+| C2 | 6.3394 pF |
+| R at code 128 | 591.79 kOhm |
+| t_delay | 106.1 ns |
+| (C1 + C2) R + 2 t_delay | 7.7153 us |
+| simulated period | 7.8509 us (+1.76%) |
+| 2 t_delay as a share of the period | 2.70% |
+| f with C1 at +5% and C2 at -5% | 127.382 kHz against 127.374 kHz (+0.006%) |
+| duty cycle with C1 at +5% and C2 at -5% | 52.40% against 52.50% from C1 / (C1 + C2) |
+
+The 1.76% left over was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.
+
