@@ -60,7 +60,12 @@ meas tran x4 when over=0 rise=1 td=$&from4
 meas tran x5 when over=0 rise=1 td=$&from5
 meas tran x6 when over=0 rise=1 td=$&from6
 
-* figures from four whole periods
+* figures from four whole periods, printed only when the four agree within 1%
+let p1 = r3 - r2
+let p2 = r4 - r3
+let p3 = r5 - r4
+let p4 = r6 - r5
+let spread = (abs(p2 - p1) + abs(p3 - p1) + abs(p4 - p1)) / p1
 let period = (r6 - r2) / 4
 let high = ((f2 - r2) + (f3 - r3) + (f4 - r4) + (f5 - r5)) / 4
 let f_khz = 1e-3 / period
@@ -68,10 +73,14 @@ let period_us = period * 1e6
 let duty_pct = 100 * high / period
 let t_delay_ns = 1e9 * ((p1r2 - x3) + (p2r2 - x4) + (p1r3 - x5) + (p2r3 - x6)) / 4
 let gap_ns = 1e9 * (p1r2 - p2f2)
-echo "f_khz = $&f_khz"
-echo "period_us = $&period_us"
-echo "duty_pct = $&duty_pct"
-echo "t_delay_ns = $&t_delay_ns"
-echo "gap_ns = $&gap_ns"
+if spread < 0.01
+  echo "f_khz = $&f_khz"
+  echo "period_us = $&period_us"
+  echo "duty_pct = $&duty_pct"
+  echo "t_delay_ns = $&t_delay_ns"
+  echo "gap_ns = $&gap_ns"
+else
+  echo "the four periods differ by $&spread of the first, so no figure is printed"
+end
 .endc
 .end

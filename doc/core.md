@@ -20,7 +20,7 @@ pdro_core holds two laid-out cells, pdro_comp and pdro_ff, with the switches S1 
 
 | Cell | Contents | Layout |
 |---|---|---|
-| pdro_comp | PMOS input pair (pfet_01v8_lvt, 10 units of 8.5/2 um each, 170 um2) in its own n-well at the tail, NMOS mirror load (10 units of 0.46/9.2 um each), a 1.6 uA tail and a second stage of an nfet (2/1 um) against a 0.1 uA pfet | 50.5 x 36.6 um, DRC and LVS clean |
+| pdro_comp | PMOS input pair (pfet_01v8_lvt, 10 units of 8.5/2 um each, 170 um2) in its own n-well at the tail, NMOS mirror load (10 units of 2/2 um each, 40 um2), a 1.6 uA tail and a second stage of an nfet (2/1 um) against a 0.1 uA pfet | 50.5 x 42.8 um, DRC and LVS clean |
 | pdro_ff | Schmitt trigger on the comparator output, an edge-triggered flip-flop of six NAND gates with reset, and three-input NORs for the switch phases | 59.8 x 14.3 um, DRC and LVS clean |
 
 The comparator's output falls hard when VC crosses VR, because the second-stage nfet is much stronger than its 0.1 uA load, and the flip-flop is clocked by that edge. After the swap the output rises slowly on the 0.1 uA load, which is after the capacitors have swapped and so does not set the period. The Schmitt trigger keeps a slow or shallow comparator edge from clocking the flip-flop twice, and two slow inverters in the toggle feedback hold D past the clock edge, which the flip-flop needs at 1.8 V.
@@ -33,35 +33,31 @@ From a DC operating point at tt, 27 C and 1.2 V with 0.1 uA drawn from IB and bo
 
 The design review (D6) asks that the tail keep 0.1 V above its saturation voltage at ss, -20 C and 1.1 V. The comp_headroom bench holds both inputs at a PTAT V_R (0.30 V at 27 C) with the bias PTAT too, and prints the tail's voltage and how much the comparator's supply current falls when VDD drops by 0.1 V. A tail with 0.1 V of margin loses only its channel-length modulation there, and the row comp_tail_margin of signoff/pdro.toml allows at most 5%. At ss_cold on the schematic (`signoff sim signoff/pdro.toml comp_headroom --schematic --corner ss_cold`) the tail keeps 0.281 V and the current falls by 2.7%. A DC run of the same point at ss_cold that read the tail device's own saturation voltage (0.106 V) gave a margin of 0.174 V. That probe cannot run in sign-off, where the extracted devices are renamed, and the 5% limit was set from the schematic's 2.7% without a run that forces the tail into triode.
 
-The mirror load is 42 um2 per device, not the plan's 170 um2. At 170 um2 its gate capacitance put the mirror's pole near 4 MHz, and t_delay at the crossing of a 79 mV/us ramp was 270 ns. At 42 um2 it is about 100 ns. The load's threshold mismatch reaches the offset through the ratio of its gm to the input's, and the load runs in strong inversion while the input pair is in weak inversion, so its share of the offset is small. This is a change to the plan's mismatch budget, and the f_mismatch and f_sigma rows will judge it once the block is built.
+The mirror load is 40 um2 per device in weak inversion, not the plan's 170 um2. Two faults set it. At 170 um2 and W/L = 1 the load's gate capacitance put the mirror's pole near 4 MHz, and t_delay at the crossing of a 79 mV/us ramp was 270 ns. With a smaller load in strong inversion (0.46/9.2 um units) the delay fell to about 100 ns, but the load's gate voltage then rose to the input pair's source voltage when VC starts a ramp at 0 V, the pair had no voltage left across it, and at fs the comparator reported VC above VR after the reset, so the core never started. In weak inversion the load's gate sits about 0.2 V lower, the output is right at VC = 0 V at every corner, and t_delay at the crossing is 93 to 114 ns over tt, ss at -20 C, fs and ff at 100 C (a run of the comparator alone on that ramp).
+
+The weak-inversion load has the input pair's gm/Id, so its threshold mismatch counts in full in the offset. With the kit's coefficients the offset sigma is sqrt(2) x sqrt((10.89 mV um)^2 / 170 um2 + (5.456 mV um)^2 / 40 um2), about 1.7 mV, or 0.57% of f at V_R = 0.30 V against the plan's 0.44%. The f_mismatch and f_sigma rows will judge it once the block is built.
 
 ## Core bench
 
-benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.125 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from the CLK edges and switch gates of four whole periods after the first one. A measurement that finds too few edges prints no figure. The bench uses Gear integration and a 1 ns step limit, because with larger steps ngspice was seen to leave the flip-flop in states that the circuit does not reach.
+benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.125 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from the CLK edges and switch gates of four whole periods after the first one. A measurement that finds too few edges, or four periods that differ by more than 1%, prints no figure. The bench uses Gear integration and a 1 ns step limit, because with larger steps ngspice was seen to leave the flip-flop in states that the circuit does not reach.
 
 These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at each corner named, on the schematic.
 
 | Corner | VDD (V) | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | Phase gap (ns) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt, 27 C | 1.1 | 127.58 | 7.8384 | 50.01 | 107.6 | 4.36 |
-| tt, 27 C | 1.2 | 127.37 | 7.8509 | 50.01 | 106.1 | 3.79 |
-| tt, 27 C | 1.8 | no figure | | | | |
-| ss_cold at 27 C | 1.2 | 102.87 | 9.7214 | 50.01 | 126.0 | 4.78 |
-| sf, 27 C | 1.2 | 125.39 | 7.9752 | 50.01 | 130.7 | 4.82 |
+| tt, 27 C | 1.1 | 125.61 | 7.9610 | 50.01 | 128.8 | 4.44 |
+| tt, 27 C | 1.2 | 125.39 | 7.9748 | 50.01 | 127.6 | 3.59 |
+| tt, 27 C | 1.8 | 125.19 | 7.9880 | 50.00 | 125.2 | 1.81 |
+| ss_cold at 27 C | 1.2 | 102.21 | 9.7834 | 50.01 | 135.6 | 4.78 |
+| sf, 27 C | 1.2 | 125.28 | 7.9824 | 50.01 | 130.5 | 5.00 |
+| fs, 27 C | 1.2 | 127.37 | 7.8509 | 50.01 | 106.2 | 2.95 |
 | ff_hot at 27 C | 1.2 | no figure | | | | |
-| fs, 27 C | 1.2 | no figure | | | | |
 
-At tt and 1.2 V, 2 t_delay is 212 ns, 2.7% of the period, inside the plan's 4.5%. t_delay moves by 1.5 ns from 1.1 to 1.2 V. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+At tt and 1.2 V, 2 t_delay is 255 ns, 3.2% of the period, inside the plan's 4.5%. From 1.1 to 1.8 V, t_delay moves by 3.6 ns and f by -0.33%. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
 
-The ss_cold row uses the high resistor and capacitor corners, so f is 19% lower. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
+The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by about 20%. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
 
-Three runs give no figure, and they are open faults of the core:
-
-- At fs (fast nfet, slow pfet), 27 C and 1.2 V, the comparator output stays low after the reset, although VC falls below VR, so the oscillator never starts.
-- At ff_hot at 27 C, the oscillator does not run either.
-- At tt and 1.8 V the core ran in an earlier run of the same circuit before the clock buffer was added (127.21 kHz, t_delay 102.6 ns), and in the last run it stopped after a few periods.
-
-Each of these must be found and fixed before the block's benches can run at every corner, and elk:part:core stays pending until they are.
+At ff_hot at 27 C the flip-flop toggled twice at one crossing, 35.8 us into the run. The four periods before it were 6.26 us (159.7 kHz). The bench now prints its figures only when the four periods agree within 1%, so this run gives no figure, and the fault stays open: the flip-flop's hold margin at the fast corner must be found and fixed before the block's benches can run at every corner. elk:part:core stays pending until it is.
 
 ## Decomposition check
 
@@ -74,12 +70,12 @@ From `make check-decomposition` on the start sizes:
 | C1 | 6.3394 pF |
 | C2 | 6.3394 pF |
 | R at code 128 | 591.79 kOhm |
-| t_delay | 106.1 ns |
-| (C1 + C2) R + 2 t_delay | 7.7153 us |
-| simulated period | 7.8509 us (+1.76%) |
-| 2 t_delay as a share of the period | 2.70% |
-| f with C1 at +5% and C2 at -5% | 127.382 kHz against 127.374 kHz (+0.006%) |
-| duty cycle with C1 at +5% and C2 at -5% | 52.40% against 52.50% from C1 / (C1 + C2) |
+| t_delay | 127.6 ns |
+| (C1 + C2) R + 2 t_delay | 7.7584 us |
+| simulated period | 7.9748 us (+2.79%) |
+| 2 t_delay as a share of the period | 3.20% |
+| f with C1 at +5% and C2 at -5% | 125.400 kHz against 125.394 kHz (+0.005%) |
+| duty cycle with C1 at +5% and C2 at -5% | 52.39% against 52.50% from C1 / (C1 + C2) |
 
-The 1.76% left over was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.
+The 2.79% left over was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.
 
