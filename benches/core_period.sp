@@ -19,9 +19,9 @@ XR VR VG VDD 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
 * the core
 XCORE VC VR IB RST CLK VDD 0 pdro_core
 
-* Gear and a 1 ns step limit keep ngspice from stepping over the flip-flop's edges, which
-* otherwise leaves its latches in a state the circuit never reaches
-.options method=gear
+* Gear, a 1 ns step limit and a tight truncation error keep ngspice from stepping over the
+* flip-flop's edges, which otherwise leaves its latches in states the circuit never reaches
+.options method=gear trtol=1
 .save v(VDD) v(CLK) v(VC) v(VR) v(xcore.ph1) v(xcore.ph2)
 .tran 1n 65u 0 1n
 

@@ -221,6 +221,12 @@ class Drawing:
         emit(f"gds write {cell}.gds")
         emit("quit -noprompt")
 
+    def script(self, cell, variables):
+        """Close the script and return its text and the drawn size in nm."""
+        self.end(cell, variables)
+        left, bottom, right, top = self.extent
+        return "\n".join(self.lines) + "\n", (right - left, top - bottom)
+
     def place(self, cell, name, x, y):
         if x % GRID_NM or y % GRID_NM:
             raise LayoutError(f"{name} would be placed off the grid at {x}, {y} nm")

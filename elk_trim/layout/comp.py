@@ -252,9 +252,7 @@ def build(sizing):
     drawing.port("VSS", index["VSS"], "m1", ring_left + 400, ring_bottom - 100,
                  ring_left + 600, ring_bottom + 100)
 
-    drawing.end(CELL, [f"${variable}" for variable in variables.values()])
-    low_x, low_y, high_x, high_y = drawing.extent
-    return "\n".join(drawing.lines) + "\n", (high_x - low_x, high_y - low_y)
+    return drawing.script(CELL, [f"${variable}" for variable in variables.values()])
 
 
 def write(sizing, build_dir=BUILD_DIR):

@@ -204,9 +204,7 @@ def build(sizing):
             start = spans[net][0] + 200
             drawing.port(net, number, "m3", start, track - 100, start + 200, track + 100)
 
-    drawing.end(CELL, [f"${variable}" for variable in variables.values()])
-    low_x, low_y, high_x, high_y = drawing.extent
-    return "\n".join(drawing.lines) + "\n", (high_x - low_x, high_y - low_y)
+    return drawing.script(CELL, [f"${variable}" for variable in variables.values()])
 
 
 def write(sizing, build_dir=BUILD_DIR):

@@ -400,10 +400,8 @@ def build(sizing):
     drawing.port("VSS", index["VSS"], "m1", ring_left + 400, ring_bottom - 100,
                  ring_left + 600, ring_bottom + 100)
 
-    drawing.end(CELL, ["$main_resistor", "$series_resistor", "$switch", "$driver_nfet",
-                       "$driver_pfet"])
-    left, bottom, right, top = drawing.extent
-    return "\n".join(drawing.lines) + "\n", (right - left, top - bottom)
+    return drawing.script(CELL, ["$main_resistor", "$series_resistor", "$switch",
+                                 "$driver_nfet", "$driver_pfet"])
 
 
 def write(sizing, build_dir=BUILD_DIR):

@@ -63,8 +63,8 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | res_high_po_0p35 segment, 40 um | 498.5 ppm/K at tt, the card's TC within 0.03% | same run |
 | pdro_rcomp TC with the gate from the PTAT-fed diode | 356.6 ppm/K at code 0 and 497.8 ppm/K at code 255, predicted 357.5 and 498.1 | `make check-composite` |
 | pdro_comp and pdro_ff | DRC and LVS clean, 2,160 um2 and 863 um2 | `signoff run signoff/pdro.toml` |
-| pdro_core at tt, 27 C, 1.2 V | 125.39 kHz, duty cycle 50.01%, 2 t_delay 3.2% of the period, f within 0.33% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
-| pdro_core at ff_hot at 27 C | no figure, the flip-flop toggled twice at one crossing, an open fault | same |
+| pdro_core at tt, 27 C, 1.2 V | 125.38 kHz, duty cycle 50.01%, 2 t_delay 3.2% of the period, f within 0.34% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
+| pdro_core at the other corners, 27 C, 1.2 V | 102.2 to 159.7 kHz, as the resistor and capacitor corners move R C | same |
 | the whole block | not built, every row of the specification is pending | |
 
 The resistance between RTOP and VSS at 27 C and tt, with VG at 0.66 V and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch array's resistance, taken from the simulated conductance of one unit times its number of units.

@@ -23,7 +23,7 @@ pdro_core holds two laid-out cells, pdro_comp and pdro_ff, with the switches S1 
 | pdro_comp | PMOS input pair (pfet_01v8_lvt, 10 units of 8.5/2 um each, 170 um2) in its own n-well at the tail, NMOS mirror load (10 units of 2/2 um each, 40 um2), a 1.6 uA tail and a second stage of an nfet (2/1 um) against a 0.1 uA pfet | 50.5 x 42.8 um, DRC and LVS clean |
 | pdro_ff | Schmitt trigger on the comparator output, an edge-triggered flip-flop of six NAND gates with reset, and three-input NORs for the switch phases | 59.8 x 14.3 um, DRC and LVS clean |
 
-The comparator's output falls hard when VC crosses VR, because the second-stage nfet is much stronger than its 0.1 uA load, and the flip-flop is clocked by that edge. After the swap the output rises slowly on the 0.1 uA load, which is after the capacitors have swapped and so does not set the period. The Schmitt trigger keeps a slow or shallow comparator edge from clocking the flip-flop twice, and two slow inverters in the toggle feedback hold D past the clock edge, which the flip-flop needs at 1.8 V.
+The comparator's output falls hard when VC crosses VR, because the second-stage nfet is much stronger than its 0.1 uA load, and the flip-flop is clocked by that edge. After the swap the output rises slowly on the 0.1 uA load, which is after the capacitors have swapped and so does not set the period. The Schmitt trigger keeps a slow or shallow comparator edge from clocking the flip-flop twice. Two slow inverters in the toggle feedback hold D past the clock edge. They were added after a run of the flip-flop alone at 1.8 V toggled twice, before the tighter truncation error described below was found, so that run may have shown a simulator fault rather than a circuit one, and they were kept for their hold margin.
 
 S1 and S2 (2/0.35 um) are closed by PH1 and PH2. Each phase is a three-input NOR of the flip-flop output, RST and the other phase, with weak pull-ups (0.42/1 um) and strong pull-downs (0.84/0.15 um), so that a phase rises only after the other has fallen. S3 and S4 (0.42/1 um) are driven from the inverted phases. C1 and C2 are four 28 x 28 um units of cap_mim_m3_1 each (6.34 pF), and C3 is one unit (1.58 pF).
 
@@ -45,19 +45,19 @@ These figures are from `signoff sim signoff/pdro.toml core_period --schematic` a
 
 | Corner | VDD (V) | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | Phase gap (ns) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt, 27 C | 1.1 | 125.61 | 7.9610 | 50.01 | 128.8 | 4.44 |
-| tt, 27 C | 1.2 | 125.39 | 7.9748 | 50.01 | 127.6 | 3.59 |
-| tt, 27 C | 1.8 | 125.19 | 7.9880 | 50.00 | 125.2 | 1.81 |
-| ss_cold at 27 C | 1.2 | 102.21 | 9.7834 | 50.01 | 135.6 | 4.78 |
-| sf, 27 C | 1.2 | 125.28 | 7.9824 | 50.01 | 130.5 | 5.00 |
-| fs, 27 C | 1.2 | 127.37 | 7.8509 | 50.01 | 106.2 | 2.95 |
-| ff_hot at 27 C | 1.2 | no figure | | | | |
+| tt, 27 C | 1.1 | 125.60 | 7.9619 | 50.01 | 128.8 | 4.30 |
+| tt, 27 C | 1.2 | 125.38 | 7.9757 | 50.01 | 127.7 | 3.54 |
+| tt, 27 C | 1.8 | 125.17 | 7.9893 | 50.01 | 125.7 | 1.75 |
+| ss_cold at 27 C | 1.2 | 102.20 | 9.7846 | 50.01 | 135.6 | 4.71 |
+| ff_hot at 27 C | 1.2 | 159.69 | 6.2622 | 50.01 | 117.9 | 2.83 |
+| sf, 27 C | 1.2 | 125.26 | 7.9832 | 50.01 | 130.4 | 4.73 |
+| fs, 27 C | 1.2 | 127.36 | 7.8520 | 50.01 | 106.4 | 2.89 |
 
-At tt and 1.2 V, 2 t_delay is 255 ns, 3.2% of the period, inside the plan's 4.5%. From 1.1 to 1.8 V, t_delay moves by 3.6 ns and f by -0.33%. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+At tt and 1.2 V, 2 t_delay is 255 ns, 3.2% of the period, inside the plan's 4.5%. From 1.1 to 1.8 V, t_delay moves by 3.1 ns and f by -0.34%. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
 
-The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by about 20%. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
+The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by -18% and +27%. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
 
-At ff_hot at 27 C the flip-flop toggled twice at one crossing, 35.8 us into the run. The four periods before it were 6.26 us (159.7 kHz). The bench now prints its figures only when the four periods agree within 1%, so this run gives no figure, and the fault stays open: the flip-flop's hold margin at the fast corner must be found and fixed before the block's benches can run at every corner. elk:part:core stays pending until it is.
+With ngspice's default truncation error (trtol = 7) the same circuit toggled twice at one crossing at ff_hot, and nodes of the flip-flop swung 0.3 V outside the rails, which no CMOS gate can drive. With trtol = 1 the run is clean and tt moves by only 0.01 kHz, so the bench keeps trtol = 1. A run whose four periods differ by more than 1% still prints no figure.
 
 ## Decomposition check
 
@@ -70,12 +70,12 @@ From `make check-decomposition` on the start sizes:
 | C1 | 6.3394 pF |
 | C2 | 6.3394 pF |
 | R at code 128 | 591.79 kOhm |
-| t_delay | 127.6 ns |
-| (C1 + C2) R + 2 t_delay | 7.7584 us |
-| simulated period | 7.9748 us (+2.79%) |
+| t_delay | 127.7 ns |
+| (C1 + C2) R + 2 t_delay | 7.7586 us |
+| simulated period | 7.9757 us (+2.80%) |
 | 2 t_delay as a share of the period | 3.20% |
-| f with C1 at +5% and C2 at -5% | 125.400 kHz against 125.394 kHz (+0.005%) |
+| f with C1 at +5% and C2 at -5% | 125.386 kHz against 125.381 kHz (+0.004%) |
 | duty cycle with C1 at +5% and C2 at -5% | 52.39% against 52.50% from C1 / (C1 + C2) |
 
-The 2.79% left over was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.
+The 2.80% left over was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.
 
