@@ -34,7 +34,7 @@ Findings on the plan
      - The slow comparator edge moves 2 t_delay by 0.78% of the period over the supply, and an N = 2 core amplifies mirror error.
      - medium
      - The flip-flop is clocked by the hard edge, the core is cascoded with N = 8, and the search evaluates 1.1, 1.2 and 1.8 V.
-     - Not built yet (elk:bench:supply, pdro:spec:f_supply).
+     - The core bench on the schematic at tt: t_delay moves by 3.1 ns and f by -0.34% from 1.1 to 1.8 V. The block's supply bench is not built yet (elk:bench:supply, pdro:spec:f_supply).
    * - R5
      - CI does not fit in 60 minutes on 2 cores with the planned benches and faults.
      - high
@@ -54,7 +54,7 @@ Findings on the plan
      - A 10% step of C1 alone moves f by 4.7%, so the mismatch check fails a correct design.
      - medium
      - C1 at +5% with C2 at -5%.
-     - Not built yet (elk:check:mismatch).
+     - `make check-decomposition` runs the core with C1 at +5% and C2 at -5% (f moved by +0.004% and the duty cycle was 52.39% against 52.50%). The block's mismatch check is not built yet (elk:check:mismatch).
    * - R9
      - A weak-inversion regulator diode makes R_ON follow R_B, so the PSA trims only 13 to 27 ppm/K, and an ideal gate source overstates the TC of R_ON.
      - medium
@@ -64,7 +64,7 @@ Findings on the plan
      - A 1.2 uA first stage makes 2 t_delay 3 to 4.5% of the period, not 2%.
      - medium
      - A 4.5% budget with a 1.6 uA first stage, and a trim range that covers 50 to 75 ppm/K.
-     - Not built yet (elk:part:core, elk:check:decomposition).
+     - `make check-decomposition`, where 2 t_delay is 3.2% of the period at tt with a 1.6 uA first stage. The trim range is not built yet (elk:part:search).
    * - R11
      - The search simulated 256 codes at every temperature and corner as separate operating points.
      - medium
@@ -129,7 +129,7 @@ These cases were found after the plan was taken up. D1 and D2 come from a second
      - Slewing 0.35 V into 20 to 40 fF at 1.6 uA takes 4 to 9 ns, not the plan's 100 to 150 ns, which matches the 0.1 uA second stage or the input overdrive on the ramp instead. This was reasoned only.
      - low
      - t_delay is to be taken from the core bench and the decomposition check, not from the slew estimate.
-     - Not built yet (elk:part:core, elk:check:decomposition).
+     - `make check-decomposition`, where 2 t_delay is 3.2% of the period at tt with a 1.6 uA first stage. The trim range is not built yet (elk:part:search).
    * - D9
      - Smaller points. The xhigh_po card TC moves a whole xhigh_po resistor by -16.6% from 27 to 100 C (f by +19.9%), where the 13% of the cell guide is for the plan's composite, whose body is about 78% of R. The cell guide's count of squares ignored that two parallel strings need four times the squares of one. Corners with non-nominal resistors and capacitors exist in no kit section. Worst cases do not always fall at the corner that the name suggests.
      - low
