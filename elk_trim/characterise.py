@@ -73,6 +73,19 @@ def code_switches(code):
     return ["g0"] + [f"bit{k}" for k in range(8) if code >> k & 1]
 
 
+def code_pins(code):
+    """Return the D[7] to D[0] nodes of pdro_rcomp for a code, VDD for a one."""
+    code_switches(code)
+    return " ".join("VDD" if code >> k & 1 else "0" for k in range(7, -1, -1))
+
+
+def regulator_lines(sizing):
+    """Return the gate regulator, a diode-connected nfet fed with I_B/2, PTAT, on node VG."""
+    vreg = sizing["vreg"]
+    return [f"XREG VG VG 0 0 {NFET} w={vreg['diode_w_um']} l={vreg['diode_l_um']}",
+            f"BREG 0 VG I = {vreg['current_ua'] * 1e-6:.6g} * (temper + 273.15) / 300.15"]
+
+
 def resistor_items(sizing):
     """Return (item, device, width or None, length, body node) for each resistor."""
     rcomp, candidates = sizing["rcomp"], sizing["candidates"]
@@ -104,7 +117,7 @@ def unit_lines(prefix, drain, switches, units, unit):
 
 
 def deck(sizing, corner, library):
-    psa, vreg = sizing["psa"], sizing["vreg"]
+    psa = sizing["psa"]
     i1 = sizing["operating"]["i1_ua"] * 1e-6
     unit = f"{NFET} w={psa['unit_w_um']} l={psa['l_um']}"
     units = switch_units(sizing)
@@ -124,8 +137,7 @@ def deck(sizing, corner, library):
 
     # Gate regulator at a PTAT I_B/2
     lines.append("* gate regulator, a diode-connected nfet at a PTAT current")
-    lines.append(f"XREG VG VG 0 0 {NFET} w={vreg['diode_w_um']} l={vreg['diode_l_um']}")
-    lines.append(f"BREG 0 VG I = {vreg['current_ua'] * 1e-6:.6g} * (temper + 273.15) / 300.15")
+    lines += regulator_lines(sizing)
     lines.append("")
 
     # R_ON of g0 and of bit 0 at I1

@@ -121,20 +121,16 @@ def decide(code, measured, predicted, factor=FACTOR):
 # Direct sweep of the assembled cell
 
 def deck(sizing, library, netlist):
-    vreg = sizing["vreg"]
     i1 = sizing["operating"]["i1_ua"] * 1e-6
     lines = [f"* pdro_rcomp swept over temperature at {CORNER}",
              f".lib {library} {CORNER}",
              f".include {Path(netlist).resolve()}",
              "VDD VDD 0 1.2",
              "",
-             "* gate regulator, a diode-connected nfet at a PTAT current",
-             f"XREG VG VG 0 0 {characterise.NFET} w={vreg['diode_w_um']} l={vreg['diode_l_um']}",
-             f"BREG 0 VG I = {vreg['current_ua'] * 1e-6:.6g} * (temper + 273.15) / 300.15",
-             ""]
+             "* gate regulator, a diode-connected nfet at a PTAT current"]
+    lines += characterise.regulator_lines(sizing) + [""]
     for code in CODES:
-        bits = " ".join("VDD" if code >> k & 1 else "0" for k in range(7, -1, -1))
-        lines.append(f"X{code} T{code} VG {bits} VDD 0 pdro_rcomp")
+        lines.append(f"X{code} T{code} VG {characterise.code_pins(code)} VDD 0 pdro_rcomp")
         lines.append(f"I{code} 0 T{code} {i1:.6g}")
     lines += ["", ".control",
               f"foreach t {' '.join(str(t) for t in characterise.TEMPERATURES_C)}",

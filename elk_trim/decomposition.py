@@ -5,7 +5,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from elk_trim import kitcard, ngspice
+from elk_trim import characterise, kitcard, ngspice
 from elk_trim import sizing as sizing_file
 
 CORNER = "tt"
@@ -93,17 +93,14 @@ def judge(terms):
 # Runs
 
 def resistance_deck(sizing, library, netlist):
-    vreg = sizing["vreg"]
     i1 = sizing["operating"]["i1_ua"] * 1e-6
-    bits = " ".join("VDD" if CODE >> k & 1 else "0" for k in range(7, -1, -1))
     return "\n".join([
         f"* pdro_rcomp at code {CODE} and I1, gate from the regulator diode",
         f".lib {library} {CORNER}",
         f".include {Path(netlist).resolve()}",
         f"VDD VDD 0 {VDD_V}",
-        f"XREG VG VG 0 0 sky130_fd_pr__nfet_01v8_lvt w={vreg['diode_w_um']} l={vreg['diode_l_um']}",
-        f"BREG 0 VG I = {vreg['current_ua'] * 1e-6:.6g} * (temper + 273.15) / 300.15",
-        f"XR VR VG {bits} VDD 0 pdro_rcomp",
+        *characterise.regulator_lines(sizing),
+        f"XR VR VG {characterise.code_pins(CODE)} VDD 0 pdro_rcomp",
         f"I1 0 VR {i1:.6g}",
         ".control", "op", f"let r_ohm = v(VR) / {i1:.6g}", 'echo "r_ohm = $&r_ohm"',
         ngspice.finish_line(), ".endc", ".end", ""])

@@ -3,9 +3,8 @@
 import re
 from pathlib import Path
 
-from elk_trim import ngspice
+from elk_trim import characterise, ngspice
 from elk_trim import sizing as sizing_file
-from elk_trim import spec as spec_file
 
 CODES = (0, 1, 128, 255)
 TOLERANCE = 0.15
@@ -66,8 +65,7 @@ def instance_lines(sizing):
     current = sizing["operating"]["i1_ua"] * 1e-6
     lines = []
     for code in CODES:
-        bits = " ".join("VDD" if code >> k & 1 else "0" for k in range(7, -1, -1))
-        lines.append(f"X{code} T{code} VG {bits} VDD 0 pdro_rcomp")
+        lines.append(f"X{code} T{code} VG {characterise.code_pins(code)} VDD 0 pdro_rcomp")
         lines.append(f"I{code} 0 T{code} {current:g}")
     return "\n".join(lines)
 
@@ -161,7 +159,7 @@ def table_text(rows, netlist):
 
 def main(netlist=EXTRACTED, table_path=TABLE_PATH):
     sizing = sizing_file.load()
-    library = spec_file.library_path(spec_file.load())
+    library = ngspice.library()
     if not Path(netlist).is_file():
         raise TableError(f"{netlist} does not exist, so run "
                          "'signoff extract signoff/pdro.toml pdro_rcomp' first")
