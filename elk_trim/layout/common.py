@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from elk_trim import netlist
 from elk_trim import sizing as sizing_file
 
 BUILD_DIR = Path("build/layout")
@@ -202,8 +203,8 @@ class Drawing:
         emit("    delete")
         emit("    return $cell")
         emit("}")
-        emit("proc put_device {cell name x y} {")
-        emit("    set instance [getcell $cell child 0 0 parent $x $y]")
+        emit("proc put_device {cell name x y args} {")
+        emit("    set instance [getcell $cell {*}$args child 0 0 parent $x $y]")
         emit("    select cell $instance")
         emit("    identify $name")
         emit("}")
@@ -227,10 +228,12 @@ class Drawing:
         left, bottom, right, top = self.extent
         return "\n".join(self.lines) + "\n", (right - left, top - bottom)
 
-    def place(self, cell, name, x, y):
+    def place(self, cell, name, x, y, orientation=None):
+        """Place a generated cell with its origin at x, y, turned by an optional orientation."""
         if x % GRID_NM or y % GRID_NM:
             raise LayoutError(f"{name} would be placed off the grid at {x}, {y} nm")
-        self.emit(f"put_device ${cell} {name} {x // GRID_NM} {y // GRID_NM}")
+        turn = f" {orientation}" if orientation else ""
+        self.emit(f"put_device ${cell} {name} {x // GRID_NM} {y // GRID_NM}{turn}")
 
 
 def rcfile():
@@ -299,3 +302,15 @@ def make_cell(cell, write, sizing_path, build_dir=BUILD_DIR):
     print(f"layout: wrote {mag} and {gds}")
     print(f"layout: {cell} is {width / 1000:.2f} x {height / 1000:.2f} um, "
           f"{width * height / 1e6:.0f} um2")
+
+
+def rendered(template, sizing):
+    """Return a cell template rendered with this sizing, so that layout and netlist agree."""
+    try:
+        text = Path(template).read_text()
+    except OSError as error:
+        raise LayoutError(f"cannot read {template} ({error.strerror})") from None
+    try:
+        return netlist.render(text, sizing, str(template))
+    except netlist.NetlistError as error:
+        raise LayoutError(str(error)) from None

@@ -5,7 +5,7 @@ from elk_trim import sizing as sizing_file
 from elk_trim.layout.channel import (
     COLUMN, NFET, PFET, Channel, Row, Unit, add_drops, make_devices, mos)
 from elk_trim.layout.common import (
-    BUILD_DIR, Drawing, LayoutError, make_cell, nanometres, write_script)
+    BUILD_DIR, Drawing, LayoutError, make_cell, nanometres, rendered, write_script)
 
 CELL = "pdro_ff"
 TEMPLATE = netlist.TEMPLATE_DIR / f"{CELL}.spice"
@@ -49,14 +49,7 @@ class Device:
 
 def devices(sizing):
     """The template's transistors with the sizes of this sizing."""
-    try:
-        template = TEMPLATE.read_text()
-    except OSError as error:
-        raise LayoutError(f"cannot read {TEMPLATE} ({error.strerror})") from None
-    try:
-        text = netlist.render(template, sizing, str(TEMPLATE))
-    except netlist.NetlistError as error:
-        raise LayoutError(str(error)) from None
+    text = rendered(TEMPLATE, sizing)
     return [Device(line) for line in text.splitlines() if line.startswith("X")]
 
 
