@@ -11,17 +11,19 @@ BI2 VDD VC I = 0.5u * (1 - exp(-max(v(VDD, VC), 0) / 0.03))
 * comparator bias, 0.1 uA drawn from its diode
 BIB IB 0 I = 0.1u * (1 - exp(-max(v(IB), 0) / 0.03))
 
-* PSA gate from a diode-connected nfet at a PTAT 0.125 uA, code 128
+* PSA gate from a diode-connected nfet at a PTAT 0.25 uA, code 128
 XREG VG VG 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17
-BREG 0 VG I = 0.125u * (temper + 273.15) / 300.15
+BREG 0 VG I = 0.25u * (temper + 273.15) / 300.15
 XR VR VG VDD 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
 
 * the core
 XCORE VC VR IB RST CLK VDD 0 pdro_core
 
-* Gear, a 1 ns step limit and a tight truncation error keep ngspice from stepping over the
-* flip-flop's edges, which otherwise leaves its latches in states the circuit never reaches
-.options method=gear trtol=1
+* Gear, a 1 ns step limit, a tight truncation error and reltol=1e-4 keep ngspice from stepping
+* over the flip-flop's edges. With the default reltol one 1 ns step across the Schmitt trigger's
+* switching put all four latch nodes at mid-rail and the flip-flop toggled twice.
+* klu selects ngspice's faster sparse solver, about 12% here, with the same periods
+.options method=gear trtol=1 reltol=1e-4 klu
 .save v(VDD) v(CLK) v(VC) v(VR) v(xcore.ph1) v(xcore.ph2)
 .tran 1n 65u 0 1n
 

@@ -80,7 +80,7 @@ def code_pins(code):
 
 
 def regulator_lines(sizing):
-    """Return the gate regulator, a diode-connected nfet fed with I_B/2, PTAT, on node VG."""
+    """Return the gate regulator, a diode-connected nfet fed with I_B, PTAT, on node VG."""
     vreg = sizing["vreg"]
     return [f"XREG VG VG 0 0 {NFET} w={vreg['diode_w_um']} l={vreg['diode_l_um']}",
             f"BREG 0 VG I = {vreg['current_ua'] * 1e-6:.6g} * (temper + 273.15) / 300.15"]
@@ -135,7 +135,7 @@ def deck(sizing, corner, library):
         lines.append(f"I{node} 0 {node} {i1:.6g}")
     lines.append("")
 
-    # Gate regulator at a PTAT I_B/2
+    # Gate regulator at a PTAT I_B
     lines.append("* gate regulator, a diode-connected nfet at a PTAT current")
     lines += regulator_lines(sizing)
     lines.append("")

@@ -12,7 +12,7 @@ Each corner runs in its own folder under build/characterise/, with one ngspice t
 | res_xhigh_po_0p35 | 40 um | 0.5 uA, body at VSS |
 | res_generic_nd | 1 x 40 um | 0.5 uA, body at VSS |
 | res_generic_pd | 1 x 40 um | 0.5 uA, n-well at 1.2 V |
-| gate regulator | nfet_01v8_lvt 0.42/17 um, diode-connected | PTAT current, 0.125 uA at 27 C (I_B/2) |
+| gate regulator | nfet_01v8_lvt 0.42/17 um, diode-connected | PTAT current, 0.25 uA at 27 C (I_B, one mirror unit) |
 | g0 and bit 0 switches | one unit of nfet_01v8_lvt 0.42/0.5 um each | drain current 0.5 uA, gate at VG |
 | every switch | its units, as in pdro_rcomp | drain held at 0.03 to 100 mV, gate at VG |
 | codes 1, 128 and 255 | their switches in parallel | drain current 0.5 uA, gate at VG |
@@ -31,13 +31,13 @@ The table follows the form of Table II of the reference brief (Section II, Circu
 | res_xhigh_po_0p35, 40 um | every corner | 294.8 kOhm | -0.4 | -0.01 |
 | res_generic_nd, 1 x 40 um | tt, sf, fs | 4.72 kOhm | 1422.0 | 0.65 |
 | res_generic_pd, 1 x 40 um | tt, sf, fs | 7.94 kOhm | 1371.3 | 1.40 |
-| R_ON of one switch unit | tt | 37.58 kOhm | -1862.6 | 11.5 |
-| | ss | 40.85 kOhm | -1934.3 | 12.2 |
-| | ff | 34.42 kOhm | -1684.4 | 10.3 |
-| | sf | 32.97 kOhm | -1048.5 | 6.9 |
-| | fs | 43.65 kOhm | -2962.5 | 18.9 |
-| VG | tt | 0.659 V | 227 | 0.84 |
-| | ss, ff | 0.700 V, 0.621 V | 303, 158 | 0.83, 0.86 |
+| R_ON of one switch unit | tt | 22.04 kOhm | -740.0 | 5.8 |
+| | ss | 23.94 kOhm | -714.2 | 5.8 |
+| | ff | 20.33 kOhm | -699.7 | 5.4 |
+| | sf | 20.31 kOhm | -301.7 | 3.7 |
+| | fs | 24.10 kOhm | -1271.9 | 8.5 |
+| VG | tt | 0.754 V | 694 | 0.93 |
+| | ss, ff | 0.801 V, 0.711 V | 771, 626 | 0.94, 0.92 |
 
 The resistors move with the corner only through their own parameters. The basic corners of the kit keep the resistor sheet values nominal, and ss and ff change the polysilicon width.
 
@@ -58,17 +58,17 @@ res_generic_pd does not vary smoothly in ngspice. At tt its value is 7,489.85 Oh
 
 ## R_ON against equation (5)
 
-Equation (5) of the reference brief (Section II, Circuit Implementation) gives R_ON = 1 / sqrt(I_B mu_n C_ox (W/L)_SW^2 / (W/L)_B) for a switch whose gate comes from a diode at I_B/2. mu_n C_ox is read from the model bin that holds the switch (u0 with its length and width terms, and C_ox from toxe), and I_B is 0.25 uA.
+Equation (5) of the reference brief (Section II, Circuit Implementation) gives R_ON = 1 / sqrt(I_B mu_n C_ox (W/L)_SW^2 / (W/L)_B) for a switch whose gate comes from a diode at I_B/2. mu_n C_ox is read from the model bin that holds the switch (u0 with its length and width terms, and C_ox from toxe). The diode here carries the whole of I_B, 0.25 uA, so the current in the equation is twice the diode's current, 0.5 uA.
 
 | Corner | Simulated (kOhm) | Equation (5) (kOhm) | Error | VG - Vth of the diode (mV) | VG - Vth of the switch (mV) |
 |---|---:|---:|---:|---:|---:|
-| tt | 37.58 | 24.14 | +55.7% | 218.1 | 150.1 |
-| ss | 40.85 | 23.54 | +73.6% | 233.6 | 160.3 |
-| ff | 34.42 | 24.66 | +39.6% | 205.2 | 143.9 |
-| sf | 32.97 | 24.14 | +36.6% | 217.9 | 168.6 |
-| fs | 43.65 | 24.14 | +80.8% | 218.4 | 131.7 |
+| tt | 22.04 | 17.07 | +29.1% | 313.4 | 245.4 |
+| ss | 23.94 | 16.64 | +43.8% | 335.3 | 262.0 |
+| ff | 20.33 | 17.44 | +16.6% | 295.3 | 233.9 |
+| sf | 20.31 | 17.07 | +19.0% | 312.8 | 263.5 |
+| fs | 24.10 | 17.07 | +41.2% | 314.3 | 227.6 |
 
-The error is beyond 20% at every corner. Equation (5) assumes that the switch and the diode have the same threshold, so that the switch's overdrive equals the diode's. The 0.5 um switch has a threshold 49 to 87 mV above the 17 um diode's, so its overdrive is only 60 to 77% of the diode's, and R_ON rises by the inverse of that ratio (1.45 times at tt, 1.66 times at fs). The rest of the error comes from the square law, which the diode follows only roughly, and from the mobility of the short device. The tool therefore sizes with the simulated R_ON, and uses equation (5) only as a first estimate. A longer switch would follow equation (5) more closely, with a positive TC, as the plan states.
+The error is beyond 20% at tt, ss and fs, and 17% and 19% at ff and sf. Equation (5) assumes that the switch and the diode have the same threshold, so that the switch's overdrive equals the diode's. The 0.5 um switch has a threshold 49 to 87 mV above the 17 um diode's, so its overdrive is only 72 to 84% of the diode's, and R_ON rises by the inverse of that ratio (1.28 times at tt, 1.38 times at fs). The rest of the error comes from the square law, which the diode follows only roughly, and from the mobility of the short device. The tool therefore sizes with the simulated R_ON, and uses equation (5) only as a first estimate. A longer switch would follow equation (5) more closely, with a positive TC, as the plan states.
 
 ## Codes by summation
 

@@ -39,42 +39,42 @@ The weak-inversion load has the input pair's gm/Id, so its threshold mismatch co
 
 ## Core bench
 
-benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.125 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from the CLK edges and switch gates of four whole periods after the first one. A measurement that finds too few edges, or four periods that differ by more than 1%, prints no figure. The bench uses Gear integration and a 1 ns step limit, because with larger steps ngspice was seen to leave the flip-flop in states that the circuit does not reach.
+benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.25 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from the CLK edges and switch gates of four whole periods after the first one. A measurement that finds too few edges, or four periods that differ by more than 1%, prints no figure. The bench uses Gear integration, a 1 ns step limit, trtol = 1 and reltol = 1e-4, because with larger steps ngspice was seen to leave the flip-flop in states that the circuit does not reach.
 
-These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at each corner named, on the schematic.
+These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at each corner named, with `--at` setting the supply and temperature of each row, on the schematic.
 
 | Corner | VDD (V) | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | Phase gap (ns) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt, 27 C | 1.1 | 125.60 | 7.9619 | 50.01 | 128.8 | 4.30 |
-| tt, 27 C | 1.2 | 125.38 | 7.9757 | 50.01 | 127.7 | 3.54 |
-| tt, 27 C | 1.8 | 125.17 | 7.9893 | 50.01 | 125.7 | 1.75 |
-| ss_cold at 27 C | 1.2 | 102.20 | 9.7846 | 50.01 | 135.6 | 4.71 |
-| ff_hot at 27 C | 1.2 | 159.69 | 6.2622 | 50.01 | 117.9 | 2.83 |
-| sf, 27 C | 1.2 | 125.26 | 7.9832 | 50.01 | 130.4 | 4.73 |
-| fs, 27 C | 1.2 | 127.36 | 7.8520 | 50.01 | 106.4 | 2.89 |
+| tt, 27 C | 1.1 | 125.61 | 7.9612 | 50.01 | 129.1 | 4.27 |
+| tt, 27 C | 1.2 | 125.39 | 7.9750 | 50.01 | 128.1 | 3.52 |
+| tt, 27 C | 1.8 | 125.19 | 7.9880 | 50.01 | 125.7 | 1.74 |
+| ss_cold at 27 C | 1.2 | 102.21 | 9.7836 | 50.01 | 136.0 | 4.69 |
+| ff_hot at 27 C | 1.2 | 159.71 | 6.2615 | 50.01 | 118.2 | 2.79 |
+| sf, 27 C | 1.2 | 125.27 | 7.9828 | 50.01 | 130.7 | 4.72 |
+| fs, 27 C | 1.2 | 127.38 | 7.8507 | 50.01 | 106.7 | 2.85 |
 
-At tt and 1.2 V, 2 t_delay is 255 ns, 3.2% of the period, inside the plan's 4.5%. From 1.1 to 1.8 V, t_delay moves by 3.1 ns and f by -0.34%. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+At tt and 1.2 V, 2 t_delay is 256 ns, 3.2% of the period, inside the plan's 4.5%. From 1.1 to 1.8 V, t_delay moves by 3.4 ns and f by -0.33%. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
 
-The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by -18% and +27%. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
+The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by -18.5% and +27.4% against tt at 1.2 V. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
 
-With ngspice's default truncation error (trtol = 7) the same circuit toggled twice at one crossing at ff_hot, and nodes of the flip-flop swung 0.3 V outside the rails, which no CMOS gate can drive. With trtol = 1 the run is clean and tt moves by only 0.01 kHz, so the bench keeps trtol = 1. A run whose four periods differ by more than 1% still prints no figure.
+With ngspice's default truncation error (trtol = 7) the same circuit toggled twice at one crossing at ff_hot, and nodes of the flip-flop swung 0.3 V outside the rails, which no CMOS gate can drive. With trtol = 1 the run is clean and tt moves by only 0.01 kHz, so the bench keeps trtol = 1. Once the regulator ran at 0.25 uA, the default reltol let one 1 ns step land the flip-flop's latch at mid-rail near 31.55 us at tt and 1.2 V, and it toggled twice, so the bench also keeps reltol = 1e-4 (design review B2). The table above is from runs with both settings. A run whose four periods differ by more than 1% still prints no figure.
 
 ## Decomposition check
 
 `make check-decomposition` measures each term of the period on the schematic at tt, 27 C and 1.2 V: C1 and C2 from the netlist by the kit's capacitor equation, R between VR and VSS at 0.5 uA by a DC run, t_delay and the period from the core bench. It passes when the simulated period is within 5% of (C1 + C2) R + 2 t_delay. The same command runs the core again with C1 at +5% and C2 at -5%, and passes when f stays within 0.2% and the duty cycle within 1% of C1 / (C1 + C2).
 
-From `make check-decomposition` on the start sizes:
+From `make check-decomposition` on the start sizes, with the regulator at 0.25 uA:
 
 | Term | Value |
 |---|---:|
 | C1 | 6.3394 pF |
 | C2 | 6.3394 pF |
-| R at code 128 | 591.79 kOhm |
-| t_delay | 127.7 ns |
-| (C1 + C2) R + 2 t_delay | 7.7586 us |
-| simulated period | 7.9757 us (+2.80%) |
-| 2 t_delay as a share of the period | 3.20% |
-| f with C1 at +5% and C2 at -5% | 125.386 kHz against 125.381 kHz (+0.004%) |
+| R at code 128 | 591.68 kOhm |
+| t_delay | 128.1 ns |
+| (C1 + C2) R + 2 t_delay | 7.7580 us |
+| simulated period | 7.9750 us (+2.80%) |
+| 2 t_delay as a share of the period | 3.21% |
+| f with C1 at +5% and C2 at -5% | 125.398 kHz against 125.391 kHz (+0.006%) |
 | duty cycle with C1 at +5% and C2 at -5% | 52.39% against 52.50% from C1 / (C1 + C2) |
 
 The 2.80% left over was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.

@@ -11,14 +11,14 @@ and the composite resistance is R = R_main + R_series + R_ON. Each switch is bui
 | Port | Direction | Function |
 |---|---|---|
 | RTOP | inout | top of the composite resistor, the V_R node |
-| VG | input | regulated switch gate voltage, about 0.66 V at tt and 27 C |
+| VG | input | regulated switch gate voltage, about 0.75 V at tt and 27 C (`make characterise`) |
 | D[7:0] | input | trim code at VDD level, D[7] is the most significant bit |
 | VDD | supply | first inverter of each gate driver, and the drivers' n-well |
 | VSS | ground | switch sources, resistor bodies and guard ring |
 
 D[k] high puts VG on the gate of bit k, and D[k] low puts VSS on it. Each gate driver is two inverters. The first runs from VDD and the second from VG, so that the switch gate sees VG or VSS, never VDD, and R_ON does not follow the supply.
 
-VG comes from a diode-connected nfet at about 0.125 uA, so every nA that the cell draws from VG moves the gate voltage and R_ON. An off pfet in the second inverter has VDD - VG on its gate, not zero, and all driver devices are 1 um long to keep their leakage down. The rcomp_vg bench holds VG at 0.7 V and prints the current between the cell and VG at codes 0 and 255, from -20 to 100 C at 1.1 and 1.8 V at every corner. The cell's own rows in signoff/pdro.toml hold it under 1 nA. In the full sign-off run the largest value was 0.17 nA, at sf, 100 C and 1.1 V with code 255, where the off nfets of the second inverters leak.
+VG comes from a diode-connected nfet at about 0.25 uA, so every nA that the cell draws from VG moves the gate voltage and R_ON. An off pfet in the second inverter has VDD - VG on its gate, not zero, and all driver devices are 1 um long to keep their leakage down. The rcomp_vg bench holds VG at 0.7 V and prints the current between the cell and VG at codes 0 and 255, from -20 to 100 C at 1.1 and 1.8 V at every corner. The cell's own rows in signoff/pdro.toml hold it under 1 nA. In the full sign-off run the largest value was 0.17 nA, at sf, 100 C and 1.1 V with code 255, where the off nfets of the second inverters leak.
 
 ## Devices
 
@@ -54,9 +54,9 @@ The plan builds the main section from res_xhigh_po_0p35. That resistor's body is
 
 The main and series sections are therefore built from res_high_po_0p35, whose body TC ngspice applies. The same bench gives +529 ppm/K for the cell with the res_high_po_0p35 body. Its mismatch coefficient in the kit is 2.06% um against 4.64% um for xhigh_po, and the two strings hold about 730 um2 of body, so R itself contributes well under 0.1% to the sigma of f. The price is area. At 325 Ohm/sq each string of 26 segments of 40 um is about 1.06 MOhm (the model narrows the 0.35 um width and adds a head to every segment), and the two strings in parallel with the 62 kOhm series section make the 592 kOhm at code 255. The strings hold 2,080 um of poly.
 
-The +529 ppm/K must then be cancelled by the PSA. Short lvt switches (L = 0.5 um) have a strongly negative TC of R_ON, so the plan's mechanism is kept and its sign is used the other way round. Device characterisation will give the figure at each corner with the gate from the regulator's diode at a PTAT current. Cancelling needs an R_ON share of R of about 20% at the chosen code.
+The +529 ppm/K must then be cancelled by the PSA. Short lvt switches (L = 0.5 um) have a strongly negative TC of R_ON, so the plan's mechanism is kept and its sign is used the other way round. Device characterisation gives the figure at each corner with the gate from the regulator's diode at a PTAT current. With the unit's TC at tt from that characterisation (`make characterise`), cancelling needs an R_ON share of R of about 40% at the chosen code.
 
-The plan supplies both inverters of each gate driver from VG. Their off devices then leak into the regulator's diode, and with both inverters on VG and 0.35 um pfets the rcomp_vg bench (`signoff sim signoff/pdro.toml rcomp_vg --schematic --corner fs`) found 1.5 uA drawn from a stiff 0.7 V VG at 100 C and 1.1 V at code 0, about ten times the regulator's own current. The first inverter now runs from VDD, and the devices are 1 um long, which brings the worst case to 0.17 nA.
+The plan supplies both inverters of each gate driver from VG. Their off devices then leak into the regulator's diode, and with both inverters on VG and 0.35 um pfets the rcomp_vg bench (`signoff sim signoff/pdro.toml rcomp_vg --schematic --corner fs`) found 1.5 uA drawn from a stiff 0.7 V VG at 100 C and 1.1 V at code 0, about five times the regulator's own current at 100 C (0.31 uA). The first inverter now runs from VDD, and the devices are 1 um long, which brings the worst case to 0.17 nA.
 
 Each switch is written as repeated unit instances, not as one device with fingers. The kit's nfet_01v8_lvt at L = 0.5 um stops with "Pclm negative" in ngspice for nf of 4 or more, and repeated units also make every code an exact multiple of one characterised conductance.
 
