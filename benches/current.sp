@@ -1,0 +1,75 @@
+* pdro average supply current at the default code
+
+* default code from the sizing file, clamped to 0 to 255
+.include $ROOT/build/netlist/pdro_code.spice
+.param code_clamped = {min(max(code, 0), 255)}
+.param d7 = {floor(code_clamped / 128) - 2 * floor(code_clamped / 256)}
+.param d6 = {floor(code_clamped / 64) - 2 * floor(code_clamped / 128)}
+.param d5 = {floor(code_clamped / 32) - 2 * floor(code_clamped / 64)}
+.param d4 = {floor(code_clamped / 16) - 2 * floor(code_clamped / 32)}
+.param d3 = {floor(code_clamped / 8) - 2 * floor(code_clamped / 16)}
+.param d2 = {floor(code_clamped / 4) - 2 * floor(code_clamped / 8)}
+.param d1 = {floor(code_clamped / 2) - 2 * floor(code_clamped / 4)}
+.param d0 = {code_clamped - 2 * floor(code_clamped / 2)}
+
+* supply ramp from 0 V, then a start pulse that ends at 8.01 us
+VDD VDD 0 PWL(0 0 5u {vdd})
+VST ST_UP 0 PWL(0 0 6u 0 6.01u {vdd} 8u {vdd} 8.01u 0)
+VD7 D7 0 PWL(0 0 5u {vdd * d7})
+VD6 D6 0 PWL(0 0 5u {vdd * d6})
+VD5 D5 0 PWL(0 0 5u {vdd * d5})
+VD4 D4 0 PWL(0 0 5u {vdd * d4})
+VD3 D3 0 PWL(0 0 5u {vdd * d3})
+VD2 D2 0 PWL(0 0 5u {vdd * d2})
+VD1 D1 0 PWL(0 0 5u {vdd * d1})
+VD0 D0 0 PWL(0 0 5u {vdd * d0})
+
+XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro
+
+* Gear, a 1 ns step limit, trtol=1 and reltol=1e-4 keep ngspice from stepping over the
+* flip-flop's edges. Looser settings let one step put the latch at mid-rail, so that it toggled
+* twice at one crossing.
+* klu selects ngspice's faster sparse solver, about 12% here, with the same periods
+.options method=gear trtol=1 reltol=1e-4 klu
+.save v(VDD) v(CLK) i(VDD)
+.tran 1n 600u 0 1n
+
+.control
+* run in 10 us steps until the ninth CLK rise after the start pulse, at most 600 us
+stop when time > 20u
+run
+let t_stop = 20u
+let edge = -1
+while t_stop < 600u
+  let edge = -1
+  meas tran edge when v(CLK)=0.5 rise=9 td=8.01u
+  if edge > 0
+    if edge + 2u > t_stop
+      let t_stop = edge + 2u
+      delete all
+      stop when time > $&t_stop
+      resume
+    end
+    break
+  end
+  let t_stop = t_stop + 10u
+  delete all
+  stop when time > $&t_stop
+  resume
+end
+let half = v(VDD) / 2
+
+* four whole periods after the first four, which settle the bias and V_R
+let r5 = -1
+let r9 = -1
+meas tran r5 when v(CLK)=half rise=5 td=8.01u
+meas tran r9 when v(CLK)=half rise=9 td=8.01u
+if r5 > 0 & r9 > 0
+  meas tran supply avg i(VDD) from=$&r5 to=$&r9
+  let idd_ua = -1e6 * supply
+  echo "idd_ua = $&idd_ua"
+else
+  echo "current: fewer than four whole periods after start-up, so no figure is printed"
+end
+.endc
+.end
