@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 ELK := $(PYTHON) -m elk_trim
 CONFIG := signoff/pdro.toml
 
-.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition unit test clean
+.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes unit test clean
 
 all: netlist layout signoff
 
@@ -55,11 +55,14 @@ check-composite: netlist
 check-decomposition: netlist
 	$(ELK) check-decomposition
 
+check-modes: netlist
+	$(ELK) check-modes
+
 # Tests
 unit: setup
 	$(PYTHON) -m pytest tests
 
-test: unit characterise-check check-composite check-decomposition all rcomp-table
+test: unit characterise-check check-composite check-decomposition check-modes all rcomp-table
 
 clean:
 	rm -rf build

@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from elk_trim import (characterise, composite, decomposition, netlist, ngspice, rcomp_table,
-                      sizing, spec)
+from elk_trim import (characterise, composite, decomposition, modes, netlist, ngspice,
+                      rcomp_table, sizing, spec)
 from elk_trim.layout import LayoutError
 
 
@@ -23,6 +23,7 @@ COMMANDS = {
                         composite.main),
     "check-decomposition": ("check the period of pdro_core against (C1 + C2) R + 2 t_delay",
                             decomposition.main),
+    "check-modes": ("run the block through every ST_UP mode at tt and ff_hot", modes.main),
     "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
                     rcomp_table.main),
 }
@@ -40,7 +41,8 @@ def main(argv=None):
     except (spec.SpecError, sizing.SizingError, netlist.NetlistError,
             rcomp_table.TableError,
             characterise.CharacteriseError, ngspice.SimulationError,
-            composite.CompositeError, decomposition.DecompositionError, LayoutError) as error:
+            composite.CompositeError, decomposition.DecompositionError, modes.ModesError,
+            LayoutError) as error:
         print(f"elk-trim {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
