@@ -19,7 +19,7 @@ Findings on the plan
      - The bias core has a running DC solution in which the open charging capacitor sits far above V_R, so the flip-flop never toggles, and ST_UP cannot clear it.
      - high
      - ST_UP resets the flip-flop and discharges both capacitors. Every bench ramps VDD and then pulses ST_UP.
-     - Not built yet (elk:check:modes, elk:bench:startup).
+     - `make check-modes` at tt and ff_hot (ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one pulse), and the startup bench at every corner.
    * - R2
      - A planted tc2 sign flip is missed if the composite check fits with the same patched code or reads the committed characterisation.
      - high
@@ -29,7 +29,7 @@ Findings on the plan
      - A bench passes on a stopped oscillator through an empty window, a dropped measure, a wrapped code or a zero error.
      - high
      - Figures only from at least 4 whole periods, failed measures print nothing, codes are clamped, f is printed at every corner.
-     - Not built yet (pdro:spec:f_corners, elk:bench:tempco).
+     - The block's period, current and startup benches print a figure only from 4 whole periods (6 in the start-up window), print none from a failed measure, and clamp the code. tests/test_benches.py runs each on a stand-in that is stopped, that stops early or whose periods differ by just over 1%, and with codes 300 and -5. The f_corners row prints f at every corner. The tempco bench is not written yet (elk:bench:tempco).
    * - R4
      - The slow comparator edge moves 2 t_delay by 0.78% of the period over the supply, and an N = 2 core amplifies mirror error.
      - medium
@@ -54,7 +54,7 @@ Findings on the plan
      - A 10% step of C1 alone moves f by 4.7%, so the mismatch check fails a correct design.
      - medium
      - C1 at +5% with C2 at -5%.
-     - `make check-decomposition` runs the core with C1 at +5% and C2 at -5% (f moved by +0.004% and the duty cycle was 52.39% against 52.50%). The block's mismatch check is not built yet (elk:check:mismatch).
+     - `make check-decomposition` runs the core with C1 at +5% and C2 at -5% (f moved by +0.006% and the duty cycle was 52.39% against 52.50%). The block's mismatch check is not built yet (elk:check:mismatch).
    * - R9
      - A weak-inversion regulator diode makes R_ON follow R_B, so the PSA trims only 13 to 27 ppm/K, and an ideal gate source overstates the TC of R_ON.
      - medium
@@ -74,7 +74,7 @@ Findings on the plan
      - Leakage at 100 C can lift a floating capacitor above V_R before ST_UP, which is the dead state of R1.
      - medium
      - Covered by the reset on ST_UP.
-     - Not built yet (elk:check:modes).
+     - `make check-modes` at ff_hot, in its cases with ST_UP never given and with C1 and C2 precharged to VDD before the pulse.
 
 Findings on the design
 ----------------------
@@ -123,8 +123,8 @@ These cases were found after the plan was taken up. D1 and D2 come from a second
    * - D7
      - A 500 um2 mirror device at 0.2 to 0.3 V of overdrive needs W/L of about 10/50 um, and ngspice finds no pfet_01v8_lvt model beyond L = 20 um.
      - low
-     - Each mirror device is to be a series stack of devices no longer than 20 um, and the netlist writer is to refuse a length outside the model's range.
-     - Not built yet (elk:part:bias).
+     - Each mirror device is a series stack of devices no longer than 20 um, and the netlist writer refuses a longer lvt device.
+     - pdro_bias, whose mirror units are four 7/9 um pfets in series, and a test of the netlist writer at 20 and 20.01 um.
    * - D8
      - Slewing 0.35 V into 20 to 40 fF at 1.6 uA takes 4 to 9 ns, not the plan's 100 to 150 ns, which matches the 0.1 uA second stage or the input overdrive on the ramp instead. This was reasoned only.
      - low
@@ -140,3 +140,103 @@ These cases were found after the plan was taken up. D1 and D2 come from a second
      - medium
      - None yet. The trim structure of D5 must also keep the code monotonic under mismatch (for example thermometer-coded upper bits), and the search is to check the neighbours of the code that it finds.
      - elk:part:search and elk:bench:tempco.
+
+Findings on the block in schematic
+----------------------------------
+
+These cases were found while the bias cell, the regulator feed and the start-up circuit were designed and the block was first run as a whole. The figures come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A strong-inversion pfet diode in the bias core, as the plan implied by mirroring I1 and I2 from the core's pfet gate, sits on the R_B side of the beta multiplier. At ss, -20 C and 1.1 V its V_SG at 0.5 uA and an overdrive of about 0.25 V is 0.93 V (a probe deck of one 10/50 um stack), which leaves 0.17 V for M2, its cascode and the 54 mV across R_B.
+     - high
+     - The core's pfets run in moderate inversion on their own gate, and an nfet copy of I_B feeds a separate strong-inversion reference unit that drives the mirror set. The branch adds 0.25 uA to the budget.
+     - The current_split bench at tt (3.74 uA in all), and the period, current and start-up benches at every corner on the schematic (doc/block.md).
+   * - B2
+     - With ngspice's default reltol and a 1 ns step limit, one step across the switching of the flip-flop's Schmitt trigger left all four latch nodes at mid-rail and the flip-flop toggled twice at one crossing: the core bench at tt, 27 C and 1.2 V near 31.55 us once the regulator ran at 0.25 uA, and the block at ff_hot near 212 us, where the start-up figure read 214 us instead of 11.4 us. The flip-flop alone, driven with the comparator's waveform, toggled once at step limits of 1, 0.2 and 0.05 ns, so this is the simulator, not a hold hazard.
+     - high
+     - Every transient bench of the core and the block runs with reltol = 1e-4 as well as Gear, trtol = 1 and a 1 ns step limit. The periods agreed with a 0.5 ns step limit within 0.004% at tt. A step limit of 2 ns with newtrunc still failed at ff_hot.
+     - The core bench, `make check-decomposition`, and the block's benches at every corner. The question of a real hold hazard at fast corners stays with the core repairs.
+   * - B3
+     - I_B is 0.251 uA at tt and 27 C against 0.209 uA from equation (9), 20% above it, because M1 and M2 run near an inversion coefficient of 0.2 and not in weak inversion.
+     - low
+     - R_B is sized from the simulation, and the guide states the difference. Wider M1 and M2 units would move I_B towards equation (9) at the cost of area.
+     - The current_split bench at -20, 27 and 100 C (doc/block.md).
+   * - B4
+     - The comparator's bias sink, 0.4 of M1 by width, gives 0.082 uA instead of 0.1 uA, so the first stage runs at 1.32 uA instead of the plan's 1.6 uA. 2 t_delay is 3.6% of the period at tt, still inside the plan's 4.5%.
+     - low
+     - None yet. The sink's width is to be set from simulation with the comparator's repairs.
+     - The current_split bench at tt, and the period bench's t_delay at every corner.
+   * - B5
+     - While ST_UP is high the kick nfets pull PBC and PC close to VSS, so every mirror is overdriven: at ff_hot NB rose to 0.548 V against 0.331 V when running, V_R climbed to 1.66 V and I2 stayed far above 0.5 uA for about 0.4 us after the pulse. With ST_UP given while running at ff_hot, the first CLK rise came 0.120 of a period after the pulse, where the check asks 0.3 to 0.7 for the modes table's "about one half period". After every pulse the first rise comes at 0.26 to 0.33 of a period at tt and 0.11 to 0.13 at ff_hot, and C2, not C1, charges first, since the reset leaves Q low.
+     - medium
+     - None yet. A kick whose current is limited to about I_B, or one that acts only while the bias is off, is to be designed. The periods from the fifth rise on are not affected.
+     - `make check-modes`, which prints the ff_hot case as a listed miss and fails once it passes, and elk:check:modes in signoff/pending.
+   * - B6
+     - With ST_UP never given, the bias stays at rest at tt but starts by itself from leakage at ff_hot (NB 0.331 V by about 27 us). CLK then rises once and the core settles in the dead state of R1 (V_C at the rail, V_R at 0.364 V), which the modes table allows.
+     - low
+     - None needed, because the system must give ST_UP once VDD is up, and the cases with one pulse after C1 and C2 were precharged to VDD recover at both corners.
+     - `make check-modes` (never given, and precharged, at tt and ff_hot).
+
+Review of the bias cell, regulator feed and start-up
+----------------------------------------------------
+
+One fresh reviewer had only the specification table and the plan with the change above (the separate reference of B1), read the rendered netlists, and worked cases with probe decks on kit devices at the block's own operating point, except where a row says that a feed was emulated. Its decks were not kept in the repository, so their figures are quoted as the review gave them. It also checked, without a failing case: I1 and I2 headroom at 1.1 V at every corner from -20 to 100 C (at least 115 mV of margin in the stacks and 181 mV in the cascodes), I1/I2 against the supply (within 14 ppm), the sigma of I1/I2 over 160 samples (0.43% against the plan's 0.41%), the start-up of the bias in 30 corner, temperature and supply cases and from 36 random initial states, no second non-zero operating point, and the kick nfets' leakage at 100 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - I_B, and with it the VGA feed, is PTAT less the TC of R_B and less steep still from the moderate inversion of M1 and M2: at tt it is -8.1% and +14.7% from 27 C at -20 and 100 C, where an ideal PTAT source gives -15.7% and +24.3%. VG then rises only 37 mV from -20 to 100 C instead of 65 mV, and the span of the switch array, R(code 0) less R(code 255) in the block, has a TC of +420 ppm/K at tt (-137 to +775 over the corners) where the ideal PTAT feed of the characterisation gives -693 ppm/K. With the start-size array no code can then cancel the body's TC, so f_temperature cannot be met as the array stands.
+     - high
+     - None yet in the cells. The characterisation, the composite check and the search must take the VGA feed from pdro_bias instead of an ideal PTAT source, and the trim structure of the composite resistor is to be rebuilt and sized for that feed. Wider M1 and M2 alone were not enough in the reviewer's what-if (+258 ppm/K at tt).
+     - pdro:spec:f_temperature and elk:part:search, whose reasons name this row.
+   * - F2
+     - 160 mismatch samples of the bias cell at tt, 27 C and 1.2 V gave a sigma of 6.2% for I_B, 7.3% for the VGA feed and 12.0 mV for VG. The core's 10/4 um pfets (40 um2) carry most of it, since the mirror set copies M1's current, which moves 1.5 times a pfet mirror error. With the plan's sensitivity of R to VG (-0.05 to -0.10% per mV) that is 0.6 to 1.2% of f, against the budget's 0.25%. With the start-size array R's sigma is only 0.086%, so it does not show yet.
+     - medium
+     - None yet. Larger core devices (the reviewer's what-if with 30/12 um pfets and 20/8 um nfets gave 1.9% and 4.5 mV at the same I_B with positive headroom) are to be chosen with the rebuilt trim structure, and the Pelgrom estimate of the search is to carry this path.
+     - elk:part:search and the f_sigma row, once the mismatch bench runs the block (elk:bench:mismatch_mc).
+   * - F3
+     - The VGA feed's cascode is out of saturation at 1.1 V in 12 of 15 corner and temperature cases (worst at fs, 100 C), because only 0.28 to 0.40 V is left between VDD and VG. At 27 C, VG moves 0.9 to 1.7 mV over 1.1 to 1.8 V, which is 0.05 to 0.17% of f with the plan's sensitivity against a share of 0.05%. In the present block R moves at most 0.03%.
+     - medium
+     - None yet. The regulator's level and the feed's headroom are to be set with the rebuilt trim structure, whose VGA diode and current change.
+     - pdro:spec:f_supply, once the supply bench runs (elk:bench:supply).
+   * - F4
+     - The comparator's bias is 82 nA at tt, and 65 to 113 nA over the corners at 1.1 V, instead of 0.1 uA. The reviewer put it down to the narrow-width effect of the 4 um sink, which the cascode gate branches (140 and 109 nA instead of 125 nA) show too. The same as B4.
+     - low
+     - As B4.
+     - As B4.
+   * - F5
+     - With ST_UP low, the off pfet of the reset buffer's second inverter, 0.42/0.35 um, leaked 2.4 nA at tt, 140 nA at fs, 27 C and 0.72 uA at fs, 100 C, 1.8 V, so pdro_startup did draw static current.
+     - low
+     - The buffer's four devices are 1 um long. A DC run of the cell with ST_UP low then gave 7 pA at tt, 0.52 nA at fs, 27 C and 11 nA at fs, 100 C, 1.8 V.
+     - pdro_startup's netlist and layout (DRC and LVS in the sign-off run). The DC run was a probe deck, not a bench.
+   * - F6
+     - A short ST_UP pulse does not start the bias: 150 ns failed and 200 ns worked at ss, -20 C and 1.1 V, and 50 ns failed at tt. The plan states no minimum width.
+     - low
+     - The guides state that ST_UP must be high for at least 1 us. The benches use 2 us.
+     - The block guide and the README's port table.
+   * - F7
+     - The core's pfet cascode on the R_B side is out of saturation when hot, whatever the supply (-118 mV at tt, 100 C, -280 mV at fs, 100 C), so the drains of the two core pfets differ by up to 0.29 V and I_B's temperature behaviour depends on that margin (up to 3% in a what-if that moved its gate).
+     - low
+     - None yet. The core's cascode gate is shared with the strong-inversion mirror set. A gate of its own is to be weighed with F1 and F2.
+     - The current_split bench's I_B over temperature.
+   * - F8
+     - The supply current during the ST_UP pulse peaks at 39.5 to 323 uA over the corners (ff_hot highest), which no budget holds, and the sizing file's vg_v of 0.66 V, which the composite resistor's benches hold VG at, is below the 0.755 V that the block gives at tt.
+     - low
+     - The block guide states the pulse current. The composite resistor's benches keep their fixed VG until the composite is rebuilt, and the README's resistance table says which VG it is at.
+     - The block guide.

@@ -2,7 +2,7 @@
 
 elk-trim sizes, lays out and signs off a trimmed relaxation-oscillator frequency reference (PDRO) on SKY130. The block gives a crystal-less 130 kHz wake-up clock for a wireless-sensor SoC from a 1.1 to 1.8 V supply, and an 8-bit programmable switch array (PSA) trims its temperature coefficient. The oscillator charges two interleaved capacitors from a current I2 and compares the ramp with V_R = I1 R, where R is a composite resistor that ends in the PSA.
 
-The composite resistor (pdro_rcomp), the oscillator core (pdro_core, in schematic, with its comparator pdro_comp and flip-flop pdro_ff laid out), the device characterisation and the hand equations are built so far. The cell's schematic, layout, LVS and sign-off benches run in CI. The rest of the block is listed in signoff/pending.
+The whole block (pdro) exists in schematic: the composite resistor pdro_rcomp, the oscillator core pdro_core with its comparator pdro_comp and flip-flop pdro_ff, the bias cell pdro_bias, the PSA gate regulator pdro_vreg and the start-up circuit pdro_startup. Every sub-cell but pdro_core is laid out and clean in DRC and LVS. The block's benches (period, current and start-up) and its modes check run on the schematic in CI, with the device characterisation and the hand equations. The block's own layout and the rest of the plan are listed in signoff/pending. The block guide, doc/block.md, gives its design and figures.
 
 ## Getting started
 
@@ -29,7 +29,7 @@ The build needs these tools on PATH, and the SKY130 PDK (sky130A) under PDK_ROOT
 |---|---|---|
 | VDD | supply | 1.1 to 1.8 V, 1.2 V nominal |
 | VSS | ground | |
-| ST_UP | input | one-shot start pulse from the system, low in normal operation |
+| ST_UP | input | one-shot start pulse from the system, at least 1 us high, low in normal operation |
 | D[7:0] | input | trim code at VDD level, static |
 | CLK | output | 130 kHz clock, buffered flip-flop output |
 
@@ -40,7 +40,7 @@ The block is made of pdro_core (comparator, flip-flop, switches and capacitors),
 | Port | Direction | Function |
 |---|---|---|
 | RTOP | inout | top of the composite resistor, the V_R node |
-| VG | input | regulated switch gate voltage, about 0.66 V at tt and 27 C |
+| VG | input | regulated switch gate voltage, about 0.75 V at tt and 27 C from pdro_vreg in the block, held at 0.66 V in the cell's own benches |
 | D[7:0] | input | trim code at VDD level, D[7] is the most significant bit |
 | VDD | supply | first inverter of each gate driver, and the drivers' n-well |
 | VSS | ground | switch sources, resistor bodies and guard rings |
@@ -59,13 +59,18 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | V_R at codes 0 and 255 with a PTAT I1 | at most 0.455 V (ss_cold, 100 C, code 0), the row asks at most 0.45 V, so it is pending | same run, extracted netlist |
 | pdro_rcomp at code 255, 27 C | 591.65 kOhm at tt, 522 to 651.6 kOhm over the corners | same run, extracted netlist |
 | current between pdro_rcomp and VG | at most 0.17 nA (sf, 100 C, 1.1 V, code 255), the row asks at most 1 nA | same run, extracted netlist |
-| unit switch R_ON at 0.5 uA, gate from the regulator diode | 37.58 kOhm and -1,863 ppm/K at tt, -1,049 to -2,963 ppm/K over the corners | `make characterise` |
+| unit switch R_ON at 0.5 uA, gate from the regulator diode | 22.04 kOhm and -740 ppm/K at tt, -302 to -1,272 ppm/K over the corners | `make characterise` |
 | res_high_po_0p35 segment, 40 um | 498.5 ppm/K at tt, the card's TC within 0.03% | same run |
-| pdro_rcomp TC with the gate from the PTAT-fed diode | 356.6 ppm/K at code 0 and 497.8 ppm/K at code 255, predicted 357.5 and 498.1 | `make check-composite` |
+| pdro_rcomp TC with the gate from the PTAT-fed diode | 453.6 ppm/K at code 0 and 498.1 ppm/K at code 255, predicted 454.1 and 498.4 | `make check-composite` |
 | pdro_comp and pdro_ff | DRC and LVS clean, 2,160 um2 and 863 um2 | `signoff run signoff/pdro.toml` |
-| pdro_core at tt, 27 C, 1.2 V | 125.38 kHz, duty cycle 50.01%, 2 t_delay 3.2% of the period, f within 0.34% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
+| pdro_core at tt, 27 C, 1.2 V | 125.39 kHz, duty cycle 50.01%, 2 t_delay 3.2% of the period, f within 0.33% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
 | pdro_core at the other corners, 27 C, 1.2 V | 102.2 to 159.7 kHz, as the resistor and capacitor corners move R C | same |
-| the whole block | not built, every row of the specification is pending | |
+| pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 140 um2 | `signoff run signoff/pdro.toml` |
+| pdro on the schematic, f at the default code | 124.91 kHz at tt, 103.69 to 153.37 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
+| pdro on the schematic, supply current | 3.74 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
+| pdro on the schematic, start-up time | 9.2 to 16.4 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
+| pdro modes (ST_UP cases of the plan) | 15 of 16 runs pass at tt and ff_hot. ST_UP given while running at ff_hot is a listed miss, with its first rise 0.12 of a period after the pulse (design review B5) | `make check-modes` |
+| the block's layout | not drawn, so every row of the specification is pending | |
 
 The resistance between RTOP and VSS at 27 C and tt, with VG at 0.66 V and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch array's resistance, taken from the simulated conductance of one unit times its number of units.
 
@@ -82,8 +87,8 @@ The same table is written to doc/rcomp_table.md on every run. With the start siz
 
 | Command | What it does |
 |---|---|
-| `make netlist` | checks spec/pdro.toml and writes build/netlist/pdro_rcomp.spice from cells/ and design/pdro.sizing.toml |
-| `make layout` | writes build/layout/pdro_rcomp.tcl and runs Magic into pdro_rcomp.mag and pdro_rcomp.gds |
+| `make netlist` | checks spec/pdro.toml and writes a netlist of every cell into build/netlist from cells/ and design/pdro.sizing.toml, and the default trim code that the block's benches include |
+| `make layout` | writes the Magic Tcl of every laid-out cell into build/layout and runs Magic into its .mag and .gds |
 | `make signoff` | `signoff run signoff/pdro.toml` |
 | `make extract` | writes build/extracted/pdro_rcomp.spice |
 | `make rcomp-table` | simulates the extracted pdro_rcomp at codes 0, 1, 128 and 255 against the hand value, and fails beyond 15% |
@@ -91,8 +96,9 @@ The same table is written to doc/rcomp_table.md on every run. With the start siz
 | `make characterise-check` | runs the characterisation and fails unless design/characterisation.csv is reproduced |
 | `make check-composite` | characterises the elements at tt again and checks the TC of the assembled pdro_rcomp against their weighted TCs |
 | `make check-decomposition` | checks the simulated period of pdro_core against (C1 + C2) R + 2 t_delay, and runs it again with C1 at +5% and C2 at -5% |
+| `make check-modes` | runs the block's schematic through the ST_UP cases of the modes table at tt and ff_hot |
 | `make unit` | the unit tests |
-| `make test` | the unit tests, the characterisation check, the composite and decomposition checks, the full sign-off and the resistance table |
+| `make test` | the unit tests, the characterisation check, the composite, decomposition and modes checks, the full sign-off and the resistance table |
 
 The same steps run as `.venv/bin/elk-trim spec`, `netlist`, `layout`, `characterise` and `rcomp-table`.
 
@@ -106,7 +112,7 @@ The same steps run as `.venv/bin/elk-trim spec`, `netlist`, `layout`, `character
 | benches/ | ngspice decks for sign-off and for the tool's own runs |
 | elk_trim/ | the Python package |
 | signoff/ | the sign-off configuration, a copy of the specification's limits, and the pending list |
-| doc/ | the guides to the composite resistor, the oscillator core, the characterisation and the composite check, the design review and the resistance table |
+| doc/ | the guides to the block, the composite resistor, the oscillator core, the characterisation and the composite check, the design review and the resistance table |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Open items

@@ -1,0 +1,141 @@
+# The PDRO block
+
+pdro is the whole frequency reference: the bias cell pdro_bias gives I1 into the composite resistor pdro_rcomp, whose top is V_R, and I2 into the oscillator core pdro_core, which charges C1 or C2 from it and compares the ramp V_C with V_R. The PSA gate regulator pdro_vreg turns one PTAT mirror branch into the switch gate voltage VG, and pdro_startup starts the bias and resets the core while ST_UP is high. The block exists in schematic. pdro_bias, pdro_vreg and pdro_startup are laid out and pass DRC and LVS, and the block's own layout comes later, so every figure below is from the schematic.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.1 to 1.8 V, 1.2 V nominal |
+| VSS | ground | |
+| ST_UP | input | start pulse from the system, at least 1 us high, low in normal operation |
+| D[7:0] | input | trim code at VDD level, static |
+| CLK | output | buffered flip-flop output |
+
+## Bias cell
+
+The core of pdro_bias is a subthreshold beta multiplier. M1 is one nfet_01v8_lvt 10/4 um unit, M2 is eight units over R_B, and R_B is six 42 um segments of res_high_po_0p35, so that
+
+    I_B = ln 8 V_T / R_B
+
+R_B is res_high_po because ngspice applies its TC (about +500 ppm/K), so the simulated I_B and everything fed from it drift as they will in silicon. The core's pfets (10/4 um) run in moderate inversion on their own gate PBC. Both sides are cascoded with low-voltage cascodes: the nfet diode M1 is taken from its cascode's drain, and so is the pfet diode on the R_B side. The nfet cascode gate NC comes from half of I_B into a narrow 0.42/12 um nfet diode, and the pfet cascode gate PC from half of I_B out of a narrow 0.42/16 um pfet diode.
+
+The mirror set has its own reference. A strong-inversion pfet diode in the core would sit on the R_B side, where at ss, -20 C and 1.1 V its 0.93 V of V_SG leaves 0.17 V for M2, its cascode and the 54 mV across R_B. An nfet copy of I_B therefore pulls I_B out of a separate reference unit, whose gate PB drives the mirror set. A mirror unit is four pfet_01v8_lvt 7/9 um devices in series (252 um2), because ngspice has no lvt model longer than 20 um, and the netlist writer refuses one.
+
+| Branch | Units | Current at tt, 27 C |
+|---|---|---|
+| I1 into V_R | 2 units and a cascode | 0.50 uA |
+| I2 into the core | 2 units and a cascode | 0.50 uA |
+| VGA regulator feed | 1 unit and a cascode | 0.25 uA |
+| reference | 1 unit, diode through its cascode | 0.25 uA |
+| kept for the VGB feed of the curvature correction | one dummy column | none yet |
+| comparator bias | cascoded nfet sink from the core's gate NB | 0.08 uA |
+
+The mirror units are placed common-centroid in four rows, one per stack position, with the columns in the order dummy, I1, I2, reference, I2, I1, VGA, spare, dummy. I1 and I2 share their centroid on the reference column. M1 sits in the middle of the eight M2 units.
+
+With the drain of I1 held at 0.45 V and VDD at 1.1 V, every mirror and cascode stays saturated over -20 to 100 C at all five process corners. A DC run of pdro_bias with the regulator diode and the comparator's bias diode as loads gave these least values over the corners and temperatures:
+
+| Quantity | Least value | Where |
+|---|---:|---|
+| I1 cascode, V_SD less its saturation voltage | 0.10 V | fs, 100 C |
+| I1 mirror stack, V_SD less its overdrive | 0.10 V | fs, 100 C |
+| core pfet on the R_B side, V_SD | 0.22 V | fs, 100 C |
+| M2, V_DS (about 5 V_T) | 0.12 V | ff, -20 C |
+| nfet cascode of M2, V_DS less its saturation voltage | 0.18 V | sf, -20 C |
+
+The overdrive of the mirror units (V_SG less the bottom device's V_TH) is 0.23 to 0.29 V at 27 C over the five corners, and 0.19 to 0.36 V from -20 to 100 C. These margins come from a probe deck of the cell, not from a bench of the project, so they are quoted as design values.
+
+## Regulator and start-up
+
+pdro_vreg is the diode-connected nfet_01v8_lvt 0.42/17 um, fed with the VGA branch. VG is about 0.75 V at tt and 27 C.
+
+pdro_startup pulls PBC and PC towards VSS through two 0.42/8 um nfets while ST_UP is high, which forces current into the bias core, and drives RST of the core through two inverters. Once ST_UP is low both nfets are off, and the cell draws only leakage, which the 1 um buffer devices keep to 11 nA at fs, 100 C and 1.8 V (a DC probe of the cell, design review F5). While ST_UP is high the core's pfets are forced on, and the block draws 40 to 320 uA over the corners, the most at ff_hot (the review's copies of the startup bench, design review F8). In the review a pulse of 200 ns was enough at ss, -20 C and 1.1 V and 50 ns was not at tt (design review F6), so ST_UP must be high for at least 1 us. The benches use 2 us.
+
+## Figures on the schematic
+
+Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (128). A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period bench takes the four periods between the 5th and 9th CLK rise after ST_UP falls, because the first four still settle the bias and V_R, and prints them only when each is within 1% of the first.
+
+| Corner | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | I_DD (uA) | Start-up (us) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt, 27 C, 1.2 V | 124.91 | 8.006 | 50.01 | 145.3 | 3.74 | 9.21 |
+| ss_cold, -20 C, 1.1 V | 103.69 | 9.644 | 50.01 | 176.3 | 2.96 | 13.27 |
+| ff_hot, 100 C, 1.8 V | 153.37 | 6.520 | 50.00 | 113.9 | 10.36 | 11.38 |
+| sf, 27 C, 1.2 V | 124.82 | 8.012 | 50.01 | 146.7 | 3.71 | 9.98 |
+| fs, 27 C, 1.2 V | 126.80 | 7.886 | 50.01 | 125.8 | 5.17 | 16.41 |
+| limits of the specification | 117 to 143 at tt | | | | at most 5 at tt | at most 100 |
+
+f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at each corner, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`. The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to 5.0 uA (`signoff sim signoff/pdro.toml current_split --schematic --samples 0 --corner ff_hot`), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 5.3 uA of the 10.36 uA was not traced. The most likely part is the crowbar current of the flip-flop's input stage on the comparator's slow edge at 1.8 V.
+
+At two crossings that the corners do not cover, the period bench also gives figures: 162.25 kHz at ff_hot's models, -20 C and 1.8 V (`signoff sim signoff/pdro.toml period --schematic --samples 0 --corner ff_hot --at temp=-20`), and 94.96 kHz with a 10.53 us period at the kit's hh section (tt transistors, high resistors and capacitors), 100 C and 1.1 V, from the same deck run directly in ngspice with the corner's `.lib` line.
+
+### Current by branch
+
+From `signoff sim signoff/pdro.toml current_split --schematic --samples 0 --corner tt`, the average of each branch over the same four periods, against the plan's budget at tt, 27 C and 1.2 V:
+
+| Branch | Simulated (uA) | Plan (uA) |
+|---|---:|---:|
+| I1 and I2 | 1.01 | 1.00 |
+| bias core, two branches | 0.50 | 0.50 |
+| cascode gate branches | 0.25 | 0.25 |
+| reference branch of the mirror set | 0.25 | not in the plan |
+| VGA regulator | 0.25 | 0.31 with VGB |
+| comparator bias diode and first stage | 1.40 | 1.70 with the second stage |
+| comparator second stage, average | 0.002 | |
+| flip-flop, drivers, buffer and leakage (the rest) | 0.08 | 0.10 |
+| total | 3.74 | 3.9 |
+
+The reference branch is the price of the separate strong-inversion reference. The comparator's bias sink is 0.4 of M1 by width but gives 0.082 uA, not 0.1 uA, a shortfall that was not traced further, so the first stage runs at 1.32 uA instead of 1.6 uA. 2 t_delay is still 3.6% of the period at tt, inside the plan's 4.5%. The second stage draws current only while its output is pulled down after each crossing.
+
+### Bias current over temperature
+
+From the same bench with `--at temp=-20,27,100` at tt:
+
+| Temperature | I_B simulated (uA) | Equation (9) (uA) |
+|---|---:|---:|
+| -20 C | 0.231 | 0.181 |
+| 27 C | 0.251 | 0.209 |
+| 100 C | 0.288 | 0.251 |
+
+Equation (9) takes R_B from the kit's res_high_po equation (256.9 kOhm at 27 C) with a TC of +500 ppm/K. The simulated I_B is 20% above it at 27 C, because M1 and M2 run at an inversion coefficient of about 0.2, in moderate rather than weak inversion, so that the 54 mV across R_B needs more current than the weak-inversion law gives. R_B was sized from the simulation. I_B spreads by 22.8% of its 27 C value from -20 to 100 C, less than the 34% of equation (9), and the regulator and the trim take it up.
+
+## Modes
+
+`make check-modes` runs the block's schematic at tt and ff_hot through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. A case passes when, after its last pulse, four whole periods from the fifth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise, and after a pulse while running its first rise must come between 0.3 and 0.7 of a period. With ST_UP never given, no period may be printed.
+
+| Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V |
+|---|---|---|
+| one pulse (reference) | 8.0060 us | 6.5203 us |
+| given twice | pass | pass |
+| held high for 10 us | pass, CLK at most 0.1 mV while high | pass, CLK at most 1 mV |
+| given while running | pass, first rise 0.308 of a period after the pulse | listed miss, first rise 0.120 of a period after the pulse |
+| never given | pass, no CLK rise, the bias at rest | pass, one CLK rise and no period, the bias started from leakage |
+| C1 and C2 precharged to VDD | pass | pass |
+| flip-flop Q high at the start | pass | pass |
+| flip-flop Q low at the start | pass | pass |
+
+These are from `make check-modes`, which took 7.9 minutes with 8 runs at a time. The miss at ff_hot comes from the kick: while ST_UP is high it pulls PBC and PC close to VSS, so every mirror is overdriven, V_R rises to 1.66 V and I2 stays high for about 0.4 us after the pulse. The first rise after any pulse therefore comes early (0.26 to 0.33 of a period at tt, 0.11 to 0.13 at ff_hot), though the periods from the fifth rise on are unaffected. The check prints the case as a listed miss until a gentler kick is designed (design review B5). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
+
+## Simulator settings
+
+Every transient bench of the core and the block uses Gear integration, a 1 ns step limit, trtol = 1 and reltol = 1e-4. With the default reltol, ngspice took one 1 ns step across the switching of the flip-flop's Schmitt trigger and landed with all four latch nodes at mid-rail, and the flip-flop toggled twice at one crossing (the core bench at tt, 27 C and 1.2 V near 31.55 us, and the block at ff_hot near 212 us). The flip-flop alone, driven with the comparator's waveform, toggles once at step limits of 1, 0.2 and 0.05 ns, and with reltol = 1e-4 neither case toggles twice, so this is a simulator artefact, not a hold hazard of the circuit. The tighter setting costs about twice the run time of the default.
+
+## Layout
+
+| Cell | Size (um) | Area (um2) | DRC | LVS |
+|---|---|---:|---|---|
+| pdro_bias | 91.38 x 76.17 | 6,969 | clean | 71 devices and 8 ports match |
+| pdro_vreg | 18.71 x 1.82 | 38 | clean | 1 device and 2 ports match |
+| pdro_startup | 21.89 x 6.33 | 140 | clean | 6 devices and 6 ports match |
+
+The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias every pfet sits in one n-well with an n+ ring to VDD, with extra n-tap strips between the mirror rows so that no diffusion is further than 15 um from a tap, and the nfets and R_B sit in a p+ ring to VSS.
+
+## Known limits
+
+- The block has no layout yet, so the rows of the specification are judged on the schematic only and stay pending.
+- The comparator's first stage runs at 1.32 uA instead of the plan's 1.6 uA.
+- ST_UP given while running at ff_hot restarts too early, because the kick overdrives the bias (design review B5).
+- The review of the bias cell found the VGA feed too weakly PTAT for the start-size switch array, a 6% sigma of I_B, and the feed's cascode out of saturation at 1.1 V (design review F1 to F3).
+- The reference branch adds 0.25 uA that the plan's budget did not hold.
+- At ff_hot the block draws 10.36 uA, of which 5.3 uA is outside the listed branches and was not traced.
+- The headroom margins of pdro_bias come from a probe deck of the cell that is not kept as a bench.
+- The trim structure is still the start sizes, so no code cancels the TC of R (see the composite resistor's guide).
