@@ -8,12 +8,12 @@ from pathlib import Path
 import pytest
 
 from elk_trim import layout, netlist, sizing
-from elk_trim.layout import comp, ff, rcomp
+from elk_trim.layout import bias, comp, ff, rcomp, startup, vreg
 
 CASES = Path(__file__).parent / "cases"
 PLACED = re.compile(r"^put_device \$(\w+) (\S+) ")
 MADE = re.compile(r"^set (\w+) \[make_device (\S+) ")
-NEW_CELLS = [comp, ff]
+NEW_CELLS = [comp, ff, bias, vreg, startup]
 
 # Netlist device name to the generated cell that draws it
 CELL_OF_DEVICE = {

@@ -1,12 +1,11 @@
 """Bias cell layout tests"""
 
 import re
-from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from elk_trim import netlist, sizing
+from elk_trim import sizing
 from elk_trim.layout import bias
 
 CASES = Path(__file__).parent / "cases"
@@ -33,27 +32,6 @@ def placements(data, tmp_path):
             assert name not in placed, f"{name} is placed twice"
             placed[name] = (made[variable], int(x) * 5, int(y) * 5)
     return placed
-
-
-def netlist_kinds(data):
-    text = netlist.render(Path("cells/pdro_bias.spice").read_text(), data)
-    kinds = {}
-    for line in text.splitlines():
-        if line.startswith("X"):
-            model = next(field for field in line.split() if field.startswith("sky130_fd_pr__"))
-            kinds[line.split()[0]] = KIND[model]
-    return kinds
-
-
-def test_tcl_places_every_netlist_device_once(tmp_path):
-    print("bias layout: the Tcl places each netlist device once, with its kind")
-    data = sizing.load()
-    placed = placements(data, tmp_path)
-    expected = netlist_kinds(data)
-    kinds = {name: kind for name, (kind, _, _) in placed.items()}
-    print(f"bias layout: {len(kinds)} placed, {len(expected)} in the netlist, "
-          f"by kind {dict(Counter(kinds.values()))}")
-    assert kinds == expected
 
 
 def test_mirror_columns_give_i1_and_i2_one_centroid(tmp_path):
@@ -86,21 +64,6 @@ def test_m1_stands_in_the_middle_of_m2(tmp_path):
     print(f"bias layout: {len(units)} units of M2 centred at {middle} nm, M1 at {m1_x} nm")
     assert middle == m1_x
     assert {y for _, y in units} == {m1_y}
-
-
-def test_tcl_labels_every_port(tmp_path):
-    print("bias layout: the Tcl labels each schematic port as a port, in order")
-    script, _ = bias.write(sizing.load(), tmp_path)
-    lines = script.read_text().splitlines()
-    labels = [re.match(r"label \{(.+)\} c", line).group(1) for line in lines
-              if line.startswith("label ")]
-    indices = [int(line.split()[-1]) for line in lines if line.startswith("port make")]
-    subckt = next(line for line in Path("cells/pdro_bias.spice").read_text().splitlines()
-                  if line.startswith(".subckt"))
-    print(f"bias layout: labels {labels}")
-    assert tuple(subckt.split()[2:]) == bias.PORTS
-    assert sorted(labels) == sorted(bias.PORTS)
-    assert [bias.PORTS[index - 1] for index in indices] == labels
 
 
 def test_garbled_sizing_entry_stops():

@@ -1,66 +1,19 @@
 """Regulator and start-up layout tests"""
 
 import re
-from pathlib import Path
 
 import pytest
 
-from elk_trim import netlist, sizing
+from elk_trim import sizing
 from elk_trim.layout import startup, vreg
 from elk_trim.layout.common import LayoutError
 
 GENERATORS = [vreg, startup]
-MADE = re.compile(r"^set (\w+) \[make_device (\S+) ", re.MULTILINE)
-PLACED = re.compile(r"^put_device \$(\w+) (\S+) ", re.MULTILINE)
-MODEL = re.compile(r"\bsky130_fd_pr__\S+")
 
 
 def by_name(value):
     """Name a generator by its cell; other values keep pytest's own id."""
     return getattr(value, "CELL", None)
-
-
-def placed_models(script):
-    """Each placed instance's name and the generator that drew it, in order."""
-    text = script.read_text()
-    models = dict(MADE.findall(text))
-    return [(name, models[variable]) for variable, name in PLACED.findall(text)]
-
-
-def netlist_models(cell, data):
-    """Each device of the rendered schematic and its model."""
-    text = netlist.render(Path(f"cells/{cell}.spice").read_text(), data)
-    return {line.split()[0]: MODEL.search(line).group()
-            for line in text.splitlines() if line.startswith("X")}
-
-
-@pytest.mark.parametrize("generator", GENERATORS, ids=by_name)
-def test_places_every_netlist_device_once(generator, tmp_path):
-    print(f"layout: the {generator.CELL} Tcl places each netlist device once, as its model")
-    data = sizing.load()
-    script, (width, height) = generator.write(data, tmp_path)
-    placed = placed_models(script)
-    names = [name for name, _ in placed]
-    expected = netlist_models(generator.CELL, data)
-    print(f"layout: placed {names}; netlist {sorted(expected)}; "
-          f"{width / 1000:.2f} x {height / 1000:.2f} um")
-    assert len(names) == len(set(names)), "a device is placed twice"
-    assert dict(placed) == expected
-
-
-@pytest.mark.parametrize("generator", GENERATORS, ids=by_name)
-def test_labels_every_port_in_order(generator, tmp_path):
-    print(f"layout: the {generator.CELL} Tcl labels each schematic port, in order")
-    script, _ = generator.write(sizing.load(), tmp_path)
-    lines = script.read_text().splitlines()
-    labels = [re.match(r"label \{(.+)\} c", line).group(1) for line in lines
-              if line.startswith("label ")]
-    indices = [int(line.split()[-1]) for line in lines if line.startswith("port make")]
-    subckt = next(line for line in Path(f"cells/{generator.CELL}.spice").read_text().splitlines()
-                  if line.startswith(".subckt"))
-    print(f"layout: labels {labels}")
-    assert tuple(subckt.split()[2:]) == generator.PORTS
-    assert [generator.PORTS[index - 1] for index in indices] == labels == list(generator.PORTS)
 
 
 @pytest.mark.parametrize("generator, table, key", ids=by_name, argvalues=[
