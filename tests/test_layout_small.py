@@ -1,7 +1,5 @@
 """Regulator and start-up layout tests"""
 
-import re
-
 import pytest
 
 from elk_trim import sizing
