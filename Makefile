@@ -28,7 +28,7 @@ layout: netlist
 	$(ELK) layout
 
 # Sign-off
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 extract: layout
@@ -62,7 +62,10 @@ check-modes: netlist
 unit: setup
 	$(PYTHON) -m pytest tests
 
-test: unit characterise-check check-composite check-decomposition check-modes all rcomp-table
+# The modes check and the sign-off share no files, so they run side by side on the cores
+test: unit characterise-check check-composite check-decomposition
+	$(MAKE) -j2 --output-sync=target check-modes all
+	$(MAKE) rcomp-table
 
 clean:
 	rm -rf build

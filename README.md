@@ -89,7 +89,7 @@ The same table is written to doc/rcomp_table.md on every run. With the start siz
 |---|---|
 | `make netlist` | checks spec/pdro.toml and writes a netlist of every cell into build/netlist from cells/ and design/pdro.sizing.toml, and the default trim code that the block's benches include |
 | `make layout` | writes the Magic Tcl of every laid-out cell into build/layout and runs Magic into its .mag and .gds |
-| `make signoff` | `signoff run signoff/pdro.toml` |
+| `make signoff` | draws the layout, then runs `signoff run signoff/pdro.toml` |
 | `make extract` | writes build/extracted/pdro_rcomp.spice |
 | `make rcomp-table` | simulates the extracted pdro_rcomp at codes 0, 1, 128 and 255 against the hand value, and fails beyond 15% |
 | `make characterise` | characterises every candidate device at every corner over temperature into design/characterisation.csv, and compares it with the model cards, equation (5) and direct code simulations |
