@@ -62,10 +62,7 @@ check-modes: netlist
 unit: setup
 	$(PYTHON) -m pytest tests
 
-# The modes check and the sign-off share no files, so they run side by side on the cores
-test: unit characterise-check check-composite check-decomposition
-	$(MAKE) -j2 --output-sync=target check-modes all
-	$(MAKE) rcomp-table
+test: unit characterise-check check-composite check-decomposition check-modes all rcomp-table
 
 clean:
 	rm -rf build
