@@ -20,6 +20,8 @@ def by_name(value):
     (startup, "startup", "kick_l_um"),
     (startup, "startup", "buffer_pfet_w_um"),
     (startup, "startup", "buffer_nfet_l_um"),
+    (startup, "startup", "sink_l_um"),
+    (startup, "startup", "keeper_w_um"),
 ])
 def test_missing_sizing_entry_stops(generator, table, key):
     print(f"layout: {generator.CELL} without {table}.{key} must stop with LayoutError")
@@ -29,13 +31,17 @@ def test_missing_sizing_entry_stops(generator, table, key):
         generator.build(data)
 
 
-@pytest.mark.parametrize("generator, table", [(vreg, "vreg"), (startup, "startup")],
-                         ids=by_name)
-def test_missing_sizing_section_stops(generator, table):
+# The start-up layout reads its devices from the rendered netlist, which names the first size
+# that it misses
+@pytest.mark.parametrize("generator, table, message", ids=by_name, argvalues=[
+    (vreg, "vreg", r"the sizing file has no \[vreg\] section"),
+    (startup, "startup", r"the sizing file has no startup\.sense_pfet_w_um"),
+])
+def test_missing_sizing_section_stops(generator, table, message):
     print(f"layout: {generator.CELL} without a [{table}] section must stop with LayoutError")
     data = sizing.load()
     del data[table]
-    with pytest.raises(LayoutError, match=rf"the sizing file has no \[{table}\] section"):
+    with pytest.raises(LayoutError, match=message):
         generator.build(data)
 
 

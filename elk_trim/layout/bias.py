@@ -3,7 +3,8 @@
 from elk_trim import netlist
 from elk_trim import sizing as sizing_file
 from elk_trim.layout.channel import (
-    NFET, PFET, SPINE_PITCH, Channel, Row, Unit, make_devices, mos, spine)
+    DIFFUSION_GAP, NFET, PFET, SPINE_PITCH, Channel, Row, Unit, align, drops, local_nets,
+    make_devices, mos, row_units, spine, take, terminals)
 from elk_trim.layout.common import (
     BUILD_DIR, Drawing, LayoutError, POLY_CONTACT_HALF, make_cell, nanometres, rendered,
     write_script)
@@ -43,8 +44,6 @@ CORE_MIDDLE = "XMN1"
 CORE_UNITS = "XMN2"
 
 # Floorplan distances, in nm
-# Contacts of neighbouring diffusions: 0.27 um of diffusion spacing and room for via pads
-DIFFUSION_GAP = 600
 # Poly of facing gate pads in neighbouring array rows
 PAD_SPACING = 400
 RING_MARGIN = 1000
@@ -53,7 +52,6 @@ WELL_ENCLOSURE = 485
 WELL_TO_PTAP = 1300
 RESISTOR_RING_CLEARANCE = 1200
 SPINE_MARGIN = 1200
-SHIFT_LIMIT = 8000
 
 
 def read_devices(sizing):
@@ -90,91 +88,6 @@ def mirror_prefixes():
     if left:
         raise LayoutError(f"the mirror column pattern leaves out {left}")
     return prefixes
-
-
-def take(transistors, placed, name):
-    if name not in transistors:
-        raise LayoutError(f"{name} is not in the {CELL} netlist")
-    if name in placed:
-        raise LayoutError(f"{name} would be placed twice")
-    placed.add(name)
-    return transistors[name]
-
-
-def diffusion(devices, x0, channel_below):
-    """Units of one diffusion from contact x0, turned so that neighbours share a contact."""
-    shapes = [mos(device.model, device.w, device.l, channel_below) for device in devices]
-    if len({(device.model, device.w) for device in devices}) != 1:
-        raise LayoutError(f"{[device.name for device in devices]} share a diffusion but differ "
-                          "in type or width")
-
-    def contacts(first):
-        nets = [first]
-        for device in devices:
-            if nets[-1] == device.source:
-                nets.append(device.drain)
-            elif nets[-1] == device.drain:
-                nets.append(device.source)
-            else:
-                return None
-        return nets
-
-    nets = contacts(devices[0].source) or contacts(devices[0].drain)
-    if nets is None:
-        raise LayoutError(f"{[device.name for device in devices]} do not form a series chain")
-    units, x = [], x0
-    for index, (device, shape) in enumerate(zip(devices, shapes)):
-        units.append(Unit(device.name, shape, device.gate, nets[index], nets[index + 1],
-                          x + shape.contact_x))
-        x += 2 * shape.contact_x
-    return units
-
-
-def row_units(groups, x0, channel_below):
-    """Diffusions left to right with DIFFUSION_GAP between their outer contacts."""
-    units, x = [], x0
-    for devices in groups:
-        group = diffusion(devices, x, channel_below)
-        units += group
-        x = group[-1].x + group[-1].reach + DIFFUSION_GAP
-    return units
-
-
-def shift(units, distance):
-    for unit in units:
-        unit.x += distance
-
-
-def local_nets(rows, ports, array_drops):
-    """Nets met at one shared contact of these rows and not in the array's drops."""
-    uses = {net: 2 for net, _ in array_drops}
-    for row in rows:
-        for net, _ in row.contact_columns():
-            uses[net] = uses.get(net, 0) + 1
-        for net, _, _ in row.gate_columns():
-            uses[net] = uses.get(net, 0) + 2
-    return {net for net, number in uses.items() if number == 1 and net not in ports}
-
-
-def drops(row, local):
-    return [(net, x) for net, x in row.drops() if net not in local]
-
-
-def terminals(row, local):
-    return [(net, x, y) for net, x, y in row.terminals() if net not in local]
-
-
-def align(row, above, local):
-    """Shift a row right under the drops above until their channel has an order for its tracks."""
-    for _ in range(0, SHIFT_LIMIT, 5):
-        trial = Channel("trial")
-        trial.above, trial.below = list(above), drops(row, local)
-        try:
-            trial.assign()
-            return
-        except LayoutError:
-            shift(row.units, 5)
-    raise LayoutError(f"no shift of the row with {row.units[0].name} lets its channel be routed")
 
 
 class Resistors:

@@ -16,6 +16,10 @@ SPINE_PITCH = 900
 DROP_REACH = 430
 # Metal1 under 0.083 um2 fails met1.6, so a lone gate pad is drawn at least this tall
 PAD_HEIGHT = 300
+# Contacts of neighbouring diffusions: 0.27 um of diffusion spacing and room for via pads
+DIFFUSION_GAP = 600
+# Furthest that align shifts a row, in nm
+SHIFT_LIMIT = 8000
 
 
 def mos(generator, w, l, channel_below):
@@ -258,3 +262,90 @@ def add_drops(channel, above_rows, below_rows, extra_above=(), extra_below=()):
 def spine(drawing, x, channels, net):
     ys = [channel.track_y[net] for channel in channels]
     drawing.paint("m4", x - 200, min(ys) - 165, x + 200, max(ys) + 165)
+
+
+# Rows read from a netlist
+
+def take(transistors, placed, name):
+    if name not in transistors:
+        raise LayoutError(f"{name} is not in the cell's netlist")
+    if name in placed:
+        raise LayoutError(f"{name} would be placed twice")
+    placed.add(name)
+    return transistors[name]
+
+
+def diffusion(devices, x0, channel_below):
+    """Units of one diffusion from contact x0, turned so that neighbours share a contact."""
+    shapes = [mos(device.model, device.w, device.l, channel_below) for device in devices]
+    if len({(device.model, device.w) for device in devices}) != 1:
+        raise LayoutError(f"{[device.name for device in devices]} share a diffusion but differ "
+                          "in type or width")
+
+    def contacts(first):
+        nets = [first]
+        for device in devices:
+            if nets[-1] == device.source:
+                nets.append(device.drain)
+            elif nets[-1] == device.drain:
+                nets.append(device.source)
+            else:
+                return None
+        return nets
+
+    nets = contacts(devices[0].source) or contacts(devices[0].drain)
+    if nets is None:
+        raise LayoutError(f"{[device.name for device in devices]} do not form a series chain")
+    units, x = [], x0
+    for index, (device, shape) in enumerate(zip(devices, shapes)):
+        units.append(Unit(device.name, shape, device.gate, nets[index], nets[index + 1],
+                          x + shape.contact_x))
+        x += 2 * shape.contact_x
+    return units
+
+
+def row_units(groups, x0, channel_below):
+    """Diffusions left to right with DIFFUSION_GAP between their outer contacts."""
+    units, x = [], x0
+    for devices in groups:
+        group = diffusion(devices, x, channel_below)
+        units += group
+        x = group[-1].x + group[-1].reach + DIFFUSION_GAP
+    return units
+
+
+def shift(units, distance):
+    for unit in units:
+        unit.x += distance
+
+
+def local_nets(rows, ports, array_drops):
+    """Nets met at one shared contact of these rows and not in the array's drops."""
+    uses = {net: 2 for net, _ in array_drops}
+    for row in rows:
+        for net, _ in row.contact_columns():
+            uses[net] = uses.get(net, 0) + 1
+        for net, _, _ in row.gate_columns():
+            uses[net] = uses.get(net, 0) + 2
+    return {net for net, number in uses.items() if number == 1 and net not in ports}
+
+
+def drops(row, local):
+    return [(net, x) for net, x in row.drops() if net not in local]
+
+
+def terminals(row, local):
+    return [(net, x, y) for net, x, y in row.terminals() if net not in local]
+
+
+def align(row, above, local):
+    """Shift a row right under the drops above until their channel has an order for its tracks."""
+    for _ in range(0, SHIFT_LIMIT, 5):
+        trial = Channel("trial")
+        trial.above, trial.below = list(above), drops(row, local)
+        try:
+            trial.assign()
+            return
+        except LayoutError:
+            shift(row.units, 5)
+    raise LayoutError(f"no shift of the row with {row.units[0].name} lets its channel be routed")

@@ -1,17 +1,16 @@
 """Start-up layout"""
 
+from elk_trim import netlist
 from elk_trim import sizing as sizing_file
 from elk_trim.layout.channel import (
-    COLUMN, NFET, PFET, Channel, Row, Unit, abutted, add_drops, make_devices, mos)
+    NFET, PFET, Channel, Row, align, drops, local_nets, make_devices, row_units, take, terminals)
 from elk_trim.layout.common import (
-    BUILD_DIR, Drawing, LayoutError, entry, make_cell, nanometres, section, write_script)
-from elk_trim.layout.ff import DIFFUSION_REACH, DIFFUSION_SPACING, SLOT_GAP
+    BUILD_DIR, Drawing, LayoutError, make_cell, rendered, write_script)
+from elk_trim.layout.ff import DIFFUSION_REACH, Device
 
 CELL = "pdro_startup"
+TEMPLATE = netlist.TEMPLATE_DIR / f"{CELL}.spice"
 PORTS = ("ST_UP", "RST", "PBC", "PC", "VDD", "VSS")
-
-# Buffer slots left to right: pfet, nfet, gate net, drain net
-BUFFER = (("XRAP", "XRAN", "ST_UP", "STB"), ("XRBP", "XRBN", "STB", "RST"))
 
 # Floorplan distances, in nm
 # From a diffusion edge to the ring's centre line
@@ -24,46 +23,55 @@ COLUMN_TO_RING = 500
 WELL_MARGIN = 400
 
 
-class Plan:
-    """Kick and buffer devices from the [startup] section."""
+# Diffusions left to right; the devices of one diffusion share their contacts
+PFET_ROW = (("XSP_1", "XSP_2", "XSP_3", "XSP_4"), ("XIP",), ("XLA", "XLB"), ("XHP",),
+            ("XRAP", "XRBP"))
+NFET_ROW = (("XSN_1", "XSN_2", "XSN_3", "XSN_4"), ("XKB", "XKC"), ("XHN",), ("XLR", "XIN"),
+            ("XRAN", "XRBN"))
 
-    def __init__(self, sizing):
-        startup = section(sizing, "startup")
 
-        def size(table, name, key):
-            return nanometres(entry(table, name, key), f"{name}.{key}")
+def read_devices(sizing):
+    """Transistors by name, from the rendered template."""
+    devices = {}
+    for line in rendered(TEMPLATE, sizing).splitlines():
+        if line.startswith("X"):
+            device = Device(line)
+            devices[device.name] = device
+    return devices
 
-        self.kick = mos(NFET, size(startup, "startup", "kick_w_um"),
-                        size(startup, "startup", "kick_l_um"), False)
-        self.nfet = mos(NFET, size(startup, "startup", "buffer_nfet_w_um"),
-                        size(startup, "startup", "buffer_nfet_l_um"), False)
-        self.pfet = mos(PFET, size(startup, "startup", "buffer_pfet_w_um"),
-                        size(startup, "startup", "buffer_pfet_l_um"), True)
+
+def rows(sizing):
+    """The pfet row over its channel and the nfet row under it, with every device placed once."""
+    devices = read_devices(sizing)
+    placed = set()
+    result = []
+    for groups, model, channel_below, rail in ((PFET_ROW, PFET, True, "VDD"),
+                                               (NFET_ROW, NFET, False, "VSS")):
+        row = Row(row_units([[take(devices, placed, name) for name in group] for group in groups],
+                            0, channel_below), channel_below, rail)
+        for unit in row.units:
+            if unit.device.generator != model:
+                raise LayoutError(f"{unit.name} is not a {model}")
+        result.append(row)
+    left_out = sorted(set(devices) - placed)
+    if left_out:
+        raise LayoutError(f"the floorplan has no place for {left_out}")
+    return result
 
 
 def build(sizing):
     """Return the Magic Tcl that draws pdro_startup and the cell's size in nm."""
-    plan = Plan(sizing)
+    pfet_row, nfet_row = rows(sizing)
+    local = local_nets([pfet_row, nfet_row], PORTS, [])
     drawing = Drawing()
 
-    # Kick pair sharing its source, then the buffer slots to its right
-    kicks = abutted(["XKB", "XKC"], plan.kick, ["ST_UP", "ST_UP"], ["PBC", "VSS", "PC"], 0)
-    reach = max(COLUMN, plan.nfet.contact_x, plan.pfet.contact_x)
-    diffusion = max(plan.nfet.contact_x, plan.pfet.contact_x) + DIFFUSION_REACH
-    x = kicks[-1].x
-    previous = (plan.kick.contact_x, plan.kick.contact_x + DIFFUSION_REACH)
-    nfet_units, pfet_units = list(kicks), []
-    for pfet_name, nfet_name, gate, drain in BUFFER:
-        x += max(previous[0] + reach + SLOT_GAP, previous[1] + diffusion + DIFFUSION_SPACING)
-        previous = (reach, diffusion)
-        pfet_units.append(Unit(pfet_name, plan.pfet, gate, drain, "VDD", x, reach))
-        nfet_units.append(Unit(nfet_name, plan.nfet, gate, drain, "VSS", x, reach))
-    nfet_row = Row(nfet_units, False, "VSS")
-    pfet_row = Row(pfet_units, True, "VDD")
+    # Shift the nfet row under the pfet row until their channel has an order for its tracks
+    align(nfet_row, drops(pfet_row, local), local)
 
     # Channel between the rows
     channel = Channel("startup")
-    add_drops(channel, [pfet_row], [nfet_row])
+    channel.above = drops(pfet_row, local)
+    channel.below = drops(nfet_row, local)
     channel.assign()
 
     # Heights, bottom up
@@ -100,8 +108,8 @@ def build(sizing):
     drawing.ring("p", p_left, p_bottom, p_right, p_top)
 
     drawing.emit("# channel")
-    channel.draw(drawing, pfet_row.y - pfet_row.pad_reach(), pfet_row.terminals(),
-                 nfet_row.terminals())
+    channel.draw(drawing, pfet_row.y - pfet_row.pad_reach(), terminals(pfet_row, local),
+                 terminals(nfet_row, local))
 
     drawing.emit("# ports")
     spans = channel.intervals()
