@@ -36,10 +36,10 @@ RESTART_WINDOW = (0.3, 0.7)
 PULLED_FRACTION = 0.9
 
 # Runs that fail for a known reason, printed on every run and kept until they pass
-LISTED_MISSES = {
-    ("ff_hot", "running"): "the first rise after a pulse while running comes at about 0.12 of a "
-                           "period, because the kick overdrives the bias (design review B5)",
-}
+FIRST_START = ("after a start from rest the latched kick overdrives the bias for the whole pulse, "
+               "and the first rise comes 0.14 to 0.17 of a period after it (design review B5)")
+LISTED_MISSES = {("ff_hot", key): FIRST_START
+                 for key in ("normal", "held", "precharged", "q_high", "q_low")}
 
 PERIOD_NAMES = [f"period{k}_us" for k in range(1, PERIODS + 1)]
 SAVED = ("v(VDD) v(ST_UP) v(CLK) v(xdut.vr) v(xdut.vc) v(xdut.xcore.q) v(xdut.xcore.v1) "
@@ -408,7 +408,7 @@ def low_failures(figures, window, vdd):
 
 
 def restart_failures(figures, reference_us):
-    """Fail unless the first rise after the pulse comes 0.3 to 0.7 of a period after it."""
+    """Fail unless the first rise after the last pulse comes 0.3 to 0.7 of a period after it."""
     if not present(figures, "first_rise_us") or figures["first_rise_us"] <= 0:
         return ["no value for first_rise_us"]
     if reference_us is None or not math.isfinite(reference_us) or reference_us <= 0:
@@ -474,8 +474,12 @@ def judge(case, vdd, figures, reference_us=None, printed_periods=(), error=None)
         failures += reference_failures(figures, reference_us)
     if case.low_settling_us:
         failures += low_failures(figures, low_window(case), vdd)
+    # The first rise after the last pulse, against case 1's period or, in case 1, its own
+    window_reference = reference_us
+    if case.key == "normal":
+        window_reference = None if period_failures(figures) else mean_period(figures)
+    failures += restart_failures(figures, window_reference)
     if case.restarts:
-        failures += restart_failures(figures, reference_us)
         failures += before_failures(figures)
     if case.pulls and not case.forced_q:
         failures += pulled_failures(figures, vdd)

@@ -169,11 +169,30 @@ def test_no_rise_after_the_window_start_keeps_the_window():
 
 @pytest.mark.parametrize("share, offset_ns, passes", [(0.3, -1, False), (0.3, 1, True),
                                                       (0.7, -1, True), (0.7, 1, False)])
-def test_restart_window_edges(share, offset_ns, passes):
+@pytest.mark.parametrize("key", [case.key for case in modes.CASES if case.pulses])
+def test_restart_window_edges(key, share, offset_ns, passes):
     rise = share * REFERENCE_US + offset_ns * 1e-3
-    print(f"check-modes: a first rise {rise:.3f} us after the pulse, {share} T "
+    print(f"check-modes: {key}, a first rise {rise:.3f} us after the last pulse, {share} T "
           f"{offset_ns:+d} ns, passes: {passes}")
-    assert (failures("running", first_rise_us=rise) == []) == passes
+    assert (failures(key, first_rise_us=rise) == []) == passes
+
+
+@pytest.mark.parametrize("scale, passes", [(0.95, True), (1.05, False)])
+def test_case_one_window_uses_its_own_period(scale, passes):
+    print(f"check-modes: case 1 with periods {scale} of the reference and its first rise at 0.3 "
+          f"of the reference plus 1 ns passes: {passes}, since it is judged on its own period")
+    changes = {name: REFERENCE_US * scale for name in modes.PERIOD_NAMES}
+    changes["first_rise_us"] = 0.3 * REFERENCE_US + 1e-3
+    assert (failures("normal", reference_us=None, **changes) == []) == passes
+
+
+def test_case_one_with_unsettled_periods_has_no_window_reference():
+    print("check-modes: case 1 whose periods disagree fails, and its first rise is not judged on "
+          "a mean of them")
+    changes = dict(zip(modes.PERIOD_NAMES, spread_periods(0.05)))
+    result = failures("normal", reference_us=None, **changes)
+    assert any("differ" in line for line in result)
+    assert any("no reference period" in line for line in result)
 
 
 @pytest.mark.parametrize("rises, passes", [(4, False), (5, True)])
