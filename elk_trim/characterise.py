@@ -322,17 +322,6 @@ def characterise(sizing, corners, library, run_root=RUN_ROOT, workers=WORKERS):
     return [row for rows in results for row in rows]
 
 
-def main(csv_path=CSV_PATH, run_root=RUN_ROOT):
-    """Characterise every corner, write the file, then compare it with the hand values."""
-    from elk_trim import device_checks
-
-    write(csv_path, run_root)
-    try:
-        device_checks.main(csv_path)
-    except device_checks.CheckError as error:
-        raise CharacteriseError(str(error)) from None
-
-
 def write(csv_path=CSV_PATH, run_root=RUN_ROOT):
     spec = spec_file.load()
     sizing = sizing_file.load()

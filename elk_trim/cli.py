@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from elk_trim import (characterise, composite, decomposition, modes, netlist, ngspice,
-                      rcomp_table, sizing, spec)
+from elk_trim import (characterise, composite, decomposition, device_checks, modes, netlist,
+                      ngspice, rcomp_table, sizing, spec)
 from elk_trim.layout import LayoutError
 
 
@@ -18,7 +18,7 @@ COMMANDS = {
     "netlist": ("write the sized netlist into build/netlist", netlist.main),
     "layout": ("write the Magic Tcl and run it into build/layout", run_layout),
     "characterise": ("characterise the candidate devices over temperature at every corner",
-                     characterise.main),
+                     device_checks.characterise_and_check),
     "check-composite": ("sweep pdro_rcomp over temperature against the element TCs",
                         composite.main),
     "check-decomposition": ("check the period of pdro_core against (C1 + C2) R + 2 t_delay",

@@ -226,3 +226,12 @@ def main(csv_path=characterise.CSV_PATH, tables_path=TABLES_PATH, pdk_root=None)
     failures = judge(cards, sums)
     if failures:
         raise CheckError("; ".join(failures))
+
+
+def characterise_and_check(csv_path=characterise.CSV_PATH, run_root=characterise.RUN_ROOT):
+    """Characterise every corner, write the file, then compare it with the hand values."""
+    characterise.write(csv_path, run_root)
+    try:
+        main(csv_path)
+    except CheckError as error:
+        raise characterise.CharacteriseError(str(error)) from None
