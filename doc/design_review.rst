@@ -176,15 +176,20 @@ These cases were found while the bias cell, the regulator feed and the start-up 
      - None yet. The sink's width is to be set from simulation with the comparator's repairs.
      - The current_split bench at tt, and the period bench's t_delay at every corner.
    * - B5
-     - While ST_UP is high the kick nfets pull PBC and PC close to VSS, so every mirror is overdriven: at ff_hot NB rose to 0.548 V against 0.331 V when running, V_R climbed to 1.66 V and I2 stayed far above 0.5 uA for about 0.4 us after the pulse. With ST_UP given while running at ff_hot, the first CLK rise came 0.120 of a period after the pulse, where the check asks 0.3 to 0.7 for the modes table's "about one half period". After every pulse the first rise comes at 0.26 to 0.33 of a period at tt and 0.11 to 0.13 at ff_hot, and C2, not C1, charges first, since the reset leaves Q low.
+     - While ST_UP is high the kick nfets pull PBC and PC close to VSS, so every mirror is overdriven: at ff_hot NB rose to 0.548 V against 0.331 V when running, V_R climbed to 1.66 V and I2 stayed far above 0.5 uA for about 0.4 us after the pulse, and the reference gate PB, whose 14 pF of mirror gates its diode drives, was pulled from 1.21 V to 0.15 V and came back with a time constant of about 4 us. With ST_UP given while running at ff_hot, the first CLK rise came 0.120 of a period after the pulse, where the check asks 0.3 to 0.7 for the modes table's "about one half period". After every pulse the first rise came at 0.26 to 0.33 of a period at tt and 0.11 to 0.13 at ff_hot, and C2, not C1, charges first, since the reset leaves Q low.
      - medium
-     - None yet. A kick whose current is limited to about I_B, or one that acts only while the bias is off, is to be designed. The periods from the fifth rise on are not affected.
-     - `make check-modes`, which prints the ff_hot case as a listed miss and fails once it passes, and elk:check:modes in signoff/pending.
+     - pdro_startup now decides the kick when ST_UP rises: four 2.5/1 um pfets on PBC, about four times the core's current, against a sink of four 0.42/20 um nfets that ST_UP turns on (0.15 to 1.3 uA over the corners in a DC probe), and a latch with 0.42/16 um keepers holds the kick enable for the rest of the pulse. A pulse given while the bias runs leaves it alone: `make check-modes` gives the first rise at 0.509 of a period at tt and 0.526 at ff_hot, with the clamp of B7. Two earlier forms failed in probes of the modes deck: a kick that stopped once the copy beat the sink held PBC where the two met, NB rose only to 0.03 V in the pulse at tt, and the bias had not started 150 us after it (NB 0.12 V against 0.39 V); a latch without keepers let the leakage of its set pfet charge the enable to 0.57 V in the pulse at ff_hot. After a start from rest the kick still overdrives the bias for the whole pulse, and the first rise comes at 0.315 to 0.319 of a period at tt and 0.137 to 0.166 at ff_hot (`make check-modes`). No fix yet for that part, which needs a kick that ends once the bias has taken over; the periods from the fifth rise on are not affected. C2 still charges first.
+     - `make check-modes`, which judges the first rise after the last pulse of every case and prints the five cases that start from rest at ff_hot as listed misses, and elk:check:modes in signoff/pending.
    * - B6
      - With ST_UP never given, the bias stays at rest at tt but starts by itself from leakage at ff_hot (NB 0.331 V by about 27 us). CLK then rises once and the core settles in the dead state of R1 (V_C at the rail, V_R at 0.364 V), which the modes table allows.
      - low
      - None needed, because the system must give ST_UP once VDD is up, and the cases with one pulse after C1 and C2 were precharged to VDD recover at both corners.
      - `make check-modes` (never given, and precharged, at tt and ff_hot).
+   * - B7
+     - With the kick of B5 no longer lifting V_R in the pulse, ST_UP given while running at ff, -20 C and 1.8 V stopped the core (the modes deck's case 4 run at that crossing as a probe, which the check's corners do not cover). In the reset S1 and S2 are open, so I2 lifted VC to VDD and the comparator's tail followed it. At the release the tail fell by about 1.3 V and pulled V_R to -0.2 V through the input pair, while VC began at 0 V, so VC stayed above V_R as both rose, the comparator saw no crossing and C2 charged to the rail, the dead state of R1. At tt and ff_hot the same release pulled V_R to 0.10 and -0.14 V, and the first rise came at 0.41 and 0.33 of a period.
+     - high
+     - pdro_core has a reset clamp, a 0.42/4 um nfet from VC to VSS on RST, so that VC and the tail sit at their level of the start of a half period while the core is reset. The same probe then gave the first rise after a pulse while running at 0.506 to 0.526 of a period in ten cases: tt, ss_cold, ff_hot, sf and fs at their corners, and ff and fs and sf at -20 C and 1.8 V, tt at 1.8 V and ss at 100 C and 1.1 V. The probe's script is not kept in the repository.
+     - `make check-modes` at tt and ff_hot (given while running and given twice). The other crossings are not in a kept check.
 
 Review of the bias cell, regulator feed and start-up
 ----------------------------------------------------
@@ -240,3 +245,33 @@ One fresh reviewer had only the specification table and the plan with the change
      - low
      - The block guide states the pulse current. The composite resistor's benches keep their fixed VG until the composite is rebuilt, and the README's resistance table says which VG it is at.
      - The block guide.
+
+Review of the start-up circuit
+------------------------------
+
+One fresh reviewer had only the requirements of pdro_startup, the plan's modes table, the operating range and the rendered netlists of the block with the latched kick of B5 and the clamp of B7. It ran probe decks of two kinds: the bias, regulator and start-up cells alone, with I1 and I2 drawn into ideal 0.3 V sources and the comparator branch into VDD (emulated loads, which show only the start-up of the bias itself), and the whole block with the benches' stimulus. Its decks were not kept in the repository, so their figures are quoted as the review gave them. It also ran, without a failing case: a start from rest with one 2 us pulse in 90 cases (5 corners, 3 passive sets, -20, 27 and 100 C, 1.1 and 1.8 V) but those of S1, a pulse while the bias runs in the same 90 cases (the kick enable at most 22 mV, I_B within 1.3%), ST_UP high while VDD ramps in 5 and in 100 us, a pulse that rises during the ramp, and a 20 ns glitch while the bias runs. The smallest ratio of the sense copy to the sink, with X held at VDD/2 in a copy of the pair, was 1.29 at sf, high passive set, -20 C and 1.8 V, and 3.4 to 7.9 at the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At sf, -20 C and 1.1 V the bias did not start: the whole block gave no CLK rise in 60 us with NB at 5.4 mV, with all three passive sets. X went low, but the set pfets XLA and XLB, 0.42/1 um in series, lost to the keeper XHN where the lvt pfet is slowest, and the kick enable sat at 0.36 to 0.43 V without flipping the latch, drawing 1.25 uA while ST_UP was high. A longer pulse did not help. At 1.1 V it started from -18 C up, and at 1.12 V at -20 C.
+     - high
+     - XLA and XLB are 1/1 um. The reviewer's 90-case grid of the bias cells then started everywhere, with the enable set in 0.27 us at sf, -20 C and 1.1 V, and a pulse while running still left the enable at 24 mV or less. With the same netlist the shortest pulse that starts the bias is 0.5 us at sf, 1.1 V and -10, -15 and -20 C and at ss_cold, and 0.3 us at tt (the reviewer's pulse-width decks rerun on the fixed cell), so the 1 us minimum of F6 keeps a margin of 2.
+     - The startup bench at every corner, and `signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1` on the whole block (doc/block.md).
+   * - S2
+     - After a start from rest the first CLK rise comes early and the first periods are short: 0.32 of a period at tt, 0.17 at ff_hot, where the first periods are 4.82, 6.27 and 6.48 us against 6.52 us. During the kick the comparator's bias is 1.15 uA against 82 nA and takes about 1.5 us to recover. The same as the part of B5 that is still open.
+     - medium
+     - As B5. The reviewer suggested ending the kick once the sense shows the bias running, which failed in the first form of B5, or holding RST for about 2 us after the kick ends. Until then the first periods after a start from rest are not valid, which the guide says.
+     - `make check-modes` (the listed misses at ff_hot) and elk:check:modes in signoff/pending.
+   * - S3
+     - With ST_UP low and the bias running the cell draws about 15 nA at fs, 100 C and 1.8 V: 11 nA of off-state leakage through the reset buffer's second inverter and 4 nA through XLA, XLB and XLR. At ff, low passive set, 100 C and 1.8 V it is 5.4 nA, at tt 25 pA and at ss_cold 8 pA. The same leakage as F5.
+     - low
+     - None. The guide says that the cell draws only leakage once ST_UP is low, and the current bench counts it in I_DD.
+     - The current bench at tt and current_split at every corner.

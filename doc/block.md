@@ -49,7 +49,9 @@ The overdrive of the mirror units (V_SG less the bottom device's V_TH) is 0.23 t
 
 pdro_vreg is the diode-connected nfet_01v8_lvt 0.42/17 um, fed with the VGA branch. VG is about 0.75 V at tt and 27 C.
 
-pdro_startup pulls PBC and PC towards VSS through two 0.42/8 um nfets while ST_UP is high, which forces current into the bias core, and drives RST of the core through two inverters. Once ST_UP is low both nfets are off, and the cell draws only leakage, which the 1 um buffer devices keep to 11 nA at fs, 100 C and 1.8 V (a DC probe of the cell, design review F5). While ST_UP is high the core's pfets are forced on, and the block draws 40 to 320 uA over the corners, the most at ff_hot (the review's copies of the startup bench, design review F8). In the review a pulse of 200 ns was enough at ss, -20 C and 1.1 V and 50 ns was not at tt (design review F6), so ST_UP must be high for at least 1 us. The benches use 2 us.
+pdro_startup decides when ST_UP rises whether the bias needs a kick. Four 2.5/1 um pfets on PBC copy about four times the bias core's current onto a node X, against a sink of four 0.42/20 um nfets in series that conduct only while ST_UP is high (0.15 to 1.3 uA over the corners, temperatures and supplies in a DC probe). With the bias at rest the sink pulls X low, and the kick enable K is set and held by a latch with weak 0.42/16 um keepers until ST_UP falls. K drives two 0.42/8 um nfets that pull PBC and PC towards VSS and so force current into the bias core. With the bias running, X stays within 60 mV of VDD and K stays at VSS, so a pulse given while the block runs leaves the bias alone (design review B5). ST_UP also drives RST of the core through two inverters. While RST is high the core's reset clamp, a 0.42/4 um nfet, holds VC at VSS, so that the comparator's tail does not follow VC to VDD and pull V_R down at the release (design review B7). Once ST_UP is low the sink and the kick are off and X sits at VDD, and the cell draws only leakage. The set pfets of the latch are 1/1 um, so that they beat the keeper where the lvt pfet is slowest, at sf, -20 C and 1.1 V (design review S1).
+
+ST_UP must be high for at least 1 us, and the benches use 2 us. The shortest pulse that starts the bias is 0.5 us at ss_cold and at sf, 1.1 V and -10 to -20 C, and 0.3 us at tt (the review's decks of the bias cells, design review S1 and F6). While the kick acts, the block draws much more than its running current (design review F8, found on the earlier kick). With ST_UP low the cell's leakage is about 15 nA at fs, 100 C and 1.8 V and 25 pA at tt (design review S3).
 
 ## Figures on the schematic
 
@@ -57,14 +59,14 @@ Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and d
 
 | Corner | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | I_DD (uA) | Start-up (us) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt, 27 C, 1.2 V | 124.91 | 8.006 | 50.01 | 145.3 | 3.74 | 9.21 |
-| ss_cold, -20 C, 1.1 V | 103.69 | 9.644 | 50.01 | 176.3 | 2.96 | 13.27 |
-| ff_hot, 100 C, 1.8 V | 153.37 | 6.520 | 50.00 | 113.9 | 10.36 | 11.38 |
-| sf, 27 C, 1.2 V | 124.82 | 8.012 | 50.01 | 146.7 | 3.71 | 9.98 |
-| fs, 27 C, 1.2 V | 126.80 | 7.886 | 50.01 | 125.8 | 5.17 | 16.41 |
+| tt, 27 C, 1.2 V | 124.91 | 8.006 | 50.01 | 145.1 | 3.74 | 10.01 |
+| ss_cold, -20 C, 1.1 V | 103.69 | 9.644 | 50.01 | 176.2 | 2.96 | 4.96 |
+| ff_hot, 100 C, 1.8 V | 153.36 | 6.521 | 50.00 | 113.9 | 9.91 | 12.16 |
+| sf, 27 C, 1.2 V | 124.82 | 8.012 | 50.01 | 146.7 | 3.71 | 10.86 |
+| fs, 27 C, 1.2 V | 126.80 | 7.886 | 50.01 | 125.8 | 5.03 | 9.83 |
 | limits of the specification | 117 to 143 at tt | | | | at most 5 at tt | at most 100 |
 
-f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at each corner, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`. The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to 5.0 uA (`signoff sim signoff/pdro.toml current_split --schematic --samples 0 --corner ff_hot`), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 5.3 uA of the 10.36 uA was not traced. The most likely part is the crowbar current of the flip-flop's input stage on the comparator's slow edge at 1.8 V.
+f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the latched kick and the reset clamp. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 11.46 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 4.9 uA of the 9.91 uA was not traced. With the earlier kick the same bench gave 10.36 uA there, and the 0.45 uA between the two was not traced either. The most likely part is the crowbar current of the flip-flop's input stage on the comparator's slow edge at 1.8 V.
 
 At two crossings that the corners do not cover, the period bench also gives figures: 162.25 kHz at ff_hot's models, -20 C and 1.8 V (`signoff sim signoff/pdro.toml period --schematic --samples 0 --corner ff_hot --at temp=-20`), and 94.96 kHz with a 10.53 us period at the kit's hh section (tt transistors, high resistors and capacitors), 100 C and 1.1 V, from the same deck run directly in ngspice with the corner's `.lib` line.
 
@@ -100,20 +102,20 @@ Equation (9) takes R_B from the kit's res_high_po equation (256.9 kOhm at 27 C) 
 
 ## Modes
 
-`make check-modes` runs the block's schematic at tt and ff_hot through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. A case passes when, after its last pulse, four whole periods from the fifth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise, and after a pulse while running its first rise must come between 0.3 and 0.7 of a period. With ST_UP never given, no period may be printed.
+`make check-modes` runs the block's schematic at tt and ff_hot through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. A case passes when, after its last pulse, four whole periods from the fifth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise. After the last pulse of every case the first rise must come between 0.3 and 0.7 of a period, the modes table's "about one half period", measured against case 1's period at the corner, and in case 1 against its own. With ST_UP never given, no period may be printed.
 
 | Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V |
 |---|---|---|
-| one pulse (reference) | 8.0060 us | 6.5203 us |
-| given twice | pass | pass |
-| held high for 10 us | pass, CLK at most 0.1 mV while high | pass, CLK at most 1 mV |
-| given while running | pass, first rise 0.308 of a period after the pulse | listed miss, first rise 0.120 of a period after the pulse |
+| one pulse (reference) | pass, 8.0060 us, first rise 0.315 of a period | listed miss, 6.5205 us, first rise 0.166 of a period |
+| given twice | pass, first rise 0.500 of a period | pass, first rise 0.505 of a period |
+| held high for 10 us | pass, CLK at most 0.1 mV while high, first rise 0.319 of a period | listed miss, CLK at most 1 mV, first rise 0.137 of a period |
+| given while running | pass, first rise 0.509 of a period after the pulse | pass, first rise 0.526 of a period |
 | never given | pass, no CLK rise, the bias at rest | pass, one CLK rise and no period, the bias started from leakage |
-| C1 and C2 precharged to VDD | pass | pass |
-| flip-flop Q high at the start | pass | pass |
-| flip-flop Q low at the start | pass | pass |
+| C1 and C2 precharged to VDD | pass, first rise 0.315 of a period | listed miss, first rise 0.166 of a period |
+| flip-flop Q high at the start | pass, first rise 0.315 of a period | listed miss, first rise 0.166 of a period |
+| flip-flop Q low at the start | pass, first rise 0.315 of a period | listed miss, first rise 0.166 of a period |
 
-These are from `make check-modes`, which took 7.9 minutes with 8 runs at a time. The miss at ff_hot comes from the kick: while ST_UP is high it pulls PBC and PC close to VSS, so every mirror is overdriven, V_R rises to 1.66 V and I2 stays high for about 0.4 us after the pulse. The first rise after any pulse therefore comes early (0.26 to 0.33 of a period at tt, 0.11 to 0.13 at ff_hot), though the periods from the fifth rise on are unaffected. The check prints the case as a listed miss until a gentler kick is designed (design review B5). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
+These are from `make check-modes`, which took 13.8 minutes with 8 runs at a time while other runs shared the machine. After a pulse given while the bias runs, the first rise comes about half a period later at both corners. After a start from rest the kick still overdrives every mirror for the whole pulse, and the reference gate PB, which drives about 14 pF of mirror gates (an estimate from their area), comes back with a time constant of about 4 us, so I1 and I2 are too high for the first half period and the first rise comes early: at 0.315 to 0.319 of a period at tt, just inside the check's window, and at 0.14 to 0.17 at ff_hot, where the check prints the five cases that start from rest as listed misses (design review B5). The periods from the fifth rise on are unaffected. After a reset Q is low, so C2 charges first, not C1 as the modes table says.
 
 ## Simulator settings
 
@@ -125,7 +127,7 @@ Every transient bench of the core and the block uses Gear integration, a 1 ns st
 |---|---|---:|---|---|
 | pdro_bias | 91.38 x 76.17 | 6,969 | clean | 71 devices and 8 ports match |
 | pdro_vreg | 18.71 x 1.82 | 38 | clean | 1 device and 2 ports match |
-| pdro_startup | 21.89 x 6.33 | 140 | clean | 6 devices and 6 ports match |
+| pdro_startup | 123.11 x 10.52 | 1,299 | clean | 21 devices and 6 ports match |
 
 The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias every pfet sits in one n-well with an n+ ring to VDD, with extra n-tap strips between the mirror rows so that no diffusion is further than 15 um from a tap, and the nfets and R_B sit in a p+ ring to VSS.
 
@@ -133,9 +135,10 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 
 - The block has no layout yet, so the rows of the specification are judged on the schematic only and stay pending.
 - The comparator's first stage runs at 1.32 uA instead of the plan's 1.6 uA.
-- ST_UP given while running at ff_hot restarts too early, because the kick overdrives the bias (design review B5).
+- After a start from rest the first CLK rise comes early, at 0.315 to 0.319 of a period at tt and 0.14 to 0.17 at ff_hot, because the kick overdrives the bias for the whole pulse (design review B5). A pulse given while the block runs restarts it after about half a period.
+- The restart after a pulse while running was probed at ten crossings of corner, temperature and supply (design review B7), but the modes check runs only at tt and ff_hot.
 - The review of the bias cell found the VGA feed too weakly PTAT for the start-size switch array, a 6% sigma of I_B, and the feed's cascode out of saturation at 1.1 V (design review F1 to F3).
 - The reference branch adds 0.25 uA that the plan's budget did not hold.
-- At ff_hot the block draws 10.36 uA, of which 5.3 uA is outside the listed branches and was not traced.
+- At ff_hot the block draws 9.91 uA, of which 4.9 uA is outside the listed branches and was not traced.
 - The headroom margins of pdro_bias come from a probe deck of the cell that is not kept as a bench.
 - The trim structure is still the start sizes, so no code cancels the TC of R (see the composite resistor's guide).
