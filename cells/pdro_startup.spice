@@ -7,7 +7,7 @@
 ** XHN) holds K high until ST_UP falls. With the bias running, X stays near VDD, the keeper XHN
 ** holds K low against the leakage of XLA, and the pulse leaves the bias alone. ST_UP high also
 ** holds RST high. With ST_UP low, XLR holds K at VSS and the sink is off, so the circuit draws
-** no current. The buffer's devices are 1 um long, because the off device of each inverter
+** only leakage. The buffer's devices are 1 um long, because the off device of each inverter
 ** leaks from VDD to VSS while ST_UP is low.
 
 .subckt pdro_startup ST_UP RST PBC PC VDD VSS

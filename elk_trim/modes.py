@@ -475,9 +475,7 @@ def judge(case, vdd, figures, reference_us=None, printed_periods=(), error=None)
     if case.low_settling_us:
         failures += low_failures(figures, low_window(case), vdd)
     # The first rise after the last pulse, against case 1's period or, in case 1, its own
-    window_reference = reference_us
-    if case.key == "normal":
-        window_reference = None if period_failures(figures) else mean_period(figures)
+    window_reference = reference_period(case, figures) if case.key == "normal" else reference_us
     failures += restart_failures(figures, window_reference)
     if case.restarts:
         failures += before_failures(figures)

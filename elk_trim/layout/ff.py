@@ -47,9 +47,9 @@ class Device:
         return [(self.drain, self.source), (self.source, self.drain)]
 
 
-def devices(sizing):
-    """The template's transistors with the sizes of this sizing."""
-    text = rendered(TEMPLATE, sizing)
+def devices(sizing, template=TEMPLATE):
+    """A cell template's transistors with the sizes of this sizing."""
+    text = rendered(template, sizing)
     return [Device(line) for line in text.splitlines() if line.startswith("X")]
 
 

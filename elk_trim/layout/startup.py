@@ -5,8 +5,9 @@ from elk_trim import sizing as sizing_file
 from elk_trim.layout.channel import (
     NFET, PFET, Channel, Row, align, drops, local_nets, make_devices, row_units, take, terminals)
 from elk_trim.layout.common import (
-    BUILD_DIR, Drawing, LayoutError, make_cell, rendered, write_script)
-from elk_trim.layout.ff import DIFFUSION_REACH, Device
+    BUILD_DIR, Drawing, LayoutError, make_cell, write_script)
+from elk_trim.layout.ff import DIFFUSION_REACH
+from elk_trim.layout.ff import devices as cell_devices
 
 CELL = "pdro_startup"
 TEMPLATE = netlist.TEMPLATE_DIR / f"{CELL}.spice"
@@ -30,19 +31,9 @@ NFET_ROW = (("XSN_1", "XSN_2", "XSN_3", "XSN_4"), ("XKB", "XKC"), ("XHN",), ("XL
             ("XRAN", "XRBN"))
 
 
-def read_devices(sizing):
-    """Transistors by name, from the rendered template."""
-    devices = {}
-    for line in rendered(TEMPLATE, sizing).splitlines():
-        if line.startswith("X"):
-            device = Device(line)
-            devices[device.name] = device
-    return devices
-
-
 def rows(sizing):
     """The pfet row over its channel and the nfet row under it, with every device placed once."""
-    devices = read_devices(sizing)
+    devices = {device.name: device for device in cell_devices(sizing, TEMPLATE)}
     placed = set()
     result = []
     for groups, model, channel_below, rail in ((PFET_ROW, PFET, True, "VDD"),
