@@ -5,6 +5,9 @@ from elk_trim.layout.common import (
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
+# The standard-threshold pfet, for a device whose off-state leakage the lvt one cannot meet
+PFET_SVT = "sky130_fd_pr__pfet_01v8"
+PFETS = (PFET, PFET_SVT)
 
 # Routing pitches, in nm
 COLUMN = 460
@@ -24,7 +27,7 @@ SHIFT_LIMIT = 8000
 
 def mos(generator, w, l, channel_below):
     """A unit whose gate pad faces the channel; pfets get both pads to stay on the grid."""
-    if generator == PFET:
+    if generator in PFETS:
         return Mos(generator, w, l, GATE_TO_POLY_CONTACT_PFET, True, True)
     return Mos(generator, w, l, GATE_TO_POLY_CONTACT_NFET, not channel_below, channel_below)
 
@@ -188,6 +191,11 @@ class Channel:
             for other, x2 in self.below:
                 if other != net and abs(x - x2) < DROP_REACH:
                     above_of.setdefault(other, set()).add(net)
+                # Drops of one net from both sides meet their track in one via only where they
+                # line up; a little apart, their vias and metal2 come too close
+                if other == net and 0 < abs(x - x2) < DROP_REACH:
+                    raise LayoutError(f"channel {self.name}: drops of {net} at {x} and {x2} nm "
+                                      "come too close")
         return above_of
 
     def intervals(self):
