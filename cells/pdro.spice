@@ -5,9 +5,9 @@
 .subckt pdro VDD VSS ST_UP D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] CLK
 
 * bias, regulator and start-up
-XBIAS VR VC IB VG PBC PC VDD VSS pdro_bias
+XBIAS VR VC IB VG PBC PC NB NC PB VDD VSS pdro_bias
 XVREG VG VSS pdro_vreg
-XSTART ST_UP RST PBC PC VDD VSS pdro_startup
+XSTART ST_UP RST PBC PC NB NC PB VDD VSS pdro_startup
 
 * composite resistor and core
 XR VR VG D[7] D[6] D[5] D[4] D[3] D[2] D[1] D[0] VDD VSS pdro_rcomp

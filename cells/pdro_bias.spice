@@ -3,9 +3,10 @@
 ** mirrors are cascoded with low-voltage cascodes on both sides. An nfet sink copies I_B into the
 ** strong-inversion reference diode PB, and the mirror set gives I1 and I2 at twice I_B, the VGA
 ** regulator feed at I_B and the comparator's 0.1 uA sink. Each mirror unit is a series stack of
-** four devices, because the pfet model ends at L = 20 um. PBC and PC are the start-up kick nodes.
+** four devices, because the pfet model ends at L = 20 um. The start-up cell kicks NB, NC and PC,
+** senses the core's current on PBC, copies I_B from NB and pulls the mirror gate PB.
 
-.subckt pdro_bias I1 I2 ICMP IVGA PBC PC VDD VSS
+.subckt pdro_bias I1 I2 ICMP IVGA PBC PC NB NC PB VDD VSS
 
 * core, branch 1: nfet diode through its cascode
 XMP1 A1 PBC VDD VDD sky130_fd_pr__pfet_01v8_lvt w={bias.pfet_w_um} l={bias.pfet_l_um}

@@ -178,8 +178,8 @@ These cases were found while the bias cell, the regulator feed and the start-up 
    * - B5
      - While ST_UP is high the kick nfets pull PBC and PC close to VSS, so every mirror is overdriven: at ff_hot NB rose to 0.548 V against 0.331 V when running, V_R climbed to 1.66 V and I2 stayed far above 0.5 uA for about 0.4 us after the pulse, and the reference gate PB, whose 14 pF of mirror gates its diode drives, was pulled from 1.21 V to 0.15 V and came back with a time constant of about 4 us. With ST_UP given while running at ff_hot, the first CLK rise came 0.120 of a period after the pulse, where the check asks 0.3 to 0.7 for the modes table's "about one half period". After every pulse the first rise came at 0.26 to 0.33 of a period at tt and 0.11 to 0.13 at ff_hot, and C2, not C1, charges first, since the reset leaves Q low.
      - medium
-     - pdro_startup now decides the kick when ST_UP rises: four 2.5/1 um pfets on PBC, about four times the core's current, against a sink of four 0.42/20 um nfets that ST_UP turns on (0.15 to 1.3 uA over the corners in a DC probe), and a latch with 0.42/16 um keepers holds the kick enable for the rest of the pulse. A pulse given while the bias runs leaves it alone: `make check-modes` gives the first rise at 0.509 of a period at tt and 0.526 at ff_hot, with the clamp of B7. Two earlier forms failed in probes of the modes deck: a kick that stopped once the copy beat the sink held PBC where the two met, NB rose only to 0.03 V in the pulse at tt, and the bias had not started 150 us after it (NB 0.12 V against 0.39 V); a latch without keepers let the leakage of its set pfet charge the enable to 0.57 V in the pulse at ff_hot. After a start from rest the kick still overdrives the bias for the whole pulse, and the first rise comes at 0.315 to 0.319 of a period at tt and 0.137 to 0.166 at ff_hot (`make check-modes`). No fix yet for that part, which needs a kick that ends once the bias has taken over; the periods from the fifth rise on are not affected. C2 still charges first.
-     - `make check-modes`, which judges the first rise after the last pulse of every case and prints the five cases that start from rest at ff_hot as listed misses, and elk:check:modes in signoff/pending.
+     - pdro_startup decides the kick when ST_UP rises: four 2.5/1 um pfets on PBC, about four times the core's current, against a sink of four 0.42/20 um nfets that ST_UP turns on (0.15 to 1.3 uA over the corners in a DC probe), and a latch with 0.42/16 um keepers holds the kick enable. A pulse given while the bias runs leaves it alone. In a first fix the kick pulled PBC and PC for the whole pulse, and after a start from rest the first rise came at 0.315 to 0.319 of a period at tt and 0.137 to 0.166 at ff_hot, because the reference gate PB, pulled to 0.23 V at tt and 0.33 V at ff_hot, came back with a time constant of about 4 us. Now the kick lifts NB and NC through pfets from VDD (NB through two standard-threshold 5/0.6 um devices, M2) and pulls PC down, and the nfet XLX clears the enable once the core's own current lifts X, so the kick ends as soon as the bias runs. A mirror sense (a 2/9 um pfet on PB against an nfet copy of I_B) then drives a 0.42/8 um booster that pulls PB down to about its operating point while ST_UP is high. With the fixes of M1 and M2, `make check-modes` gives the first rise at 0.405 to 0.509 of a period at tt and 0.483 to 0.526 at ff_hot in the pulsed cases, and all 16 runs pass. At tt a start from rest gives the low end, since the kick overshoots NB and the booster then pulls PB a little past its operating point. Two earlier forms failed in probes of the modes deck: a kick that stopped once the copy beat the sink held PBC where the two met, NB rose only to 0.03 V in the pulse at tt, and the bias had not started 150 us after it (NB 0.12 V against 0.39 V); a latch without keepers let the leakage of its set pfet charge the enable to 0.57 V in the pulse at ff_hot. In probes of the new form, the NB and NC pfets 4 um long did not start the bias within a 2 us pulse at ss_cold and at sf, -20 C and 1.1 V, and nfet followers in their place lifted NB only to about 0.46 V at ss_cold, where the first rise came 1.07 periods after the pulse. A mirror sense of four series 7/9 um devices, like a mirror unit, with a 0.42/1 um booster, let the booster pull PB 0.33 V past its operating point at tt, since the sense's inner nodes had to charge before D could rise. C2 still charges first.
+     - `make check-modes` at tt and ff_hot, all 16 runs.
    * - B6
      - With ST_UP never given, the bias stays at rest at tt but starts by itself from leakage at ff_hot (NB 0.331 V by about 27 us). CLK then rises once and the core settles in the dead state of R1 (V_C at the rail, V_R at 0.364 V), which the modes table allows.
      - low
@@ -268,10 +268,45 @@ One fresh reviewer had only the requirements of pdro_startup, the plan's modes t
    * - S2
      - After a start from rest the first CLK rise comes early and the first periods are short: 0.32 of a period at tt, 0.17 at ff_hot, where the first periods are 4.82, 6.27 and 6.48 us against 6.52 us. During the kick the comparator's bias is 1.15 uA against 82 nA and takes about 1.5 us to recover. The same as the part of B5 that is still open.
      - medium
-     - As B5. The reviewer suggested ending the kick once the sense shows the bias running, which failed in the first form of B5, or holding RST for about 2 us after the kick ends. Until then the first periods after a start from rest are not valid, which the guide says.
-     - `make check-modes` (the listed misses at ff_hot) and elk:check:modes in signoff/pending.
+     - As B5: the kick now ends once the core's current lifts X, and a booster brings PB to about its operating point while ST_UP is high. The reviewer's second suggestion, holding RST for about 2 us after the kick, was not taken, since the modes table asks the first edge about one half period after ST_UP falls.
+     - `make check-modes` at tt and ff_hot.
    * - S3
      - With ST_UP low and the bias running the cell draws about 15 nA at fs, 100 C and 1.8 V: 11 nA of off-state leakage through the reset buffer's second inverter and 4 nA through XLA, XLB and XLR. At ff, low passive set, 100 C and 1.8 V it is 5.4 nA, at tt 25 pA and at ss_cold 8 pA. The same leakage as F5.
      - low
      - None. The guide says that the cell draws only leakage once ST_UP is low, and the current bench counts it in I_DD.
      - The current bench at tt and current_split at every corner.
+
+Review of the start-up with the mirror booster
+----------------------------------------------
+
+One fresh reviewer had only the requirements of pdro_startup, the plan's modes table, the operating range and the rendered netlists of the block with the kick that ends once the bias runs and the mirror booster of B5, before the fixes of M1 and M2. It ran probe decks of the whole block at code 128 on kit devices: one pulse from rest and a pulse while running at the five sign-off corners and at sf and ss, -20 C and 1.1 V, a pulse held for 10 us at tt, leakage probes at fs and ff, 100 C and 1.8 V, and a probe of the mirror sense's margin with a source in series with the gate of XQS (an emulation of a threshold offset, which shows only the margin). Its ss_cold and ff_hot runs used the kit's high and low passive sets, and its other -20 C and 100 C runs the typical ones. Its decks were not kept in the repository, so their figures are quoted as the review gave them. It also ran, without a failing case: the first rise after a start from rest at 0.485 to 0.551 of a period in the seven cases, C1 and C2 below 1 uV at the end of every pulse, CLK at most 1 mV during every pulse, E held low and the booster leaking at most 3.2 pA with ST_UP low, no kick during the supply ramp with ST_UP low, and XKC's 2.7 nA into NC at fs, 100 C and 1.8 V with no effect on I_B that it could measure. It did not run a Monte Carlo of the mismatch, pulses shorter than 2 us, codes other than 128, or layout parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The booster fired at every rising edge of ST_UP, also while the bias ran: with ST_UP low, XQE was off and the copy held D at 0 V, so E rose with ST_UP before the sense could lift D. With a 2 us pulse at 50 us while the block ran, XQB drew 2.6 uA at tt and 8 uA at ff_hot for 0.15 and 0.08 us, PB fell 45 and 107 mV, I_B rose 15.8% and 15.5%, and I1 was still 18.1% and 29.8% high when ST_UP fell and 1.3% and 2.6% high 8 us later. The first rise came at 0.497 and 0.506 of a period, and the first period was 0.36% and 0.69% short, so the modes check, which judges only the first rise, passed.
+     - medium
+     - XQP, a 0.42/1 um pfet, holds D at VDD while ST_UP is low, and XQG, an nfet in series with the copy, cuts the copy off then, so a pulse that comes while the bias runs finds D high and the booster off. `make check-modes` now also reads how far PB falls in the pulse given while running, against a limit of 10 mV: 2.1 mV at tt and 2.7 mV at ff_hot. The same deck of case 4 run once on the netlist before the fix gave 49.8 mV at tt, against the reviewer's 45 mV from its own deck.
+     - `make check-modes` (case 4 at tt and ff_hot, with the PB limit) and its tests of the limit, a case just past it and a missing or garbled figure.
+   * - M2
+     - XKB, an lvt pfet 0.42/2 um off with its drain on NB, leaked 2.82 nA into NB at fs, 100 C and 1.8 V. I_B rose from 298.96 to 303.32 nA (+1.46%), I1, I2 and V_R by the same, VG by 3.0 mV, and the period from 8.15700 to 8.16632 us (+0.11%). At ff, 100 C and 1.8 V with typical passives the leak was 1.12 nA and I_B rose 0.62%. The reviewer's reference had the start-up cell's kick replaced by an ideal 2 uA into NB from 6 to 7 us, an emulation outside the block used only to compare the steady state.
+     - medium
+     - XKB is now two standard-threshold pfet_01v8 devices of 5/0.6 um, about as strong as the lvt device at sf, -20 C and 1.1 V in a DC probe (two times 0.68 uA against 1.29 uA, drain at 0.45 V). In a DC probe at fs and ff, 100 C and 1.8 V, the two leak 3 pA into NB. A series pfet on ST_UP, which the reviewer suggested, was not taken, since a stack of two lvt pfets leaked as much as one in the same probe.
+     - The current_split bench at every corner: with the fix, I1 at ff_hot fell from 0.6723 to 0.6688 uA (-0.51%), against the reviewer's +0.62% of I_B at ff, 100 C and 1.8 V with typical passives; at tt it did not move (0.5027 uA). No kept check reads the leakage itself.
+   * - M3
+     - At ss_cold a 2 us pulse ends before the start-up does: the kick lasted from 6.2 to 7.3 us, E was still high when ST_UP fell, and I1 was 67.6% below its final value then, 18.2% below at 10 us and 3.1% below at 15 us. The first rise still came at 0.546 of a period and the first period was 0.49% long. After a start from rest at tt and ff_hot, I1 was 24.9% and 25.5% above its final value when ST_UP fell, and the first period was 0.54% and 0.60% short.
+     - low
+     - None. With the stronger NB kick of M2, a probe of the block at ss_cold gave a kick of about 0.8 us, a booster that stopped about 0.1 us before the pulse ended with PB 21 mV below its operating point, and the first rise at 0.48 of a period. At tt the same stronger kick overshoots NB further, and `make check-modes` gives the first rise after a start from rest at 0.405 of a period, against 0.486 before the fix of M2, so the first half period there is shorter than the reviewer saw. The guide asks at least 2 us of ST_UP and states the first-period errors. The start-up bench counts from the falling edge to the first period after which all are within 1%.
+     - `make check-modes` (the first rise) and the startup bench at every corner.
+   * - M4
+     - The mirror sense needs a threshold offset of XQS against the copy of 75.4 mV at tt and 62.0 mV at ss_cold before D falls while the bias runs, and more than 80 mV at ff_hot and at fs, 100 C and 1.8 V. This is the reviewer's emulation with a source in series with XQS's gate, set against a hand estimate of 3 to 4 mV for one sigma of the whole sense from the kit's mismatch constant, not a Monte Carlo.
+     - low
+     - None needed on these figures. A Monte Carlo of the block is still to come.
+     - elk:bench:mismatch_mc in signoff/pending.

@@ -34,16 +34,15 @@ PERIOD_TOLERANCE = 0.01
 LOW_FRACTION = 0.1
 RESTART_WINDOW = (0.3, 0.7)
 PULLED_FRACTION = 0.9
+# How far the mirror gate PB may fall in a pulse given while the bias runs, in mV
+PB_DIP_LIMIT_MV = 10.0
 
 # Runs that fail for a known reason, printed on every run and kept until they pass
-FIRST_START = ("after a start from rest the latched kick overdrives the bias for the whole pulse, "
-               "and the first rise comes 0.14 to 0.17 of a period after it (design review B5)")
-LISTED_MISSES = {("ff_hot", key): FIRST_START
-                 for key in ("normal", "held", "precharged", "q_high", "q_low")}
+LISTED_MISSES = {}
 
 PERIOD_NAMES = [f"period{k}_us" for k in range(1, PERIODS + 1)]
 SAVED = ("v(VDD) v(ST_UP) v(CLK) v(xdut.vr) v(xdut.vc) v(xdut.xcore.q) v(xdut.xcore.v1) "
-         "v(xdut.xcore.v2) v(xdut.xbias.nb)")
+         "v(xdut.xcore.v2) v(xdut.nb) v(xdut.pb)")
 WAVES = f"write waves.raw {SAVED}"
 BIAS_NAMES = ["nb_v", "vr_v"]
 QUOTES = "\"'"
@@ -104,7 +103,7 @@ def figure_names(case):
     if case.low_settling_us:
         names += ["low_rise_us", "low_max_v"]
     if case.restarts:
-        names.append("before_rises")
+        names += ["before_rises", "pb_dip_mv"]
     if case.pulls and not case.forced_q:
         names += ["v1_pulled_v", "v2_pulled_v", "v1_start_v", "v2_start_v"]
     if case.forced_q:
@@ -261,9 +260,9 @@ def control_lines(case, vdd):
                   "  " + echo("period_us"),
                   "end",
                   "", "* bias state at the end",
-                  f"let nb_v = v(xdut.xbias.nb)[{last_index}]",
+                  f"let nb_v = v(xdut.nb)[{last_index}]",
                   f"let vr_v = v(xdut.vr)[{last_index}]",
-                  f"meas tran nb_max max v(xdut.xbias.nb) from={RAMP_US:g}u "
+                  f"meas tran nb_max max v(xdut.nb) from={RAMP_US:g}u "
                   f"to={NEVER_STOP_US:g}u",
                   "let nb_max_v = nb_max",
                   *map(echo, ["rises", "nb_v", "vr_v", "nb_max_v"]),
@@ -289,7 +288,7 @@ def control_lines(case, vdd):
               f"meas tran v1_reset find v(xdut.xcore.v1) at={last_end - EDGE_US:g}u",
               f"meas tran v2_reset find v(xdut.xcore.v2) at={last_end - EDGE_US:g}u",
               "let v1_reset_v = v1_reset", "let v2_reset_v = v2_reset",
-              f"let nb_v = v(xdut.xbias.nb)[{last_index}]",
+              f"let nb_v = v(xdut.nb)[{last_index}]",
               f"let vr_v = v(xdut.vr)[{last_index}]"]
 
     # CLK low during the last pulse
@@ -308,8 +307,15 @@ def control_lines(case, vdd):
     if case.restarts:
         first_end = case.pulses[0][1]
         second_start = case.pulses[-1][0]
+        second_end = case.pulses[-1][1]
         lines += ["", f"* CLK rises between {first_end:g} us and the second pulse",
-                  *count_lines("before_rises", half, first_end, second_start)]
+                  *count_lines("before_rises", half, first_end, second_start),
+                  "", "* how far the mirror gate PB falls from just before the second pulse to "
+                  "1 us after it",
+                  f"meas tran pb_before find v(xdut.pb) at={second_start - EDGE_US:g}u",
+                  f"meas tran pb_low min v(xdut.pb) from={second_start:g}u "
+                  f"to={second_end + 1:g}u",
+                  "let pb_dip_mv = (pb_before - pb_low) * 1000"]
 
     # Bench switches held and released
     if case.pulls:
@@ -420,6 +426,16 @@ def restart_failures(figures, reference_us):
     return []
 
 
+def dip_failures(figures):
+    """Fail when PB falls further than the limit in a pulse given while the bias runs."""
+    if not present(figures, "pb_dip_mv"):
+        return ["no value for pb_dip_mv"]
+    if not figures["pb_dip_mv"] <= PB_DIP_LIMIT_MV:
+        return [f"the mirror gate PB fell {figures['pb_dip_mv']:.1f} mV in the pulse, more "
+                f"than {PB_DIP_LIMIT_MV:g} mV"]
+    return []
+
+
 def before_failures(figures):
     if not present(figures, "before_rises"):
         return ["no value for before_rises"]
@@ -479,6 +495,7 @@ def judge(case, vdd, figures, reference_us=None, printed_periods=(), error=None)
     failures += restart_failures(figures, window_reference)
     if case.restarts:
         failures += before_failures(figures)
+        failures += dip_failures(figures)
     if case.pulls and not case.forced_q:
         failures += pulled_failures(figures, vdd)
     if case.forced_q:
@@ -551,6 +568,8 @@ def summary(case, figures, reference_us):
                      f"{figures['low_rise_us']:.3f} us")
     if case.restarts and present(figures, "before_rises"):
         parts.append(f"{figures['before_rises']:g} rises before the second pulse")
+    if case.restarts and present(figures, "pb_dip_mv"):
+        parts.append(f"PB fell {figures['pb_dip_mv']:.1f} mV in the pulse")
     if case.pulls and not case.forced_q and not absent(figures, ["v1_pulled_v", "v2_pulled_v"]):
         parts.append(f"C1 and C2 pulled to {figures['v1_pulled_v']:.3f} and "
                      f"{figures['v2_pulled_v']:.3f} V, {figures['v1_start_v']:.3f} and "

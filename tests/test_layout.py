@@ -20,6 +20,7 @@ CELL_OF_DEVICE = {
     "sky130_fd_pr__res_high_po_0p35": "resistor",
     "sky130_fd_pr__nfet_01v8_lvt": "nfet",
     "sky130_fd_pr__pfet_01v8_lvt": "pfet",
+    "sky130_fd_pr__pfet_01v8": "standard-threshold pfet",
 }
 CELL_OF_VARIABLE = {
     "main_resistor": "resistor",

@@ -4,6 +4,7 @@ import pytest
 
 from elk_trim import sizing
 from elk_trim.layout import startup, vreg
+from elk_trim.layout.channel import DROP_REACH, Channel
 from elk_trim.layout.common import LayoutError
 
 GENERATORS = [vreg, startup]
@@ -70,3 +71,28 @@ def test_real_magic_writes_the_cell(generator, tmp_path):
     print(f"layout: {gds.name} holds {gds.stat().st_size} bytes")
     assert gds.stat().st_size > 0
     assert (tmp_path / f"{generator.CELL}.mag").is_file()
+
+
+@pytest.mark.parametrize("offset, routed", [(0, True), (425, False), (-425, False), (430, True)])
+def test_drops_of_one_net_from_both_sides(offset, routed):
+    print(f"channel: drops of A from above and below {offset} nm apart must "
+          f"{'route' if routed else 'stop with LayoutError'}; the reach is {DROP_REACH} nm")
+    channel = Channel("test")
+    channel.above = [("A", 1000), ("B", 3000)]
+    channel.below = [("A", 1000 + offset), ("B", 5000)]
+    if routed:
+        channel.assign()
+    else:
+        with pytest.raises(LayoutError, match="come too close"):
+            channel.assign()
+
+
+def test_start_up_copy_units_follow_the_sizing():
+    print("layout: the start-up cell places every unit of the I_B copy, four and then six")
+    data = sizing.load()
+    for count in (4, 6):
+        data["startup"]["copy_units"] = count
+        pfets, nfets = startup.rows(data)
+        names = [unit.name for unit in nfets.units if unit.name.startswith("XQC_")]
+        print(f"layout: {count} units give {names}")
+        assert names == [f"XQC_{k}" for k in range(1, count + 1)]

@@ -64,7 +64,8 @@ def figures(case, period_us=REFERENCE_US, vdd=VDD, **changes):
         values = {"rises": 9, "first_rise_us": 0.5 * period_us, "nb_v": 0.4, "vr_v": 0.3,
                   "v1_reset_v": 0.0, "v2_reset_v": 0.0, "low_rise_us": case.pulses[-1][1] + 4,
                   "low_max_v": 0.01, "before_rises": 5, "v1_pulled_v": vdd, "v2_pulled_v": vdd,
-                  "v1_start_v": vdd, "v2_start_v": 0.0, "q_pulled_v": 0.0, "q_start_v": 0.0}
+                  "v1_start_v": vdd, "v2_start_v": 0.0, "q_pulled_v": 0.0, "q_start_v": 0.0,
+                  "pb_dip_mv": 1.0}
         values.update({name: period_us for name in modes.PERIOD_NAMES})
         if case.forced_q == "high":
             values.update(q_pulled_v=vdd, q_start_v=vdd)
@@ -199,6 +200,39 @@ def test_case_one_with_unsettled_periods_has_no_window_reference():
 def test_periods_before_the_second_pulse(rises, passes):
     print(f"check-modes: {rises} CLK rises before the second pulse passes: {passes}")
     assert (failures("running", before_rises=rises) == []) == passes
+
+
+@pytest.mark.parametrize("dip_mv, passes", [(9.95, True), (10.0, True), (10.05, False),
+                                            (45.0, False)])
+def test_mirror_gate_dip_in_a_pulse_while_running(dip_mv, passes):
+    print(f"check-modes: PB falling {dip_mv} mV in a pulse while running passes: {passes}, "
+          f"the limit is {modes.PB_DIP_LIMIT_MV} mV")
+    result = failures("running", pb_dip_mv=dip_mv)
+    assert (result == []) == passes
+    if not passes:
+        assert any("PB fell" in line for line in result)
+
+
+@pytest.mark.parametrize("value", [None, math.nan, "garbled"])
+def test_mirror_gate_dip_missing_or_garbled(value):
+    print(f"check-modes: a pulse while running with pb_dip_mv = {value!r} fails")
+    case = CASES["running"]
+    values = figures(case)
+    if value is None:
+        del values["pb_dip_mv"]
+    else:
+        values["pb_dip_mv"] = value
+    result = modes.judge(case, VDD, values, REFERENCE_US)
+    assert any("no value" in line and "pb_dip_mv" in line for line in result)
+
+
+def test_mirror_gate_dip_is_measured_around_the_second_pulse():
+    print("check-modes: the deck of case 4 reads PB just before the second pulse at 50 us and "
+          "its least value from 50 to 53.01 us")
+    deck = modes.deck(CASES["running"], TT, "sky130.lib.spice", [], 128)
+    assert "meas tran pb_before find v(xdut.pb) at=49.99u" in deck
+    assert "meas tran pb_low min v(xdut.pb) from=50u to=53.01u" in deck
+    assert "let pb_dip_mv = (pb_before - pb_low) * 1000" in deck
 
 
 @pytest.mark.parametrize("low_node", ["v1_pulled_v", "v2_pulled_v"])

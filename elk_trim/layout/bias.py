@@ -13,7 +13,7 @@ from elk_trim.layout.rcomp import RESISTOR, RESISTOR_PITCH, Resistor
 
 CELL = "pdro_bias"
 TEMPLATE = netlist.TEMPLATE_DIR / f"{CELL}.spice"
-PORTS = ("I1", "I2", "ICMP", "IVGA", "PBC", "PC", "VDD", "VSS")
+PORTS = ("I1", "I2", "ICMP", "IVGA", "PBC", "PC", "NB", "NC", "PB", "VDD", "VSS")
 
 # Mirror array: one column per unit of four series pfets, rows are the stack positions from the
 # VDD rail down. D is a dummy, A an I1 unit, B an I2 unit, R the reference, G the VGA feed and

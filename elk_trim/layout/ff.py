@@ -3,7 +3,7 @@
 from elk_trim import netlist
 from elk_trim import sizing as sizing_file
 from elk_trim.layout.channel import (
-    COLUMN, NFET, PFET, Channel, Row, Unit, add_drops, make_devices, mos)
+    COLUMN, NFET, PFET, PFET_SVT, PFETS, Channel, Row, Unit, add_drops, make_devices, mos)
 from elk_trim.layout.common import (
     BUILD_DIR, Drawing, LayoutError, make_cell, nanometres, rendered, write_script)
 
@@ -30,18 +30,18 @@ class Device:
         self.drain, self.gate, self.source, self.body = fields[1:5]
         self.model = fields[5]
         sizes = dict(field.split("=", 1) for field in fields[6:])
-        if self.model not in (NFET, PFET):
+        if self.model not in (NFET, *PFETS):
             raise LayoutError(f"{self.name} is a {self.model}; this layout draws only "
-                              f"{NFET} and {PFET}")
+                              f"{NFET}, {PFET} and {PFET_SVT}")
         try:
             self.w = nanometres(sizes["w"], f"{self.name} w")
             self.l = nanometres(sizes["l"], f"{self.name} l")
         except KeyError:
             raise LayoutError(f"{self.name} has no w or l in the netlist") from None
-        self.rail = "VDD" if self.model == PFET else "VSS"
+        self.rail = "VDD" if self.model in PFETS else "VSS"
         if self.body != self.rail:
             raise LayoutError(f"{self.name} has its body on {self.body}; this layout ties "
-                              f"{'pfet' if self.model == PFET else 'nfet'} bodies to {self.rail}")
+                              f"{'pfet' if self.model in PFETS else 'nfet'} bodies to {self.rail}")
 
     def orientations(self):
         return [(self.drain, self.source), (self.source, self.drain)]
@@ -77,7 +77,7 @@ def conflicts(pfet_nets, nfet_nets):
 
 def slots(all_devices):
     """Columns of the row, each a pfet over an nfet with the same gate, or one alone."""
-    pfets = [device for device in all_devices if device.model == PFET]
+    pfets = [device for device in all_devices if device.model in PFETS]
     nfets = [device for device in all_devices if device.model == NFET]
     waiting = list(nfets)
     above_of = {}

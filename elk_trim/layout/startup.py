@@ -3,7 +3,7 @@
 from elk_trim import netlist
 from elk_trim import sizing as sizing_file
 from elk_trim.layout.channel import (
-    NFET, PFET, Channel, Row, align, drops, local_nets, make_devices, row_units, take, terminals)
+    NFET, PFETS, Channel, Row, align, drops, local_nets, make_devices, row_units, take, terminals)
 from elk_trim.layout.common import (
     BUILD_DIR, Drawing, LayoutError, make_cell, write_script)
 from elk_trim.layout.ff import DIFFUSION_REACH
@@ -11,7 +11,7 @@ from elk_trim.layout.ff import devices as cell_devices
 
 CELL = "pdro_startup"
 TEMPLATE = netlist.TEMPLATE_DIR / f"{CELL}.spice"
-PORTS = ("ST_UP", "RST", "PBC", "PC", "VDD", "VSS")
+PORTS = ("ST_UP", "RST", "PBC", "PC", "NB", "NC", "PB", "VDD", "VSS")
 
 # Floorplan distances, in nm
 # From a diffusion edge to the ring's centre line
@@ -24,11 +24,23 @@ COLUMN_TO_RING = 500
 WELL_MARGIN = 400
 
 
-# Diffusions left to right; the devices of one diffusion share their contacts
-PFET_ROW = (("XSP_1", "XSP_2", "XSP_3", "XSP_4"), ("XIP",), ("XLA", "XLB"), ("XHP",),
-            ("XRAP", "XRBP"))
-NFET_ROW = (("XSN_1", "XSN_2", "XSN_3", "XSN_4"), ("XKB", "XKC"), ("XHN",), ("XLR", "XIN"),
-            ("XRAN", "XRBN"))
+# Diffusions left to right; the devices of one diffusion share their contacts. COPY stands for
+# the units of the I_B copy, as many as the sizing file gives.
+COPY = "XQC"
+PFET_ROW = (("XQP", "XEP1", "XEP2", "XEP3"), ("XHP",), ("XIP",), ("XQE", "XQS", "XQSC"),
+            ("XLA", "XLB"), ("XRAP", "XRBP"), ("XKB_1", "XKB_2"), ("XKC",), ("XSP_1", "XSP_2", "XSP_3", "XSP_4"))
+NFET_ROW = (("XQB", "XHN"), ("XRAN", "XRBN"), ("XEN1", "XEN2", "XEN3"), ("XLR", "XIN"),
+            ("XSN_1", "XSN_2", "XSN_3", "XSN_4"), ("XQCC", "XQG", COPY), ("XKD", "XLX"))
+
+
+def expand(group, devices):
+    """Replace COPY in a group by the copy's units in order."""
+    units = sorted((name for name in devices if name.startswith(COPY + "_")),
+                   key=lambda name: int(name.rsplit("_", 1)[1]))
+    names = []
+    for name in group:
+        names += units if name == COPY else [name]
+    return names
 
 
 def rows(sizing):
@@ -36,13 +48,14 @@ def rows(sizing):
     devices = {device.name: device for device in cell_devices(sizing, TEMPLATE)}
     placed = set()
     result = []
-    for groups, model, channel_below, rail in ((PFET_ROW, PFET, True, "VDD"),
-                                               (NFET_ROW, NFET, False, "VSS")):
-        row = Row(row_units([[take(devices, placed, name) for name in group] for group in groups],
+    for groups, models, channel_below, rail in ((PFET_ROW, PFETS, True, "VDD"),
+                                                (NFET_ROW, (NFET,), False, "VSS")):
+        row = Row(row_units([[take(devices, placed, name) for name in expand(group, devices)]
+                             for group in groups],
                             0, channel_below), channel_below, rail)
         for unit in row.units:
-            if unit.device.generator != model:
-                raise LayoutError(f"{unit.name} is not a {model}")
+            if unit.device.generator not in models:
+                raise LayoutError(f"{unit.name} is not one of {', '.join(models)}")
         result.append(row)
     left_out = sorted(set(devices) - placed)
     if left_out:

@@ -29,7 +29,7 @@ The build needs these tools on PATH, and the SKY130 PDK (sky130A) under PDK_ROOT
 |---|---|---|
 | VDD | supply | 1.1 to 1.8 V, 1.2 V nominal |
 | VSS | ground | |
-| ST_UP | input | one-shot start pulse from the system, at least 1 us high, low in normal operation |
+| ST_UP | input | one-shot start pulse from the system, at least 2 us high, low in normal operation |
 | D[7:0] | input | trim code at VDD level, static |
 | CLK | output | 130 kHz clock, buffered flip-flop output |
 
@@ -65,11 +65,11 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | pdro_comp and pdro_ff | DRC and LVS clean, 2,160 um2 and 863 um2 | `signoff run signoff/pdro.toml` |
 | pdro_core at tt, 27 C, 1.2 V | 125.39 kHz, duty cycle 50.01%, 2 t_delay 3.2% of the period, f within 0.33% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
 | pdro_core at the other corners, 27 C, 1.2 V | 102.2 to 159.7 kHz, as the resistor and capacitor corners move R C | same |
-| pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 1,299 um2 | `signoff run signoff/pdro.toml` |
+| pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 2,003 um2 | `signoff run signoff/pdro.toml` |
 | pdro on the schematic, f at the default code | 124.91 kHz at tt, 103.69 to 153.36 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
 | pdro on the schematic, supply current | 3.74 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
-| pdro on the schematic, start-up time | 5.0 to 12.2 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
-| pdro modes (ST_UP cases of the plan) | 11 of 16 runs pass at tt and ff_hot. A pulse given while running restarts the block after 0.51 to 0.53 of a period. The five cases that start from rest at ff_hot are listed misses, with their first rise 0.14 to 0.17 of a period after the pulse (design review B5) | `make check-modes` |
+| pdro on the schematic, start-up time | 4.6 to 11.3 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
+| pdro modes (ST_UP cases of the plan) | 16 of 16 runs pass at tt and ff_hot. After every pulse the first CLK rise comes 0.41 to 0.53 of a period later | `make check-modes` |
 | the block's layout | not drawn, so every row of the specification is pending | |
 
 The resistance between RTOP and VSS at 27 C and tt, with VG at 0.66 V and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch array's resistance, taken from the simulated conductance of one unit times its number of units.

@@ -8,7 +8,7 @@ pdro is the whole frequency reference: the bias cell pdro_bias gives I1 into the
 |---|---|---|
 | VDD | supply | 1.1 to 1.8 V, 1.2 V nominal |
 | VSS | ground | |
-| ST_UP | input | start pulse from the system, at least 1 us high, low in normal operation |
+| ST_UP | input | start pulse from the system, at least 2 us high, low in normal operation |
 | D[7:0] | input | trim code at VDD level, static |
 | CLK | output | buffered flip-flop output |
 
@@ -49,9 +49,17 @@ The overdrive of the mirror units (V_SG less the bottom device's V_TH) is 0.23 t
 
 pdro_vreg is the diode-connected nfet_01v8_lvt 0.42/17 um, fed with the VGA branch. VG is about 0.75 V at tt and 27 C.
 
-pdro_startup decides when ST_UP rises whether the bias needs a kick. Four 2.5/1 um pfets on PBC copy about four times the bias core's current onto a node X, against a sink of four 0.42/20 um nfets in series that conduct only while ST_UP is high (0.15 to 1.3 uA over the corners, temperatures and supplies in a DC probe). With the bias at rest the sink pulls X low, and the kick enable K is set and held by a latch with weak 0.42/16 um keepers until ST_UP falls. K drives two 0.42/8 um nfets that pull PBC and PC towards VSS and so force current into the bias core. With the bias running, X stays within 60 mV of VDD and K stays at VSS, so a pulse given while the block runs leaves the bias alone (design review B5). ST_UP also drives RST of the core through two inverters. While RST is high the core's reset clamp, a 0.42/4 um nfet, holds VC at VSS, so that the comparator's tail does not follow VC to VDD and pull V_R down at the release (design review B7). Once ST_UP is low the sink and the kick are off and X sits at VDD, and the cell draws only leakage. The set pfets of the latch are 1/1 um, so that they beat the keeper where the lvt pfet is slowest, at sf, -20 C and 1.1 V (design review S1).
+pdro_startup does three things while ST_UP is high: it starts the bias core if it is at rest, it brings the mirror gate PB to its operating point, and it holds the core in reset.
 
-ST_UP must be high for at least 1 us, and the benches use 2 us. The shortest pulse that starts the bias is 0.5 us at ss_cold and at sf, 1.1 V and -10 to -20 C, and 0.3 us at tt (the review's decks of the bias cells, design review S1 and F6). While the kick acts, the block draws much more than its running current (design review F8, found on the earlier kick). With ST_UP low the cell's leakage is about 15 nA at fs, 100 C and 1.8 V and 25 pA at tt (design review S3).
+The kick is decided when ST_UP rises. Four 2.5/1 um pfets on PBC copy about four times the bias core's current onto a node X, against a sink of four 0.42/20 um nfets in series that conduct only while ST_UP is high (0.15 to 1.3 uA over the corners, temperatures and supplies in a DC probe). With the bias at rest the sink pulls X low, and the latch sets the kick enable K. K turns on pfets that lift the core's nfet gate NB (two standard-threshold 5/0.6 um devices) and the nfet cascode gate NC (a 0.42/2 um lvt device) from VDD, and a 0.42/2 um nfet that pulls the pfet cascode gate PC down. The NB pfets are standard-threshold devices because an lvt pfet, off with its drain on NB, leaked 2.8 nA into NB at fs, 100 C and 1.8 V, which raised I_B by 1.5% and the period by 0.11% (design review M2). Once the core's own current, seen on PBC, lifts X, the nfet XLX clears K, so the kick ends as soon as the bias runs instead of overdriving it for the whole pulse (design review B5). With the bias running when ST_UP rises, X stays near VDD and K stays at VSS, so a pulse given while the block runs leaves the bias alone. The set pfets of the latch are 1/1 um, so that they beat the keeper where the lvt pfet is slowest, at sf, -20 C and 1.1 V (design review S1).
+
+The mirror gate PB drives about 14 pF of mirror gates (an estimate from their area), and the reference branch alone, at I_B, would take tens of microseconds to pull it down from VDD. So while ST_UP is high and the kick is over, a mirror sense compares a 2/9 um pfet on PB, about 1.2 times as dense as a mirror unit at its current (1.13 to 1.24 times over the five corners from -20 to 100 C in a DC probe), with an nfet copy of I_B built like M1 (four 2.5/4 um units). While the copy wins, node D is low, a three-input NOR of D, ST_UP's inverse and K raises E, and the 0.42/8 um booster XQB pulls PB down. Once the mirror carries about its current, D rises and the booster stops, a little short of the operating point, which the reference branch then closes. While ST_UP is low, a 0.42/1 um pfet holds D at VDD and an nfet in series with the copy cuts it off, so when a pulse comes while the bias runs, D starts high and stays high, since the sense wins by those 13 to 24%, and the booster stays off (design review M1).
+
+Probe decks of the whole block with one 2 us pulse from rest, as in the modes check (not kept in the repository), gave these on the netlist of this guide: at ss_cold the kick lasted about 0.8 us and the booster stopped about 0.1 us before the pulse ended, with PB 21 mV below its operating point; the first CLK rise came 0.48 of a period after the pulse at ss_cold and 0.54 at sf, -20 C and 1.1 V. At tt and ff_hot the modes check gives the first rise (see Modes). In the probes that chose the sizes, NB and NC lifted by 4 um long lvt pfets did not start the bias within the pulse at ss_cold and at sf, -20 C and 1.1 V (design review B5).
+
+ST_UP also drives RST of the core through two inverters. While RST is high the core's reset clamp, a 0.42/4 um nfet, holds VC at VSS, so that the comparator's tail does not follow VC to VDD and pull V_R down at the release (design review B7). Once ST_UP is low the sink, the kick and the mirror sense are off and E sits at VSS, and the cell draws only leakage.
+
+ST_UP must be high for at least 2 us, which the benches use. At ss_cold the kick and the booster together take about 1.7 us. With a 1 us pulse, a probe of the block before the fixes of design review M1 and M2, whose kick was weaker, gave a first rise 0.09 us after the pulse and a first period of 19.6 us at ss_cold, and a first rise 0.54 of a period after it at tt. The block then ran at its normal period, but its first periods are not valid. While the kick acts, the block draws much more than its running current (design review F8, found on the earlier kick).
 
 ## Figures on the schematic
 
@@ -59,14 +67,14 @@ Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and d
 
 | Corner | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | I_DD (uA) | Start-up (us) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt, 27 C, 1.2 V | 124.91 | 8.006 | 50.01 | 145.1 | 3.74 | 10.01 |
-| ss_cold, -20 C, 1.1 V | 103.69 | 9.644 | 50.01 | 176.2 | 2.96 | 4.96 |
-| ff_hot, 100 C, 1.8 V | 153.36 | 6.521 | 50.00 | 113.9 | 9.91 | 12.16 |
-| sf, 27 C, 1.2 V | 124.82 | 8.012 | 50.01 | 146.7 | 3.71 | 10.86 |
-| fs, 27 C, 1.2 V | 126.80 | 7.886 | 50.01 | 125.8 | 5.03 | 9.83 |
+| tt, 27 C, 1.2 V | 124.91 | 8.006 | 50.01 | 145.1 | 3.74 | 10.94 |
+| ss_cold, -20 C, 1.1 V | 103.69 | 9.644 | 50.01 | 176.2 | 2.96 | 4.65 |
+| ff_hot, 100 C, 1.8 V | 153.36 | 6.521 | 50.01 | 113.9 | 9.91 | 9.56 |
+| sf, 27 C, 1.2 V | 124.82 | 8.012 | 50.01 | 146.3 | 3.71 | 11.33 |
+| fs, 27 C, 1.2 V | 126.80 | 7.886 | 50.01 | 125.8 | 5.03 | 10.32 |
 | limits of the specification | 117 to 143 at tt | | | | at most 5 at tt | at most 100 |
 
-f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the latched kick and the reset clamp. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 11.46 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 4.9 uA of the 9.91 uA was not traced. With the earlier kick the same bench gave 10.36 uA there, and the 0.45 uA between the two was not traced either. The most likely part is the crowbar current of the flip-flop's input stage on the comparator's slow edge at 1.8 V.
+f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the start-up described above and the reset clamp. At ss_cold every period from the first CLK rise on is within 1% of the settled ones, so the start-up time is the first rise itself. At the other corners the first periods after a start from rest are more than 1% off, since the kick overshoots and the mirror set is still settling (design review M3), so the start-up time ends a period or so after the first rise. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 4.20 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 4.9 uA of the 9.91 uA was not traced. With the kick before the latched one the same bench gave 10.36 uA there, and the difference was not traced either. The most likely part is the crowbar current of the flip-flop's input stage on the comparator's slow edge at 1.8 V.
 
 At two crossings that the corners do not cover, the period bench also gives figures: 162.25 kHz at ff_hot's models, -20 C and 1.8 V (`signoff sim signoff/pdro.toml period --schematic --samples 0 --corner ff_hot --at temp=-20`), and 94.96 kHz with a 10.53 us period at the kit's hh section (tt transistors, high resistors and capacitors), 100 C and 1.1 V, from the same deck run directly in ngspice with the corner's `.lib` line.
 
@@ -83,7 +91,7 @@ From `signoff sim signoff/pdro.toml current_split --schematic --samples 0 --corn
 | VGA regulator | 0.25 | 0.31 with VGB |
 | comparator bias diode and first stage | 1.40 | 1.70 with the second stage |
 | comparator second stage, average | 0.002 | |
-| flip-flop, drivers, buffer and leakage (the rest) | 0.08 | 0.10 |
+| flip-flop, drivers, buffer and leakage (the rest) | 0.07 | 0.10 |
 | total | 3.74 | 3.9 |
 
 The reference branch is the price of the separate strong-inversion reference. The comparator's bias sink is 0.4 of M1 by width but gives 0.082 uA, not 0.1 uA, a shortfall that was not traced further, so the first stage runs at 1.32 uA instead of 1.6 uA. 2 t_delay is still 3.6% of the period at tt, inside the plan's 4.5%. The second stage draws current only while its output is pulled down after each crossing.
@@ -102,20 +110,20 @@ Equation (9) takes R_B from the kit's res_high_po equation (256.9 kOhm at 27 C) 
 
 ## Modes
 
-`make check-modes` runs the block's schematic at tt and ff_hot through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. A case passes when, after its last pulse, four whole periods from the fifth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise. After the last pulse of every case the first rise must come between 0.3 and 0.7 of a period, the modes table's "about one half period", measured against case 1's period at the corner, and in case 1 against its own. With ST_UP never given, no period may be printed.
+`make check-modes` runs the block's schematic at tt and ff_hot through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. A case passes when, after its last pulse, four whole periods from the fifth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise, and in the pulse given while running the mirror gate PB must not fall by more than 10 mV from its value just before the pulse, so that the pulse leaves the bias alone. After the last pulse of every case the first rise must come between 0.3 and 0.7 of a period, the modes table's "about one half period", measured against case 1's period at the corner, and in case 1 against its own. With ST_UP never given, no period may be printed.
 
 | Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V |
 |---|---|---|
-| one pulse (reference) | pass, 8.0060 us, first rise 0.315 of a period | listed miss, 6.5205 us, first rise 0.166 of a period |
-| given twice | pass, first rise 0.500 of a period | pass, first rise 0.505 of a period |
-| held high for 10 us | pass, CLK at most 0.1 mV while high, first rise 0.319 of a period | listed miss, CLK at most 1 mV, first rise 0.137 of a period |
-| given while running | pass, first rise 0.509 of a period after the pulse | pass, first rise 0.526 of a period |
+| one pulse (reference) | pass, 8.0060 us, first rise 0.405 of a period | pass, 6.5207 us, first rise 0.483 of a period |
+| given twice | pass, first rise 0.502 of a period | pass, first rise 0.522 of a period |
+| held high for 10 us | pass, CLK at most 0.1 mV while high, first rise 0.503 of a period | pass, CLK at most 1 mV, first rise 0.522 of a period |
+| given while running | pass, first rise 0.509 of a period after the pulse, PB fell 2.1 mV in it | pass, first rise 0.526 of a period, PB fell 2.7 mV |
 | never given | pass, no CLK rise, the bias at rest | pass, one CLK rise and no period, the bias started from leakage |
-| C1 and C2 precharged to VDD | pass, first rise 0.315 of a period | listed miss, first rise 0.166 of a period |
-| flip-flop Q high at the start | pass, first rise 0.315 of a period | listed miss, first rise 0.166 of a period |
-| flip-flop Q low at the start | pass, first rise 0.315 of a period | listed miss, first rise 0.166 of a period |
+| C1 and C2 precharged to VDD | pass, first rise 0.405 of a period | pass, first rise 0.483 of a period |
+| flip-flop Q high at the start | pass, first rise 0.405 of a period | pass, first rise 0.483 of a period |
+| flip-flop Q low at the start | pass, first rise 0.405 of a period | pass, first rise 0.483 of a period |
 
-These are from `make check-modes`, which took 13.8 minutes with 8 runs at a time while other runs shared the machine. After a pulse given while the bias runs, the first rise comes about half a period later at both corners. After a start from rest the kick still overdrives every mirror for the whole pulse, and the reference gate PB, which drives about 14 pF of mirror gates (an estimate from their area), comes back with a time constant of about 4 us, so I1 and I2 are too high for the first half period and the first rise comes early: at 0.315 to 0.319 of a period at tt, just inside the check's window, and at 0.14 to 0.17 at ff_hot, where the check prints the five cases that start from rest as listed misses (design review B5). The periods from the fifth rise on are unaffected. After a reset Q is low, so C2 charges first, not C1 as the modes table says.
+These are from `make check-modes`, which took 35.6 minutes with 8 runs at a time while about as many other runs shared the machine. After a start from rest the kick ends once the bias runs and the booster brings the mirror gate near its operating point within the pulse, so the first rise comes 0.41 of a period after the pulse at tt and 0.48 at ff_hot, where the modes table asks about one half. At tt the NB kick overshoots, the booster pulls PB a little past its operating point, and I1 and I2 are still high in the first half period. The standard-threshold NB pfets of design review M2 are stronger at tt than the lvt device before them, which gave 0.486 there. After a pulse given while the bias runs, or a second pulse, the first rise comes 0.50 to 0.53 of a period later. The modes check runs at tt and ff_hot only; probes of the block add ss_cold and sf, -20 C and 1.1 V with one pulse (see Regulator and start-up). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
 
 ## Simulator settings
 
@@ -125,9 +133,9 @@ Every transient bench of the core and the block uses Gear integration, a 1 ns st
 
 | Cell | Size (um) | Area (um2) | DRC | LVS |
 |---|---|---:|---|---|
-| pdro_bias | 91.38 x 76.17 | 6,969 | clean | 71 devices and 8 ports match |
+| pdro_bias | 91.38 x 76.17 | 6,969 | clean | 71 devices and 11 ports match |
 | pdro_vreg | 18.71 x 1.82 | 38 | clean | 1 device and 2 ports match |
-| pdro_startup | 123.11 x 10.52 | 1,299 | clean | 21 devices and 6 ports match |
+| pdro_startup | 142.70 x 13.99 | 2,003 | clean | 38 devices and 9 ports match |
 
 The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias every pfet sits in one n-well with an n+ ring to VDD, with extra n-tap strips between the mirror rows so that no diffusion is further than 15 um from a tap, and the nfets and R_B sit in a p+ ring to VSS.
 
@@ -135,7 +143,8 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 
 - The block has no layout yet, so the rows of the specification are judged on the schematic only and stay pending.
 - The comparator's first stage runs at 1.32 uA instead of the plan's 1.6 uA.
-- After a start from rest the first CLK rise comes early, at 0.315 to 0.319 of a period at tt and 0.14 to 0.17 at ff_hot, because the kick overdrives the bias for the whole pulse (design review B5). A pulse given while the block runs restarts it after about half a period.
+- ST_UP must be high for at least 2 us. At ss_cold the kick and the booster take about 1.7 us, and a 1 us pulse there gave a first rise 0.09 us after the pulse and a first period of 19.6 us before the block ran at its normal period (a probe before the fixes of design review M1 and M2).
+- The first rise after a start from rest was probed at ss_cold and at sf, -20 C and 1.1 V, but the modes check runs only at tt and ff_hot.
 - The restart after a pulse while running was probed at ten crossings of corner, temperature and supply (design review B7), but the modes check runs only at tt and ff_hot.
 - The review of the bias cell found the VGA feed too weakly PTAT for the start-size switch array, a 6% sigma of I_B, and the feed's cascode out of saturation at 1.1 V (design review F1 to F3).
 - The reference branch adds 0.25 uA that the plan's budget did not hold.
