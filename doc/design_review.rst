@@ -233,7 +233,7 @@ One fresh reviewer had only the specification table and the plan with the change
    * - F6
      - A short ST_UP pulse does not start the bias: 150 ns failed and 200 ns worked at ss, -20 C and 1.1 V, and 50 ns failed at tt. The plan states no minimum width.
      - low
-     - The guides state that ST_UP must be high for at least 1 us. The benches use 2 us.
+     - The guides state that ST_UP must be high for at least 1 us, and since the start-up of B5 with its mirror booster (M3) at least 2 us. The benches use 2 us.
      - The block guide and the README's port table.
    * - F7
      - The core's pfet cascode on the R_B side is out of saturation when hot, whatever the supply (-118 mV at tt, 100 C, -280 mV at fs, 100 C), so the drains of the two core pfets differ by up to 0.29 V and I_B's temperature behaviour depends on that margin (up to 3% in a what-if that moved its gate).
