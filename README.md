@@ -65,7 +65,7 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | pdro_comp and pdro_ff | DRC and LVS clean, 2,160 um2 and 863 um2 | `signoff run signoff/pdro.toml` |
 | pdro_core at tt, 27 C, 1.2 V | 125.39 kHz, duty cycle 50.01%, 2 t_delay 3.2% of the period, f within 0.33% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
 | pdro_core at the other corners, 27 C, 1.2 V | 102.2 to 159.7 kHz, as the resistor and capacitor corners move R C | same |
-| pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 2,003 um2 | `signoff run signoff/pdro.toml` |
+| pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 2,368 um2 | `signoff run signoff/pdro.toml` |
 | pdro on the schematic, f at the default code | 124.91 kHz at tt, 103.69 to 153.36 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
 | pdro on the schematic, supply current | 3.74 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
 | pdro on the schematic, start-up time | 4.6 to 11.3 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |

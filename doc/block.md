@@ -135,7 +135,7 @@ Every transient bench of the core and the block uses Gear integration, a 1 ns st
 |---|---|---:|---|---|
 | pdro_bias | 91.38 x 76.17 | 6,969 | clean | 71 devices and 11 ports match |
 | pdro_vreg | 18.71 x 1.82 | 38 | clean | 1 device and 2 ports match |
-| pdro_startup | 142.70 x 13.99 | 2,003 | clean | 38 devices and 9 ports match |
+| pdro_startup | 143.21 x 16.50 | 2,368 | clean | 41 devices and 9 ports match |
 
 The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias every pfet sits in one n-well with an n+ ring to VDD, with extra n-tap strips between the mirror rows so that no diffusion is further than 15 um from a tap, and the nfets and R_B sit in a p+ ring to VSS.
 
@@ -145,6 +145,7 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 - The comparator's first stage runs at 1.32 uA instead of the plan's 1.6 uA.
 - ST_UP must be high for at least 2 us. At ss_cold the kick and the booster take about 1.7 us, and a 1 us pulse there gave a first rise 0.09 us after the pulse and a first period of 19.6 us before the block ran at its normal period (a probe before the fixes of design review M1 and M2).
 - The first rise after a start from rest was probed at ss_cold and at sf, -20 C and 1.1 V, but the modes check runs only at tt and ff_hot.
+- After a start from rest at tt the NB kick overshoots, the first rise comes 0.41 of a period after the pulse and the first periods are more than 1% short, so the start-up time is 9.6 to 11.3 us at every corner but ss_cold (design review M3).
 - The restart after a pulse while running was probed at ten crossings of corner, temperature and supply (design review B7), but the modes check runs only at tt and ff_hot.
 - The review of the bias cell found the VGA feed too weakly PTAT for the start-size switch array, a 6% sigma of I_B, and the feed's cascode out of saturation at 1.1 V (design review F1 to F3).
 - The reference branch adds 0.25 uA that the plan's budget did not hold.
