@@ -13,8 +13,8 @@
 ** as the mirror units give or take 20%) is set against an nfet copy of I_B (XQC), and while the
 ** copy wins, node D is low and the booster XQB pulls PB down. It stops once the mirror carries
 ** about its current, so that the mirror set is at its operating point when ST_UP falls. While ST_UP
-** is low, XQP holds D high and XQG opens the copy, so a pulse given while the bias runs finds D
-** high and leaves the booster off.
+** is low, XQP holds D high and XQG cuts the copy off, so a pulse given while the bias runs finds
+** D high and leaves the booster off.
 ** ST_UP high also holds RST high. With ST_UP low, XLR holds K at VSS, the sink and the sense branch
 ** are off, D is at VDD and E at VSS, so the circuit draws only leakage. The buffer's devices are
 ** 1 um long, because the off device of each inverter leaks from VDD to VSS while ST_UP is low.

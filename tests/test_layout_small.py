@@ -87,12 +87,14 @@ def test_drops_of_one_net_from_both_sides(offset, routed):
             channel.assign()
 
 
-def test_start_up_copy_units_follow_the_sizing():
-    print("layout: the start-up cell places every unit of the I_B copy, four and then six")
+@pytest.mark.parametrize("key, prefix, row", [("copy_units", "XQC_", 1),
+                                              ("kick_nb_units", "XKB_", 0)])
+def test_start_up_repeated_units_follow_the_sizing(key, prefix, row):
+    print(f"layout: the start-up cell places every unit that startup.{key} asks, 1, 3 and 6")
     data = sizing.load()
-    for count in (4, 6):
-        data["startup"]["copy_units"] = count
-        pfets, nfets = startup.rows(data)
-        names = [unit.name for unit in nfets.units if unit.name.startswith("XQC_")]
+    for count in (1, 3, 6):
+        data["startup"][key] = count
+        names = [unit.name for unit in startup.rows(data)[row].units
+                 if unit.name.startswith(prefix)]
         print(f"layout: {count} units give {names}")
-        assert names == [f"XQC_{k}" for k in range(1, count + 1)]
+        assert names == [f"{prefix}{k}" for k in range(1, count + 1)]

@@ -4,7 +4,7 @@ from elk_trim import netlist
 from elk_trim import sizing as sizing_file
 from elk_trim.layout.channel import (
     DIFFUSION_GAP, NFET, PFET, SPINE_PITCH, Channel, Row, Unit, align, drops, local_nets,
-    make_devices, mos, row_units, spine, take, terminals)
+    make_devices, mos, repeated, row_units, spine, take, terminals)
 from elk_trim.layout.common import (
     BUILD_DIR, Drawing, LayoutError, POLY_CONTACT_HALF, make_cell, nanometres, rendered,
     write_script)
@@ -191,8 +191,7 @@ def build(sizing):
     array_left = mirror[0].extent()[0]
     pfets = Row(row_units([[take(transistors, placed, name) for name in group]
                            for group in PFET_ROW], array_left, False), False, "VDD")
-    halves = sorted((name for name in transistors if name.startswith(CORE_UNITS + "_")),
-                    key=lambda name: int(name.rsplit("_", 1)[1]))
+    halves = repeated(transistors, CORE_UNITS)
     if len(halves) % 2:
         raise LayoutError(f"{len(halves)} units of {CORE_UNITS} cannot stand in two equal "
                           f"halves around {CORE_MIDDLE}")

@@ -322,6 +322,13 @@ def row_units(groups, x0, channel_below):
     return units
 
 
+def repeated(devices, name):
+    """The units that a repeated template line of this name made, name_1 to name_N in order."""
+    return sorted((other for other in devices if other.startswith(name + "_")
+                   and other.rsplit("_", 1)[1].isdigit()),
+                  key=lambda other: int(other.rsplit("_", 1)[1]))
+
+
 def shift(units, distance):
     for unit in units:
         unit.x += distance

@@ -3,7 +3,8 @@
 from elk_trim import netlist
 from elk_trim import sizing as sizing_file
 from elk_trim.layout.channel import (
-    NFET, PFETS, Channel, Row, align, drops, local_nets, make_devices, row_units, take, terminals)
+    NFET, PFETS, Channel, Row, align, drops, local_nets, make_devices, repeated, row_units, take,
+    terminals)
 from elk_trim.layout.common import (
     BUILD_DIR, Drawing, LayoutError, make_cell, write_script)
 from elk_trim.layout.ff import DIFFUSION_REACH
@@ -24,22 +25,20 @@ COLUMN_TO_RING = 500
 WELL_MARGIN = 400
 
 
-# Diffusions left to right; the devices of one diffusion share their contacts. COPY stands for
-# the units of the I_B copy, as many as the sizing file gives.
-COPY = "XQC"
+# Diffusions left to right; the devices of one diffusion share their contacts. A name that the
+# netlist repeats (XKB, XQC) stands for all its units, as many as the sizing file gives.
 PFET_ROW = (("XQP", "XEP1", "XEP2", "XEP3"), ("XHP",), ("XIP",), ("XQE", "XQS", "XQSC"),
-            ("XLA", "XLB"), ("XRAP", "XRBP"), ("XKB_1", "XKB_2"), ("XKC",), ("XSP_1", "XSP_2", "XSP_3", "XSP_4"))
+            ("XLA", "XLB"), ("XRAP", "XRBP"), ("XKB",), ("XKC",),
+            ("XSP_1", "XSP_2", "XSP_3", "XSP_4"))
 NFET_ROW = (("XQB", "XHN"), ("XRAN", "XRBN"), ("XEN1", "XEN2", "XEN3"), ("XLR", "XIN"),
-            ("XSN_1", "XSN_2", "XSN_3", "XSN_4"), ("XQCC", "XQG", COPY), ("XKD", "XLX"))
+            ("XSN_1", "XSN_2", "XSN_3", "XSN_4"), ("XQCC", "XQG", "XQC"), ("XKD", "XLX"))
 
 
 def expand(group, devices):
-    """Replace COPY in a group by the copy's units in order."""
-    units = sorted((name for name in devices if name.startswith(COPY + "_")),
-                   key=lambda name: int(name.rsplit("_", 1)[1]))
+    """Names of a group's devices, with a repeated name replaced by its units in order."""
     names = []
     for name in group:
-        names += units if name == COPY else [name]
+        names += [name] if name in devices else repeated(devices, name) or [name]
     return names
 
 
