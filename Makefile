@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 ELK := $(PYTHON) -m elk_trim
 CONFIG := signoff/pdro.toml
 
-.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes unit test clean
+.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes solver-sweep unit test clean
 
 all: netlist layout signoff
 
@@ -57,6 +57,10 @@ check-decomposition: netlist
 
 check-modes: netlist
 	$(ELK) check-modes
+
+# Outside CI: the period benches at the solver settings of the simulation cost review
+solver-sweep: netlist
+	$(ELK) solver-sweep
 
 # Tests
 unit: setup

@@ -19,13 +19,14 @@ XR VR VG VDD 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
 * the core
 XCORE VC VR IB RST CLK VDD 0 pdro_core
 
-* Gear, a 1 ns step limit, a tight truncation error and reltol=1e-4 keep ngspice from stepping
-* over the flip-flop's edges. With the default reltol one 1 ns step across the Schmitt trigger's
-* switching put all four latch nodes at mid-rail and the flip-flop toggled twice.
-* klu selects ngspice's faster sparse solver, about 12% here, with the same periods
+* Gear with trtol=1 and reltol=1e-4. The logic's nodes hold less charge than ngspice's charge
+* tolerance, so their edges never shorten the step, and the 100 ns step limit is chosen by cost:
+* the block's period bench agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and
+* ff_hot.
+* klu selects ngspice's faster sparse solver
 .options method=gear trtol=1 reltol=1e-4 klu
 .save v(VDD) v(CLK) v(VC) v(VR) v(xcore.ph1) v(xcore.ph2)
-.tran 1n 65u 0 1n
+.tran 100n 65u 0 100n
 
 .control
 run

@@ -191,6 +191,36 @@ These cases were found while the bias cell, the regulator feed and the start-up 
      - pdro_core has a reset clamp, a 0.42/4 um nfet from VC to VSS on RST, so that VC and the tail sit at their level of the start of a half period while the core is reset. The same probe then gave the first rise after a pulse while running at 0.506 to 0.526 of a period in ten cases: tt, ss_cold, ff_hot, sf and fs at their corners, and ff and fs and sf at -20 C and 1.8 V, tt at 1.8 V and ss at 100 C and 1.1 V. The probe's script is not kept in the repository.
      - `make check-modes` at tt and ff_hot (given while running and given twice). The other crossings are not in a kept check.
 
+Findings on simulation cost
+---------------------------
+
+These cases were found at the review of the block in schematic, from a clean-clone CI run and the period bench run at ten solver settings, and then traced in probe decks of the core and the block at tt and ff_hot and at ff, -20 C and 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CI took 3,028 s on 8 cores and 298 CPU-minutes with less than half of the plan's runs, so on 2 cores it would take at least 150 minutes. One period run at tt cost 188 s of CPU.
+     - high
+     - The benches run with a 100 ns step limit instead of 1 ns (C2), and CI's cost is kept as CPU time in doc/ci_budget.md.
+     - doc/ci_budget.md, from a timed clean-clone run.
+   * - C2
+     - The period bench at tt lost a period or toggled twice at 4 of 10 solver settings, and the same deck at ff_hot and the core bench at ff, -20 C and 1.8 V failed at other ones. In every failure traced, one latch of the flip-flop changed state within one time step while its inputs held still: in the six-NAND flip-flop the master latch flipped while CK was high, a few nanoseconds before the slow return of the comparator output would end the clock pulse, so the pulse was taken for a second edge. The flip-flop's nodes hold about 1 fC, far below ngspice's charge tolerance of 10 fC, so the truncation error never shortens the step at a logic edge, and when a step of several nanoseconds crosses the high-gain part of an inverter fed by a slow edge, the state that the latch keeps is left to Newton's iterations. An edge-triggered flip-flop clocked from a slow edge depends on the order of events inside that step. In probes, longer logic devices (1 um), 50 fF on the comparator output, a tighter charge tolerance and a master-slave flip-flop of clocked inverters each removed some of the failures but not all. The clocked inverters' inner nodes float whenever both of their devices are off, and 2 fF on those nodes alone made that flip-flop toggle once in a probe where it had failed, which points at the same cause.
+     - high
+     - pdro_ff is a two-phase toggle: the master latch opens only while the comparator output is well below mid-rail and takes the inverted slave, and the slave opens only while the output is near VDD and takes Q. The two thresholds are at least 0.14 V apart at every corner from -20 to 100 C and 1.1 to 1.8 V (a DC sweep of the two input gates), so the latches are never open together, the state moves once per fall and return of the comparator output however slowly it returns, and no Schmitt trigger sits on the slow edge. Each latch is a weak keeper that a transmission gate from a driven node overwrites, so no node of the state floats between series devices. It has 42 devices against 64. 2 t_delay rose from 3.6% to 4.3% of the period at tt, since the master opens at a lower threshold. With Gear, trtol = 1 and reltol = 1e-4 the block's period at tt, ss_cold and ff_hot agreed within 0.012% with a 1 ns, reltol = 1e-5 run at every step limit from 10 to 100 ns, where the old flip-flop failed at 10, 20, 50 and 100 ns at tt or ff_hot. The benches now use a 100 ns step limit. With reltol or trtol left at their defaults a latch can still land wrong: see `make solver-sweep`.
+     - `make solver-sweep` (outside CI), whose table is in doc/core.md, `make check-modes`, and the period, current and startup benches in sign-off.
+   * - C3
+     - pdro_rcomp holds 350 of the block's 600 device instances, and the stacked switch array of the trim structure has a bit of 512 units in series, so each block transient would cost several times more.
+     - medium
+     - Not done here: the budget of device instances and its probe with doubled stacks wait for the trim structure.
+     - elk:part:search in signoff/pending.
+
 Review of the bias cell, regulator feed and start-up
 ----------------------------------------------------
 

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from elk_trim import (characterise, composite, decomposition, device_checks, modes, netlist,
-                      ngspice, rcomp_table, sizing, spec)
+                      ngspice, rcomp_table, sizing, solver_sweep, spec)
 from elk_trim.layout import LayoutError
 
 
@@ -24,6 +24,8 @@ COMMANDS = {
     "check-decomposition": ("check the period of pdro_core against (C1 + C2) R + 2 t_delay",
                             decomposition.main),
     "check-modes": ("run the block through every ST_UP mode at tt and ff_hot", modes.main),
+    "solver-sweep": ("run the period benches at the solver settings that once lost a toggle",
+                     solver_sweep.main),
     "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
                     rcomp_table.main),
 }
@@ -42,7 +44,7 @@ def main(argv=None):
             rcomp_table.TableError,
             characterise.CharacteriseError, ngspice.SimulationError,
             composite.CompositeError, decomposition.DecompositionError, modes.ModesError,
-            LayoutError) as error:
+            solver_sweep.SweepError, LayoutError) as error:
         print(f"elk-trim {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

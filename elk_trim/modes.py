@@ -77,8 +77,8 @@ class Case:
     forced_q: str = ""
 
 
-# The flip-flop cases pull the master's NB with the output latch, since with CK high the master
-# alone decides Q, and a latch pulled against it flips back within nanoseconds of release.
+# The flip-flop cases pull the master to the state and the slave to its inverse, which both
+# latches keep whichever of them the comparator's output opens before the pulse.
 CASES = (
     Case("normal", "1 normal", ((6.0, 8.01),)),
     Case("twice", "2 twice", ((6.0, 8.01), (14.0, 16.01))),
@@ -89,9 +89,9 @@ CASES = (
     Case("precharged", "6 capacitors precharged", ((6.0, 8.01),),
          pulls={"xdut.xcore.v1": "VDD", "xdut.xcore.v2": "VDD"}),
     Case("q_high", "7 flip-flop Q high", ((6.0, 8.01),), forced_q="high",
-         pulls={"xdut.xcore.q": "VDD", "xdut.xcore.xff.qb": "0", "xdut.xcore.xff.nb": "0"}),
+         pulls={"xdut.xcore.xff.m": "VDD", "xdut.xcore.xff.t": "0"}),
     Case("q_low", "7 flip-flop Q low", ((6.0, 8.01),), forced_q="low",
-         pulls={"xdut.xcore.q": "0", "xdut.xcore.xff.qb": "VDD", "xdut.xcore.xff.nb": "VDD"}),
+         pulls={"xdut.xcore.xff.m": "0", "xdut.xcore.xff.t": "VDD"}),
 )
 
 
@@ -220,7 +220,7 @@ def bench_switch_lines(case):
 
 def tran_line(stop_us):
     """Start the analysis from the control section, since batch mode runs a .tran card again."""
-    return f"tran 1n {stop_us:g}u 0 1n"
+    return f"tran 100n {stop_us:g}u 0 100n"
 
 
 def stop_lines(last_end_us, half):
@@ -347,9 +347,8 @@ def deck(case, corner, library, netlists, code):
     lines += ["", "XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro",
               *bench_switch_lines(case),
               "",
-              "* Gear, trtol=1, reltol=1e-4 and a 1 ns step keep the flip-flop from toggling twice",
-              "* at one crossing.",
-              ".options method=gear trtol=1 reltol=1e-4",
+              "* Gear, trtol=1 and reltol=1e-4 with the block benches' 100 ns step limit",
+              ".options method=gear trtol=1 reltol=1e-4 klu",
               f".save {SAVED}",
               "",
               *control_lines(case, vdd),

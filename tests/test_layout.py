@@ -196,7 +196,7 @@ def test_flip_flop_size_off_the_grid_stops():
     print("layout: a flip-flop width off the 10 nm grid must stop")
     data = sizing.load()
     data["logic"]["nfet_w_um"] = 0.425
-    with pytest.raises(ff.LayoutError, match=r"XSN1 w = 0.425 um cannot be drawn"):
+    with pytest.raises(ff.LayoutError, match=r"XLN2 w = 0.425 um cannot be drawn"):
         ff.build(data)
 
 

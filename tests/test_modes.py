@@ -371,7 +371,7 @@ def test_deck_runs_the_analysis_once(tmp_path):
     for case in modes.CASES:
         deck = modes.deck(case, TT, "/kit/sky130.lib.spice", [tmp_path / "pdro.spice"], 128)
         assert ".tran" not in deck
-        assert deck.count("\ntran 1n ") == 1
+        assert deck.count("\ntran 100n ") == 1
         assert deck.index(ngspice.finish_line()) < deck.index(".endc")
         assert ".temp 27" in deck and ".param vdd=1.2" in deck
 
@@ -388,15 +388,13 @@ def test_deck_stimulus(tmp_path):
         modes.code_bits(256)
 
 
-@pytest.mark.parametrize("key, q, qb, nb", [("q_high", "VDD", "0", "0"),
-                                           ("q_low", "0", "VDD", "VDD")])
-def test_bench_switches_open_before_the_pulse(key, q, qb, nb):
-    print(f"check-modes: {key} pulls Q to {q}, QB to {qb} and the master's NB to {nb}, "
-          "and the switches open before 5.9 us")
+@pytest.mark.parametrize("key, master, slave", [("q_high", "VDD", "0"), ("q_low", "0", "VDD")])
+def test_bench_switches_open_before_the_pulse(key, master, slave):
+    print(f"check-modes: {key} pulls the flip-flop's master to {master} and its slave to "
+          f"{slave}, and the switches open before 5.9 us")
     deck = modes.deck(CASES[key], TT, "/kit/lib", [], 128)
-    assert f"SPULL1 xdut.xcore.q {q} PULL 0 bench_switch" in deck
-    assert f"SPULL2 xdut.xcore.xff.qb {qb} PULL 0 bench_switch" in deck
-    assert f"SPULL3 xdut.xcore.xff.nb {nb} PULL 0 bench_switch" in deck
+    assert f"SPULL1 xdut.xcore.xff.m {master} PULL 0 bench_switch" in deck
+    assert f"SPULL2 xdut.xcore.xff.t {slave} PULL 0 bench_switch" in deck
     assert modes.RELEASE_US < 5.9 < CASES[key].pulses[0][0]
 
 

@@ -65,40 +65,44 @@ ST_UP must be high for at least 2 us, which the benches use. At ss_cold the kick
 
 Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (128). A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period bench takes the four periods between the 5th and 9th CLK rise after ST_UP falls, because the first four still settle the bias and V_R, and prints them only when each is within 1% of the first.
 
-| Corner | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | I_DD (uA) | Start-up (us) |
-|---|---:|---:|---:|---:|---:|---:|
-| tt, 27 C, 1.2 V | 124.91 | 8.006 | 50.01 | 145.1 | 3.74 | 10.94 |
-| ss_cold, -20 C, 1.1 V | 103.69 | 9.644 | 50.01 | 176.2 | 2.96 | 4.65 |
-| ff_hot, 100 C, 1.8 V | 153.36 | 6.521 | 50.01 | 113.9 | 9.91 | 9.56 |
-| sf, 27 C, 1.2 V | 124.82 | 8.012 | 50.01 | 146.3 | 3.71 | 11.33 |
-| fs, 27 C, 1.2 V | 126.80 | 7.886 | 50.01 | 125.8 | 5.03 | 10.32 |
-| limits of the specification | 117 to 143 at tt | | | | at most 5 at tt | at most 100 |
+Each figure is given with the two-phase flip-flop and a 100 ns step limit (new), beside the six-NAND flip-flop and a 1 ns step limit (old, the runs of the previous version of this guide). The duty cycle is 49.98 to 50.00% at every corner.
 
-f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the start-up described above and the reset clamp. At ss_cold every period from the first CLK rise on is within 1% of the settled ones, so the start-up time is the first rise itself. At the other corners the first periods after a start from rest are more than 1% off, since the kick overshoots and the mirror set is still settling (design review M3), so the start-up time ends a period or so after the first rise. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 4.20 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 4.9 uA of the 9.91 uA was not traced. With the kick before the latched one the same bench gave 10.36 uA there, and the difference was not traced either. The most likely part is the crowbar current of the flip-flop's input stage on the comparator's slow edge at 1.8 V.
+| Corner | f old (kHz) | f new (kHz) | Period new (us) | t_delay old (ns) | t_delay new (ns) | I_DD old (uA) | I_DD new (uA) | Start-up old (us) | Start-up new (us) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt, 27 C, 1.2 V | 124.91 | 124.02 | 8.0632 | 145.1 | 173.7 | 3.74 | 3.77 | 10.94 | 11.00 |
+| ss_cold, -20 C, 1.1 V | 103.69 | 102.90 | 9.7184 | 176.2 | 211.5 | 2.96 | 2.98 | 4.65 | 4.69 |
+| ff_hot, 100 C, 1.8 V | 153.36 | 151.74 | 6.5900 | 113.9 | 148.2 | 9.91 | 9.48 | 9.56 | 9.63 |
+| sf, 27 C, 1.2 V | 124.82 | 123.93 | 8.0688 | 146.3 | 174.7 | 3.71 | 3.71 | 11.33 | 11.40 |
+| fs, 27 C, 1.2 V | 126.80 | 124.82 | 8.0117 | 125.8 | 187.8 | 5.03 | 4.69 | 10.32 | 10.38 |
+| limits of the specification | 117 to 143 at tt | | | | | | at most 5 at tt | | at most 100 |
 
-At two crossings that the corners do not cover, the period bench also gives figures: 162.25 kHz at ff_hot's models, -20 C and 1.8 V (`signoff sim signoff/pdro.toml period --schematic --samples 0 --corner ff_hot --at temp=-20`), and 94.96 kHz with a 10.53 us period at the kit's hh section (tt transistors, high resistors and capacitors), 100 C and 1.1 V, from the same deck run directly in ngspice with the corner's `.lib` line.
+The master latch of the flip-flop opens only once the comparator output is well below mid-rail, so t_delay is 29 to 62 ns longer than with the six-NAND flip-flop and 2 t_delay is 4.3% of the period at tt, 4.4% at ss_cold, 4.5% at ff_hot and 4.7% at fs, where the plan allows 4.5%. I_DD fell by 0.43 uA at ff_hot and 0.34 uA at fs, where the Schmitt trigger and the six-NAND latches drew crowbar current on the comparator's slow edge.
+
+The new f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the start-up described above and the reset clamp. At ss_cold every period from the first CLK rise on is within 1% of the settled ones, so the start-up time is the first rise itself. At the other corners the first periods after a start from rest are more than 1% off, since the kick overshoots and the mirror set is still settling (design review M3), so the start-up time ends a period or so after the first rise. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 4.20 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to about 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 4.5 uA of the 9.48 uA was not traced.
+
+With the earlier flip-flop, at two crossings that the corners do not cover, the period bench also gave figures: 162.25 kHz at ff_hot's models, -20 C and 1.8 V (`signoff sim signoff/pdro.toml period --schematic --samples 0 --corner ff_hot --at temp=-20`), and 94.96 kHz with a 10.53 us period at the kit's hh section (tt transistors, high resistors and capacitors), 100 C and 1.1 V, from the same deck run directly in ngspice with the corner's `.lib` line.
 
 ### Current by branch
 
 From `signoff sim signoff/pdro.toml current_split --schematic --samples 0 --corner tt`, the average of each branch over the same four periods, against the plan's budget at tt, 27 C and 1.2 V:
 
-| Branch | Simulated (uA) | Plan (uA) |
-|---|---:|---:|
-| I1 and I2 | 1.01 | 1.00 |
-| bias core, two branches | 0.50 | 0.50 |
-| cascode gate branches | 0.25 | 0.25 |
-| reference branch of the mirror set | 0.25 | not in the plan |
-| VGA regulator | 0.25 | 0.31 with VGB |
-| comparator bias diode and first stage | 1.40 | 1.70 with the second stage |
-| comparator second stage, average | 0.002 | |
-| flip-flop, drivers, buffer and leakage (the rest) | 0.07 | 0.10 |
-| total | 3.74 | 3.9 |
+| Branch | Old flip-flop (uA) | Two-phase flip-flop (uA) | Plan (uA) |
+|---|---:|---:|---:|
+| I1 and I2 | 1.01 | 1.01 | 1.00 |
+| bias core, two branches | 0.50 | 0.50 | 0.50 |
+| cascode gate branches | 0.25 | 0.25 | 0.25 |
+| reference branch of the mirror set | 0.25 | 0.25 | not in the plan |
+| VGA regulator | 0.25 | 0.25 | 0.31 with VGB |
+| comparator bias diode and first stage | 1.40 | 1.40 | 1.70 with the second stage |
+| comparator second stage, average | 0.002 | 0.010 | |
+| flip-flop, drivers, buffer and leakage (the rest) | 0.07 | 0.10 | 0.10 |
+| total | 3.74 | 3.77 | 3.9 |
 
-The reference branch is the price of the separate strong-inversion reference. The comparator's bias sink is 0.4 of M1 by width but gives 0.082 uA, not 0.1 uA, a shortfall that was not traced further, so the first stage runs at 1.32 uA instead of 1.6 uA. 2 t_delay is still 3.6% of the period at tt, inside the plan's 4.5%. The second stage draws current only while its output is pulled down after each crossing.
+The reference branch is the price of the separate strong-inversion reference. The comparator's bias sink is 0.4 of M1 by width but gives 0.082 uA, not 0.1 uA, a shortfall that was not traced further, so the first stage runs at 1.32 uA instead of 1.6 uA. The second stage draws current only while its output is pulled down after each crossing, which now lasts longer, since the master opens lower. The old column is from the previous version of this guide at a 1 ns step limit.
 
 ### Bias current over temperature
 
-From the same bench with `--at temp=-20,27,100` at tt:
+From the same bench with `--at temp=-20,27,100` at tt, run with the six-NAND flip-flop and a 1 ns step limit and not run again, since the bias cell did not change:
 
 | Temperature | I_B simulated (uA) | Equation (9) (uA) |
 |---|---:|---:|
@@ -114,20 +118,20 @@ Equation (9) takes R_B from the kit's res_high_po equation (256.9 kOhm at 27 C) 
 
 | Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V |
 |---|---|---|
-| one pulse (reference) | pass, 8.0060 us, first rise 0.405 of a period | pass, 6.5207 us, first rise 0.483 of a period |
-| given twice | pass, first rise 0.502 of a period | pass, first rise 0.522 of a period |
+| one pulse (reference) | pass, 8.0632 us, first rise 0.404 of a period | pass, 6.5901 us, first rise 0.481 of a period |
+| given twice | pass, first rise 0.501 of a period | pass, first rise 0.521 of a period |
 | held high for 10 us | pass, CLK at most 0.1 mV while high, first rise 0.503 of a period | pass, CLK at most 1 mV, first rise 0.522 of a period |
 | given while running | pass, first rise 0.509 of a period after the pulse, PB fell 2.1 mV in it | pass, first rise 0.526 of a period, PB fell 2.7 mV |
-| never given | pass, no CLK rise, the bias at rest | pass, one CLK rise and no period, the bias started from leakage |
-| C1 and C2 precharged to VDD | pass, first rise 0.405 of a period | pass, first rise 0.483 of a period |
-| flip-flop Q high at the start | pass, first rise 0.405 of a period | pass, first rise 0.483 of a period |
-| flip-flop Q low at the start | pass, first rise 0.405 of a period | pass, first rise 0.483 of a period |
+| never given | pass, no CLK rise, the bias at rest | pass, no CLK rise, the bias started from leakage |
+| C1 and C2 precharged to VDD | pass, first rise 0.404 of a period | pass, first rise 0.481 of a period |
+| flip-flop Q high at the start | pass, first rise 0.404 of a period | pass, first rise 0.481 of a period |
+| flip-flop Q low at the start | pass, first rise 0.404 of a period | pass, first rise 0.481 of a period |
 
-These are from `make check-modes`, which took 35.6 minutes with 8 runs at a time while about as many other runs shared the machine. After a start from rest the kick ends once the bias runs and the booster brings the mirror gate near its operating point within the pulse, so the first rise comes 0.41 of a period after the pulse at tt and 0.48 at ff_hot, where the modes table asks about one half. At tt the NB kick overshoots, the booster pulls PB a little past its operating point, and I1 and I2 are still high in the first half period. The standard-threshold NB pfets of design review M2 are stronger at tt than the lvt device before them, which gave 0.486 there. After a pulse given while the bias runs, or a second pulse, the first rise comes 0.50 to 0.53 of a period later. The modes check runs at tt and ff_hot only; probes of the block add ss_cold and sf, -20 C and 1.1 V with one pulse (see Regulator and start-up). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
+These are from `make check-modes`, which took 110 s with 8 runs at a time and 733 s of CPU. The flip-flop cases pull the master latch to the state and the slave to its inverse until just before the pulse. After a start from rest the kick ends once the bias runs and the booster brings the mirror gate near its operating point within the pulse, so the first rise comes 0.40 of a period after the pulse at tt and 0.48 at ff_hot, where the modes table asks about one half. At tt the NB kick overshoots, the booster pulls PB a little past its operating point, and I1 and I2 are still high in the first half period. The standard-threshold NB pfets of design review M2 are stronger at tt than the lvt device before them, which gave 0.486 there. After a pulse given while the bias runs, or a second pulse, the first rise comes 0.50 to 0.53 of a period later. The modes check runs at tt and ff_hot only; probes of the block add ss_cold and sf, -20 C and 1.1 V with one pulse (see Regulator and start-up). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
 
 ## Simulator settings
 
-Every transient bench of the core and the block uses Gear integration, a 1 ns step limit, trtol = 1 and reltol = 1e-4. With the default reltol, ngspice took one 1 ns step across the switching of the flip-flop's Schmitt trigger and landed with all four latch nodes at mid-rail, and the flip-flop toggled twice at one crossing (the core bench at tt, 27 C and 1.2 V near 31.55 us, and the block at ff_hot near 212 us). The flip-flop alone, driven with the comparator's waveform, toggles once at step limits of 1, 0.2 and 0.05 ns, and with reltol = 1e-4 neither case toggles twice, so this is a simulator artefact, not a hold hazard of the circuit. The tighter setting costs about twice the run time of the default.
+Every transient bench of the core and the block uses Gear integration, trtol = 1, reltol = 1e-4 and a 100 ns step limit. The logic's nodes hold less charge than ngspice's charge tolerance, so a logic edge never shortens the step, and the step limit was chosen by cost once the flip-flop no longer depended on the order of events inside one step (design review C2). At that setting the period agrees within 0.02% with a 1 ns, reltol = 1e-5 run, and a period run at tt takes about 45 s of CPU against 188 s at the earlier 1 ns. The core guide gives the sweep of settings behind this (`make solver-sweep`).
 
 ## Layout
 
@@ -145,10 +149,12 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 - The comparator's first stage runs at 1.32 uA instead of the plan's 1.6 uA.
 - ST_UP must be high for at least 2 us. At ss_cold the kick and the booster take about 1.7 us, and a 1 us pulse there gave a first rise 0.09 us after the pulse and a first period of 19.6 us before the block ran at its normal period (a probe before the fixes of design review M1 and M2).
 - The first rise after a start from rest was probed at ss_cold and at sf, -20 C and 1.1 V, but the modes check runs only at tt and ff_hot.
-- After a start from rest at tt the NB kick overshoots, the first rise comes 0.41 of a period after the pulse and the first periods are more than 1% short, so the start-up time is 9.6 to 11.3 us at every corner but ss_cold (design review M3).
+- After a start from rest at tt the NB kick overshoots, the first rise comes 0.40 of a period after the pulse and the first periods are more than 1% short, so the start-up time is 9.6 to 11.4 us at every corner but ss_cold (design review M3).
 - The restart after a pulse while running was probed at ten crossings of corner, temperature and supply (design review B7), but the modes check runs only at tt and ff_hot.
 - The review of the bias cell found the VGA feed too weakly PTAT for the start-size switch array, a 6% sigma of I_B, and the feed's cascode out of saturation at 1.1 V (design review F1 to F3).
 - The reference branch adds 0.25 uA that the plan's budget did not hold.
-- At ff_hot the block draws 9.91 uA, of which 4.9 uA is outside the listed branches and was not traced.
+- At ff_hot the block draws 9.48 uA, of which about 4.5 uA is outside the listed branches and was not traced.
+- 2 t_delay is 4.7% of the period at fs, above the plan's 4.5%, since the flip-flop's master opens at a low threshold.
+- With ngspice's default reltol and trtol and a 10 ns step limit, a latch of the flip-flop can still land in the wrong state within one step (`make solver-sweep`).
 - The headroom margins of pdro_bias come from a probe deck of the cell that is not kept as a bench.
 - The trim structure is still the start sizes, so no code cancels the TC of R (see the composite resistor's guide).
