@@ -113,7 +113,7 @@ The same steps run as `.venv/bin/elk-trim spec`, `netlist`, `layout`, `character
 | benches/ | ngspice decks for sign-off and for the tool's own runs |
 | elk_trim/ | the Python package |
 | signoff/ | the sign-off configuration, a copy of the specification's limits, and the pending list |
-| doc/ | the guides to the block, the composite resistor, the oscillator core, the characterisation and the composite check, the design review and the resistance table |
+| doc/ | the guides to the block, the composite resistor, the oscillator core, the characterisation and the composite check, the design review, the resistance table and the CI budget |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Open items
