@@ -163,7 +163,7 @@ These cases were found while the bias cell, the regulator feed and the start-up 
    * - B2
      - With ngspice's default reltol and a 1 ns step limit, one step across the switching of the flip-flop's Schmitt trigger left all four latch nodes at mid-rail and the flip-flop toggled twice at one crossing: the core bench at tt, 27 C and 1.2 V near 31.55 us once the regulator ran at 0.25 uA, and the block at ff_hot near 212 us, where the start-up figure read 214 us instead of 11.4 us. The flip-flop alone, driven with the comparator's waveform, toggled once at step limits of 1, 0.2 and 0.05 ns, so this is the simulator, not a hold hazard.
      - high
-     - Every transient bench of the core and the block runs with reltol = 1e-4 as well as Gear, trtol = 1 and a 1 ns step limit. The periods agreed with a 0.5 ns step limit within 0.004% at tt. A step limit of 2 ns with newtrunc still failed at ff_hot.
+     - Every transient bench of the core and the block runs with reltol = 1e-4 as well as Gear, trtol = 1 and a 1 ns step limit. The periods agreed with a 0.5 ns step limit within 0.004% at tt. A step limit of 2 ns with newtrunc still failed at ff_hot. Since the two-phase flip-flop of C2 the benches keep trtol = 1 and reltol = 1e-4 with a 100 ns step limit.
      - The core bench, `make check-decomposition`, and the block's benches at every corner. The question of a real hold hazard at fast corners stays with the core repairs.
    * - B3
      - I_B is 0.251 uA at tt and 27 C against 0.209 uA from equation (9), 20% above it, because M1 and M2 run near an inversion coefficient of 0.2 and not in weak inversion.
