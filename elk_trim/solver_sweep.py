@@ -44,8 +44,8 @@ class Case:
 BLOCK_CELLS = modes.CELLS
 CORE_CELLS = ("pdro_rcomp", "pdro_comp", "pdro_ff", "pdro_core")
 
-# The reference, then the settings that were seen to lose or add a toggle before the flip-flop
-# was rebuilt, then the benches' own
+# The reference, then the ten settings of the simulation cost review's table, then the benches'
+# own
 REFERENCE = Setting("reference", 1, "method=gear trtol=1 reltol=1e-5 klu")
 SETTINGS = (
     REFERENCE,

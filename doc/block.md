@@ -76,7 +76,7 @@ Each figure is given with the two-phase flip-flop and a 100 ns step limit (new),
 | fs, 27 C, 1.2 V | 126.80 | 124.82 | 8.0117 | 125.8 | 187.8 | 5.03 | 4.69 | 10.32 | 10.38 |
 | limits of the specification | 117 to 143 at tt | | | | | | at most 5 at tt | | at most 100 |
 
-The master latch of the flip-flop opens only once the comparator output is well below mid-rail, so t_delay is 29 to 62 ns longer than with the six-NAND flip-flop and 2 t_delay is 4.3% of the period at tt, 4.4% at ss_cold, 4.5% at ff_hot and 4.7% at fs, where the plan allows 4.5%. I_DD fell by 0.43 uA at ff_hot and 0.34 uA at fs, where the Schmitt trigger and the six-NAND latches drew crowbar current on the comparator's slow edge.
+The master latch of the flip-flop opens only once the comparator output is well below mid-rail, so t_delay is 29 to 62 ns longer than with the six-NAND flip-flop and 2 t_delay is 4.3% of the period at tt, 4.4% at ss_cold, 4.5% at ff_hot and 4.7% at fs, where the plan allows 4.5%. I_DD fell by 0.43 uA at ff_hot and 0.34 uA at fs. The most likely cause is the crowbar current that the Schmitt trigger and the six-NAND latches drew on the comparator's slow edge, which no run separated.
 
 The new f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the start-up described above and the reset clamp. At ss_cold every period from the first CLK rise on is within 1% of the settled ones, so the start-up time is the first rise itself. At the other corners the first periods after a start from rest are more than 1% off, since the kick overshoots and the mirror set is still settling (design review M3), so the start-up time ends a period or so after the first rise. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 4.20 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to about 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 4.5 uA of the 9.48 uA was not traced.
 
