@@ -5,6 +5,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 ELK := $(PYTHON) -m elk_trim
 CONFIG := signoff/pdro.toml
+# Jobs that make test runs side by side, and pytest's workers. Every ngspice run has one thread
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes solver-sweep unit test clean
 
@@ -14,7 +16,7 @@ all: netlist layout signoff
 $(VENV)/ready: pyproject.toml
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --no-build-isolation --no-deps --no-index -e .
-	$(PYTHON) -m pip install --quiet numpy spicelib pytest
+	$(PYTHON) -m pip install --quiet numpy spicelib pytest pytest-xdist
 	touch $@
 
 setup: $(VENV)/ready
@@ -64,9 +66,14 @@ solver-sweep: netlist
 
 # Tests
 unit: setup
-	$(PYTHON) -m pytest tests
+	$(PYTHON) -m pytest -n $(JOBS) tests
 
-test: unit characterise-check check-composite check-decomposition check-modes all rcomp-table
+# The unit tests, the own checks and sign-off share the cores, JOBS at a time, each target's
+# output kept together. The resistance table extracts in sign-off's folder, so it runs after
+test:
+	$(MAKE) -j$(JOBS) --output-sync=target unit characterise-check check-composite \
+	    check-decomposition check-modes all
+	$(MAKE) rcomp-table
 
 clean:
 	rm -rf build

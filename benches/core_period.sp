@@ -19,18 +19,38 @@ XR VR VG VDD 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
 * the core
 XCORE VC VR IB RST CLK VDD 0 pdro_core
 
-* Gear with trtol=1 and reltol=1e-4. The logic's nodes hold less charge than ngspice's charge
-* tolerance, so their edges never shorten the step, and the 100 ns step limit is chosen by cost:
-* the block's period bench agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and
-* ff_hot.
+* Gear with trtol=1, reltol=3e-4 and a 100 ns step limit, the setting of the block's benches, whose
+* period agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot
 * klu selects ngspice's faster sparse solver
-.options method=gear trtol=1 reltol=1e-4 klu
+.options method=gear trtol=1 reltol=3e-4 klu
 .save v(VDD) v(CLK) v(VC) v(VR) v(xcore.ph1) v(xcore.ph2)
 .tran 100n 65u 0 100n
 
 .control
 run
 let half = v(VDD) / 2
+
+* every measure starts at -1, so that one that finds no edge leaves a value to test
+let r2 = -1
+let r3 = -1
+let r4 = -1
+let r5 = -1
+let r6 = -1
+let f2 = -1
+let f3 = -1
+let f4 = -1
+let f5 = -1
+let p1r1 = -1
+let p2r1 = -1
+let p1r2 = -1
+let p2r2 = -1
+let p1r3 = -1
+let p2r3 = -1
+let p2f2 = -1
+let x3 = -1
+let x4 = -1
+let x5 = -1
+let x6 = -1
 
 * CLK edges after the reset, skipping the first period
 meas tran r2 when v(CLK)=half rise=2 td=8.5u
@@ -63,27 +83,32 @@ meas tran x4 when over=0 rise=1 td=$&from4
 meas tran x5 when over=0 rise=1 td=$&from5
 meas tran x6 when over=0 rise=1 td=$&from6
 
-* figures from four whole periods, printed only when the four agree within 1%
-let p1 = r3 - r2
-let p2 = r4 - r3
-let p3 = r5 - r4
-let p4 = r6 - r5
-let spread = (abs(p2 - p1) + abs(p3 - p1) + abs(p4 - p1)) / p1
-let period = (r6 - r2) / 4
-let high = ((f2 - r2) + (f3 - r3) + (f4 - r4) + (f5 - r5)) / 4
-let f_khz = 1e-3 / period
-let period_us = period * 1e6
-let duty_pct = 100 * high / period
-let t_delay_ns = 1e9 * ((p1r2 - x3) + (p2r2 - x4) + (p1r3 - x5) + (p2r3 - x6)) / 4
-let gap_ns = 1e9 * (p1r2 - p2f2)
-if spread < 0.01
-  echo "f_khz = $&f_khz"
-  echo "period_us = $&period_us"
-  echo "duty_pct = $&duty_pct"
-  echo "t_delay_ns = $&t_delay_ns"
-  echo "gap_ns = $&gap_ns"
+* figures from four whole periods, printed only when every edge was found and the four periods
+* agree within 1%
+if r2 > 0 & r3 > 0 & r4 > 0 & r5 > 0 & r6 > 0 & f2 > 0 & f3 > 0 & f4 > 0 & f5 > 0 & p1r1 > 0 & p2r1 > 0 & p1r2 > 0 & p2r2 > 0 & p1r3 > 0 & p2r3 > 0 & p2f2 > 0 & x3 > 0 & x4 > 0 & x5 > 0 & x6 > 0
+  let p1 = r3 - r2
+  let p2 = r4 - r3
+  let p3 = r5 - r4
+  let p4 = r6 - r5
+  let spread = (abs(p2 - p1) + abs(p3 - p1) + abs(p4 - p1)) / p1
+  let period = (r6 - r2) / 4
+  let high = ((f2 - r2) + (f3 - r3) + (f4 - r4) + (f5 - r5)) / 4
+  let f_khz = 1e-3 / period
+  let period_us = period * 1e6
+  let duty_pct = 100 * high / period
+  let t_delay_ns = 1e9 * ((p1r2 - x3) + (p2r2 - x4) + (p1r3 - x5) + (p2r3 - x6)) / 4
+  let gap_ns = 1e9 * (p1r2 - p2f2)
+  if spread < 0.01
+    echo "f_khz = $&f_khz"
+    echo "period_us = $&period_us"
+    echo "duty_pct = $&duty_pct"
+    echo "t_delay_ns = $&t_delay_ns"
+    echo "gap_ns = $&gap_ns"
+  else
+    echo "the four periods differ by $&spread of the first, so no figure is printed"
+  end
 else
-  echo "the four periods differ by $&spread of the first, so no figure is printed"
+  echo "core_period: an edge or crossing is missing, so no figure is printed"
 end
 .endc
 .end

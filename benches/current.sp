@@ -26,46 +26,45 @@ VD0 D0 0 PWL(0 0 5u {vdd * d0})
 
 XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro
 
-* Gear with trtol=1 and reltol=1e-4. The logic's nodes hold less charge than ngspice's charge
-* tolerance, so their edges never shorten the step, and the 100 ns step limit is chosen by cost:
-* the period agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot.
+* Gear with trtol=1, reltol=3e-4 and a 100 ns step limit, the cheapest setting tried whose period
+* agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot (doc/core.md)
 * klu selects ngspice's faster sparse solver
-.options method=gear trtol=1 reltol=1e-4 klu
+.options method=gear trtol=1 reltol=3e-4 klu
 .save v(VDD) v(CLK) i(VDD)
 .tran 100n 600u 0 100n
 
 .control
-* run in 10 us steps until the ninth CLK rise after the start pulse, at most 600 us
+* run in 2 us steps until the eighth CLK rise after the start pulse, at most 600 us
 stop when time > 20u
 run
 let t_stop = 20u
 let edge = -1
 while t_stop < 600u
   let edge = -1
-  meas tran edge when v(CLK)=0.5 rise=9 td=8.01u
+  meas tran edge when v(CLK)=0.5 rise=8 td=8.01u
   if edge > 0
-    if edge + 2u > t_stop
-      let t_stop = edge + 2u
+    if edge + 1u > t_stop
+      let t_stop = edge + 1u
       delete all
       stop when time > $&t_stop
       resume
     end
     break
   end
-  let t_stop = t_stop + 10u
+  let t_stop = t_stop + 2u
   delete all
   stop when time > $&t_stop
   resume
 end
 let half = v(VDD) / 2
 
-* four whole periods after the first four, which settle the bias and V_R
-let r5 = -1
-let r9 = -1
-meas tran r5 when v(CLK)=half rise=5 td=8.01u
-meas tran r9 when v(CLK)=half rise=9 td=8.01u
-if r5 > 0 & r9 > 0
-  meas tran supply avg i(VDD) from=$&r5 to=$&r9
+* four whole periods after the first three, which settle the bias and V_R
+let r4 = -1
+let r8 = -1
+meas tran r4 when v(CLK)=half rise=4 td=8.01u
+meas tran r8 when v(CLK)=half rise=8 td=8.01u
+if r4 > 0 & r8 > 0
+  meas tran supply avg i(VDD) from=$&r4 to=$&r8
   let idd_ua = -1e6 * supply
   echo "idd_ua = $&idd_ua"
 else

@@ -26,11 +26,10 @@ VD0 D0 0 PWL(0 0 5u {vdd * d0})
 
 XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro
 
-* Gear with trtol=1 and reltol=1e-4. The logic's nodes hold less charge than ngspice's charge
-* tolerance, so their edges never shorten the step, and the 100 ns step limit is chosen by cost:
-* the period agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot.
+* Gear with trtol=1, reltol=3e-4 and a 100 ns step limit, the cheapest setting tried whose period
+* agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot (doc/core.md)
 * klu selects ngspice's faster sparse solver
-.options method=gear trtol=1 reltol=1e-4 klu
+.options method=gear trtol=1 reltol=3e-4 klu
 .save v(VDD) v(CLK) i(VDD)
 .save @m.xdut.xbias.xi1c.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xbias.xi2c.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -61,61 +60,61 @@ XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro
 .tran 100n 600u 0 100n
 
 .control
-* run in 10 us steps until the ninth CLK rise after the start pulse, at most 600 us
+* run in 2 us steps until the eighth CLK rise after the start pulse, at most 600 us
 stop when time > 20u
 run
 let t_stop = 20u
 let edge = -1
 while t_stop < 600u
   let edge = -1
-  meas tran edge when v(CLK)=0.5 rise=9 td=8.01u
+  meas tran edge when v(CLK)=0.5 rise=8 td=8.01u
   if edge > 0
-    if edge + 2u > t_stop
-      let t_stop = edge + 2u
+    if edge + 1u > t_stop
+      let t_stop = edge + 1u
       delete all
       stop when time > $&t_stop
       resume
     end
     break
   end
-  let t_stop = t_stop + 10u
+  let t_stop = t_stop + 2u
   delete all
   stop when time > $&t_stop
   resume
 end
 let half = v(VDD) / 2
 
-* four whole periods after the first four, which settle the bias and V_R
-let r5 = -1
-let r9 = -1
-meas tran r5 when v(CLK)=half rise=5 td=8.01u
-meas tran r9 when v(CLK)=half rise=9 td=8.01u
-if r5 > 0 & r9 > 0
-  meas tran supply avg i(VDD) from=$&r5 to=$&r9
+* four whole periods after the first three, which settle the bias and V_R
+let r4 = -1
+let r8 = -1
+meas tran r4 when v(CLK)=half rise=4 td=8.01u
+meas tran r8 when v(CLK)=half rise=8 td=8.01u
+if r4 > 0 & r8 > 0
+  meas tran supply avg i(VDD) from=$&r4 to=$&r8
   let idd_ua = -1e6 * supply
   echo "idd_ua = $&idd_ua"
-  meas tran i1 avg @m.xdut.xbias.xi1c.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran i1 avg @m.xdut.xbias.xi1c.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r4 to=$&r8
   let i1_ua = 1e6 * abs(i1)
-  meas tran i2 avg @m.xdut.xbias.xi2c.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran i2 avg @m.xdut.xbias.xi2c.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r4 to=$&r8
   let i2_ua = 1e6 * abs(i2)
-  meas tran vga avg @m.xdut.xbias.xgac.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran vga avg @m.xdut.xbias.xgac.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r4 to=$&r8
   let vga_ua = 1e6 * abs(vga)
-  meas tran core1 avg @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran core1 avg @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r4 to=$&r8
   let core1_ua = 1e6 * abs(core1)
-  meas tran core2 avg @m.xdut.xbias.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran core2 avg @m.xdut.xbias.xmnc2.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r4 to=$&r8
   let core2_ua = 1e6 * abs(core2)
-  meas tran nc_branch avg @m.xdut.xbias.xdn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran nc_branch avg @m.xdut.xbias.xdn.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r4 to=$&r8
   let nc_branch_ua = 1e6 * abs(nc_branch)
-  meas tran pc_branch avg @m.xdut.xbias.xfp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran pc_branch avg @m.xdut.xbias.xfp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r4 to=$&r8
   let pc_branch_ua = 1e6 * abs(pc_branch)
-  meas tran reference avg @m.xdut.xbias.xrs.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran reference avg @m.xdut.xbias.xrs.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r4 to=$&r8
   let reference_ua = 1e6 * abs(reference)
-  meas tran comparator_bias avg @m.xdut.xbias.xcmp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran comparator_bias avg @m.xdut.xbias.xcmp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r4 to=$&r8
   let comparator_bias_ua = 1e6 * abs(comparator_bias)
-  meas tran second_stage avg @m.xdut.xcore.xcmp.xsl_1.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r5 to=$&r9
+  meas tran second_stage avg @m.xdut.xcore.xcmp.xsl_1.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r4 to=$&r8
   let second_stage_ua = 1e6 * abs(second_stage)
   let tail_current = @m.xdut.xcore.xcmp.xt_1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_8.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_9.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_10.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_12.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_13.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_14.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_15.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_16.msky130_fd_pr__pfet_01v8_lvt[id]
-  meas tran tail avg tail_current from=$&r5 to=$&r9
+  meas tran tail avg tail_current from=$&r4 to=$&r8
   let tail_ua = 1e6 * abs(tail)
 
   * a device that is not in the netlist averages to zero

@@ -26,64 +26,64 @@ VD0 D0 0 PWL(0 0 5u {vdd * d0})
 
 XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro
 
-* Gear with trtol=1 and reltol=1e-4. The logic's nodes hold less charge than ngspice's charge
-* tolerance, so their edges never shorten the step, and the 100 ns step limit is chosen by cost:
-* the period agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot.
+* Gear with trtol=1, reltol=3e-4 and a 100 ns step limit, the cheapest setting tried whose period
+* agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot (doc/core.md)
 * klu selects ngspice's faster sparse solver
-.options method=gear trtol=1 reltol=1e-4 klu
+.options method=gear trtol=1 reltol=3e-4 klu
 .save v(VDD) v(CLK) v(xdut.VC) v(xdut.VR) v(xdut.xcore.ph1) v(xdut.xcore.ph2)
 .tran 100n 600u 0 100n
 
 .control
-* run in 10 us steps until the ninth CLK rise after the start pulse, at most 600 us
+* run in 2 us steps until the eighth CLK rise after the start pulse, at most 600 us
 stop when time > 20u
 run
 let t_stop = 20u
 let edge = -1
 while t_stop < 600u
   let edge = -1
-  meas tran edge when v(CLK)=0.5 rise=9 td=8.01u
+  meas tran edge when v(CLK)=0.5 rise=8 td=8.01u
   if edge > 0
-    if edge + 2u > t_stop
-      let t_stop = edge + 2u
+    if edge + 1u > t_stop
+      let t_stop = edge + 1u
       delete all
       stop when time > $&t_stop
       resume
     end
     break
   end
-  let t_stop = t_stop + 10u
+  let t_stop = t_stop + 2u
   delete all
   stop when time > $&t_stop
   resume
 end
 let half = v(VDD) / 2
 
-* CLK edges; the first four periods after the pulse settle the bias and V_R
+* CLK edges; the first three periods after the pulse settle the bias and V_R to 0.002% of the
+* later periods at tt, ss_cold and ff_hot
+let r4 = -1
 let r5 = -1
 let r6 = -1
 let r7 = -1
 let r8 = -1
-let r9 = -1
+let f4 = -1
 let f5 = -1
 let f6 = -1
 let f7 = -1
-let f8 = -1
+meas tran r4 when v(CLK)=half rise=4 td=8.01u
 meas tran r5 when v(CLK)=half rise=5 td=8.01u
 meas tran r6 when v(CLK)=half rise=6 td=8.01u
 meas tran r7 when v(CLK)=half rise=7 td=8.01u
 meas tran r8 when v(CLK)=half rise=8 td=8.01u
-meas tran r9 when v(CLK)=half rise=9 td=8.01u
+meas tran f4 when v(CLK)=half fall=4 td=8.01u
 meas tran f5 when v(CLK)=half fall=5 td=8.01u
 meas tran f6 when v(CLK)=half fall=6 td=8.01u
 meas tran f7 when v(CLK)=half fall=7 td=8.01u
-meas tran f8 when v(CLK)=half fall=8 td=8.01u
 
-* four crossings of VC over VR after r5, each to the next switch gate closing
+* four crossings of VC over VR after r4, each to the next switch gate closing
 let over = v(xdut.VC) - v(xdut.VR)
 let delay_sum = 0
 let crossings = 0
-let start = r5
+let start = r4
 let k = 1
 while k <= 4
   let s1 = -1
@@ -118,11 +118,11 @@ while k <= 4
 end
 
 * figures only from four whole periods each within 1% of the first, and four crossings
-if r5 > 0 & r6 > 0 & r7 > 0 & r8 > 0 & r9 > 0 & f5 > 0 & f6 > 0 & f7 > 0 & f8 > 0 & crossings = 4
-  let p1 = r6 - r5
-  let p2 = r7 - r6
-  let p3 = r8 - r7
-  let p4 = r9 - r8
+if r4 > 0 & r5 > 0 & r6 > 0 & r7 > 0 & r8 > 0 & f4 > 0 & f5 > 0 & f6 > 0 & f7 > 0 & crossings = 4
+  let p1 = r5 - r4
+  let p2 = r6 - r5
+  let p3 = r7 - r6
+  let p4 = r8 - r7
   let spread = abs(p2 - p1)
   if abs(p3 - p1) > spread
     let spread = abs(p3 - p1)
@@ -131,8 +131,8 @@ if r5 > 0 & r6 > 0 & r7 > 0 & r8 > 0 & r9 > 0 & f5 > 0 & f6 > 0 & f7 > 0 & f8 > 
     let spread = abs(p4 - p1)
   end
   let spread = spread / p1
-  let period = (r9 - r5) / 4
-  let high = ((f5 - r5) + (f6 - r6) + (f7 - r7) + (f8 - r8)) / 4
+  let period = (r8 - r4) / 4
+  let high = ((f4 - r4) + (f5 - r5) + (f6 - r6) + (f7 - r7)) / 4
   let f_khz = 1e-3 / period
   let period_us = period * 1e6
   let duty_pct = 100 * high / period

@@ -26,33 +26,34 @@ VD0 D0 0 PWL(0 0 5u {vdd * d0})
 
 XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro
 
-* Gear with trtol=1 and reltol=1e-4. The logic's nodes hold less charge than ngspice's charge
-* tolerance, so their edges never shorten the step, and the 100 ns step limit is chosen by cost:
-* the period agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot.
+* Gear with trtol=1, reltol=3e-4 and a 100 ns step limit, the cheapest setting tried whose period
+* agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot (doc/core.md)
 * klu selects ngspice's faster sparse solver
-.options method=gear trtol=1 reltol=1e-4 klu
+.options method=gear trtol=1 reltol=3e-4 klu
 .save v(VDD) v(CLK)
 .tran 100n 600u 0 100n
 
 .control
-* run to 300 us, and on in 10 us steps until six whole periods start at or after 250 us
-stop when time > 300u
+* run to 150 us, and on in 2 us steps until six whole periods start at or after 100 us, the
+* start-up row's limit. A period in the window that is 1% off its mean puts the start-up inside
+* the window, past the limit
+stop when time > 150u
 run
-let t_stop = 300u
+let t_stop = 150u
 let edge = -1
 while t_stop < 600u
   let edge = -1
-  meas tran edge when v(CLK)=0.5 rise=7 td=250u
+  meas tran edge when v(CLK)=0.5 rise=7 td=100u
   if edge > 0
-    if edge + 2u > t_stop
-      let t_stop = edge + 2u
+    if edge + 1u > t_stop
+      let t_stop = edge + 1u
       delete all
       stop when time > $&t_stop
       resume
     end
     break
   end
-  let t_stop = t_stop + 10u
+  let t_stop = t_stop + 2u
   delete all
   stop when time > $&t_stop
   resume
@@ -74,13 +75,13 @@ while k <= 200
   let k = k + 1
 end
 
-* settling window: the whole periods from 250 us on, ending at 300 us or at the sixth
-let window_end = 300u
+* settling window: the whole periods from 100 us on, ending at 150 us or at the sixth
+let window_end = 150u
 let sixth = -1
 let first = -1
 let i = 0
 while i < count
-  if rises[i] >= 250u & first < 0
+  if rises[i] >= 100u & first < 0
     let first = i
   end
   let i = i + 1

@@ -5,7 +5,9 @@
 ** needs CMP near VDD, and takes Q. The two thresholds are apart at every corner, so the latches
 ** are never open together and the state moves once per fall and return of CMP, however slowly
 ** CMP returns. Each latch is a weak keeper that a transmission gate from a driven node
-** overwrites, so no node of the state floats between series devices.
+** overwrites, so no node of the state floats between series devices. Each state node also
+** carries an nfet gate capacitor, so that it holds more charge than the simulator's charge
+** tolerance and a step that flips it is seen by the truncation-error control.
 ** PH1 closes S1 and PH2 closes S2, DIS1 and DIS2 close S3 and S4. RST opens S1 and S2 and
 ** closes S3 and S4. PH1 and PH2 come from three-input NORs that each wait for the other phase,
 ** with weak pull-ups, so that S1 and S2 are never on together.
@@ -36,6 +38,7 @@ XQN Q QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.nfet_w_um} l={logic.nfet_l
 XMKP M QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={logic.pfet_w_um} l={logic.keeper_l_um}
 XMKN M QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.nfet_w_um} l={logic.keeper_l_um}
 XMR M RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.nfet_w_um} l={logic.nfet_l_um}
+XMC VSS M VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.state_cap_w_um} l={logic.state_cap_l_um}
 
 * slave
 XTGN T HI Q VSS sky130_fd_pr__nfet_01v8_lvt w={logic.nfet_w_um} l={logic.nfet_l_um}
@@ -45,6 +48,7 @@ XTBN TB T VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.nfet_w_um} l={logic.nfet_
 XTKP T TB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={logic.pfet_w_um} l={logic.keeper_l_um}
 XTKN T TB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.nfet_w_um} l={logic.keeper_l_um}
 XTR T RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.nfet_w_um} l={logic.nfet_l_um}
+XTC VSS T VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.state_cap_w_um} l={logic.state_cap_l_um}
 
 * phase 1, NOR of QB, RST and PH2
 XA1P A1 QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={logic.driver_pfet_w_um} l={logic.driver_pfet_l_um}

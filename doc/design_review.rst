@@ -213,13 +213,18 @@ These cases were found at the review of the block in schematic, from a clean-clo
    * - C2
      - The period bench at tt lost a period or toggled twice at 4 of 10 solver settings, and the same deck at ff_hot and the core bench at ff, -20 C and 1.8 V failed at other ones. In every failure traced, one latch of the flip-flop changed state within one time step while its inputs held still: in the six-NAND flip-flop the master latch flipped while CK was high, a few nanoseconds before the slow return of the comparator output would end the clock pulse, so the pulse was taken for a second edge. The flip-flop's nodes hold about 1 fC, far below ngspice's charge tolerance of 10 fC, so the truncation error never shortens the step at a logic edge, and when a step of several nanoseconds crosses the high-gain part of an inverter fed by a slow edge, the state that the latch keeps is left to Newton's iterations. An edge-triggered flip-flop clocked from a slow edge depends on the order of events inside that step. In probes, longer logic devices (1 um), 50 fF on the comparator output, a tighter charge tolerance and a master-slave flip-flop of clocked inverters each removed some of the failures but not all. The clocked inverters' inner nodes float whenever both of their devices are off, and 2 fF on those nodes alone made that flip-flop toggle once in a probe where it had failed, which points at the same cause.
      - high
-     - pdro_ff is a two-phase toggle: the master latch opens only while the comparator output is well below mid-rail and takes the inverted slave, and the slave opens only while the output is near VDD and takes Q. The two thresholds are at least 0.14 V apart at every corner from -20 to 100 C and 1.1 to 1.8 V (a DC sweep of the two input gates), so the latches are never open together, the state moves once per fall and return of the comparator output however slowly it returns, and no Schmitt trigger sits on the slow edge. Each latch is a weak keeper that a transmission gate from a driven node overwrites, so no node of the state floats between series devices. It has 42 devices against 64. 2 t_delay rose from 3.6% to 4.3% of the period at tt, since the master opens at a lower threshold. With Gear, trtol = 1 and reltol = 1e-4 the block's period at tt, ss_cold and ff_hot agreed within 0.012% with a 1 ns, reltol = 1e-5 run at every step limit from 10 to 100 ns, where the old flip-flop failed at 10, 20, 50 and 100 ns at tt or ff_hot. The benches now use a 100 ns step limit. With reltol or trtol left at their defaults a latch can still land wrong: see `make solver-sweep`.
+     - pdro_ff is a two-phase toggle: the master latch opens only while the comparator output is well below mid-rail and takes the inverted slave, and the slave opens only while the output is near VDD and takes Q. The two thresholds are at least 0.14 V apart at every corner from -20 to 100 C and 1.1 to 1.8 V (a DC sweep of the two input gates), so the latches are never open together, the state moves once per fall and return of the comparator output however slowly it returns, and no Schmitt trigger sits on the slow edge. Each latch is a weak keeper that a transmission gate from a driven node overwrites, so no node of the state floats between series devices. It has 42 devices against 64. 2 t_delay rose from 3.6% to 4.3% of the period at tt, since the master opens at a lower threshold. With Gear, trtol = 1 and reltol = 1e-4 the block's period at tt, ss_cold and ff_hot agreed within 0.012% with a 1 ns, reltol = 1e-5 run at every step limit from 10 to 100 ns, where the old flip-flop failed at 10, 20, 50 and 100 ns at tt or ff_hot. The benches now use a 100 ns step limit. With reltol and trtol both left at their defaults a latch could still land wrong (C4).
      - `make solver-sweep` (outside CI), whose table is in doc/core.md, `make check-modes`, and the period, current and startup benches in sign-off.
    * - C3
      - pdro_rcomp holds 350 of the block's 600 device instances, and the stacked switch array of the trim structure has a bit of 512 units in series, so each block transient would cost several times more.
      - medium
      - Not done here: the budget of device instances and its probe with doubled stacks wait for the trim structure.
      - elk:part:search in signoff/pending.
+   * - C4
+     - With Gear at ngspice's default reltol and trtol and a 10 ns step limit, the two-phase flip-flop of C2 still lost its toggle: the block at tt stopped after its second CLK rise, a period at ff_hot differed by 78% from the first, and the core at ff, -20 C and 1.8 V gave no CLK edge after the reset (the three listed misses of `make solver-sweep`). A probe of the tt run with the latch nodes saved showed one step of about 10 ns in which the comparator output fell from 0.54 V to 0.01 V: within it the slave closed, the master opened, and the slave's state node T fell from 1.2 V to 0 V with its transmission gate off, so the master took the old state back and Q did not toggle. T and M held about 3 fC, below ngspice's charge tolerance of 10 fC. At the end of a step long against the node's own time constant the latch's equations have two solutions, Newton's iterations picked one, and the truncation-error control did not see the jump.
+     - medium
+     - Each state node, M and T, carries an nfet_01v8_lvt gate capacitor of 2/2 um, whose gate charge moves by 27 fC from 0 to 1.2 V and by 24 fC from 0 to 1.1 V (operating points of the device alone at tt), so that a flip of the node is a charge step that the truncation-error control sees. In probes of the same tt run, 20 fF ideal capacitors on M and T, or a charge tolerance of 1e-16, each gave the period back; with the gate capacitors the block gave a period at the defaults at tt, ss_cold and ff_hot, and the core at ff, -20 C and 1.8 V gave 123.005 kHz against 123.004 kHz at the reference setting. The capacitors add about 2 ns to t_delay, move f at tt by -0.04%, and take the cell from 930 to 1,023 um2. They also raise the charge that a disturbance must bring to flip a latch.
+     - `make solver-sweep` (outside CI), whose table is in doc/core.md, and DRC and LVS of pdro_ff in sign-off.
 
 Review of the bias cell, regulator feed and start-up
 ----------------------------------------------------

@@ -24,7 +24,7 @@ COMMANDS = {
     "check-decomposition": ("check the period of pdro_core against (C1 + C2) R + 2 t_delay",
                             decomposition.main),
     "check-modes": ("run the block through every ST_UP mode at tt and ff_hot", modes.main),
-    "solver-sweep": ("run the period benches at the solver settings that once lost a toggle",
+    "solver-sweep": ("run the period benches at the solver settings of the simulation cost review",
                      solver_sweep.main),
     "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
                     rcomp_table.main),

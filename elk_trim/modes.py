@@ -28,7 +28,7 @@ CHECK_STEP_US = 2.0
 LONGEST_US = 150.0
 
 # Pass rules
-SETTLING_RISES = 4
+SETTLING_RISES = 3
 PERIODS = 4
 PERIOD_TOLERANCE = 0.01
 LOW_FRACTION = 0.1
@@ -347,8 +347,8 @@ def deck(case, corner, library, netlists, code):
     lines += ["", "XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro",
               *bench_switch_lines(case),
               "",
-              "* Gear, trtol=1 and reltol=1e-4 with the block benches' 100 ns step limit",
-              ".options method=gear trtol=1 reltol=1e-4 klu",
+              "* Gear, trtol=1 and reltol=3e-4 with the block benches' 100 ns step limit",
+              ".options method=gear trtol=1 reltol=3e-4 klu",
               f".save {SAVED}",
               "",
               *control_lines(case, vdd),

@@ -44,8 +44,8 @@ class Case:
 BLOCK_CELLS = modes.CELLS
 CORE_CELLS = ("pdro_rcomp", "pdro_comp", "pdro_ff", "pdro_core")
 
-# The reference, then the ten settings of the simulation cost review's table, then the benches'
-# own
+# The reference, then the ten settings of the simulation cost review's table, then the setting
+# that the benches used before (tight at 100 ns) and the benches' own
 REFERENCE = Setting("reference", 1, "method=gear trtol=1 reltol=1e-5 klu")
 SETTINGS = (
     REFERENCE,
@@ -59,14 +59,12 @@ SETTINGS = (
     Setting("reltol only", 10, "method=gear reltol=1e-4 klu"),
     Setting("trtol only", 10, "method=gear trtol=1 klu"),
     Setting("defaults", 10, "method=gear klu"),
-    Setting("benches", 100, "method=gear trtol=1 reltol=1e-4 klu"),
+    Setting("tight", 100, "method=gear trtol=1 reltol=1e-4 klu"),
+    Setting("benches", 100, "method=gear trtol=1 reltol=3e-4 klu"),
 )
 
 # Runs that print no frequency for a known reason, kept until they do
-DEFAULTS_REASON = ("with ngspice's default reltol and trtol a latch of the flip-flop can still "
-                   "land in the wrong state within one step")
-LISTED_MISSES = {(case, "defaults", 10): DEFAULTS_REASON
-                 for case in ("block tt", "block ff_hot", "core ff, -20 C, 1.8 V")}
+LISTED_MISSES = {}
 
 CASES = (
     Case("block tt", Path("benches/period.sp"), modes.CORNERS[0], BLOCK_CELLS),

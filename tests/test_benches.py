@@ -166,6 +166,22 @@ def test_period_of_three_whole_periods(tmp_path):
     assert_no_figure(output, figures, PERIOD_FIGURES)
 
 
+def test_period_without_the_eighth_rise(tmp_path):
+    print("period: a stand-in that stops after its 7th CLK rise has three periods after the "
+          "three that settle, so no figure")
+    output, figures = run_bench("period", stand_in(steady(FIRST_RISE, PERIOD, 7)), tmp_path)
+    assert_no_figure(output, figures, PERIOD_FIGURES)
+
+
+def test_period_from_the_fourth_to_the_eighth_rise(tmp_path):
+    print("period: a stand-in with 8 us periods that stops after its 8th CLK rise, and a first "
+          "period of 9 us, gives 125 kHz")
+    rises = from_periods(FIRST_RISE, [9e-6] + [PERIOD] * 7)
+    _, figures = run_bench("period", stand_in(rises), tmp_path)
+    assert figures.keys() == PERIOD_FIGURES
+    assert figures["f_khz"] == pytest.approx(125.0, rel=1e-4)
+
+
 def test_period_without_crossings(tmp_path):
     print("period: a stand-in whose CLK runs but whose VC never crosses VR prints no figure")
     block = stand_in(steady(FIRST_RISE, PERIOD, 12), crossing=False)
@@ -174,10 +190,10 @@ def test_period_without_crossings(tmp_path):
 
 
 def measured_periods(stretches):
-    """Return CLK rises whose periods 5 to 8 are stretched, and the hand figures."""
-    periods = [PERIOD] * 4 + [PERIOD * stretch for stretch in stretches] + [PERIOD] * 3
+    """Return CLK rises whose periods 4 to 7 are stretched, and the hand figures."""
+    periods = [PERIOD] * 3 + [PERIOD * stretch for stretch in stretches] + [PERIOD] * 4
     rises = from_periods(FIRST_RISE, periods)
-    mean = sum(periods[4:8]) / 4
+    mean = sum(periods[3:7]) / 4
     return rises, {"f_khz": 1e-3 / mean, "duty_pct": 100 * HIGH / mean}
 
 
@@ -227,11 +243,11 @@ def test_current_of_a_steady_supply(tmp_path, name):
 
 
 @pytest.mark.parametrize("name", CURRENT_BENCHES)
-def test_current_only_between_the_fifth_and_ninth_rise(tmp_path, name):
-    print(f"{name}: 3.7 uA between the 5th and 9th CLK rise and 10 uA outside gives 3.7 uA")
+def test_current_only_between_the_fourth_and_eighth_rise(tmp_path, name):
+    print(f"{name}: 3.7 uA between the 4th and 8th CLK rise and 10 uA outside gives 3.7 uA")
     rises = steady(FIRST_RISE, PERIOD, 12)
-    current = waveform([(0.0, 10e-6), (rises[4] - 20e-9, 10e-6), (rises[4] - 10e-9, 3.7e-6),
-                        (rises[8] + 10e-9, 3.7e-6), (rises[8] + 20e-9, 10e-6)])
+    current = waveform([(0.0, 10e-6), (rises[3] - 20e-9, 10e-6), (rises[3] - 10e-9, 3.7e-6),
+                        (rises[7] + 10e-9, 3.7e-6), (rises[7] + 20e-9, 10e-6)])
     _, figures = run_bench(name, stand_in(rises, current=current), tmp_path)
     assert figures["idd_ua"] == pytest.approx(3.7, rel=1e-3)
 
@@ -245,7 +261,7 @@ def test_current_of_a_stopped_stand_in(tmp_path, name):
 
 @pytest.mark.parametrize("name", CURRENT_BENCHES)
 def test_current_of_six_whole_periods(tmp_path, name):
-    print(f"{name}: a stand-in that stops after six whole periods, with no 9th rise, "
+    print(f"{name}: a stand-in that stops after six whole periods, with no 8th rise, "
           "prints no figure")
     block = stand_in(steady(FIRST_RISE, PERIOD, 7), current="DC 3.7u")
     output, figures = run_bench(name, block, tmp_path)
@@ -267,7 +283,7 @@ def test_current_split_without_the_devices(tmp_path):
 def settling(early):
     """Return CLK rises: the early periods in units of 8 us, then 8 us to past the window."""
     periods = [PERIOD * stretch for stretch in early]
-    periods += [PERIOD] * int((330e-6 - FIRST_RISE - sum(periods)) / PERIOD)
+    periods += [PERIOD] * int((180e-6 - FIRST_RISE - sum(periods)) / PERIOD)
     return from_periods(FIRST_RISE, periods)
 
 
@@ -294,36 +310,36 @@ def test_startup_ends_after_the_last_period_off_by_1_percent(tmp_path, early, se
     assert figures["f_khz"] == pytest.approx(125.0, rel=1e-4)
 
 
-def test_startup_of_a_60_us_period(tmp_path):
-    print("startup: a 60 us period from 12 us has five whole periods from 252 us to 552 us, "
+def test_startup_of_a_90_us_period(tmp_path):
+    print("startup: a 90 us period from 12 us has five whole periods from 102 us to 552 us, "
           "so no figure")
-    rises = steady(12e-6, 60e-6, 11)
-    output, figures = run_bench("startup", stand_in(rises, highs=[30e-6] * len(rises)), tmp_path)
+    rises = steady(12e-6, 90e-6, 8)
+    output, figures = run_bench("startup", stand_in(rises, highs=[45e-6] * len(rises)), tmp_path)
     assert_no_figure(output, figures, STARTUP_FIGURES)
 
 
-def test_startup_of_a_55_us_period(tmp_path):
-    print("startup: a 55 us period from 31 us has six whole periods from 251 us to 581 us, "
-          "so the window runs to 581 us and gives t_us = 22.99 and 18.18 kHz")
-    rises = steady(31e-6, 55e-6, 12)
-    _, figures = run_bench("startup", stand_in(rises, highs=[27.5e-6] * len(rises)), tmp_path)
+def test_startup_of_an_80_us_period(tmp_path):
+    print("startup: an 80 us period from 21 us has six whole periods from 101 us to 581 us, "
+          "so the window runs to 581 us and gives t_us = 12.99 and 12.5 kHz")
+    rises = steady(21e-6, 80e-6, 8)
+    _, figures = run_bench("startup", stand_in(rises, highs=[40e-6] * len(rises)), tmp_path)
     assert figures.keys() == STARTUP_FIGURES
-    assert figures["t_us"] == pytest.approx(22.99, abs=1e-3)
-    assert figures["f_khz"] == pytest.approx(1e3 / 55, rel=1e-4)
+    assert figures["t_us"] == pytest.approx(12.99, abs=1e-3)
+    assert figures["f_khz"] == pytest.approx(12.5, rel=1e-4)
     assert figures["window_periods"] == 6
 
 
-def test_startup_of_a_stand_in_that_stops_at_291_us(tmp_path):
-    print("startup: 8 us periods from 11 us that stop at 291 us leave five whole periods "
-          "from 251 us, so no figure")
-    output, figures = run_bench("startup", stand_in(steady(11e-6, PERIOD, 36)), tmp_path)
+def test_startup_of_a_stand_in_that_stops_at_147_us(tmp_path):
+    print("startup: 8 us periods from 11 us that stop at 147 us leave five whole periods "
+          "from 107 us, so no figure")
+    output, figures = run_bench("startup", stand_in(steady(11e-6, PERIOD, 18)), tmp_path)
     assert_no_figure(output, figures, STARTUP_FIGURES)
 
 
-def test_startup_of_a_stand_in_that_stops_at_299_us(tmp_path):
-    print("startup: 8 us periods from 11 us that stop at 299 us leave six whole periods "
-          "from 251 us, so t_us = 2.99 and 125 kHz")
-    _, figures = run_bench("startup", stand_in(steady(11e-6, PERIOD, 37)), tmp_path)
+def test_startup_of_a_stand_in_that_stops_at_155_us(tmp_path):
+    print("startup: 8 us periods from 11 us that stop at 155 us leave six whole periods "
+          "from 107 us, so t_us = 2.99 and 125 kHz")
+    _, figures = run_bench("startup", stand_in(steady(11e-6, PERIOD, 19)), tmp_path)
     assert figures.keys() == STARTUP_FIGURES
     assert figures["t_us"] == pytest.approx(2.99, abs=1e-3)
     assert figures["f_khz"] == pytest.approx(125.0, rel=1e-4)
@@ -370,3 +386,85 @@ def test_bench_without_the_code_prints_no_figure(tmp_path, name):
     assert figures == {}
     assert exit_code != 0
     assert "undefined parameter [code]" in output.lower()
+
+
+# Core bench
+
+CORE_FIGURES = {"f_khz", "period_us", "duty_pct", "t_delay_ns", "gap_ns"}
+CORE_VR = 0.3
+
+
+def core_stand_in(rises, high, delay, gap, crossing=True):
+    """Return a pdro_core of ideal sources with PH2 high after the reset, PH1 closing a gap
+    after each CLK rise and PH2 a gap after each fall, and VC crossing V_R a delay before each
+    closing, with stand-ins for pdro_rcomp (600 kOhm) and the regulator's kit device."""
+    falls = [rise + high for rise in rises]
+    ph1 = [(rise + gap, fall) for rise, fall in zip(rises, falls)]
+    ph2 = [(fall + gap, rise) for fall, rise in zip(falls, rises[1:])]
+    first_points = logic([on for on, _ in ph1], [off for _, off in ph1])
+    second_points = [(0.0, VDD)] + logic([on for on, _ in ph2], [rises[0]] +
+                                         [off for _, off in ph2])[1:] if rises else []
+    closings = sorted(on for on, _ in ph1 + ph2) if crossing else []
+    ramp_points = [(0.0, 0.0)]
+    for start, end in zip(closings, closings[1:]):
+        ramp_points += [(start + EDGE, 0.0), (end - delay, CORE_VR), (end, CORE_VR + OVERSHOOT)]
+    return f"""
+* stand-ins for pdro_core, pdro_rcomp and the kit device, ideal elements only
+.subckt pdro_core VC VR IB RST CLK VDD VSS
+VCLK CLK VSS {waveform(logic(rises, falls))}
+VPH1 ph1 VSS {waveform(first_points)}
+VPH2 ph2 VSS {waveform(second_points)}
+VVC VC VSS {waveform(ramp_points)}
+RIB IB VDD 1meg
+.ends pdro_core
+
+.subckt pdro_rcomp RTOP VG D7 D6 D5 D4 D3 D2 D1 D0 VDD VSS
+RR RTOP VSS 600k
+.ends pdro_rcomp
+
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1
+RD d s 1meg
+.ends sky130_fd_pr__nfet_01v8_lvt
+"""
+
+
+def run_core_bench(block, folder):
+    text = (BENCHES / "core_period.sp").read_text()
+    title, body = text.split("\n", 1)
+    cut = list(END.finditer(body))[-1].start()
+    deck = f"{title}\n.param vdd = {VDD}\n{body[:cut]}{block}\n{body[cut:]}"
+    exit_code, output, figures = simulate(deck, folder)
+    assert exit_code == 0, f"core_period: ngspice stopped, see {folder / 'bench.out'}"
+    return output, figures
+
+
+def test_core_period_of_a_steady_stand_in(tmp_path):
+    print("core_period: 8 us, 60% duty, 120 ns delay and a 3 ns gap give 125 kHz, 60%, "
+          "120 ns and 3 ns")
+    block = core_stand_in(steady(FIRST_RISE, PERIOD, 7), HIGH, DELAY, 3e-9)
+    _, figures = run_core_bench(block, tmp_path)
+    assert figures.keys() == CORE_FIGURES
+    assert figures["f_khz"] == pytest.approx(125.0, rel=1e-4)
+    assert figures["duty_pct"] == pytest.approx(60.0, abs=0.01)
+    assert figures["t_delay_ns"] == pytest.approx(120.0, abs=0.1)
+    assert figures["gap_ns"] == pytest.approx(3.0, abs=0.1)
+
+
+def test_core_period_of_a_stopped_stand_in(tmp_path):
+    print("core_period: a stand-in whose CLK never moves prints no figure")
+    output, figures = run_core_bench(core_stand_in([], HIGH, DELAY, 3e-9), tmp_path)
+    assert_no_figure(output, figures, CORE_FIGURES)
+
+
+def test_core_period_without_crossings(tmp_path):
+    print("core_period: a stand-in whose CLK runs but whose VC never crosses VR prints no figure")
+    block = core_stand_in(steady(FIRST_RISE, PERIOD, 7), HIGH, DELAY, 3e-9, crossing=False)
+    output, figures = run_core_bench(block, tmp_path)
+    assert_no_figure(output, figures, CORE_FIGURES)
+
+
+def test_core_period_of_five_rises(tmp_path):
+    print("core_period: a stand-in that stops after its 5th CLK rise has no 6th, so no figure")
+    block = core_stand_in(steady(FIRST_RISE, PERIOD, 5), HIGH, DELAY, 3e-9)
+    output, figures = run_core_bench(block, tmp_path)
+    assert_no_figure(output, figures, CORE_FIGURES)

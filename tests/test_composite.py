@@ -103,17 +103,22 @@ def run_check(tree):
     return result
 
 
-def test_planted_tc2_sign_flip_is_caught(tmp_path):
-    print("check-composite: the check passes on a clean copy and fails with the planted bug")
-    ignore = shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info")
+IGNORE = shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info")
+
+
+def test_clean_copy_passes_the_check(tmp_path):
+    print("check-composite: the check passes on a clean copy, the control of the planted bug")
     clean = tmp_path / "clean"
-    shutil.copytree(ROOT, clean, ignore=ignore)
+    shutil.copytree(ROOT, clean, ignore=IGNORE)
     result = run_check(clean)
     print(result.stdout[-600:])
     assert result.returncode == 0, result.stderr
 
+
+def test_planted_tc2_sign_flip_is_caught(tmp_path):
+    print("check-composite: the check fails with the planted bug")
     planted = tmp_path / "planted"
-    shutil.copytree(ROOT, planted, ignore=ignore)
+    shutil.copytree(ROOT, planted, ignore=IGNORE)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=planted, check=True)
     result = run_check(planted)
     print(result.stdout[-600:])

@@ -90,21 +90,32 @@ def sweep_results(refused):
     return results
 
 
+# A made-up list, since the sweep has no listed misses today
+LISTED = {("block tt", "defaults", 10): "a reason", ("block ff_hot", "defaults", 10): "a reason"}
+
+
+def test_every_setting_gives_a_frequency():
+    print("solver-sweep: with no listed misses, a frequency from every run passes")
+    assert solver_sweep.LISTED_MISSES == {}
+    line = solver_sweep.verdict(sweep_results(set()))
+    assert line == "solver-sweep: every setting gives a frequency"
+
+
 def test_listed_misses_alone_pass_with_their_list():
     print("solver-sweep: the listed misses alone give a verdict that names them")
-    line = solver_sweep.verdict(sweep_results(set(solver_sweep.LISTED_MISSES)))
+    line = solver_sweep.verdict(sweep_results(set(LISTED)), LISTED)
     assert "listed misses: block tt defaults at 10 ns" in line
 
 
 def test_unlisted_run_without_a_frequency_fails():
     print("solver-sweep: a run without a frequency that is not listed must fail")
-    refused = set(solver_sweep.LISTED_MISSES) | {("block tt", "benches", 100)}
+    refused = set(LISTED) | {("block tt", "benches", 100)}
     with pytest.raises(SweepError, match="block tt benches at 100 ns"):
-        solver_sweep.verdict(sweep_results(refused))
+        solver_sweep.verdict(sweep_results(refused), LISTED)
 
 
 def test_listed_miss_that_passes_must_leave_the_list():
     print("solver-sweep: a listed miss that gives a frequency must leave the list")
-    refused = set(solver_sweep.LISTED_MISSES) - {("block ff_hot", "defaults", 10)}
+    refused = set(LISTED) - {("block ff_hot", "defaults", 10)}
     with pytest.raises(SweepError, match="must leave the list: block ff_hot defaults"):
-        solver_sweep.verdict(sweep_results(refused))
+        solver_sweep.verdict(sweep_results(refused), LISTED)

@@ -15,7 +15,7 @@ The build needs these tools on PATH, and the SKY130 PDK (sky130A) under PDK_ROOT
 
 | Tool | Used for |
 |---|---|
-| /usr/bin/python3 (3.11 or later, with setuptools) | the elk-trim package, installed from the checkout into a virtual environment that `make` creates, with numpy, spicelib and pytest from PyPI |
+| /usr/bin/python3 (3.11 or later, with setuptools) | the elk-trim package, installed from the checkout into a virtual environment that `make` creates, with numpy, spicelib, pytest and pytest-xdist from PyPI |
 | magic | the layout, from Magic Tcl that elk-trim writes |
 | netgen, klayout | LVS and DRC, called by `signoff` |
 | ngspice | the benches and the resistance table |
@@ -62,12 +62,12 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | unit switch R_ON at 0.5 uA, gate from the regulator diode | 22.04 kOhm and -740 ppm/K at tt, -302 to -1,272 ppm/K over the corners | `make characterise` |
 | res_high_po_0p35 segment, 40 um | 498.5 ppm/K at tt, the card's TC within 0.03% | same run |
 | pdro_rcomp TC with the gate from the PTAT-fed diode | 453.6 ppm/K at code 0 and 498.1 ppm/K at code 255, predicted 454.1 and 498.4 | `make check-composite` |
-| pdro_comp and pdro_ff | DRC and LVS clean, 2,160 um2 and 930 um2 | `signoff run signoff/pdro.toml` |
+| pdro_comp and pdro_ff | DRC and LVS clean, 2,160 um2 and 1,023 um2 | `signoff run signoff/pdro.toml` |
 | pdro_core at tt, 27 C, 1.2 V | 124.54 kHz, duty cycle 50.00%, 2 t_delay 3.9% of the period, f within 0.48% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
 | pdro_core at the other sign-off corners | 104.2 to 149.7 kHz, as the resistor and capacitor corners move R C | same |
 | pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 2,368 um2 | `signoff run signoff/pdro.toml` |
-| pdro on the schematic, f at the default code | 124.02 kHz at tt, 102.90 to 151.74 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
-| pdro on the schematic, supply current | 3.77 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
+| pdro on the schematic, f at the default code | 123.97 kHz at tt, 102.80 to 151.72 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
+| pdro on the schematic, supply current | 3.78 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
 | pdro on the schematic, start-up time | 4.7 to 11.4 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
 | pdro modes (ST_UP cases of the plan) | 16 of 16 runs pass at tt and ff_hot. After every pulse the first CLK rise comes 0.40 to 0.53 of a period later | `make check-modes` |
 | the block's layout | not drawn, so every row of the specification is pending | |
@@ -98,8 +98,8 @@ The same table is written to doc/rcomp_table.md on every run. With the start siz
 | `make check-decomposition` | checks the simulated period of pdro_core against (C1 + C2) R + 2 t_delay, and runs it again with C1 at +5% and C2 at -5% |
 | `make check-modes` | runs the block's schematic through the ST_UP cases of the modes table at tt and ff_hot |
 | `make solver-sweep` | runs the period benches at the solver settings of the simulation cost review against a 1 ns, reltol = 1e-5 reference (outside CI) |
-| `make unit` | the unit tests |
-| `make test` | the unit tests, the characterisation check, the composite, decomposition and modes checks, the full sign-off and the resistance table |
+| `make unit` | the unit tests, on `JOBS` pytest workers |
+| `make test` | the unit tests, the characterisation check, the composite, decomposition and modes checks and the full sign-off, side by side on `JOBS` cores (all of them unless `JOBS=N` is given), then the resistance table |
 
 The same steps run as `.venv/bin/elk-trim spec`, `netlist`, `layout`, `characterise` and `rcomp-table`.
 

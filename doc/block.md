@@ -63,22 +63,22 @@ ST_UP must be high for at least 2 us, which the benches use. At ss_cold the kick
 
 ## Figures on the schematic
 
-Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (128). A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period bench takes the four periods between the 5th and 9th CLK rise after ST_UP falls, because the first four still settle the bias and V_R, and prints them only when each is within 1% of the first.
+Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (128). A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period and current benches take the four periods between the 4th and 8th CLK rise after ST_UP falls, because the first three still settle the bias and V_R, and the period bench prints them only when each is within 1% of the first. In runs of the block to 150 us at tt, ss_cold and ff_hot (probe decks of the period bench with a fixed stop, not kept in the repository), the mean of periods 4 to 7 was within 0.002% of periods 9 to 14, and a window from the 3rd rise would have been 0.014% off at ff_hot. The start-up bench judges its start-up against six whole periods from 100 us on, the start-up row's limit, and runs to about 150 us. In 320 us runs of the start-up deck at the same three corners, the mean period of that window was within 4 ppm of six periods from 250 us on, where the window began before.
 
-Each figure is given with the two-phase flip-flop and a 100 ns step limit (new), beside the six-NAND flip-flop and a 1 ns step limit (old, the runs of the previous version of this guide). The duty cycle is 49.98 to 50.00% at every corner.
+Each figure is given with the two-phase flip-flop, its state capacitors and a 100 ns step limit (new), beside the six-NAND flip-flop and a 1 ns step limit (old, the runs of an earlier version of this guide). The duty cycle is 49.94 to 50.00% at every corner.
 
 | Corner | f old (kHz) | f new (kHz) | Period new (us) | t_delay old (ns) | t_delay new (ns) | I_DD old (uA) | I_DD new (uA) | Start-up old (us) | Start-up new (us) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt, 27 C, 1.2 V | 124.91 | 124.02 | 8.0632 | 145.1 | 173.7 | 3.74 | 3.77 | 10.94 | 11.00 |
-| ss_cold, -20 C, 1.1 V | 103.69 | 102.90 | 9.7184 | 176.2 | 211.5 | 2.96 | 2.98 | 4.65 | 4.69 |
-| ff_hot, 100 C, 1.8 V | 153.36 | 151.74 | 6.5900 | 113.9 | 148.2 | 9.91 | 9.48 | 9.56 | 9.63 |
-| sf, 27 C, 1.2 V | 124.82 | 123.93 | 8.0688 | 146.3 | 174.7 | 3.71 | 3.71 | 11.33 | 11.40 |
-| fs, 27 C, 1.2 V | 126.80 | 124.82 | 8.0117 | 125.8 | 187.8 | 5.03 | 4.69 | 10.32 | 10.38 |
+| tt, 27 C, 1.2 V | 124.91 | 123.97 | 8.0665 | 145.1 | 175.1 | 3.74 | 3.78 | 10.94 | 11.00 |
+| ss_cold, -20 C, 1.1 V | 103.69 | 102.80 | 9.7281 | 176.2 | 213.0 | 2.96 | 2.99 | 4.65 | 4.70 |
+| ff_hot, 100 C, 1.8 V | 153.36 | 151.72 | 6.5912 | 113.9 | 148.9 | 9.91 | 9.51 | 9.56 | 9.64 |
+| sf, 27 C, 1.2 V | 124.82 | 123.88 | 8.0723 | 146.3 | 175.6 | 3.71 | 3.72 | 11.33 | 11.41 |
+| fs, 27 C, 1.2 V | 126.80 | 124.76 | 8.0153 | 125.8 | 189.3 | 5.03 | 4.70 | 10.32 | 10.39 |
 | limits of the specification | 117 to 143 at tt | | | | | | at most 5 at tt | | at most 100 |
 
-The master latch of the flip-flop opens only once the comparator output is well below mid-rail, so t_delay is 29 to 62 ns longer than with the six-NAND flip-flop and 2 t_delay is 4.3% of the period at tt, 4.4% at ss_cold, 4.5% at ff_hot and 4.7% at fs, where the plan allows 4.5%. I_DD fell by 0.43 uA at ff_hot and 0.34 uA at fs. The most likely cause is the crowbar current that the Schmitt trigger and the six-NAND latches drew on the comparator's slow edge, which no run separated.
+The master latch of the flip-flop opens only once the comparator output is well below mid-rail, so t_delay is 29 to 64 ns longer than with the six-NAND flip-flop and 2 t_delay is 4.3% of the period at tt, 4.4% at ss_cold, 4.5% at ff_hot and 4.7% at fs, where the plan allows 4.5%. The state capacitors of design review C4 moved f by -0.01% (ff_hot) to -0.10% (ss_cold) against the same flip-flop without them (124.02 kHz at tt before, from the previous version of this guide). I_DD fell by 0.40 uA at ff_hot and 0.33 uA at fs against the six-NAND flip-flop. The most likely cause is the crowbar current that the Schmitt trigger and the six-NAND latches drew on the comparator's slow edge, which no run separated.
 
-The new f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the start-up described above and the reset clamp. At ss_cold every period from the first CLK rise on is within 1% of the settled ones, so the start-up time is the first rise itself. At the other corners the first periods after a start from rest are more than 1% off, since the kick overshoots and the mirror set is still settling (design review M3), so the start-up time ends a period or so after the first rise. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 4.20 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to about 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 4.5 uA of the 9.48 uA was not traced.
+The new f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the start-up described above and the reset clamp. At ss_cold every period from the first CLK rise on is within 1% of the settled ones, so the start-up time is the first rise itself. At the other corners the first periods after a start from rest are more than 1% off, since the kick overshoots and the mirror set is still settling (design review M3), so the start-up time ends a period or so after the first rise. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 4.20 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to about 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 4.5 uA of the 9.51 uA was not traced.
 
 With the earlier flip-flop, at two crossings that the corners do not cover, the period bench also gave figures: 162.25 kHz at ff_hot's models, -20 C and 1.8 V (`signoff sim signoff/pdro.toml period --schematic --samples 0 --corner ff_hot --at temp=-20`), and 94.96 kHz with a 10.53 us period at the kit's hh section (tt transistors, high resistors and capacitors), 100 C and 1.1 V, from the same deck run directly in ngspice with the corner's `.lib` line.
 
@@ -86,7 +86,7 @@ With the earlier flip-flop, at two crossings that the corners do not cover, the 
 
 From `signoff sim signoff/pdro.toml current_split --schematic --samples 0 --corner tt`, the average of each branch over the same four periods, against the plan's budget at tt, 27 C and 1.2 V:
 
-| Branch | Old flip-flop (uA) | Two-phase flip-flop (uA) | Plan (uA) |
+| Branch | Six-NAND flip-flop (uA) | Two-phase flip-flop with state capacitors (uA) | Plan (uA) |
 |---|---:|---:|---:|
 | I1 and I2 | 1.01 | 1.01 | 1.00 |
 | bias core, two branches | 0.50 | 0.50 | 0.50 |
@@ -95,8 +95,8 @@ From `signoff sim signoff/pdro.toml current_split --schematic --samples 0 --corn
 | VGA regulator | 0.25 | 0.25 | 0.31 with VGB |
 | comparator bias diode and first stage | 1.40 | 1.40 | 1.70 with the second stage |
 | comparator second stage, average | 0.002 | 0.010 | |
-| flip-flop, drivers, buffer and leakage (the rest) | 0.07 | 0.10 | 0.10 |
-| total | 3.74 | 3.77 | 3.9 |
+| flip-flop, drivers, buffer and leakage (the rest) | 0.07 | 0.11 | 0.10 |
+| total | 3.74 | 3.78 | 3.9 |
 
 The reference branch is the price of the separate strong-inversion reference. The comparator's bias sink is 0.4 of M1 by width but gives 0.082 uA, not 0.1 uA, a shortfall that was not traced further, so the first stage runs at 1.32 uA instead of 1.6 uA. The second stage draws current only while its output is pulled down after each crossing, which now lasts longer, since the master opens lower. The old column is from the previous version of this guide at a 1 ns step limit.
 
@@ -114,7 +114,7 @@ Equation (9) takes R_B from the kit's res_high_po equation (256.9 kOhm at 27 C) 
 
 ## Modes
 
-`make check-modes` runs the block's schematic at tt and ff_hot through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. A case passes when, after its last pulse, four whole periods from the fifth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise, and in the pulse given while running the mirror gate PB must not fall by more than 10 mV from its value just before the pulse, so that the pulse leaves the bias alone. After the last pulse of every case the first rise must come between 0.3 and 0.7 of a period, the modes table's "about one half period", measured against case 1's period at the corner, and in case 1 against its own. With ST_UP never given, no period may be printed.
+`make check-modes` runs the block's schematic at tt and ff_hot through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. A case passes when, after its last pulse, four whole periods from the fourth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise, and in the pulse given while running the mirror gate PB must not fall by more than 10 mV from its value just before the pulse, so that the pulse leaves the bias alone. After the last pulse of every case the first rise must come between 0.3 and 0.7 of a period, the modes table's "about one half period", measured against case 1's period at the corner, and in case 1 against its own. With ST_UP never given, no period may be printed.
 
 | Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V |
 |---|---|---|
@@ -153,7 +153,7 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 - The restart after a pulse while running was probed at ten crossings of corner, temperature and supply (design review B7), but the modes check runs only at tt and ff_hot.
 - The review of the bias cell found the VGA feed too weakly PTAT for the start-size switch array, a 6% sigma of I_B, and the feed's cascode out of saturation at 1.1 V (design review F1 to F3).
 - The reference branch adds 0.25 uA that the plan's budget did not hold.
-- At ff_hot the block draws 9.48 uA, of which about 4.5 uA is outside the listed branches and was not traced.
+- At ff_hot the block draws 9.51 uA, of which about 4.5 uA is outside the listed branches and was not traced.
 - 2 t_delay is 4.7% of the period at fs, above the plan's 4.5%, since the flip-flop's master opens at a low threshold.
 - With ngspice's default reltol and trtol and a 10 ns step limit, a latch of the flip-flop can still land in the wrong state within one step (`make solver-sweep`).
 - The headroom margins of pdro_bias come from a probe deck of the cell that is not kept as a bench.

@@ -25,7 +25,7 @@ pdro_core holds two laid-out cells, pdro_comp and pdro_ff, with the switches S1 
 
 The comparator's output falls hard when VC crosses VR, because the second-stage nfet is much stronger than its 0.1 uA load. After the swap the output rises slowly on the 0.1 uA load, which is after the capacitors have swapped and so does not set the period.
 
-The flip-flop toggles once for each fall and return of the comparator output. Its master latch M opens only while the output is well below mid-rail (LO high, from a gate with two 0.42/1 um pull-ups against a 2/0.15 um nfet) and takes TB, the inverse of the slave. Its slave latch T opens only while the output is near VDD (HI high, from a 2/0.35 um pfet against a 0.42/8 um nfet) and takes Q. A DC sweep of the two input gates (a probe deck, not kept in the repository) puts the thresholds at least 0.14 V apart at every corner from -20 to 100 C and 1.1 to 1.8 V (0.14 V at ss, -20 C and 1.1 V), so the latches are never open together. At a crossing the output falls through the slave's threshold, which closes the slave, and then through the master's, which opens the master, and Q toggles. On the slow return the master closes first and the slave copies Q. Each latch is a weak keeper (0.42/4 um devices) that a transmission gate from a driven node overwrites, so no node of the state floats between series devices, and RST pulls both latches low through nfets and holds the master closed. This replaced a six-NAND flip-flop behind a Schmitt trigger, whose latches the simulator could flip within one step near the end of a clock pulse (design review C2).
+The flip-flop toggles once for each fall and return of the comparator output. Its master latch M opens only while the output is well below mid-rail (LO high, from a gate with two 0.42/1 um pull-ups against a 2/0.15 um nfet) and takes TB, the inverse of the slave. Its slave latch T opens only while the output is near VDD (HI high, from a 2/0.35 um pfet against a 0.42/8 um nfet) and takes Q. A DC sweep of the two input gates (a probe deck, not kept in the repository) puts the thresholds at least 0.14 V apart at every corner from -20 to 100 C and 1.1 to 1.8 V (0.14 V at ss, -20 C and 1.1 V), so the latches are never open together. At a crossing the output falls through the slave's threshold, which closes the slave, and then through the master's, which opens the master, and Q toggles. On the slow return the master closes first and the slave copies Q. Each latch is a weak keeper (0.42/4 um devices) that a transmission gate from a driven node overwrites, so no node of the state floats between series devices, and RST pulls both latches low through nfets and holds the master closed. Each state node, M and T, also carries a 2/2 um nfet gate capacitor, whose gate charge moves by 24 fC from 0 to 1.1 V and 27 fC from 0 to 1.2 V, more than ngspice's charge tolerance of 10 fC, so that the simulator's truncation-error control sees a latch that flips (design review C4). This replaced a six-NAND flip-flop behind a Schmitt trigger, whose latches the simulator could flip within one step near the end of a clock pulse (design review C2).
 
 S1 and S2 (2/0.35 um) are closed by PH1 and PH2. Each phase is a three-input NOR of the flip-flop output, RST and the other phase, with weak pull-ups (0.42/1 um) and strong pull-downs (0.84/0.15 um), so that a phase rises only after the other has fallen. S3 and S4 (0.42/1 um) are driven from the inverted phases. C1 and C2 are four 28 x 28 um units of cap_mim_m3_1 each (6.34 pF), and C3 is one unit (1.58 pF).
 
@@ -43,66 +43,66 @@ The weak-inversion load has the input pair's gm/Id, so its threshold mismatch co
 
 benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.25 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from the CLK edges and switch gates of four whole periods after the first one. A measurement that finds too few edges, or four periods that differ by more than 1%, prints no figure. The bench uses Gear integration with trtol = 1, reltol = 1e-4 and a 100 ns step limit, like the block's benches (see Solver settings).
 
-These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at the five sign-off corners, and with `--corner tt --at vdd=1.1,1.8` for the two other tt rows, on the schematic.
+These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at the five sign-off corners, and with `--corner tt --at vdd=1.1,1.8` for the two other tt rows, on the schematic. The old columns are the two-phase flip-flop without the state capacitors of design review C4, from the previous version of this guide.
 
-| Corner | VDD (V) | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | Phase gap (ns) |
-|---|---:|---:|---:|---:|---:|---:|
-| tt, 27 C | 1.1 | 124.78 | 8.0144 | 50.00 | 155.6 | 3.70 |
-| tt, 27 C | 1.2 | 124.54 | 8.0293 | 50.00 | 155.2 | 3.05 |
-| tt, 27 C | 1.8 | 124.18 | 8.0527 | 50.00 | 158.4 | 1.50 |
-| ss_cold, -20 C | 1.1 | 104.21 | 9.5963 | 49.98 | 159.9 | 5.51 |
-| ff_hot, 100 C | 1.8 | 149.67 | 6.6812 | 50.00 | 221.5 | 1.31 |
-| sf, 27 C | 1.2 | 124.42 | 8.0372 | 50.00 | 158.0 | 4.36 |
-| fs, 27 C | 1.2 | 125.33 | 7.9789 | 50.00 | 170.3 | 2.33 |
+| Corner | VDD (V) | f old (kHz) | f new (kHz) | Period new (us) | Duty cycle new (%) | t_delay old (ns) | t_delay new (ns) | Phase gap new (ns) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt, 27 C | 1.1 | 124.78 | 124.71 | 8.0187 | 49.99 | 155.6 | 157.9 | 3.74 |
+| tt, 27 C | 1.2 | 124.54 | 124.49 | 8.0328 | 49.99 | 155.2 | 157.0 | 3.09 |
+| tt, 27 C | 1.8 | 124.18 | 124.16 | 8.0542 | 50.00 | 158.4 | 159.1 | 1.50 |
+| ss_cold, -20 C | 1.1 | 104.21 | 104.10 | 9.6060 | 49.94 | 159.9 | 164.8 | 5.53 |
+| ff_hot, 100 C | 1.8 | 149.67 | 149.63 | 6.6833 | 50.00 | 221.5 | 222.6 | 1.31 |
+| sf, 27 C | 1.2 | 124.42 | 124.37 | 8.0407 | 49.98 | 158.0 | 159.9 | 4.38 |
+| fs, 27 C | 1.2 | 125.33 | 125.28 | 7.9824 | 50.00 | 170.3 | 172.1 | 2.35 |
 
-At tt and 1.2 V, 2 t_delay is 310 ns, 3.9% of the period, inside the plan's 4.5%, against 256 ns with the earlier flip-flop, since the master opens only once the comparator output is well below mid-rail. At ff_hot the bench's fixed 0.1 uA comparator bias gives 2 t_delay of 6.6% of the period. In the block, whose comparator bias follows the PTAT I_B, it is 4.5% there (doc/block.md). From 1.1 to 1.8 V, t_delay moves by 2.8 ns and f by -0.48%, against -0.33% with the earlier flip-flop. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+At tt and 1.2 V, 2 t_delay is 314 ns, 3.9% of the period, inside the plan's 4.5%, against 256 ns with the six-NAND flip-flop, since the master opens only once the comparator output is well below mid-rail. The state capacitors add 0.7 to 4.9 ns to t_delay, the most at ss_cold, where the logic is slowest. At ff_hot the bench's fixed 0.1 uA comparator bias gives 2 t_delay of 6.7% of the period. In the block, whose comparator bias follows the PTAT I_B, it is 4.5% there (doc/block.md). From 1.1 to 1.8 V, t_delay moves by 1.3 ns and f by -0.44%, against -0.33% with the six-NAND flip-flop. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
 
 The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by -16% and +20% against tt. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
 
 ## Solver settings
 
-The flip-flop's nodes hold about 1 fC, far below ngspice's charge tolerance of 10 fC, so the truncation error never shortens the time step at a logic edge and the step limit alone sets the step there. `make solver-sweep` runs the block's period bench at tt and ff_hot and the core bench at ff, -20 C and 1.8 V (a crossing outside the sign-off corners, with the kit's typical passives) at the settings of the simulation cost review, and prints each frequency against a reference with a 1 ns step limit, trtol = 1 and reltol = 1e-5. It is not part of CI. With the earlier six-NAND flip-flop, four of the ten settings lost a period or toggled twice at tt, and at 10 to 100 ns with trtol = 1 and reltol = 1e-4 the block failed at tt or ff_hot (design review C2). With the two-phase flip-flop, from `make solver-sweep` on the schematic:
+`make solver-sweep` runs the block's period bench at tt and ff_hot and the core bench at ff, -20 C and 1.8 V (a crossing outside the sign-off corners, with the kit's typical passives) at the settings of the simulation cost review, and prints each frequency against a reference with a 1 ns step limit, trtol = 1 and reltol = 1e-5. It is not part of CI. With the six-NAND flip-flop, four of the ten settings lost a period or toggled twice at tt, and at 10 to 100 ns with trtol = 1 and reltol = 1e-4 the block failed at tt or ff_hot (design review C2). The two-phase flip-flop without state capacitors still failed with reltol and trtol both at their defaults, in all three cases (design review C4). With the state capacitors every run gives a frequency. From `make solver-sweep` on the schematic, with eight runs at a time on an 8-core machine, so the CPU column is higher than for a run alone (the period bench at tt took 38.7 s of CPU alone, `signoff sim signoff/pdro.toml period --schematic --samples 0 --corner tt`):
 
 | Case | Setting | Step limit (ns) | Options | f (kHz) | From reference | CPU (s) |
 |---|---|---:|---|---:|---:|---:|
-| block tt | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 124.021 | +0.000% | 241 |
-| block tt | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 124.017 | -0.003% | 208 |
-| block tt | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 124.019 | -0.002% | 128 |
-| block tt | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 124.024 | +0.002% | 72 |
-| block tt | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 124.024 | +0.002% | 60 |
-| block tt | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 124.022 | +0.001% | 54 |
-| block tt | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 124.023 | +0.002% | 48 |
-| block tt | reltol only | 20 | method=gear reltol=1e-4 klu | 124.030 | +0.007% | 42 |
-| block tt | reltol only | 10 | method=gear reltol=1e-4 klu | 124.031 | +0.008% | 44 |
-| block tt | trtol only | 10 | method=gear trtol=1 klu | 124.031 | +0.008% | 39 |
-| block tt | defaults | 10 | method=gear klu | none: period: fewer than four whole periods or crossings after start-up, so no figure is printed |  | 144 |
-| block tt | benches | 100 | method=gear trtol=1 reltol=1e-4 klu | 124.021 | +0.000% | 45 |
-| block ff_hot | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 151.753 | +0.000% | 235 |
-| block ff_hot | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 151.744 | -0.006% | 221 |
-| block ff_hot | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 151.749 | -0.003% | 111 |
-| block ff_hot | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 151.751 | -0.001% | 61 |
-| block ff_hot | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 151.745 | -0.005% | 48 |
-| block ff_hot | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 151.735 | -0.012% | 50 |
-| block ff_hot | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 151.738 | -0.010% | 42 |
-| block ff_hot | reltol only | 20 | method=gear reltol=1e-4 klu | 151.736 | -0.011% | 37 |
-| block ff_hot | reltol only | 10 | method=gear reltol=1e-4 klu | 151.747 | -0.004% | 47 |
-| block ff_hot | trtol only | 10 | method=gear trtol=1 klu | 151.748 | -0.003% | 37 |
-| block ff_hot | defaults | 10 | method=gear klu | none: period: a period differs by 0.775983 of the first, so no figure is printed |  | 25 |
-| block ff_hot | benches | 100 | method=gear trtol=1 reltol=1e-4 klu | 151.744 | -0.006% | 42 |
-| core ff, -20 C, 1.8 V | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 123.004 | +0.000% | 170 |
-| core ff, -20 C, 1.8 V | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 123.002 | -0.002% | 131 |
-| core ff, -20 C, 1.8 V | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 123.003 | -0.001% | 86 |
-| core ff, -20 C, 1.8 V | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 123.006 | +0.002% | 55 |
-| core ff, -20 C, 1.8 V | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 123.006 | +0.002% | 44 |
-| core ff, -20 C, 1.8 V | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 123.003 | -0.001% | 37 |
-| core ff, -20 C, 1.8 V | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 123.003 | -0.001% | 42 |
-| core ff, -20 C, 1.8 V | reltol only | 20 | method=gear reltol=1e-4 klu | 123.009 | +0.004% | 28 |
-| core ff, -20 C, 1.8 V | reltol only | 10 | method=gear reltol=1e-4 klu | 123.009 | +0.004% | 36 |
-| core ff, -20 C, 1.8 V | trtol only | 10 | method=gear trtol=1 klu | 123.010 | +0.005% | 29 |
-| core ff, -20 C, 1.8 V | defaults | 10 | method=gear klu | none: the four periods differ by  of the first, so no figure is printed |  | 17 |
-| core ff, -20 C, 1.8 V | benches | 100 | method=gear trtol=1 reltol=1e-4 klu | 123.000 | -0.003% | 30 |
+| block tt | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 123.967 | +0.000% | 267 |
+| block tt | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 123.964 | -0.002% | 242 |
+| block tt | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 123.966 | -0.001% | 154 |
+| block tt | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 123.971 | +0.003% | 93 |
+| block tt | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 123.971 | +0.003% | 70 |
+| block tt | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 123.969 | +0.002% | 70 |
+| block tt | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 123.970 | +0.002% | 58 |
+| block tt | reltol only | 20 | method=gear reltol=1e-4 klu | 123.978 | +0.009% | 48 |
+| block tt | reltol only | 10 | method=gear reltol=1e-4 klu | 123.979 | +0.010% | 43 |
+| block tt | trtol only | 10 | method=gear trtol=1 klu | 123.980 | +0.010% | 46 |
+| block tt | defaults | 10 | method=gear klu | 123.997 | +0.024% | 39 |
+| block tt | benches | 100 | method=gear trtol=1 reltol=1e-4 klu | 123.969 | +0.002% | 60 |
+| block ff_hot | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 151.725 | +0.000% | 254 |
+| block ff_hot | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 151.715 | -0.007% | 211 |
+| block ff_hot | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 151.720 | -0.003% | 104 |
+| block ff_hot | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 151.722 | -0.002% | 81 |
+| block ff_hot | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 151.716 | -0.006% | 68 |
+| block ff_hot | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 151.706 | -0.013% | 58 |
+| block ff_hot | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 151.712 | -0.009% | 44 |
+| block ff_hot | reltol only | 20 | method=gear reltol=1e-4 klu | 151.708 | -0.011% | 32 |
+| block ff_hot | reltol only | 10 | method=gear reltol=1e-4 klu | 151.720 | -0.003% | 46 |
+| block ff_hot | trtol only | 10 | method=gear trtol=1 klu | 151.719 | -0.004% | 42 |
+| block ff_hot | defaults | 10 | method=gear klu | 151.726 | +0.001% | 27 |
+| block ff_hot | benches | 100 | method=gear trtol=1 reltol=1e-4 klu | 151.716 | -0.006% | 44 |
+| core ff, -20 C, 1.8 V | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 122.986 | +0.000% | 175 |
+| core ff, -20 C, 1.8 V | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 122.984 | -0.002% | 176 |
+| core ff, -20 C, 1.8 V | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 96 |
+| core ff, -20 C, 1.8 V | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 122.988 | +0.002% | 57 |
+| core ff, -20 C, 1.8 V | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 122.987 | +0.001% | 47 |
+| core ff, -20 C, 1.8 V | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 45 |
+| core ff, -20 C, 1.8 V | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 43 |
+| core ff, -20 C, 1.8 V | reltol only | 20 | method=gear reltol=1e-4 klu | 122.990 | +0.003% | 33 |
+| core ff, -20 C, 1.8 V | reltol only | 10 | method=gear reltol=1e-4 klu | 122.992 | +0.005% | 36 |
+| core ff, -20 C, 1.8 V | trtol only | 10 | method=gear trtol=1 klu | 122.992 | +0.005% | 30 |
+| core ff, -20 C, 1.8 V | defaults | 10 | method=gear klu | 123.005 | +0.015% | 27 |
+| core ff, -20 C, 1.8 V | benches | 100 | method=gear trtol=1 reltol=1e-4 klu | 122.982 | -0.003% | 42 |
 
-Every setting with trtol = 1 or reltol = 1e-4 gives the period within 0.012% of the reference. With both at their defaults a latch can still land wrong within one step, and these three runs are listed misses of the sweep. The benches use trtol = 1, reltol = 1e-4 and a 100 ns step limit, the cheapest setting that kept the period within 0.02% of the reference: 0.000% at tt and -0.006% at ff_hot in the sweep, and +0.004% at ss_cold in a probe of the same deck that is not kept. A period run at tt takes about 45 s of CPU against 188 s at the earlier 1 ns.
+Every setting gives the period within 0.024% of the reference, and every setting with trtol = 1 or reltol = 1e-4 within 0.013%. The benches use trtol = 1, reltol = 1e-4 and a 100 ns step limit, the cheapest setting that kept the period within 0.02% of the reference: +0.002% at tt and -0.006% at ff_hot in the sweep, and +0.004% at ss_cold in a probe of the same deck before the state capacitors, which is not kept. Most of a run's time steps fall within a few hundred nanoseconds of each crossing, where the logic switches, and on the ramps the step limit sets the step, so a longer step limit saves little.
 
 ## Decomposition check
 
