@@ -65,18 +65,18 @@ ST_UP must be high for at least 2 us, which the benches use. At ss_cold the kick
 
 Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (128). A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period and current benches take the four periods between the 4th and 8th CLK rise after ST_UP falls, because the first three still settle the bias and V_R, and the period bench prints them only when each is within 1% of the first. In runs of the block to 150 us at tt, ss_cold and ff_hot (probe decks of the period bench with a fixed stop, not kept in the repository), the mean of periods 4 to 7 was within 0.002% of periods 9 to 14, and a window from the 3rd rise would have been 0.014% off at ff_hot. The start-up bench judges its start-up against six whole periods from 100 us on, the start-up row's limit, and runs to about 150 us. In 320 us runs of the start-up deck at the same three corners, the mean period of that window was within 4 ppm of six periods from 250 us on, where the window began before.
 
-Each figure is given with the two-phase flip-flop, its state capacitors and a 100 ns step limit (new), beside the six-NAND flip-flop and a 1 ns step limit (old, the runs of an earlier version of this guide). The duty cycle is 49.94 to 50.00% at every corner.
+Each figure is given with the two-phase flip-flop, its state capacitors, reltol = 3e-4 and a 100 ns step limit (new), beside the six-NAND flip-flop, reltol = 1e-4 and a 1 ns step limit (old, the runs of an earlier version of this guide). The duty cycle is 49.94 to 50.00% at every corner.
 
 | Corner | f old (kHz) | f new (kHz) | Period new (us) | t_delay old (ns) | t_delay new (ns) | I_DD old (uA) | I_DD new (uA) | Start-up old (us) | Start-up new (us) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt, 27 C, 1.2 V | 124.91 | 123.97 | 8.0665 | 145.1 | 175.1 | 3.74 | 3.78 | 10.94 | 11.00 |
-| ss_cold, -20 C, 1.1 V | 103.69 | 102.80 | 9.7281 | 176.2 | 213.0 | 2.96 | 2.99 | 4.65 | 4.70 |
-| ff_hot, 100 C, 1.8 V | 153.36 | 151.72 | 6.5912 | 113.9 | 148.9 | 9.91 | 9.51 | 9.56 | 9.64 |
-| sf, 27 C, 1.2 V | 124.82 | 123.88 | 8.0723 | 146.3 | 175.6 | 3.71 | 3.72 | 11.33 | 11.41 |
-| fs, 27 C, 1.2 V | 126.80 | 124.76 | 8.0153 | 125.8 | 189.3 | 5.03 | 4.70 | 10.32 | 10.39 |
+| tt, 27 C, 1.2 V | 124.91 | 123.98 | 8.0659 | 145.1 | 174.3 | 3.74 | 3.78 | 10.94 | 11.00 |
+| ss_cold, -20 C, 1.1 V | 103.69 | 102.80 | 9.7276 | 176.2 | 213.0 | 2.96 | 2.99 | 4.65 | 4.70 |
+| ff_hot, 100 C, 1.8 V | 153.36 | 151.72 | 6.5909 | 113.9 | 148.6 | 9.91 | 9.51 | 9.56 | 9.64 |
+| sf, 27 C, 1.2 V | 124.82 | 123.89 | 8.0715 | 146.3 | 175.1 | 3.71 | 3.72 | 11.33 | 11.41 |
+| fs, 27 C, 1.2 V | 126.80 | 124.76 | 8.0157 | 125.8 | 189.2 | 5.03 | 4.70 | 10.32 | 10.39 |
 | limits of the specification | 117 to 143 at tt | | | | | | at most 5 at tt | | at most 100 |
 
-The master latch of the flip-flop opens only once the comparator output is well below mid-rail, so t_delay is 29 to 64 ns longer than with the six-NAND flip-flop and 2 t_delay is 4.3% of the period at tt, 4.4% at ss_cold, 4.5% at ff_hot and 4.7% at fs, where the plan allows 4.5%. The state capacitors of design review C4 moved f by -0.01% (ff_hot) to -0.10% (ss_cold) against the same flip-flop without them (124.02 kHz at tt before, from the previous version of this guide). I_DD fell by 0.40 uA at ff_hot and 0.33 uA at fs against the six-NAND flip-flop. The most likely cause is the crowbar current that the Schmitt trigger and the six-NAND latches drew on the comparator's slow edge, which no run separated.
+The master latch of the flip-flop opens only once the comparator output is well below mid-rail, so t_delay is 29 to 63 ns longer than with the six-NAND flip-flop and 2 t_delay is 4.3% of the period at tt, 4.4% at ss_cold, 4.5% at ff_hot and 4.7% at fs, where the plan allows 4.5%. The state capacitors of design review C4 moved f by -0.01% (ff_hot) to -0.10% (ss_cold) against the same flip-flop without them (124.02 kHz at tt before, from the previous version of this guide). I_DD fell by 0.40 uA at ff_hot and 0.33 uA at fs against the six-NAND flip-flop. The most likely cause is the crowbar current that the Schmitt trigger and the six-NAND latches drew on the comparator's slow edge, which no run separated.
 
 The new f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the start-up described above and the reset clamp. At ss_cold every period from the first CLK rise on is within 1% of the settled ones, so the start-up time is the first rise itself. At the other corners the first periods after a start from rest are more than 1% off, since the kick overshoots and the mirror set is still settling (design review M3), so the start-up time ends a period or so after the first rise. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 4.20 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -17% and +23% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to about 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up, and the other 4.5 uA of the 9.51 uA was not traced.
 
@@ -131,7 +131,7 @@ These are from `make check-modes`, which took 110 s with 8 runs at a time and 73
 
 ## Simulator settings
 
-Every transient bench of the core and the block uses Gear integration, trtol = 1, reltol = 1e-4 and a 100 ns step limit. The logic's nodes hold less charge than ngspice's charge tolerance, so a logic edge never shortens the step, and the step limit was chosen by cost once the flip-flop no longer depended on the order of events inside one step (design review C2). At that setting the period agrees within 0.02% with a 1 ns, reltol = 1e-5 run, and a period run at tt takes about 45 s of CPU against 188 s at the earlier 1 ns. The core guide gives the sweep of settings behind this (`make solver-sweep`).
+Every transient bench of the core and the block uses Gear integration, trtol = 1, reltol = 3e-4 and a 100 ns step limit, the cheapest setting tried whose period agrees within 0.02% with a 1 ns, reltol = 1e-5 run at tt, ss_cold and ff_hot: +0.010%, +0.010% and -0.001% (probe decks of the period bench, not kept in the repository; `make solver-sweep` repeats tt and ff_hot). Trtol = 1 or reltol = 1e-4 alone at 100 ns cost about a third less CPU but gave +0.024% and +0.022% at ff_hot, and trtol = 1 with reltol = 1e-4 at 100 ns, the setting before, cost about 7% more. A period run at tt takes 36 s of CPU alone (`signoff sim signoff/pdro.toml period --schematic --samples 0 --corner tt`), against 188 s with the six-NAND flip-flop and a 1 ns step limit. The flip-flop's state nodes carry gate capacitors, so that the simulator sees a latch that flips (design review C4), and the core guide gives the sweep of settings (`make solver-sweep`).
 
 ## Layout
 
@@ -155,6 +155,6 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 - The reference branch adds 0.25 uA that the plan's budget did not hold.
 - At ff_hot the block draws 9.51 uA, of which about 4.5 uA is outside the listed branches and was not traced.
 - 2 t_delay is 4.7% of the period at fs, above the plan's 4.5%, since the flip-flop's master opens at a low threshold.
-- With ngspice's default reltol and trtol and a 10 ns step limit, a latch of the flip-flop can still land in the wrong state within one step (`make solver-sweep`).
+- With ngspice's default reltol and trtol and a 10 ns step limit the block's period at tt is +0.024% from the reference, outside the 0.02% that the benches' setting keeps (`make solver-sweep`).
 - The headroom margins of pdro_bias come from a probe deck of the cell that is not kept as a bench.
 - The trim structure is still the start sizes, so no code cancels the TC of R (see the composite resistor's guide).

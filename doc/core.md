@@ -41,68 +41,71 @@ The weak-inversion load has the input pair's gm/Id, so its threshold mismatch co
 
 ## Core bench
 
-benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.25 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from the CLK edges and switch gates of four whole periods after the first one. A measurement that finds too few edges, or four periods that differ by more than 1%, prints no figure. The bench uses Gear integration with trtol = 1, reltol = 1e-4 and a 100 ns step limit, like the block's benches (see Solver settings).
+benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.25 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from the CLK edges and switch gates of four whole periods after the first one. The bench prints no figure when an edge or a crossing is missing or the four periods differ by more than 1% in all. It uses Gear integration with trtol = 1, reltol = 3e-4 and a 100 ns step limit, like the block's benches (see Solver settings).
 
-These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at the five sign-off corners, and with `--corner tt --at vdd=1.1,1.8` for the two other tt rows, on the schematic. The old columns are the two-phase flip-flop without the state capacitors of design review C4, from the previous version of this guide.
+These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at the five sign-off corners, and with `--corner tt --at vdd=1.1,1.8` for the two other tt rows, on the schematic. The old columns are the two-phase flip-flop without the state capacitors of design review C4, with reltol = 1e-4, from the previous version of this guide.
 
 | Corner | VDD (V) | f old (kHz) | f new (kHz) | Period new (us) | Duty cycle new (%) | t_delay old (ns) | t_delay new (ns) | Phase gap new (ns) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt, 27 C | 1.1 | 124.78 | 124.71 | 8.0187 | 49.99 | 155.6 | 157.9 | 3.74 |
-| tt, 27 C | 1.2 | 124.54 | 124.49 | 8.0328 | 49.99 | 155.2 | 157.0 | 3.09 |
-| tt, 27 C | 1.8 | 124.18 | 124.16 | 8.0542 | 50.00 | 158.4 | 159.1 | 1.50 |
-| ss_cold, -20 C | 1.1 | 104.21 | 104.10 | 9.6060 | 49.94 | 159.9 | 164.8 | 5.53 |
-| ff_hot, 100 C | 1.8 | 149.67 | 149.63 | 6.6833 | 50.00 | 221.5 | 222.6 | 1.31 |
-| sf, 27 C | 1.2 | 124.42 | 124.37 | 8.0407 | 49.98 | 158.0 | 159.9 | 4.38 |
-| fs, 27 C | 1.2 | 125.33 | 125.28 | 7.9824 | 50.00 | 170.3 | 172.1 | 2.35 |
+| tt, 27 C | 1.1 | 124.78 | 124.72 | 8.0182 | 49.99 | 155.6 | 157.5 | 3.74 |
+| tt, 27 C | 1.2 | 124.54 | 124.50 | 8.0324 | 49.99 | 155.2 | 156.7 | 3.09 |
+| tt, 27 C | 1.8 | 124.18 | 124.16 | 8.0539 | 50.00 | 158.4 | 158.9 | 1.50 |
+| ss_cold, -20 C | 1.1 | 104.21 | 104.11 | 9.6054 | 49.94 | 159.9 | 164.6 | 5.56 |
+| ff_hot, 100 C | 1.8 | 149.67 | 149.63 | 6.6830 | 50.00 | 221.5 | 222.4 | 1.31 |
+| sf, 27 C | 1.2 | 124.42 | 124.38 | 8.0399 | 49.98 | 158.0 | 159.4 | 4.38 |
+| fs, 27 C | 1.2 | 125.33 | 125.27 | 7.9827 | 50.00 | 170.3 | 172.1 | 2.36 |
 
-At tt and 1.2 V, 2 t_delay is 314 ns, 3.9% of the period, inside the plan's 4.5%, against 256 ns with the six-NAND flip-flop, since the master opens only once the comparator output is well below mid-rail. The state capacitors add 0.7 to 4.9 ns to t_delay, the most at ss_cold, where the logic is slowest. At ff_hot the bench's fixed 0.1 uA comparator bias gives 2 t_delay of 6.7% of the period. In the block, whose comparator bias follows the PTAT I_B, it is 4.5% there (doc/block.md). From 1.1 to 1.8 V, t_delay moves by 1.3 ns and f by -0.44%, against -0.33% with the six-NAND flip-flop. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+At tt and 1.2 V, 2 t_delay is 313 ns, 3.9% of the period, inside the plan's 4.5%, against 256 ns with the six-NAND flip-flop, since the master opens only once the comparator output is well below mid-rail. The state capacitors, with the benches' setting of reltol = 3e-4 (see Solver settings), add 0.5 to 4.7 ns to t_delay, the most at ss_cold, where the logic is slowest. At ff_hot the bench's fixed 0.1 uA comparator bias gives 2 t_delay of 6.7% of the period. In the block, whose comparator bias follows the PTAT I_B, it is 4.5% there (doc/block.md). From 1.1 to 1.8 V, t_delay moves by 1.4 ns and f by -0.44%, against -0.33% with the six-NAND flip-flop. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
 
 The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by -16% and +20% against tt. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
 
 ## Solver settings
 
-`make solver-sweep` runs the block's period bench at tt and ff_hot and the core bench at ff, -20 C and 1.8 V (a crossing outside the sign-off corners, with the kit's typical passives) at the settings of the simulation cost review, and prints each frequency against a reference with a 1 ns step limit, trtol = 1 and reltol = 1e-5. It is not part of CI. With the six-NAND flip-flop, four of the ten settings lost a period or toggled twice at tt, and at 10 to 100 ns with trtol = 1 and reltol = 1e-4 the block failed at tt or ff_hot (design review C2). The two-phase flip-flop without state capacitors still failed with reltol and trtol both at their defaults, in all three cases (design review C4). With the state capacitors every run gives a frequency. From `make solver-sweep` on the schematic, with eight runs at a time on an 8-core machine, so the CPU column is higher than for a run alone (the period bench at tt took 38.7 s of CPU alone, `signoff sim signoff/pdro.toml period --schematic --samples 0 --corner tt`):
+`make solver-sweep` runs the block's period bench at tt and ff_hot and the core bench at ff, -20 C and 1.8 V (a crossing outside the sign-off corners, with the kit's typical passives) at the settings of the simulation cost review, and prints each frequency against a reference with a 1 ns step limit, trtol = 1 and reltol = 1e-5. It is not part of CI. With the six-NAND flip-flop, four of the ten settings lost a period or toggled twice at tt, and at 10 to 100 ns with trtol = 1 and reltol = 1e-4 the block failed at tt or ff_hot (design review C2). The two-phase flip-flop without state capacitors still failed with reltol and trtol both at their defaults, in all three cases (design review C4). With the state capacitors every run gives a frequency. From `make solver-sweep` on the schematic, with eight runs at a time on an 8-core machine:
 
 | Case | Setting | Step limit (ns) | Options | f (kHz) | From reference | CPU (s) |
 |---|---|---:|---|---:|---:|---:|
-| block tt | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 123.967 | +0.000% | 267 |
-| block tt | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 123.964 | -0.002% | 242 |
-| block tt | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 123.966 | -0.001% | 154 |
-| block tt | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 123.971 | +0.003% | 93 |
-| block tt | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 123.971 | +0.003% | 70 |
-| block tt | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 123.969 | +0.002% | 70 |
-| block tt | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 123.970 | +0.002% | 58 |
-| block tt | reltol only | 20 | method=gear reltol=1e-4 klu | 123.978 | +0.009% | 48 |
-| block tt | reltol only | 10 | method=gear reltol=1e-4 klu | 123.979 | +0.010% | 43 |
-| block tt | trtol only | 10 | method=gear trtol=1 klu | 123.980 | +0.010% | 46 |
-| block tt | defaults | 10 | method=gear klu | 123.997 | +0.024% | 39 |
-| block tt | benches | 100 | method=gear trtol=1 reltol=1e-4 klu | 123.969 | +0.002% | 60 |
-| block ff_hot | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 151.725 | +0.000% | 254 |
-| block ff_hot | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 151.715 | -0.007% | 211 |
-| block ff_hot | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 151.720 | -0.003% | 104 |
-| block ff_hot | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 151.722 | -0.002% | 81 |
-| block ff_hot | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 151.716 | -0.006% | 68 |
-| block ff_hot | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 151.706 | -0.013% | 58 |
-| block ff_hot | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 151.712 | -0.009% | 44 |
-| block ff_hot | reltol only | 20 | method=gear reltol=1e-4 klu | 151.708 | -0.011% | 32 |
-| block ff_hot | reltol only | 10 | method=gear reltol=1e-4 klu | 151.720 | -0.003% | 46 |
-| block ff_hot | trtol only | 10 | method=gear trtol=1 klu | 151.719 | -0.004% | 42 |
-| block ff_hot | defaults | 10 | method=gear klu | 151.726 | +0.001% | 27 |
-| block ff_hot | benches | 100 | method=gear trtol=1 reltol=1e-4 klu | 151.716 | -0.006% | 44 |
-| core ff, -20 C, 1.8 V | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 122.986 | +0.000% | 175 |
-| core ff, -20 C, 1.8 V | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 122.984 | -0.002% | 176 |
-| core ff, -20 C, 1.8 V | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 96 |
-| core ff, -20 C, 1.8 V | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 122.988 | +0.002% | 57 |
-| core ff, -20 C, 1.8 V | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 122.987 | +0.001% | 47 |
-| core ff, -20 C, 1.8 V | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 45 |
-| core ff, -20 C, 1.8 V | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 43 |
-| core ff, -20 C, 1.8 V | reltol only | 20 | method=gear reltol=1e-4 klu | 122.990 | +0.003% | 33 |
-| core ff, -20 C, 1.8 V | reltol only | 10 | method=gear reltol=1e-4 klu | 122.992 | +0.005% | 36 |
-| core ff, -20 C, 1.8 V | trtol only | 10 | method=gear trtol=1 klu | 122.992 | +0.005% | 30 |
-| core ff, -20 C, 1.8 V | defaults | 10 | method=gear klu | 123.005 | +0.015% | 27 |
-| core ff, -20 C, 1.8 V | benches | 100 | method=gear trtol=1 reltol=1e-4 klu | 122.982 | -0.003% | 42 |
+| block tt | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 123.967 | +0.000% | 266 |
+| block tt | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 123.964 | -0.002% | 233 |
+| block tt | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 123.966 | -0.001% | 130 |
+| block tt | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 123.971 | +0.003% | 89 |
+| block tt | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 123.971 | +0.003% | 83 |
+| block tt | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 123.969 | +0.002% | 65 |
+| block tt | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 123.970 | +0.002% | 62 |
+| block tt | reltol only | 20 | method=gear reltol=1e-4 klu | 123.978 | +0.009% | 46 |
+| block tt | reltol only | 10 | method=gear reltol=1e-4 klu | 123.979 | +0.010% | 58 |
+| block tt | trtol only | 10 | method=gear trtol=1 klu | 123.980 | +0.010% | 42 |
+| block tt | defaults | 10 | method=gear klu | 123.997 | +0.024% | 34 |
+| block tt | tight | 100 | method=gear trtol=1 reltol=1e-4 klu | 123.969 | +0.002% | 41 |
+| block tt | benches | 100 | method=gear trtol=1 reltol=3e-4 klu | 123.979 | +0.010% | 34 |
+| block ff_hot | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 151.725 | +0.000% | 207 |
+| block ff_hot | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 151.715 | -0.007% | 158 |
+| block ff_hot | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 151.720 | -0.003% | 103 |
+| block ff_hot | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 151.722 | -0.002% | 62 |
+| block ff_hot | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 151.716 | -0.006% | 52 |
+| block ff_hot | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 151.706 | -0.013% | 49 |
+| block ff_hot | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 151.712 | -0.009% | 46 |
+| block ff_hot | reltol only | 20 | method=gear reltol=1e-4 klu | 151.708 | -0.011% | 33 |
+| block ff_hot | reltol only | 10 | method=gear reltol=1e-4 klu | 151.720 | -0.003% | 44 |
+| block ff_hot | trtol only | 10 | method=gear trtol=1 klu | 151.719 | -0.004% | 29 |
+| block ff_hot | defaults | 10 | method=gear klu | 151.726 | +0.001% | 24 |
+| block ff_hot | tight | 100 | method=gear trtol=1 reltol=1e-4 klu | 151.716 | -0.006% | 38 |
+| block ff_hot | benches | 100 | method=gear trtol=1 reltol=3e-4 klu | 151.724 | -0.001% | 28 |
+| core ff, -20 C, 1.8 V | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 122.986 | +0.000% | 157 |
+| core ff, -20 C, 1.8 V | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 122.984 | -0.002% | 140 |
+| core ff, -20 C, 1.8 V | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 80 |
+| core ff, -20 C, 1.8 V | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 122.988 | +0.002% | 52 |
+| core ff, -20 C, 1.8 V | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 122.987 | +0.001% | 43 |
+| core ff, -20 C, 1.8 V | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 36 |
+| core ff, -20 C, 1.8 V | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 34 |
+| core ff, -20 C, 1.8 V | reltol only | 20 | method=gear reltol=1e-4 klu | 122.990 | +0.003% | 27 |
+| core ff, -20 C, 1.8 V | reltol only | 10 | method=gear reltol=1e-4 klu | 122.992 | +0.005% | 29 |
+| core ff, -20 C, 1.8 V | trtol only | 10 | method=gear trtol=1 klu | 122.992 | +0.005% | 28 |
+| core ff, -20 C, 1.8 V | defaults | 10 | method=gear klu | 123.005 | +0.015% | 21 |
+| core ff, -20 C, 1.8 V | tight | 100 | method=gear trtol=1 reltol=1e-4 klu | 122.982 | -0.003% | 30 |
+| core ff, -20 C, 1.8 V | benches | 100 | method=gear trtol=1 reltol=3e-4 klu | 122.985 | -0.001% | 23 |
 
-Every setting gives the period within 0.024% of the reference, and every setting with trtol = 1 or reltol = 1e-4 within 0.013%. The benches use trtol = 1, reltol = 1e-4 and a 100 ns step limit, the cheapest setting that kept the period within 0.02% of the reference: +0.002% at tt and -0.006% at ff_hot in the sweep, and +0.004% at ss_cold in a probe of the same deck before the state capacitors, which is not kept. Most of a run's time steps fall within a few hundred nanoseconds of each crossing, where the logic switches, and on the ramps the step limit sets the step, so a longer step limit saves little.
+Every setting gives the period within 0.024% of the reference, and every setting with trtol = 1 or reltol = 1e-4 within 0.013%. The benches use trtol = 1, reltol = 3e-4 and a 100 ns step limit (the last row of each case). It is the cheapest setting tried that keeps the period within 0.02% of the reference at tt, ss_cold and ff_hot: +0.010% at tt and -0.001% at ff_hot here, and +0.010% at ss_cold in a probe of the same deck against its own 1 ns, reltol = 1e-5 run (not kept in the repository). In the same probes trtol = 1 alone and reltol = 1e-4 alone, each at 100 ns, were about a third cheaper but gave +0.024% and +0.022% at ff_hot, and trtol = 1 alone at 10 ns gave +0.021% at ss_cold. The tight setting at 100 ns was the benches' before. Most of a run's time steps fall within a few hundred nanoseconds of each crossing, where the logic switches, and on the ramps the step limit sets the step, so a longer step limit saves little.
 
 ## Decomposition check
 
