@@ -218,8 +218,8 @@ These cases were found at the review of the block in schematic, from a clean-clo
    * - C3
      - pdro_rcomp holds 350 of the block's 600 device instances, and the stacked switch array of the trim structure has a bit of 512 units in series, so each block transient would cost several times more.
      - medium
-     - Not done here: the budget of device instances and its probe with doubled stacks wait for the trim structure.
-     - elk:part:search in signoff/pending.
+     - The block has a budget of 690 device instances (doc/ci_budget.md, Device instances). A probe of the period deck with each switch unit split into stacks of two and four devices cost 1.65 and 3.41 times as much at 840 and 1,352 instances, about as the count to the power 1.4, and the plan fits 220 CPU-minutes only if a block transient costs at most 1.33 times today's. The trim structure's stacks are therefore to be drawn as few long devices as the kit's bins allow (nfet_01v8_lvt has bins to L = 100 um at W = 0.42 um), with their TC checked against the stack by the trim structure's work.
+     - The unit test that holds the schematic to the budget (584 instances today), and elk:part:search in signoff/pending for the trim structure.
    * - C4
      - With Gear at ngspice's default reltol and trtol and a 10 ns step limit, the two-phase flip-flop of C2 still lost its toggle: the block at tt stopped after its second CLK rise, a period at ff_hot differed by 78% from the first, and the core at ff, -20 C and 1.8 V gave no CLK edge after the reset (the three listed misses of `make solver-sweep`). A probe of the tt run with the latch nodes saved showed one step of about 10 ns in which the comparator output fell from 0.54 V to 0.01 V: within it the slave closed, the master opened, and the slave's state node T fell from 1.2 V to 0 V with its transmission gate off, so the master took the old state back and Q did not toggle. T and M held about 3 fC, below ngspice's charge tolerance of 10 fC. At the end of a step long against the node's own time constant the latch's equations have two solutions, Newton's iterations picked one, and the truncation-error control did not see the jump.
      - medium

@@ -123,3 +123,44 @@ def test_default_code_outside_the_range_is_refused(tmp_path):
         data["operating"]["default_code"] = code
         with pytest.raises(netlist.NetlistError, match="default_code"):
             netlist.write_code(data, tmp_path)
+
+
+# Device instance budget of doc/ci_budget.md, since a block transient costs about as the count to
+# the power 1.4
+
+INSTANCE_BUDGET = 690
+
+
+def flat_instances(texts, top):
+    """Count the kit devices under a cell, through every instance of the given subcircuits."""
+    total = 0
+    for line in texts[top].splitlines():
+        if not line.startswith("X"):
+            continue
+        names = [field for field in line.split() if "=" not in field]
+        if names[-1].startswith("sky130_fd_pr__"):
+            total += 1
+        elif names[-1] in texts:
+            total += flat_instances(texts, names[-1])
+        else:
+            raise AssertionError(f"{top}: {names[-1]} is neither a kit device nor a cell")
+    return total
+
+
+def test_flat_count_of_a_small_hierarchy():
+    print("netlist: a top with two devices and two instances of a cell of three counts 8")
+    texts = {"top": "XA a b sky130_fd_pr__res_high_po_0p35 l=4\nXB a b c c top_child\n"
+                    "XC a b c c top_child\nXD d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n",
+             "top_child": "* three devices\nX1 a b c d sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n"
+                          "X2 a b c d sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n"
+                          "X3 a b c sky130_fd_pr__res_high_po_0p35 l=2\n"}
+    assert flat_instances(texts, "top") == 8
+
+
+def test_block_within_its_instance_budget():
+    data = sizing.load()
+    texts = {cell: netlist.render(Path(f"cells/{cell}.spice").read_text(), data)
+             for cell in netlist.CELLS}
+    count = flat_instances(texts, "pdro")
+    print(f"netlist: the block has {count} device instances, the budget is {INSTANCE_BUDGET}")
+    assert count <= INSTANCE_BUDGET

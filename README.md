@@ -66,7 +66,7 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | pdro_core at tt, 27 C, 1.2 V | 124.54 kHz, duty cycle 50.00%, 2 t_delay 3.9% of the period, f within 0.48% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
 | pdro_core at the other sign-off corners | 104.2 to 149.7 kHz, as the resistor and capacitor corners move R C | same |
 | pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 2,368 um2 | `signoff run signoff/pdro.toml` |
-| pdro on the schematic, f at the default code | 123.97 kHz at tt, 102.80 to 151.72 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
+| pdro on the schematic, f at the default code | 123.98 kHz at tt, 102.80 to 151.72 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
 | pdro on the schematic, supply current | 3.78 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
 | pdro on the schematic, start-up time | 4.7 to 11.4 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
 | pdro modes (ST_UP cases of the plan) | 16 of 16 runs pass at tt and ff_hot. After every pulse the first CLK rise comes 0.40 to 0.53 of a period later | `make check-modes` |

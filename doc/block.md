@@ -127,7 +127,7 @@ Equation (9) takes R_B from the kit's res_high_po equation (256.9 kOhm at 27 C) 
 | flip-flop Q high at the start | pass, first rise 0.404 of a period | pass, first rise 0.481 of a period |
 | flip-flop Q low at the start | pass, first rise 0.404 of a period | pass, first rise 0.481 of a period |
 
-These are from `make check-modes`, which took 110 s with 8 runs at a time and 733 s of CPU. The flip-flop cases pull the master latch to the state and the slave to its inverse until just before the pulse. After a start from rest the kick ends once the bias runs and the booster brings the mirror gate near its operating point within the pulse, so the first rise comes 0.40 of a period after the pulse at tt and 0.48 at ff_hot, where the modes table asks about one half. At tt the NB kick overshoots, the booster pulls PB a little past its operating point, and I1 and I2 are still high in the first half period. The standard-threshold NB pfets of design review M2 are stronger at tt than the lvt device before them, which gave 0.486 there. After a pulse given while the bias runs, or a second pulse, the first rise comes 0.50 to 0.53 of a period later. The modes check runs at tt and ff_hot only; probes of the block add ss_cold and sf, -20 C and 1.1 V with one pulse (see Regulator and start-up). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
+These are from `make check-modes` in the timed run of the CI budget, which took 87 s with 8 runs at a time and 582 s of CPU. The flip-flop cases pull the master latch to the state and the slave to its inverse until just before the pulse. After a start from rest the kick ends once the bias runs and the booster brings the mirror gate near its operating point within the pulse, so the first rise comes 0.40 of a period after the pulse at tt and 0.48 at ff_hot, where the modes table asks about one half. At tt the NB kick overshoots, the booster pulls PB a little past its operating point, and I1 and I2 are still high in the first half period. The standard-threshold NB pfets of design review M2 are stronger at tt than the lvt device before them, which gave 0.486 there. After a pulse given while the bias runs, or a second pulse, the first rise comes 0.50 to 0.53 of a period later. The modes check runs at tt and ff_hot only; probes of the block add ss_cold and sf, -20 C and 1.1 V with one pulse (see Regulator and start-up). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
 
 ## Simulator settings
 

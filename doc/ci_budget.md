@@ -1,60 +1,78 @@
 # CI budget
 
-CI must end within 60 minutes on 8 cores and must also land on a machine of 2 cores, so its budget is CPU time: about 220 CPU-minutes for the whole plan, which is 110 minutes on 2 cores. Every simulation runs with one thread, so on a busy machine the CPU time of a run stays close to what it is alone.
+CI must end within 60 minutes on 8 cores and must also land on a machine of 2 cores, so its budget is CPU time: about 220 CPU-minutes for the whole plan, which is 110 minutes on 2 cores. Every simulation runs with one thread. `make test` runs the unit tests (on `JOBS` pytest workers, all cores by default), the characterisation check, the composite, decomposition and modes checks and sign-off side by side, `JOBS` at a time, so that their runs share the cores; the resistance table extracts pdro_rcomp in sign-off's folder and runs after it.
 
 ## Measured run
 
-The steps of `make test`, which .ci/run calls, were timed one after another on a clean clone of ca68f46 with an empty HOME, on a machine of 8 cores, with `/usr/bin/time` around each make target (a script outside the repository). CPU is user plus system time of the step and all its children.
+The steps of `make test` were timed one after another on a clean clone of e9211b8 with an empty HOME, on a machine of 8 cores, with `/usr/bin/time` around each make target (a script outside the repository). CPU is user plus system time of the step and all its children. Each step used its own workers: 8 pytest workers, 2 characterisation runs, 8 modes runs and sign-off's own.
 
 | Step | Wall (s) | CPU (s) |
 |---|---:|---:|
-| Python environment (`make setup`) | 17 | 16 |
-| unit tests (`make unit`, 503 tests) | 92 | 92 |
-| characterisation check | 104 | 173 |
+| Python environment (`make setup`) | 16 | 16 |
+| unit tests (`make unit`, 511 tests on 8 workers) | 81 | 104 |
+| characterisation check | 105 | 171 |
 | composite check | 36 | 36 |
-| decomposition check | 61 | 119 |
-| modes check (16 runs, 8 at a time) | 124 | 829 |
-| netlist and layout | 6 | 6 |
-| `signoff run signoff/pdro.toml` | 530 | 3,219 |
-| resistance table | 12 | 12 |
-| total | 980 (16.3 min) | 4,501 (75 CPU-min) |
+| decomposition check | 52 | 101 |
+| modes check (16 runs, 8 at a time) | 87 | 582 |
+| netlist and layout | 5 | 5 |
+| `signoff run signoff/pdro.toml` | 317 | 1,857 |
+| resistance table | 17 | 18 |
+| total, one step after another | 716 (11.9 min) | 2,890 (48 CPU-min) |
 
-Within sign-off, its spec check took 457 s of wall time and its faults check 73 s. DRC, LVS and extraction of the six laid-out cells took 16 s. On 2 cores the same work needs at least 38 minutes, since it is 75 CPU-minutes, and about 40 minutes once the steps that run on one core (about 3 minutes of them) are counted. This is an estimate from the 8-core run, not a run on 2 cores.
+Within sign-off, its spec check took 232 s of wall time and its faults check 79 s. DRC, LVS and extraction of the six laid-out cells took 13 s. The whole of .ci/run, which runs these steps side by side, is timed below (CI run). On 2 cores the same work needs at least 24 minutes, since it is 48 CPU-minutes. This is an estimate from the 8-core run, not a run on 2 cores.
 
-With the six-NAND flip-flop and a 1 ns step limit, .ci/run took 3,028 s and 298 CPU-minutes on 8 cores (design review C1).
+Before, on a clean clone of ca68f46, the same steps took 980 s and 75 CPU-minutes, with the bench windows of that time (the 5th to the 9th CLK rise, and a start-up window from 250 us) and reltol = 1e-4. With the six-NAND flip-flop and a 1 ns step limit, .ci/run took 3,028 s and 298 CPU-minutes (design review C1).
+
+## CI run
+
+CI_RUN_LINE
 
 ## Cost of each bench
 
-CPU seconds for one run on the schematic with Gear, trtol = 1, reltol = 1e-4 and a 100 ns step limit, from `signoff sim signoff/pdro.toml BENCH --schematic --samples 0` at the five corners (the mean of the five, except where a corner is named), with the number of runs in one CI run.
+CPU seconds for one run on the schematic with Gear, trtol = 1, reltol = 3e-4 and a 100 ns step limit, with the number of runs in one CI run. The CPU time of a run grows with the number of runs beside it: the period bench at tt took 36 s alone, 34 s with 8 runs at a time (`make solver-sweep`), and 55 s on average over the five corners with 21 runs at once on 8 cores.
 
-| Bench | CPU per run (s) | Runs in CI | Where |
-|---|---:|---:|---|
-| period (block, to the 9th CLK rise) | 41 (45 at tt) | 45: 5 corners and 40 mismatch samples | sign-off |
-| startup (block, to at least 300 us) | 182 | 5 | sign-off |
-| current (block) | 45 | 1 | sign-off |
-| current_split (block) | 61 | 0 | `signoff sim` only |
-| core_period (core) | 22 | 0, and 2 in the decomposition check | `signoff sim` only |
-| modes (block, one case) | 52 | 16 | `make check-modes` |
-| comp_headroom, rcomp_tc, rcomp_vg, rcomp_vr (DC) | under 1 | 40 | sign-off |
+| Bench | CPU per run (s) | How measured | Runs in CI | Where |
+|---|---:|---|---:|---|
+| period (block, to the 8th CLK rise) | 36 | alone at tt, `signoff sim signoff/pdro.toml period --schematic --samples 0 --corner tt` | 45: 5 corners and 40 mismatch samples | sign-off |
+| startup (block, to about 150 us) | 65 | mean of the five corners, 8 runs at a time | 5 | sign-off |
+| current (block) | 31 | tt, 8 runs at a time | 1 | sign-off |
+| current_split (block) | 54 | mean of the five corners, 21 runs at a time | 0 | `signoff sim` only |
+| core_period (core) | 21 | tt and ss_cold, 8 runs at a time | 0, and 2 in the decomposition check | `signoff sim` only |
+| modes (block, one case) | 36 | `make check-modes`, 582 s for 16 runs, 8 at a time | 16 | `make check-modes` |
+| comp_headroom, rcomp_tc, rcomp_vg, rcomp_vr (DC) | under 1 | | 40 | sign-off |
 
-The extracted netlist is slower. The core bench with the extracted pdro_comp, pdro_ff and pdro_rcomp (`signoff sim signoff/pdro.toml core_period --corner tt`, capacitance only, pdro_core itself still schematic) took 34.1 s of CPU against 31.6 s on the schematic, a factor of 1.08 that includes sign-off's own work around the run. The projection below uses 1.08 for every block transient on the extracted netlist, which the block's own layout will have to confirm.
+These costs overstate the sign-off step by 14%: 45 period runs at 36 s, 5 start-up runs at 65 s, the current run, the DC runs, DRC, LVS, extraction and the faults check's 79 s add up to 2,108 s against the 1,857 s measured. The period runs in sign-off therefore took about 30 s each on average.
+
+The extracted netlist is slower. The core bench with the extracted pdro_comp, pdro_ff and pdro_rcomp (`signoff sim signoff/pdro.toml core_period --corner tt`, capacitance only, pdro_core itself still schematic) took 34.1 s of CPU against 31.6 s on the schematic, a factor of 1.08, in a run with the earlier flip-flop and bench setting. The projection below uses 1.08 for every block transient on the extracted netlist, which the block's own layout will have to confirm.
+
+## Device instances
+
+The block has 584 device instances in schematic: 350 in pdro_rcomp (290 MOSFETs and 60 resistor segments, with 256 switch units in parallel), 71 in pdro_bias, 59 in pdro_comp, 44 in pdro_ff, 41 in pdro_startup, 18 in pdro_core and 1 in pdro_vreg. A probe of the period deck at tt run to 70 us (three runs at a time, with the bench setting before this one, trtol = 1 and reltol = 1e-4; decks not kept in the repository) split each switch unit into a stack of two and then four devices in series:
+
+| Switch units as | Instances | CPU (s) | Against today |
+|---|---:|---:|---:|
+| one device each (today) | 584 | 48.9 | 1.00 |
+| stacks of two | 840 | 80.5 | 1.65 |
+| stacks of four | 1,352 | 166.7 | 3.41 |
+
+The number of time steps stayed the same (6,864, 6,859 and 6,852 accepted), so the cost is per step, and it grows faster than the count: 0.12 s per added instance up to 840 and 0.15 s beyond. The cost of a block transient therefore goes about as the count to the power 1.4.
+
+The budget: in the projection below the block's transients (period, current, start-up, tempco, supply, jitter, the modes check and the core runs) take about 144 of 173 CPU-minutes. For the whole plan to stay within 220 CPU-minutes they may cost at most 1.33 times today's, which at 0.15 s per added instance allows about 100 more instances. **The block's budget is 690 device instances.** The trim structure of the plan, with bit k as a stack of 512/2^k units and g0 as a stack of 4, has about 1,030 switch units, which would put the block near the stacks-of-four probe, at 3.4 times today's transient cost. Its stacks must therefore be drawn as few devices as the kit's bins allow: the tt model card of nfet_01v8_lvt has bins up to L = 100 um at W = 0.42 um, so a stack of up to 100 units of 0.42/1 um can be one device in simulation, where its TC stays that of the stack (a check that the trim structure's issue owns). This budget counts instances in the schematic; the extracted netlist adds parasitic capacitors, whose cost the factor of 1.08 holds.
 
 ## Projection of the whole plan
 
 | CI step | Runs | CPU (min) | Source |
 |---|---:|---:|---|
-| install, unit tests, characterisation, composite, decomposition and modes checks | 18 | 21 | measured above |
+| install, unit tests, characterisation, composite, decomposition and modes checks | | 17 | measured above |
 | netlist, layout, DRC, LVS and extraction of the whole block | | 15 | the plan's figure, not measured: the block has no layout yet |
-| period at 5 corners and 40 mismatch samples | 45 | 35 | 45 x 43 s x 1.08 |
-| current at tt | 1 | 1 | 45 s x 1.08 |
-| start-up at 5 corners | 5 | 16 | 182 s x 1.08 |
-| tempco, at most 22 transients per corner | 110 | 85 | each as a period run, 43 s x 1.08 |
-| supply, 6 voltages at 5 corners | 30 | 23 | each as a period run |
-| jitter | 5 | 8 | twice a period run each, an estimate |
+| period at 5 corners and 40 mismatch samples | 45 | 29 | 45 x 36 s x 1.08 |
+| current at tt | 1 | 1 | 31 s x 1.08 |
+| start-up at 5 corners | 5 | 6 | 65 s x 1.08 |
+| tempco, at most 22 transients per corner | 110 | 71 | each as a period run, 36 s x 1.08 |
+| supply, 6 voltages at 5 corners | 30 | 19 | each as a period run |
+| jitter | 5 | 6 | twice a period run each, an estimate |
 | bias over temperature | 5 | 1 | a DC run each, an estimate |
-| faults, each running only the check it names | 4 | 8 | the tc2 fault took 73 s; the others are estimated at 2 min each |
-| total | | 213 | |
+| faults, each running only the check it names | 4 | 8 | the tc2 fault took 79 s; the others are estimated at 2 min each |
+| total | | 173 | |
 
-213 CPU-minutes is about 107 minutes on 2 cores if both stay busy, inside 110, and about 27 minutes of computing on 8 cores, inside 60. The margin on 2 cores is small. The tempco bench is the largest item: stepping the code within one run after the block has settled, as the plan asks, costs less than a new run per code, and the start-up bench could judge its start-up against periods after 100 us, the row's limit, instead of 250 to 300 us, which would save about 10 CPU-minutes. Neither is built yet.
-
-A change that adds runs updates this table.
+173 CPU-minutes is about 87 minutes on 2 cores if both stay busy, inside 110, and about 22 minutes of computing on 8 cores, inside 60. Counting a period run at 36 s is about 18% above what sign-off's period runs took in the measured run. The tempco bench is still the largest item: stepping the code within one run after the block has settled, as the plan asks, would cost less than a new run per code, and it is not built yet. Each later issue that adds a run updates this table.

@@ -21,7 +21,7 @@ pdro_core holds two laid-out cells, pdro_comp and pdro_ff, with the switches S1 
 | Cell | Contents | Layout |
 |---|---|---|
 | pdro_comp | PMOS input pair (pfet_01v8_lvt, 10 units of 8.5/2 um each, 170 um2) in its own n-well at the tail, NMOS mirror load (10 units of 2/2 um each, 40 um2), a 1.6 uA tail and a second stage of an nfet (2/1 um) against a 0.1 uA pfet | 50.5 x 42.8 um, DRC and LVS clean |
-| pdro_ff | two-phase toggle flip-flop, a master and a slave latch that two thresholds on the comparator output open in turn, with reset, and three-input NORs for the switch phases | 56.42 x 16.31 um, DRC and LVS clean |
+| pdro_ff | two-phase toggle flip-flop, a master and a slave latch that two thresholds on the comparator output open in turn, with reset, a 2/2 um gate capacitor on each latch's state node, and three-input NORs for the switch phases | 62.04 x 16.31 um, DRC and LVS clean |
 
 The comparator's output falls hard when VC crosses VR, because the second-stage nfet is much stronger than its 0.1 uA load. After the swap the output rises slowly on the 0.1 uA load, which is after the capacitors have swapped and so does not set the period.
 
@@ -111,19 +111,19 @@ Every setting gives the period within 0.024% of the reference, and every setting
 
 `make check-decomposition` measures each term of the period on the schematic at tt, 27 C and 1.2 V: C1 and C2 from the netlist by the kit's capacitor equation, R between VR and VSS at 0.5 uA by a DC run, t_delay and the period from the core bench. It passes when the simulated period is within 5% of (C1 + C2) R + 2 t_delay. The same command runs the core again with C1 at +5% and C2 at -5%, and passes when f stays within 0.2% and the duty cycle within 1% of C1 / (C1 + C2).
 
-From `make check-decomposition` on the start sizes, with the regulator at 0.25 uA, the two-phase flip-flop and a 100 ns step limit:
+From `make check-decomposition` on the start sizes, with the regulator at 0.25 uA, the two-phase flip-flop with its state capacitors and the benches' setting (in the timed run of the CI budget):
 
 | Term | Value |
 |---|---:|
 | C1 | 6.3394 pF |
 | C2 | 6.3394 pF |
 | R at code 128 | 591.68 kOhm |
-| t_delay | 155.2 ns |
-| (C1 + C2) R + 2 t_delay | 7.8122 us |
-| simulated period | 8.0293 us (+2.78%) |
-| 2 t_delay as a share of the period | 3.87% |
-| f with C1 at +5% and C2 at -5% | 124.549 kHz against 124.543 kHz (+0.005%) |
-| duty cycle with C1 at +5% and C2 at -5% | 52.38% against 52.50% from C1 / (C1 + C2) |
+| t_delay | 156.7 ns |
+| (C1 + C2) R + 2 t_delay | 7.8152 us |
+| simulated period | 8.0324 us (+2.78%) |
+| 2 t_delay as a share of the period | 3.90% |
+| f with C1 at +5% and C2 at -5% | 124.503 kHz against 124.496 kHz (+0.006%) |
+| duty cycle with C1 at +5% and C2 at -5% | 52.37% against 52.50% from C1 / (C1 + C2) |
 
-The 2.78% left over (2.80% with the earlier flip-flop) was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.
+The 2.78% left over (2.80% with the six-NAND flip-flop) was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.
 
