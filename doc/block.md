@@ -102,7 +102,7 @@ The reference branch is the price of the separate strong-inversion reference. Th
 
 ### Bias current over temperature
 
-From the same bench with `--at temp=-20,27,100` at tt, run with the six-NAND flip-flop and a 1 ns step limit and not run again, since the bias cell did not change:
+From the same bench with `--at temp=-20,27,100` at tt (`signoff sim signoff/pdro.toml current_split --schematic --samples 0 --corner tt --at temp=-20,27,100`), I_B being the current of one branch of the bias core. With the two-phase flip-flop, its state capacitors and the benches' setting it gave the same figures to 1 nA as with the six-NAND flip-flop and a 1 ns step limit:
 
 | Temperature | I_B simulated (uA) | Equation (9) (uA) |
 |---|---:|---:|
