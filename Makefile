@@ -8,7 +8,7 @@ CONFIG := signoff/pdro.toml
 # Jobs that make test runs side by side, and pytest's workers. Every ngspice run has one thread
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes solver-sweep unit test clean
+.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes solver-sweep crossings unit test clean
 
 all: netlist layout signoff
 
@@ -63,6 +63,10 @@ check-modes: netlist
 # Outside CI: the period benches at the solver settings of the simulation cost review
 solver-sweep: netlist
 	$(ELK) solver-sweep
+
+# Outside CI: the core bench at the crossings of the core review
+crossings: netlist
+	$(ELK) crossings
 
 # Tests
 unit: setup

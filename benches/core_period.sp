@@ -24,10 +24,33 @@ XCORE VC VR IB RST CLK VDD 0 pdro_core
 * klu selects ngspice's faster sparse solver
 .options method=gear trtol=1 reltol=3e-4 klu
 .save v(VDD) v(CLK) v(VC) v(VR) v(xcore.ph1) v(xcore.ph2)
-.tran 100n 65u 0 100n
+.tran 100n 600u 0 100n
 
 .control
+* run in 2 us steps until the sixth CLK rise after the reset, at most 600 us, so that a slow
+* corner (10.5 us at hh, 100 C and 1.1 V) still has its four whole periods. The rises are counted
+* from the samples, since a measure that finds no edge prints an error line
+stop when time > 20u
 run
+let t_stop = 20u
+while t_stop < 600u
+  let points = length(time)
+  let high = v(CLK) gt 0.5
+  let later = time[1,points - 1]
+  let rising = high[1,points - 1] * (1 - high[0,points - 2]) * (later gt 8.5u)
+  let rises = floor(mean(rising) * (points - 1) + 0.5)
+  if rises >= 6
+    break
+  end
+  let t_stop = t_stop + 2u
+  delete all
+  stop when time > $&t_stop
+  resume
+end
+let t_stop = time[length(time) - 1] + 1u
+delete all
+stop when time > $&t_stop
+resume
 let half = v(VDD) / 2
 
 * every measure starts at -1, so that one that finds no edge leaves a value to test

@@ -111,10 +111,10 @@ These cases were found after the plan was taken up. D1 and D2 come from a second
      - Not applied in the start sizes, whose largest share is 6%. The search must choose g_0 so that R_ON spans about 2:1 over the codes. Rows that bound V_R at codes 0 and 255 fail any sizing that breaks the headroom.
      - Rows rcomp_vr_code0 (pending at 0.455 V against 0.45 V) and rcomp_vr_code255, and elk:part:search.
    * - D5
-     - A switch that carries 20% of V_R near threshold drops about 2.3 V_T and runs at 90% of its saturation current, so it acts as a current source. With VG lowered to 0.339 V, R at code 128 moved 5% per mV of VG, f moved 63% from 27 to -20 C, and 40 mismatch samples gave a sigma of f of 2.7% with 6 samples above 143 kHz from R alone.
-     - high
-     - None yet. Cancelling the +529 ppm/K of the res_high_po body with short near-threshold switches, as the fix of D1 proposed, fails. The trim structure needs a decision (series stacks of strong-inversion units, or another element with a negative TC), and the f_temperature row stays pending.
-     - pdro:spec:f_temperature and elk:part:search. The rcomp_tc bench prints the TC at codes 0 and 255 at every corner.
+     - An emulation outside the block's operating point: VG was lowered by hand to 0.339 V, far below the 0.62 to 0.70 V that the regulator gives the switch array. A switch that carries 20% of V_R then runs in weak inversion, drops about 2.3 V_T near its saturation current and acts as a current source: R at code 128 moved 5% per mV of VG, f moved 63% from 27 to -20 C, and 40 mismatch samples gave a sigma of f of 2.7% with 6 samples above 143 kHz from R alone. This shows only a subthreshold switch. It does not show how the regulator-fed switch behaves, and no pending reason rests on it.
+     - low
+     - None needed on this evidence. The row's first form said that near-threshold switches fail and the f_temperature row rested on it; both now say what the emulation showed. What limits the present trim structure is shown by its own runs (Composite resistor with programmable switch array, Known limits of the start values; Composite resistor TC check, Result): identical units in parallel trim only 44.5 to 60 ppm/K over the codes.
+     - The rcomp_tc bench prints the TC at codes 0 and 255 at every corner; the rebuild of pdro_rcomp is elk:part:search in signoff/pending.
    * - D6
      - The comparator tail keeps about 0.2 V at ss, -20 C and 1.1 V only for a 34/5 input device. A 13/13 device of the same 170 um2 leaves 0.06 V, so the tail is in triode and t_delay follows VDD.
      - medium
@@ -225,6 +225,36 @@ These cases were found at the review of the block in schematic, from a clean-clo
      - medium
      - Each state node, M and T, carries an nfet_01v8_lvt gate capacitor of 2/2 um, whose gate charge moves by 27 fC from 0 to 1.2 V and by 24 fC from 0 to 1.1 V (operating points of the device alone at tt), so that a flip of the node is a charge step that the truncation-error control sees. In probes of the same tt run, 20 fF ideal capacitors on M and T, or a charge tolerance of 1e-16, each gave the period back; with the gate capacitors the block gave a period at the defaults at tt, ss_cold and ff_hot, and the core at ff, -20 C and 1.8 V gave 123.005 kHz against 123.004 kHz at the reference setting. The capacitors add about 2 ns to t_delay, move f at tt by -0.04%, and take the cell from 930 to 1,023 um2. They also raise the charge that a disturbance must bring to flip a latch.
      - `make solver-sweep` (outside CI), whose table is in doc/core.md, and DRC and LVS of pdro_ff in sign-off.
+   * - C5
+     - The decomposition check ran the core bench through the project's runner, which asks ngspice for a raw file, and in batch mode ngspice then ran the bench's .tran card a second time after the control section: two "Initial Transient Solution" blocks in one log. The check cost 101 s of CPU for two core runs of about 22 s each. It came to light once the core bench stopped on its edges, since the second run then printed "time: no such node" at every step.
+     - low
+     - The check turns the bench's .tran card into a tran command in place of its run line, as the modes check's decks already start their analysis, and fails on a bench without exactly one .tran card and one run line. The check now takes 45 s of CPU.
+     - The decomposition check's deck tests, and `make check-decomposition` in CI.
+
+Findings on the oscillator core at its crossings
+------------------------------------------------
+
+These cases come from the core bench run at crossings of corner, temperature and supply outside the sign-off corners, with its deck unchanged behind a corner section, a temperature and a supply of their own. The comparator's kick of V_R and the comparator's dummies, also found there, are not done yet and have no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K2
+     - At ff, -20 C and 1.8 V the core bench with the six-NAND flip-flop, at Gear, trtol = 1 and a 1 ns step, had one period of 1.90 us among periods of 8.07 us, so it printed no figure: a latch of the flip-flop flipped within one 0.2 ns step with its inputs unchanged. In a clean run the comparator output fell only to 0.66 V at 1.8 V and came back about 0.5 V within 20 ns, so the clock was a pulse of about 28 ns.
+     - high
+     - The two-phase flip-flop of C2 takes no clock pulse: its master opens only while the comparator output is well below mid-rail and its slave only while it is near VDD, so a short or shallow fall moves the state once or not at all, and the state capacitors of C4 let the simulator see a latch that flips. The core bench gives 122.985 kHz there, within 0.001% of a 1 ns, reltol = 1e-5 run (`make solver-sweep`).
+     - `make crossings` and `make solver-sweep` (doc/core.md, Crossings and Solver settings).
+   * - K3
+     - The core bench stopped at 65 us and needs six CLK rises after 8.5 us, so at hh, 100 C and 1.1 V, with a 10.5 us period, it printed nothing, and a temperature bench at the slow resistor corner and 100 C would meet the same.
+     - medium
+     - The bench runs in 2 us steps until the sixth CLK rise after the reset, at most 600 us, and still prints no figure from fewer than four whole periods, a missing edge or a missing crossing. The block's period, current and start-up benches already stop on their edges.
+     - `make crossings` (94.61 kHz at hh, 100 C and 1.1 V) and the core bench's stand-in tests.
 
 Review of the bias cell, regulator feed and start-up
 ----------------------------------------------------

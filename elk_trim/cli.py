@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from elk_trim import (characterise, composite, decomposition, device_checks, modes, netlist,
-                      ngspice, rcomp_table, sizing, solver_sweep, spec)
+from elk_trim import (characterise, composite, crossings, decomposition, device_checks, modes,
+                      netlist, ngspice, rcomp_table, sizing, solver_sweep, spec)
 from elk_trim.layout import LayoutError
 
 
@@ -26,6 +26,8 @@ COMMANDS = {
     "check-modes": ("run the block through every ST_UP mode at tt and ff_hot", modes.main),
     "solver-sweep": ("run the period benches at the solver settings of the simulation cost review",
                      solver_sweep.main),
+    "crossings": ("run the core bench at corners, temperatures and supplies outside sign-off's",
+                  crossings.main),
     "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
                     rcomp_table.main),
 }
@@ -44,7 +46,7 @@ def main(argv=None):
             rcomp_table.TableError,
             characterise.CharacteriseError, ngspice.SimulationError,
             composite.CompositeError, decomposition.DecompositionError, modes.ModesError,
-            solver_sweep.SweepError, LayoutError) as error:
+            solver_sweep.SweepError, crossings.CrossingsError, LayoutError) as error:
         print(f"elk-trim {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

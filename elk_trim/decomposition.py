@@ -106,12 +106,27 @@ def resistance_deck(sizing, library, netlist):
         ngspice.finish_line(), ".endc", ".end", ""])
 
 
+TRAN_CARD = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", re.M)
+RUN_LINE = re.compile(r"^run\s*$", re.M)
+
+
 def period_deck(library, netlists, bench=BENCH):
-    """Wrap the sign-off bench in the kit, the netlists and its supply parameter."""
+    """Wrap the sign-off bench in the kit, the netlists and its supply parameter. The bench's
+    .tran card becomes a tran command in place of its run line, since ngspice in batch mode with a
+    raw file would run a .tran card a second time after the control section."""
     text = Path(bench).read_text()
     if ".endc" not in text:
         raise DecompositionError(f"{bench} has no .endc")
-    body = text.split("\n", 1)[1].replace(".endc", ngspice.finish_line() + "\n.endc", 1)
+    cards = TRAN_CARD.findall(text)
+    if len(cards) != 1:
+        raise DecompositionError(f"{bench} must hold exactly one '.tran STEP STOP 0 STEP' card")
+    if len(RUN_LINE.findall(text)) != 1:
+        raise DecompositionError(f"{bench} must hold exactly one run line")
+    step, stop, limit = cards[0]
+    body = text.split("\n", 1)[1]
+    body = TRAN_CARD.sub("", body)
+    body = RUN_LINE.sub(f"tran {step} {stop} 0 {limit}", body)
+    body = body.replace(".endc", ngspice.finish_line() + "\n.endc", 1)
     head = [f"* pdro_core period for the decomposition check at {CORNER}",
             f".lib {library} {CORNER}", f".param vdd={VDD_V}"]
     head += [f".include {Path(netlist).resolve()}" for netlist in netlists]

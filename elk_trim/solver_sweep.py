@@ -118,7 +118,8 @@ def read_figure(text, where):
     return None, refusal[0].strip()
 
 
-def run_one(case, setting, library, netlist_dir, run_root):
+def simulate(case, setting, library, netlist_dir, run_root, tool="solver-sweep"):
+    """Run one case at one setting in its own folder; return the output and the run's CPU time."""
     label = f"{case.name.split(',')[0].replace(' ', '_')}_{case.corner.name}_" \
             f"{setting.name.replace(' ', '_')}_{setting.step_ns:g}ns"
     folder = Path(run_root) / label
@@ -139,10 +140,14 @@ def run_one(case, setting, library, netlist_dir, run_root):
     text = (folder / "run.log").read_text(errors="replace")
     if process.returncode != 0:
         raise SweepError(f"{folder}: ngspice exited with {process.returncode}")
+    print(f"{tool}: {case.name}, {setting.name} at {setting.step_ns:g} ns finished", flush=True)
+    return text, usage.ru_utime + usage.ru_stime, folder
+
+
+def run_one(case, setting, library, netlist_dir, run_root):
+    text, cpu, folder = simulate(case, setting, library, netlist_dir, run_root)
     figure, reason = read_figure(text, folder)
-    print(f"solver-sweep: {case.name}, {setting.name} at {setting.step_ns:g} ns finished",
-          flush=True)
-    return figure, reason, usage.ru_utime + usage.ru_stime
+    return figure, reason, cpu
 
 
 def table(results):

@@ -1,6 +1,7 @@
 """Period decomposition check tests"""
 
 import math
+import re
 
 import pytest
 
@@ -78,3 +79,25 @@ def test_period_deck_ends_with_the_finish_line(tmp_path):
     assert deck.count(".lib /kit/sky130.lib.spice tt") == 1
     assert ngspice.finish_line() in deck
     assert deck.index(ngspice.finish_line()) < deck.index(".endc")
+
+
+def test_period_deck_runs_the_tran_card_once(tmp_path):
+    print("check-decomposition: the bench's .tran card becomes a tran command in place of run")
+    deck = decomposition.period_deck("/kit/sky130.lib.spice", [tmp_path / "a.spice"])
+    assert not re.search(r"^\.tran", deck, re.M)
+    assert len(re.findall(r"^tran 100n 600u 0 100n$", deck, re.M)) == 1
+    assert not re.search(r"^run\s*$", deck, re.M)
+    assert deck.index("stop when time > 20u") < deck.index("tran 100n 600u 0 100n")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".tran 100n 600u 0 100n\n", ""),
+    lambda text: text.replace(".tran 100n 600u 0 100n\n", ".tran 100n 600u 0 100n\n" * 2),
+    lambda text: text.replace("\nrun\n", "\n"),
+], ids=["no_tran", "two_tran", "no_run"])
+def test_period_deck_of_a_bench_without_one_tran_and_one_run_fails(tmp_path, change):
+    print("check-decomposition: a bench with no or two .tran cards, or no run line, must fail")
+    bench = tmp_path / "bench.sp"
+    bench.write_text(change(decomposition.BENCH.read_text()))
+    with pytest.raises(decomposition.DecompositionError):
+        decomposition.period_deck("/kit/sky130.lib.spice", [tmp_path / "a.spice"], bench)

@@ -98,6 +98,7 @@ The same table is written to doc/rcomp_table.md on every run. With the start siz
 | `make check-decomposition` | checks the simulated period of pdro_core against (C1 + C2) R + 2 t_delay, and runs it again with C1 at +5% and C2 at -5% |
 | `make check-modes` | runs the block's schematic through the ST_UP cases of the modes table at tt and ff_hot |
 | `make solver-sweep` | runs the period benches at the solver settings of the simulation cost review against a 1 ns, reltol = 1e-5 reference (outside CI) |
+| `make crossings` | runs the core bench at seven crossings of the kit's sections, temperature and supply that the sign-off corners do not cover (outside CI) |
 | `make unit` | the unit tests, on `JOBS` pytest workers |
 | `make test` | the unit tests, the characterisation check, the composite, decomposition and modes checks and the full sign-off, side by side on `JOBS` cores (all of them unless `JOBS=N` is given), then the resistance table |
 

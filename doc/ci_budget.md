@@ -21,6 +21,8 @@ The steps of `make test` were timed one after another on a clean clone of e9211b
 
 Within sign-off, its spec check took 232 s of wall time and its faults check 79 s. DRC, LVS and extraction of the six laid-out cells took 13 s. The whole of .ci/run, which runs these steps side by side, is timed below (CI run). On 2 cores the same work needs at least 24 minutes, since it is 48 CPU-minutes. This is an estimate from the 8-core run, not a run on 2 cores.
 
+Since that run the decomposition check runs each core bench once: wrapped with the raw file that the project's runner asks for, ngspice ran a bench's .tran card a second time after the control section, so the check took 101 s of CPU there and 45 s after the change (`make check-decomposition` alone). The core bench also runs on until its sixth CLK rise, where it stopped at 65 us before.
+
 Before, on a clean clone of ca68f46, the same steps took 980 s and 75 CPU-minutes, with the bench windows of that time (the 5th to the 9th CLK rise, and a start-up window from 250 us) and reltol = 1e-4. With the six-NAND flip-flop and a 1 ns step limit, .ci/run took 3,028 s and 298 CPU-minutes (design review C1).
 
 ## CI run

@@ -47,17 +47,33 @@ These figures are from `signoff sim signoff/pdro.toml core_period --schematic` a
 
 | Corner | VDD (V) | f old (kHz) | f new (kHz) | Period new (us) | Duty cycle new (%) | t_delay old (ns) | t_delay new (ns) | Phase gap new (ns) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt, 27 C | 1.1 | 124.78 | 124.72 | 8.0182 | 49.99 | 155.6 | 157.5 | 3.74 |
-| tt, 27 C | 1.2 | 124.54 | 124.50 | 8.0324 | 49.99 | 155.2 | 156.7 | 3.09 |
-| tt, 27 C | 1.8 | 124.18 | 124.16 | 8.0539 | 50.00 | 158.4 | 158.9 | 1.50 |
-| ss_cold, -20 C | 1.1 | 104.21 | 104.11 | 9.6054 | 49.94 | 159.9 | 164.6 | 5.56 |
+| tt, 27 C | 1.1 | 124.78 | 124.72 | 8.0177 | 49.99 | 155.6 | 157.5 | 3.75 |
+| tt, 27 C | 1.2 | 124.54 | 124.50 | 8.0322 | 49.99 | 155.2 | 156.5 | 3.10 |
+| tt, 27 C | 1.8 | 124.18 | 124.16 | 8.0542 | 50.00 | 158.4 | 158.9 | 1.50 |
+| ss_cold, -20 C | 1.1 | 104.21 | 104.11 | 9.6054 | 49.94 | 159.9 | 164.7 | 5.54 |
 | ff_hot, 100 C | 1.8 | 149.67 | 149.63 | 6.6830 | 50.00 | 221.5 | 222.4 | 1.31 |
-| sf, 27 C | 1.2 | 124.42 | 124.38 | 8.0399 | 49.98 | 158.0 | 159.4 | 4.38 |
-| fs, 27 C | 1.2 | 125.33 | 125.27 | 7.9827 | 50.00 | 170.3 | 172.1 | 2.36 |
+| sf, 27 C | 1.2 | 124.42 | 124.38 | 8.0401 | 49.98 | 158.0 | 159.3 | 4.39 |
+| fs, 27 C | 1.2 | 125.33 | 125.27 | 7.9827 | 50.00 | 170.3 | 172.0 | 2.36 |
 
-At tt and 1.2 V, 2 t_delay is 313 ns, 3.9% of the period, inside the plan's 4.5%, against 256 ns with the six-NAND flip-flop, since the master opens only once the comparator output is well below mid-rail. The state capacitors, with the benches' setting of reltol = 3e-4 (see Solver settings), add 0.5 to 4.7 ns to t_delay, the most at ss_cold, where the logic is slowest. At ff_hot the bench's fixed 0.1 uA comparator bias gives 2 t_delay of 6.7% of the period. In the block, whose comparator bias follows the PTAT I_B, it is 4.5% there (doc/block.md). From 1.1 to 1.8 V, t_delay moves by 1.4 ns and f by -0.44%, against -0.33% with the six-NAND flip-flop. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+At tt and 1.2 V, 2 t_delay is 313 ns, 3.9% of the period, inside the plan's 4.5%, against 256 ns with the six-NAND flip-flop, since the master opens only once the comparator output is well below mid-rail. The state capacitors, with the benches' setting of reltol = 3e-4 (see Solver settings), add 0.5 to 4.8 ns to t_delay, the most at ss_cold, where the logic is slowest. At ff_hot the bench's fixed 0.1 uA comparator bias gives 2 t_delay of 6.7% of the period. In the block, whose comparator bias follows the PTAT I_B, it is 4.5% there (doc/block.md). From 1.1 to 1.8 V, t_delay moves by 1.4 ns and f by -0.45%, against -0.33% with the six-NAND flip-flop. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
 
 The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by -16% and +20% against tt. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
+
+## Crossings
+
+`make crossings` runs the core bench, as it stands, at seven crossings of corner, temperature and supply that the sign-off corners do not cover, with the kit's own sections (hh and ll are typical transistors with the high or low resistor and capacitor sets). It is not part of CI, and a case that prints no figure fails it unless it is a listed miss; it has none. The bench runs until it has the six CLK rises after the reset that its figures need, so a slow case such as hh, 100 C and 1.1 V (a 10.6 us period) gives its figures, where the earlier fixed stop at 65 us gave none. From `make crossings` on the schematic:
+
+| Case | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | 2 t_delay / period (%) | Phase gap (ns) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt, 27 C, 1.2 V | 124.50 | 8.0322 | 49.99 | 156.5 | 3.90 | 3.10 |
+| ss, -20 C, 1.1 V | 131.44 | 7.6079 | 49.93 | 159.8 | 4.20 | 5.55 |
+| ff, 100 C, 1.1 V | 116.12 | 8.6117 | 50.00 | 172.4 | 4.00 | 2.71 |
+| ff, -20 C, 1.8 V | 122.98 | 8.1311 | 50.00 | 144.7 | 3.56 | 1.15 |
+| ss, 100 C, 1.8 V | 122.52 | 8.1623 | 50.00 | 181.1 | 4.44 | 1.96 |
+| hh, 100 C, 1.1 V | 94.61 | 10.5702 | 50.00 | 176.7 | 3.34 | 3.37 |
+| ll, -20 C, 1.1 V | 166.82 | 5.9946 | 49.97 | 144.3 | 4.81 | 3.88 |
+
+2 t_delay is largest at ll, -20 C and 1.1 V (4.81%), where the low capacitor set shortens the period, and the phase gap is at least 1.15 ns (ff, -20 C, 1.8 V), so S1 and S2 are never on together. The bench does not yet print the comparator's kick of V_R at the decision.
 
 ## Solver settings
 
@@ -111,18 +127,18 @@ Every setting gives the period within 0.024% of the reference, and every setting
 
 `make check-decomposition` measures each term of the period on the schematic at tt, 27 C and 1.2 V: C1 and C2 from the netlist by the kit's capacitor equation, R between VR and VSS at 0.5 uA by a DC run, t_delay and the period from the core bench. It passes when the simulated period is within 5% of (C1 + C2) R + 2 t_delay. The same command runs the core again with C1 at +5% and C2 at -5%, and passes when f stays within 0.2% and the duty cycle within 1% of C1 / (C1 + C2).
 
-From `make check-decomposition` on the start sizes, with the regulator at 0.25 uA, the two-phase flip-flop with its state capacitors and the benches' setting (in the timed run of the CI budget):
+From `make check-decomposition` on the start sizes, with the regulator at 0.25 uA, the two-phase flip-flop with its state capacitors and the benches' setting:
 
 | Term | Value |
 |---|---:|
 | C1 | 6.3394 pF |
 | C2 | 6.3394 pF |
 | R at code 128 | 591.68 kOhm |
-| t_delay | 156.7 ns |
-| (C1 + C2) R + 2 t_delay | 7.8152 us |
-| simulated period | 8.0324 us (+2.78%) |
+| t_delay | 156.5 ns |
+| (C1 + C2) R + 2 t_delay | 7.8149 us |
+| simulated period | 8.0322 us (+2.78%) |
 | 2 t_delay as a share of the period | 3.90% |
-| f with C1 at +5% and C2 at -5% | 124.503 kHz against 124.496 kHz (+0.006%) |
+| f with C1 at +5% and C2 at -5% | 124.506 kHz against 124.498 kHz (+0.006%) |
 | duty cycle with C1 at +5% and C2 at -5% | 52.37% against 52.50% from C1 / (C1 + C2) |
 
 The 2.78% left over (2.80% with the six-NAND flip-flop) was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.
