@@ -64,7 +64,7 @@ check-modes: netlist
 solver-sweep: netlist
 	$(ELK) solver-sweep
 
-# Outside CI: the core bench at the crossings of the core review
+# Outside CI: the core bench at corners, temperatures and supplies outside the sign-off corners
 crossings: netlist
 	$(ELK) crossings
 

@@ -111,7 +111,7 @@ These cases were found after the plan was taken up. D1 and D2 come from a second
      - Not applied in the start sizes, whose largest share is 6%. The search must choose g_0 so that R_ON spans about 2:1 over the codes. Rows that bound V_R at codes 0 and 255 fail any sizing that breaks the headroom.
      - Rows rcomp_vr_code0 (pending at 0.455 V against 0.45 V) and rcomp_vr_code255, and elk:part:search.
    * - D5
-     - An emulation outside the block's operating point: VG was lowered by hand to 0.339 V, far below the 0.62 to 0.70 V that the regulator gives the switch array. A switch that carries 20% of V_R then runs in weak inversion, drops about 2.3 V_T near its saturation current and acts as a current source: R at code 128 moved 5% per mV of VG, f moved 63% from 27 to -20 C, and 40 mismatch samples gave a sigma of f of 2.7% with 6 samples above 143 kHz from R alone. This shows only a subthreshold switch. It does not show how the regulator-fed switch behaves, and no pending reason rests on it.
+     - An emulation outside the block's operating point: a probe deck set VG to 0.339 V, far below the 0.62 to 0.70 V that the regulator gives the switch array. A switch that carries 20% of V_R then runs in weak inversion, drops about 2.3 V_T near its saturation current and acts as a current source: R at code 128 moved 5% per mV of VG, f moved 63% from 27 to -20 C, and 40 mismatch samples gave a sigma of f of 2.7% with 6 samples above 143 kHz from R alone. This shows only a subthreshold switch. It does not show how the regulator-fed switch behaves, and no pending reason rests on it.
      - low
      - None needed on this evidence. The row's first form said that near-threshold switches fail and the f_temperature row rested on it; both now say what the emulation showed. What limits the present trim structure is shown by its own runs (Composite resistor with programmable switch array, Known limits of the start values; Composite resistor TC check, Result): identical units in parallel trim only 44.5 to 60 ppm/K over the codes.
      - The rcomp_tc bench prints the TC at codes 0 and 255 at every corner; the rebuild of pdro_rcomp is elk:part:search in signoff/pending.

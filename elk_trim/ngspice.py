@@ -27,6 +27,10 @@ PROBLEM = re.compile(r"^\s*(error|fatal)\b|\berror\b.*:|could not find|no such|"
                      re.IGNORECASE)
 
 
+TRAN_CARD = re.compile(r"^\s*\.tran\b", re.IGNORECASE | re.MULTILINE)
+CONTROL = re.compile(r"^\s*\.control\b", re.IGNORECASE | re.MULTILINE)
+
+
 class SimulationError(Exception):
     pass
 
@@ -85,6 +89,11 @@ def run(deck_text, run_dir, names):
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulationError(f"{run_dir}: ngspice is not on PATH")
+    # The runner asks for a raw file, and then batch-mode ngspice runs a .tran card once more
+    # after the control section
+    if TRAN_CARD.search(deck_text) and CONTROL.search(deck_text):
+        raise SimulationError(f"{run_dir}: a deck with a control section must start its "
+                              "transient with a tran command, not a .tran card, or it runs twice")
 
     # Prepare the folder
     deck = run_dir / "run.sp"

@@ -59,6 +59,15 @@ def test_run_names_the_folder_on_a_deck_error(tmp_path):
         ngspice.run(deck, tmp_path / "broken", ["va"])
 
 
+def test_tran_card_with_a_control_section_stops(tmp_path):
+    print("ngspice: a .tran card beside a control section would run twice, so the run must stop")
+    deck = DIVIDER.replace("{finish}", ngspice.finish_line()).replace(".control",
+                                                                      ".tran 1u 10u\n.control")
+    with pytest.raises(ngspice.SimulationError, match="runs twice"):
+        ngspice.run(deck, tmp_path / "twice", ["va"])
+    assert not (tmp_path / "twice" / "run.sp").exists()
+
+
 def test_missing_ngspice_stops(tmp_path, monkeypatch):
     print("ngspice: with no ngspice on PATH the run must stop")
     monkeypatch.setenv("PATH", "")

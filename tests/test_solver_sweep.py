@@ -1,5 +1,6 @@
 """Solver setting sweep"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -77,6 +78,19 @@ def test_benches_hold_one_options_and_one_tran_line():
     for case in solver_sweep.CASES:
         for setting in solver_sweep.SETTINGS:
             solver_sweep.with_setting(Path(case.bench).read_text(), setting, case.bench)
+
+
+@pytest.mark.parametrize("bench", ["period", "current", "current_split", "startup",
+                                   "core_period"])
+def test_benches_setting_is_the_benches_own(bench):
+    print(f"solver-sweep: the sweep's benches setting is the one {bench}.sp and the modes check "
+          "use, so that its rows and make crossings run the benches as they stand")
+    setting = next(item for item in solver_sweep.SETTINGS if item.name == "benches")
+    text = (Path("benches") / f"{bench}.sp").read_text()
+    assert f".options {setting.options}\n" in text
+    step = f"{setting.step_ns:g}n"
+    assert re.search(rf"^\.tran {step} \S+ 0 {step}$", text, re.M)
+    assert f'".options {setting.options}",' in Path("elk_trim/modes.py").read_text()
 
 
 def sweep_results(refused):
