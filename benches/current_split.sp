@@ -40,6 +40,7 @@ XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro
 .save @m.xdut.xbias.xfp.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xdut.xbias.xrs.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xdut.xbias.xcmp.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xcore.xcmp.xs2l_1.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xcore.xcmp.xsl_1.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xcore.xcmp.xt_1.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xcore.xcmp.xt_2.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -111,8 +112,10 @@ if r4 > 0 & r8 > 0
   let reference_ua = 1e6 * abs(reference)
   meas tran comparator_bias avg @m.xdut.xbias.xcmp.msky130_fd_pr__nfet_01v8_lvt[id] from=$&r4 to=$&r8
   let comparator_bias_ua = 1e6 * abs(comparator_bias)
-  meas tran second_stage avg @m.xdut.xcore.xcmp.xsl_1.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r4 to=$&r8
+  meas tran second_stage avg @m.xdut.xcore.xcmp.xs2l_1.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r4 to=$&r8
   let second_stage_ua = 1e6 * abs(second_stage)
+  meas tran output_stage avg @m.xdut.xcore.xcmp.xsl_1.msky130_fd_pr__pfet_01v8_lvt[id] from=$&r4 to=$&r8
+  let output_stage_ua = 1e6 * abs(output_stage)
   let tail_current = @m.xdut.xcore.xcmp.xt_1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_4.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_5.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_6.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_7.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_8.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_9.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_10.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_12.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_13.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_14.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_15.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xcmp.xt_16.msky130_fd_pr__pfet_01v8_lvt[id]
   meas tran tail avg tail_current from=$&r4 to=$&r8
   let tail_ua = 1e6 * abs(tail)
@@ -149,6 +152,9 @@ if r4 > 0 & r8 > 0
   if second_stage_ua = 0
     let missing = 1
   end
+  if output_stage_ua = 0
+    let missing = 1
+  end
   if tail_ua = 0
     let missing = 1
   end
@@ -163,6 +169,7 @@ if r4 > 0 & r8 > 0
     echo "reference_ua = $&reference_ua"
     echo "comparator_bias_ua = $&comparator_bias_ua"
     echo "second_stage_ua = $&second_stage_ua"
+    echo "output_stage_ua = $&output_stage_ua"
     echo "tail_ua = $&tail_ua"
   else
     echo "current_split: a branch device is missing, so no branch figure is printed"

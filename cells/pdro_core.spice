@@ -29,10 +29,11 @@ XRC VC RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w={core.clamp_w_um} l={core.clamp
 {repeat core.c2_units} XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w={core.cap_unit_w_um} l={core.cap_unit_l_um}
 {repeat core.c3_units} XC3 VR VSS sky130_fd_pr__cap_mim_m3_1 w={core.cap_unit_w_um} l={core.cap_unit_l_um}
 
-* output buffer
-XO1P QO Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w={logic.pfet_w_um} l={logic.pfet_l_um}
+* output buffer, its pfets longer than the logic's since their off leakage was the largest at ff,
+* 100 C and 1.1 V (design review K5)
+XO1P QO Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w={logic.pfet_w_um} l={logic.buffer_pfet_l_um}
 XO1N QO Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.nfet_w_um} l={logic.nfet_l_um}
-XO2P CLK QO VDD VDD sky130_fd_pr__pfet_01v8_lvt w={logic.buffer_pfet_w_um} l={logic.pfet_l_um}
+XO2P CLK QO VDD VDD sky130_fd_pr__pfet_01v8_lvt w={logic.buffer_pfet_w_um} l={logic.buffer_pfet_l_um}
 XO2N CLK QO VSS VSS sky130_fd_pr__nfet_01v8_lvt w={logic.buffer_nfet_w_um} l={logic.nfet_l_um}
 
 .ends pdro_core

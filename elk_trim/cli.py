@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from elk_trim import (characterise, composite, crossings, decomposition, device_checks, modes,
-                      netlist, ngspice, rcomp_table, sizing, solver_sweep, spec)
+                      netlist, ngspice, rcomp_parts, rcomp_table, sizing, solver_sweep, spec)
 from elk_trim.layout import LayoutError
 
 
@@ -13,12 +13,18 @@ def run_layout():
     layout.main()
 
 
+def characterise_and_check():
+    """Characterise every corner, write the file, then compare it with the hand values."""
+    characterise.write()
+    device_checks.main()
+
+
 COMMANDS = {
     "spec": ("check the spec file", spec.main),
     "netlist": ("write the sized netlist into build/netlist", netlist.main),
     "layout": ("write the Magic Tcl and run it into build/layout", run_layout),
     "characterise": ("characterise the candidate devices over temperature at every corner",
-                     device_checks.characterise_and_check),
+                     characterise_and_check),
     "check-composite": ("sweep pdro_rcomp over temperature against the element TCs",
                         composite.main),
     "check-decomposition": ("check the period of pdro_core against (C1 + C2) R + 2 t_delay",
@@ -43,7 +49,7 @@ def main(argv=None):
     try:
         COMMANDS[arguments.command][1]()
     except (spec.SpecError, sizing.SizingError, netlist.NetlistError,
-            rcomp_table.TableError,
+            rcomp_table.TableError, rcomp_parts.CodeError, device_checks.CheckError,
             characterise.CharacteriseError, ngspice.SimulationError,
             composite.CompositeError, decomposition.DecompositionError, modes.ModesError,
             solver_sweep.SweepError, crossings.CrossingsError, LayoutError) as error:

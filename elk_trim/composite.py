@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from elk_trim import characterise, ngspice, rcomp_table
+from elk_trim import characterise, ngspice, rcomp_parts
 from elk_trim import sizing as sizing_file
 
 CODES = (0, 255)
@@ -73,8 +73,8 @@ def sections(elements, sizing, code):
     segment = element(elements, SEGMENT_ITEM, "t27")
     tc1 = element(elements, SEGMENT_ITEM, "tc1_ppm_k") * 1e-6
     tc2 = element(elements, SEGMENT_ITEM, "tc2_ppm_k2") * 1e-6
-    series_scale = (rcomp_table.segment_ohm(rcomp["series_segment_l_um"]) /
-                    rcomp_table.segment_ohm(rcomp["main_segment_l_um"]))
+    series_scale = (rcomp_parts.segment_ohm(rcomp["series_segment_l_um"]) /
+                    rcomp_parts.segment_ohm(rcomp["main_segment_l_um"]))
     if code not in ON_RESISTANCE_ITEM:
         raise CompositeError(f"the characterisation gives R_ON only at codes "
                              f"{sorted(ON_RESISTANCE_ITEM)}, not {code}")
@@ -130,7 +130,7 @@ def deck(sizing, library, netlist):
              "* gate regulator, a diode-connected nfet at a PTAT current"]
     lines += characterise.regulator_lines(sizing) + [""]
     for code in CODES:
-        lines.append(f"X{code} T{code} VG {characterise.code_pins(code)} VDD 0 pdro_rcomp")
+        lines.append(f"X{code} T{code} VG {rcomp_parts.code_pins(code)} VDD 0 pdro_rcomp")
         lines.append(f"I{code} 0 T{code} {i1:.6g}")
     lines += ["", ".control",
               f"foreach t {' '.join(str(t) for t in characterise.TEMPERATURES_C)}",

@@ -11,7 +11,7 @@ from elk_trim.solver_sweep import Case
 RUN_ROOT = Path("build/crossings")
 WORKERS = 8
 BENCH = Path("benches/core_period.sp")
-FIGURES = ("f_khz", "period_us", "duty_pct", "t_delay_ns", "gap_ns")
+FIGURES = ("f_khz", "period_us", "duty_pct", "t_delay_ns", "gap_ns", "kick_pct")
 REFUSAL = re.compile(r"^\s*(core_period: .*no figure is printed|the four periods .*)$", re.M)
 
 
@@ -74,16 +74,17 @@ def delay_share_pct(values):
 
 def table(results):
     lines = ["| Case | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | "
-             "2 t_delay / period (%) | Phase gap (ns) |",
-             "|---|---:|---:|---:|---:|---:|---:|"]
+             "2 t_delay / period (%) | Phase gap (ns) | Kick (%) |",
+             "|---|---:|---:|---:|---:|---:|---:|---:|"]
     for case in CASES:
         values, reason = results[case.name]
         if values is None:
-            lines.append(f"| {case.name} | none: {reason} | | | | | |")
+            lines.append(f"| {case.name} | none: {reason} | | | | | | |")
             continue
         lines.append(f"| {case.name} | {values['f_khz']:.2f} | {values['period_us']:.4f} | "
                      f"{values['duty_pct']:.2f} | {values['t_delay_ns']:.1f} | "
-                     f"{delay_share_pct(values):.2f} | {values['gap_ns']:.2f} |")
+                     f"{delay_share_pct(values):.2f} | {values['gap_ns']:.2f} | "
+                     f"{values['kick_pct']:+.3f} |")
     return "\n".join(lines)
 
 

@@ -5,12 +5,13 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from elk_trim import characterise, kitcard, ngspice
+from elk_trim import characterise, kitcard, ngspice, rcomp_parts
 from elk_trim import sizing as sizing_file
 
 CORNER = "tt"
 VDD_V = 1.2
 PERIOD_TOLERANCE = 0.05
+UNEXPLAINED_TOLERANCE = 0.01
 MISMATCH_STEP = 0.05
 FREQUENCY_TOLERANCE = 0.002
 DUTY_TOLERANCE = 0.01
@@ -20,7 +21,8 @@ BENCH = Path("benches/core_period.sp")
 NETLIST_DIR = Path("build/netlist")
 CELLS = ("pdro_rcomp", "pdro_comp", "pdro_ff", "pdro_core")
 RUN_ROOT = Path("build/check_decomposition")
-FIGURES = ["f_khz", "period_us", "duty_pct", "t_delay_ns", "gap_ns"]
+FIGURES = ["f_khz", "period_us", "duty_pct", "t_delay_ns", "gap_ns", "kick_pct", "vr_mv",
+           "dec_mv", "switch_mv", "start_mv", "c1_eff_pf", "c2_eff_pf", "comp_ns", "i_ua"]
 CAPACITOR = re.compile(r"^(XC[12])_\d+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)\s*$")
 
 
@@ -67,19 +69,61 @@ def predicted_period_s(c1, c2, resistance, t_delay):
     return (c1 + c2) * resistance + 2 * t_delay
 
 
+# The measured terms between (C1 + C2) R + 2 t_delay and the period, each the change it makes in
+# seconds when the ramp's model takes one more measured quantity. A ramp runs from its start
+# voltage to the capacitor's voltage at the decision, V_R there less the steering switch's drop,
+# at the slope I2 / C_eff that the bench measures
+TERMS = ("resistance", "kick", "switch", "start", "charge")
+TERM_NAMES = {
+    "resistance": "mean V_R against I1 R of the DC run",
+    "kick": "V_R at the decision against its mean (the kick)",
+    "switch": "drop across the steering switch at the decision",
+    "start": "ramp start above 0 V, the charge V_C's node shares at the swap",
+    "charge": "capacitance on the ramp and leakage, from its slope",
+}
+
+
+def term_seconds(terms):
+    """Return each term of TERMS in seconds and the part of the period that none explains."""
+    c, i = terms["c1"] + terms["c2"], terms["i"]
+    ramp = terms["dec"] - terms["switch"] - terms["start"]
+    seconds = {
+        "resistance": c * (terms["vr_mean"] / i - terms["r"]),
+        "kick": c * (terms["dec"] - terms["vr_mean"]) / i,
+        "switch": -c * terms["switch"] / i,
+        "start": -c * terms["start"] / i,
+        "charge": (terms["c1_eff"] + terms["c2_eff"] - c) * ramp / i,
+    }
+    predicted = predicted_period_s(terms["c1"], terms["c2"], terms["r"], terms["t_delay"])
+    unexplained = terms["period"] - predicted - sum(seconds.values())
+    return seconds, unexplained
+
+
+NEEDED = ("c1", "c2", "r", "t_delay", "period", "f", "mismatch_f", "mismatch_duty",
+          "c1_mismatch", "c2_mismatch", "vr_mean", "dec", "switch", "start", "c1_eff", "c2_eff",
+          "i")
+
+
 def judge(terms):
     """Return a message for each invariant the terms break, or that a missing term leaves open."""
-    needed = ("c1", "c2", "r", "t_delay", "period", "f", "mismatch_f", "mismatch_duty",
-              "c1_mismatch", "c2_mismatch")
-    missing = [name for name in needed if not isinstance(terms.get(name), (int, float))
+    missing = [name for name in NEEDED if not isinstance(terms.get(name), (int, float))
                or not math.isfinite(terms[name])]
     if missing:
         return [f"no value for {', '.join(missing)}"]
+    positive = [name for name in ("c1", "c2", "r", "period", "f", "vr_mean", "dec", "c1_eff",
+                                  "c2_eff", "i", "c1_mismatch", "c2_mismatch")
+                if not terms[name] > 0]
+    if positive:
+        return [f"{', '.join(positive)} must be above zero"]
     failures = []
     predicted = predicted_period_s(terms["c1"], terms["c2"], terms["r"], terms["t_delay"])
     error = terms["period"] / predicted - 1
     if not abs(error) <= PERIOD_TOLERANCE:
         failures.append(f"the period is {error * 100:+.2f}% from (C1 + C2) R + 2 t_delay")
+    _, unexplained = term_seconds(terms)
+    if not abs(unexplained / terms["period"]) <= UNEXPLAINED_TOLERANCE:
+        failures.append(f"the terms leave {unexplained / terms['period'] * 100:+.2f}% of the "
+                        "period unexplained")
     shift = terms["mismatch_f"] / terms["f"] - 1
     if not abs(shift) <= FREQUENCY_TOLERANCE:
         failures.append(f"C1 at +5% and C2 at -5% move f by {shift * 100:+.3f}%")
@@ -88,6 +132,20 @@ def judge(terms):
     if not abs(duty_error) <= DUTY_TOLERANCE:
         failures.append(f"the duty cycle is {duty_error * 100:+.2f}% from C1 / (C1 + C2)")
     return failures
+
+
+def terms_table(terms):
+    """Return the lines that print the period's distance from (C1 + C2) R + 2 t_delay and each
+    term of it, as shares of the period."""
+    seconds, unexplained = term_seconds(terms)
+    period = terms["period"]
+    predicted = predicted_period_s(terms["c1"], terms["c2"], terms["r"], terms["t_delay"])
+    head = "period less (C1 + C2) R + 2 t_delay"
+    lines = [f"{head:<64} {(period - predicted) / period * 100:+7.3f}%"]
+    for name in TERMS:
+        lines.append(f"  {TERM_NAMES[name]:<62} {seconds[name] / period * 100:+7.3f}%")
+    lines.append(f"  {'left unexplained':<62} {unexplained / period * 100:+7.3f}%")
+    return lines
 
 
 # Runs
@@ -100,7 +158,7 @@ def resistance_deck(sizing, library, netlist):
         f".include {Path(netlist).resolve()}",
         f"VDD VDD 0 {VDD_V}",
         *characterise.regulator_lines(sizing),
-        f"XR VR VG {characterise.code_pins(CODE)} VDD 0 pdro_rcomp",
+        f"XR VR VG {rcomp_parts.code_pins(CODE)} VDD 0 pdro_rcomp",
         f"I1 0 VR {i1:.6g}",
         ".control", "op", f"let r_ohm = v(VR) / {i1:.6g}", 'echo "r_ohm = $&r_ohm"',
         ngspice.finish_line(), ".endc", ".end", ""])
@@ -170,13 +228,21 @@ def main(netlist_dir=NETLIST_DIR, run_root=RUN_ROOT):
 
     c1, c2 = capacitances(core, area, shrink)
     c1_mismatch, c2_mismatch = capacitances(mismatched_core, area, shrink)
+    nominal = {name: values[-1] for name, values in results["nominal"].items()}
     terms = {"c1": c1, "c2": c2, "r": results["resistance"]["r_ohm"][-1],
-             "t_delay": results["nominal"]["t_delay_ns"][-1] * 1e-9,
-             "period": results["nominal"]["period_us"][-1] * 1e-6,
-             "f": results["nominal"]["f_khz"][-1],
+             "t_delay": nominal["t_delay_ns"] * 1e-9,
+             "period": nominal["period_us"] * 1e-6,
+             "f": nominal["f_khz"],
              "mismatch_f": results["mismatch"]["f_khz"][-1],
              "mismatch_duty": results["mismatch"]["duty_pct"][-1] / 100,
-             "c1_mismatch": c1_mismatch, "c2_mismatch": c2_mismatch}
+             "c1_mismatch": c1_mismatch, "c2_mismatch": c2_mismatch,
+             "vr_mean": nominal["vr_mv"] * 1e-3, "dec": nominal["dec_mv"] * 1e-3,
+             "switch": nominal["switch_mv"] * 1e-3, "start": nominal["start_mv"] * 1e-3,
+             "c1_eff": nominal["c1_eff_pf"] * 1e-12, "c2_eff": nominal["c2_eff_pf"] * 1e-12,
+             "i": nominal["i_ua"] * 1e-6}
+    failures = judge(terms)
+    if failures and failures[0].startswith(("no value", "must be above")):
+        raise DecompositionError(failures[0])
     predicted = predicted_period_s(c1, c2, terms["r"], terms["t_delay"])
     print(f"check-decomposition: C1 {c1 * 1e12:.4f} pF, C2 {c2 * 1e12:.4f} pF, "
           f"R {terms['r'] / 1e3:.2f} kOhm, t_delay {terms['t_delay'] * 1e9:.1f} ns")
@@ -184,14 +250,21 @@ def main(netlist_dir=NETLIST_DIR, run_root=RUN_ROOT):
           f"(C1 + C2) R + 2 t_delay {predicted * 1e6:.4f} us, "
           f"{(terms['period'] / predicted - 1) * 100:+.2f}%")
     print(f"check-decomposition: 2 t_delay is {2 * terms['t_delay'] / terms['period'] * 100:.2f}% "
-          f"of the period")
+          f"of the period; the comparator takes {nominal['comp_ns']:.1f} ns of t_delay from the "
+          "crossing to its output's fall, which holds its offset")
+    print(f"check-decomposition: bench V_R {nominal['vr_mv']:.2f} mV mean, "
+          f"{nominal['dec_mv']:.2f} mV at the decision, switch {nominal['switch_mv']:.3f} mV, "
+          f"ramp start {nominal['start_mv']:.2f} mV, C1 {nominal['c1_eff_pf']:.4f} pF and "
+          f"C2 {nominal['c2_eff_pf']:.4f} pF from the slope at I2 {nominal['i_ua']:g} uA")
+    print("check-decomposition: the period against its terms, as a share of the period")
+    for line in terms_table(terms):
+        print(f"check-decomposition:   {line}")
     print(f"check-decomposition: C1 +5% and C2 -5%: f {terms['mismatch_f']:.3f} kHz against "
           f"{terms['f']:.3f} kHz, duty {terms['mismatch_duty'] * 100:.2f}% against "
           f"{c1_mismatch / (c1_mismatch + c2_mismatch) * 100:.2f}%")
-    failures = judge(terms)
     if failures:
         for failure in failures:
             print(f"check-decomposition: {failure}")
         raise DecompositionError(failures[0])
-    print("check-decomposition: the period decomposes within 5%, and the capacitor mismatch "
-          "moves only the duty cycle")
+    print("check-decomposition: the period decomposes within 5%, its measured terms leave less "
+          "than 1% unexplained, and the capacitor mismatch moves only the duty cycle")

@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from elk_trim import characterise, equations, kitcard, rcomp_table
+from elk_trim import characterise, equations, kitcard, rcomp_parts
 
 CARD_TOLERANCE = 0.10
 SUM_TOLERANCE = 0.01
@@ -59,7 +59,7 @@ def value(table, corner, item, column):
 
 def head_share(length_um):
     """Return the share of a high_po segment in its heads, which carry no TC."""
-    body, head = rcomp_table.segment_parts(length_um)
+    body, head = rcomp_parts.segment_parts(length_um)
     return head / (body + head)
 
 
@@ -226,12 +226,3 @@ def main(csv_path=characterise.CSV_PATH, tables_path=TABLES_PATH, pdk_root=None)
     failures = judge(cards, sums)
     if failures:
         raise CheckError("; ".join(failures))
-
-
-def characterise_and_check(csv_path=characterise.CSV_PATH, run_root=characterise.RUN_ROOT):
-    """Characterise every corner, write the file, then compare it with the hand values."""
-    characterise.write(csv_path, run_root)
-    try:
-        main(csv_path)
-    except CheckError as error:
-        raise characterise.CharacteriseError(str(error)) from None

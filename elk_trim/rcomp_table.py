@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from elk_trim import characterise, ngspice
+from elk_trim import ngspice, rcomp_parts
 from elk_trim import sizing as sizing_file
 
 CODES = (0, 1, 128, 255)
@@ -14,14 +14,6 @@ EXTRACTED = Path("build/extracted/pdro_rcomp.spice")
 RUN_DIR = Path("build/rcomp_table")
 TABLE_PATH = Path("doc/rcomp_table.md")
 
-# res_high_po model card constants at tt
-SHEET_OHM = 325.0
-HEAD_OHM_UM = 345.8312
-BODY_DW_UM = -0.001
-CROWDING_UM = 0.0672
-HEAD_DW_UM = 0.1558
-LENGTH_ADD_UM = 0.247
-
 NAMES = [f"r_code{code}" for code in CODES] + ["g_unit"]
 
 
@@ -29,43 +21,21 @@ class TableError(Exception):
     pass
 
 
-def segment_parts(length_um, width_um=0.35):
-    """Return the body and the heads of one res_high_po segment, in Ohm."""
-    weff = width_um + BODY_DW_UM - CROWDING_UM * max(0.69 - width_um, 0.0)
-    return SHEET_OHM * (length_um + LENGTH_ADD_UM) / weff, HEAD_OHM_UM / (weff + HEAD_DW_UM)
-
-
-def segment_ohm(length_um, width_um=0.35):
-    """Return one res_high_po segment from the sheet and head resistance."""
-    return sum(segment_parts(length_um, width_um))
-
-
-def code_units(sizing, code):
-    if not 0 <= code <= 255:
-        raise TableError(f"code {code} is outside 0 to 255")
-    psa = sizing["psa"]
-    units = psa["g0_units"]
-    for k, weight in enumerate(psa["bit_units"]):
-        if code >> k & 1:
-            units += weight
-    return units
-
-
 def hand_ohm(sizing, code, unit_siemens):
     """Return R from RTOP to VSS: two parallel strings, the series section and the switches."""
     if not unit_siemens > 0:
         raise TableError(f"the unit switch conductance must be above zero, not {unit_siemens}")
     rcomp = sizing["rcomp"]
-    main = rcomp["main_segments"] * segment_ohm(rcomp["main_segment_l_um"]) / 2
-    series = rcomp["series_segments"] * segment_ohm(rcomp["series_segment_l_um"])
-    return main + series + 1 / (code_units(sizing, code) * unit_siemens)
+    main = rcomp["main_segments"] * rcomp_parts.segment_ohm(rcomp["main_segment_l_um"]) / 2
+    series = rcomp["series_segments"] * rcomp_parts.segment_ohm(rcomp["series_segment_l_um"])
+    return main + series + 1 / (rcomp_parts.code_units(sizing["psa"], code) * unit_siemens)
 
 
 def instance_lines(sizing):
     current = sizing["operating"]["i1_ua"] * 1e-6
     lines = []
     for code in CODES:
-        lines.append(f"X{code} T{code} VG {characterise.code_pins(code)} VDD 0 pdro_rcomp")
+        lines.append(f"X{code} T{code} VG {rcomp_parts.code_pins(code)} VDD 0 pdro_rcomp")
         lines.append(f"I{code} 0 T{code} {current:g}")
     return "\n".join(lines)
 

@@ -231,7 +231,7 @@ def test_period_with_two_periods_0_6_percent_long(tmp_path):
 CURRENT_BENCHES = ["current", "current_split"]
 BRANCH_FIGURES = {"i1_ua", "i2_ua", "vga_ua", "core1_ua", "core2_ua", "nc_branch_ua",
                   "pc_branch_ua", "reference_ua", "comparator_bias_ua", "second_stage_ua",
-                  "tail_ua"}
+                  "output_stage_ua", "tail_ua"}
 
 
 @pytest.mark.parametrize("name", CURRENT_BENCHES)
@@ -390,31 +390,77 @@ def test_bench_without_the_code_prints_no_figure(tmp_path, name):
 
 # Core bench
 
-CORE_FIGURES = {"f_khz", "period_us", "duty_pct", "t_delay_ns", "gap_ns"}
+CORE_FIGURES = {"f_khz", "period_us", "duty_pct", "t_delay_ns", "gap_ns", "kick_pct", "vr_mv",
+                "dec_mv", "switch_mv", "start_mv", "c1_eff_pf", "c2_eff_pf", "comp_ns", "i_ua"}
 CORE_VR = 0.3
+CORE_COUNT = 13
+RAMP_START = 0.024
+SWITCH_DROP = 0.001
+COMPARATOR = 100e-9
+BUMP = 100e-9
 
 
-def core_stand_in(rises, high, delay, gap, crossing=True):
-    """Return a pdro_core of ideal sources with PH2 high after the reset, PH1 closing a gap
-    after each CLK rise and PH2 a gap after each fall, and VC crossing V_R a delay before each
-    closing, with stand-ins for pdro_rcomp (600 kOhm) and the regulator's kit device."""
+def core_times(rises, high, delay, gap):
+    """Return each phase's (on, off, crossing) and the crossings, PH1 from each CLK rise and PH2
+    from each fall, each crossing a delay before the other phase closes."""
     falls = [rise + high for rise in rises]
-    ph1 = [(rise + gap, fall) for rise, fall in zip(rises, falls)]
-    ph2 = [(fall + gap, rise) for fall, rise in zip(falls, rises[1:])]
-    first_points = logic([on for on, _ in ph1], [off for _, off in ph1])
-    second_points = [(0.0, VDD)] + logic([on for on, _ in ph2], [rises[0]] +
-                                         [off for _, off in ph2])[1:] if rises else []
-    closings = sorted(on for on, _ in ph1 + ph2) if crossing else []
-    ramp_points = [(0.0, 0.0)]
-    for start, end in zip(closings, closings[1:]):
-        ramp_points += [(start + EDGE, 0.0), (end - delay, CORE_VR), (end, CORE_VR + OVERSHOOT)]
+    ph1 = [(rise + gap, fall, fall + gap - delay) for rise, fall in zip(rises, falls)]
+    ph2 = [(fall + gap, rise, rise + gap - delay) for fall, rise in zip(falls, rises[1:])]
+    return falls, ph1, ph2
+
+
+def plate(phases, offset):
+    """Return the points of a capacitor's plate, or of VC with the switch drop as offset: a ramp
+    from RAMP_START when its switch closes through CORE_VR less the drop at the crossing."""
+    points = [(0.0, 0.0)]
+    for on, off, crossing in phases:
+        slope = (CORE_VR - SWITCH_DROP - RAMP_START) / (crossing - on)
+        top = CORE_VR - SWITCH_DROP + slope * (off - crossing)
+        points += [(on - EDGE, 0.0), (on, RAMP_START + offset), (off, top + offset),
+                   (off + EDGE, 0.0)]
+    return points
+
+
+def reference(crossings, kick):
+    """Return V_R at CORE_VR with a step of kick volts from BUMP before to BUMP after each
+    crossing."""
+    if not kick:
+        return "DC " + str(CORE_VR)
+    points = [(0.0, CORE_VR)]
+    for crossing in crossings:
+        points += [(crossing - 2 * BUMP, CORE_VR), (crossing - BUMP, CORE_VR + kick),
+                   (crossing + BUMP, CORE_VR + kick), (crossing + 2 * BUMP, CORE_VR)]
+    return waveform(points)
+
+
+def core_stand_in(rises, high, delay, gap, crossing=True, kick=0.0):
+    """Return a pdro_core of ideal sources with PH2 high after the reset, PH1 closing a gap
+    after each CLK rise and PH2 a gap after each fall; C1 and C2 ramp while their switch is
+    closed and VC follows the closed one, crossing V_R a delay before the swap; the comparator's
+    output falls COMPARATOR after each crossing. Stand-ins for pdro_rcomp (600 kOhm) and the
+    regulator's kit device complete it."""
+    falls, ph1, ph2 = core_times(rises, high, delay, gap)
+    first_points = logic([on for on, _, _ in ph1], [off for _, off, _ in ph1])
+    second_points = [(0.0, VDD)] + logic([on for on, _, _ in ph2], [rises[0]] +
+                                         [off for _, off, _ in ph2])[1:] if rises else []
+    phases = sorted(ph1 + ph2) if crossing else []
+    crossings = [cross for _, _, cross in phases]
+    comparator = [(0.0, VDD)]
+    for cross in crossings:
+        fall, rise = cross + COMPARATOR, cross + COMPARATOR + 1e-6
+        comparator += [(fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0), (rise - EDGE / 2, 0.0),
+                       (rise + EDGE / 2, VDD)]
     return f"""
 * stand-ins for pdro_core, pdro_rcomp and the kit device, ideal elements only
 .subckt pdro_core VC VR IB RST CLK VDD VSS
 VCLK CLK VSS {waveform(logic(rises, falls))}
 VPH1 ph1 VSS {waveform(first_points)}
 VPH2 ph2 VSS {waveform(second_points)}
-VVC VC VSS {waveform(ramp_points)}
+VV1 v1 VSS {waveform(plate([p for p in ph1 if crossing], 0.0))}
+VV2 v2 VSS {waveform(plate([p for p in ph2 if crossing], 0.0))}
+VVC VC VSS {waveform(plate(phases, SWITCH_DROP))}
+VCMPO cmpo VSS {waveform(comparator)}
+VVR VR VSS {reference(crossings, kick)}
 RIB IB VDD 1meg
 .ends pdro_core
 
@@ -440,14 +486,62 @@ def run_core_bench(block, folder):
 
 def test_core_period_of_a_steady_stand_in(tmp_path):
     print("core_period: 8 us, 60% duty, 120 ns delay and a 3 ns gap give 125 kHz, 60%, "
-          "120 ns and 3 ns")
-    block = core_stand_in(steady(FIRST_RISE, PERIOD, 7), HIGH, DELAY, 3e-9)
+          "120 ns and 3 ns; ramps from 24 mV with a 1 mV drop give them back, no kick")
+    rises = steady(FIRST_RISE, PERIOD, CORE_COUNT)
+    block = core_stand_in(rises, HIGH, DELAY, 3e-9)
     _, figures = run_core_bench(block, tmp_path)
     assert figures.keys() == CORE_FIGURES
     assert figures["f_khz"] == pytest.approx(125.0, rel=1e-4)
     assert figures["duty_pct"] == pytest.approx(60.0, abs=0.01)
     assert figures["t_delay_ns"] == pytest.approx(120.0, abs=0.1)
     assert figures["gap_ns"] == pytest.approx(3.0, abs=0.1)
+    assert figures["kick_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["vr_mv"] == pytest.approx(300.0, abs=1e-3)
+    assert figures["switch_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["start_mv"] == pytest.approx(24.0, abs=0.01)
+    assert figures["comp_ns"] == pytest.approx(100.0, abs=0.1)
+    assert figures["i_ua"] == pytest.approx(0.5, rel=1e-9)
+    # C1 ramps 0.275 V in 4.8 us - 120 ns, so 0.5 uA over its slope is 8.509 pF; C2 ramps the
+    # same in 3.2 us - 120 ns, 5.6 pF
+    assert figures["c1_eff_pf"] == pytest.approx(0.5e-6 * (HIGH - DELAY) / 0.275 * 1e12,
+                                                 rel=1e-4)
+    assert figures["c1_eff_pf"] == pytest.approx(8.509, rel=1e-3)
+    assert figures["c2_eff_pf"] == pytest.approx(0.5e-6 * (PERIOD - HIGH - DELAY) / 0.275
+                                                 * 1e12, rel=1e-4)
+
+
+def expected_kick_pct(rises, kick):
+    """V_R at the decision against its mean from the second to the sixth CLK rise after 40 us,
+    the mean taken on a 1 ns grid of the stand-in's V_R."""
+    _, ph1, ph2 = core_times(rises, HIGH, DELAY, 3e-9)
+    crossings = sorted(cross for _, _, cross in ph1 + ph2)
+    after = [rise for rise in rises if rise > 40e-6]
+    first, last = after[1], after[5]
+    times = [first + index * 1e-9 for index in range(int(round((last - first) / 1e-9)) + 1)]
+    values = []
+    for time in times:
+        level = CORE_VR
+        for cross in crossings:
+            distance = abs(time - cross)
+            if distance <= BUMP:
+                level = CORE_VR + kick
+            elif distance < 2 * BUMP:
+                level = CORE_VR + kick * (2 * BUMP - distance) / BUMP
+        values.append(level)
+    mean = (sum(values) - (values[0] + values[-1]) / 2) / (len(values) - 1)
+    return 100 * ((CORE_VR + kick) / mean - 1)
+
+
+@pytest.mark.parametrize("kick", [0.003, -0.003])
+def test_core_period_kick(tmp_path, kick):
+    print(f"core_period: V_R {kick * 1e3:+.0f} mV from 200 ns before to 200 ns after each "
+          "crossing gives its share against the mean")
+    rises = steady(FIRST_RISE, PERIOD, CORE_COUNT)
+    _, figures = run_core_bench(core_stand_in(rises, HIGH, DELAY, 3e-9, kick=kick), tmp_path)
+    expected = expected_kick_pct(rises, kick)
+    # 3 mV on 300 mV is 1%, less the bumps' share of the mean, 8 of 300 ns in 32 us
+    assert abs(expected) == pytest.approx(1.0 * (1 - 0.075), rel=0.01)
+    assert figures["kick_pct"] == pytest.approx(expected, abs=0.002)
 
 
 def test_core_period_of_a_stopped_stand_in(tmp_path):
@@ -458,13 +552,15 @@ def test_core_period_of_a_stopped_stand_in(tmp_path):
 
 def test_core_period_without_crossings(tmp_path):
     print("core_period: a stand-in whose CLK runs but whose VC never crosses VR prints no figure")
-    block = core_stand_in(steady(FIRST_RISE, PERIOD, 7), HIGH, DELAY, 3e-9, crossing=False)
+    block = core_stand_in(steady(FIRST_RISE, PERIOD, CORE_COUNT), HIGH, DELAY, 3e-9,
+                          crossing=False)
     output, figures = run_core_bench(block, tmp_path)
     assert_no_figure(output, figures, CORE_FIGURES)
 
 
 def test_core_period_of_five_rises(tmp_path):
-    print("core_period: a stand-in that stops after its 5th CLK rise has no 6th, so no figure")
-    block = core_stand_in(steady(FIRST_RISE, PERIOD, 5), HIGH, DELAY, 3e-9)
+    print("core_period: a stand-in that stops after its 5th CLK rise after 40 us has no 6th, so "
+          "no figure")
+    block = core_stand_in(steady(FIRST_RISE, PERIOD, 9), HIGH, DELAY, 3e-9)
     output, figures = run_core_bench(block, tmp_path)
     assert_no_figure(output, figures, CORE_FIGURES)

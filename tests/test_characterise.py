@@ -80,13 +80,6 @@ def test_summed_on_resistance_outside_the_table_stops():
         characterise.summed_ron(tables, ["g0"], 1e-6)
 
 
-def test_codes_list_their_switches():
-    print("characterise: code 129 is g0, bit 0 and bit 7")
-    assert characterise.code_switches(129) == ["g0", "bit0", "bit7"]
-    with pytest.raises(characterise.CharacteriseError, match="outside 0 to 255"):
-        characterise.code_switches(256)
-
-
 def test_deck_repeats_every_unit():
     print("characterise: the deck holds each switch unit once per drain voltage")
     data = sizing.load()

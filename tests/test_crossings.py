@@ -10,14 +10,15 @@ period_us = 8
 duty_pct = 50.0
 t_delay_ns = 120
 gap_ns = 3.1
+kick_pct = 0.07
 """
 
 
 def test_figures_are_read():
-    print("crossings: the five figures of a run are read")
+    print("crossings: the six figures of a run are read")
     values, reason = crossings.read_figures(PRINTED, "run")
     assert values == {"f_khz": 125.0, "period_us": 8.0, "duty_pct": 50.0, "t_delay_ns": 120.0,
-                      "gap_ns": 3.1}
+                      "gap_ns": 3.1, "kick_pct": 0.07}
     assert reason == ""
 
 
@@ -36,9 +37,11 @@ def test_refusal_is_kept_as_the_reason():
 
 
 @pytest.mark.parametrize("text", ["", PRINTED.replace("gap_ns = 3.1\n", ""),
+                                  PRINTED.replace("kick_pct = 0.07\n", ""),
                                   PRINTED.replace("= 120", "= abc"), PRINTED + "f_khz = 125\n",
                                   PRINTED.replace("period_us = 8", "period_us = 0")],
-                         ids=["empty", "one_missing", "garbled", "twice", "zero_period"])
+                         ids=["empty", "one_missing", "kick_missing", "garbled", "twice",
+                              "zero_period"])
 def test_missing_garbled_or_doubled_figures_fail(text):
     print("crossings: an empty, partial, garbled or doubled output must fail")
     with pytest.raises(CrossingsError):
@@ -81,7 +84,7 @@ def test_listed_case_that_passes_must_leave_the_list():
 def test_table_row_by_hand():
     print("crossings: the table row of 125 kHz, 8 us, 120 ns gives 3.00%")
     row = crossings.table(results(set())).splitlines()[2]
-    assert row == "| tt, 27 C, 1.2 V | 125.00 | 8.0000 | 50.00 | 120.0 | 3.00 | 3.10 |"
+    assert row == "| tt, 27 C, 1.2 V | 125.00 | 8.0000 | 50.00 | 120.0 | 3.00 | 3.10 | +0.070 |"
 
 
 def test_case_labels_are_distinct():

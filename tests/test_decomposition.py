@@ -30,27 +30,34 @@ def test_capacitor_by_hand():
                                            (0.951, True), (0.949, False)])
 def test_period_edges(scale, passes):
     print(f"check-decomposition: a period at {scale} of the sum passes: {passes}")
-    assert (decomposition.judge(terms(scale)) == []) == passes
+    # The measured terms follow the period, so that only the 5% invariant is at stake
+    values = terms(scale)
+    values.update({"vr_mean": values["r"] * 0.5e-6, "dec": values["r"] * 0.5e-6, "switch": 0.0,
+                   "start": 0.0, "i": 0.5e-6, "c2_eff": values["c2"],
+                   "c1_eff": values["c1"] + (values["period"] - decomposition.predicted_period_s(
+                       values["c1"], values["c2"], values["r"], values["t_delay"]))
+                   * 0.5e-6 / (values["r"] * 0.5e-6)})
+    assert (decomposition.judge(values) == []) == passes
 
 
 @pytest.mark.parametrize("shift, passes", [(1.0019, True), (1.0021, False),
                                            (0.9981, True), (0.9979, False)])
 def test_mismatch_frequency_edges(shift, passes):
     print(f"check-decomposition: a mismatched f at {shift} of the nominal passes: {passes}")
-    assert (decomposition.judge(terms(mismatch_f=127.36 * shift)) == []) == passes
+    assert (decomposition.judge(measured(mismatch_f=127.36 * shift)) == []) == passes
 
 
 @pytest.mark.parametrize("duty, passes", [(0.525 * 1.0099, True), (0.525 * 1.0101, False),
                                           (0.525 * 0.9901, True), (0.525 * 0.9899, False)])
 def test_duty_edges(duty, passes):
     print(f"check-decomposition: a duty cycle of {duty:.5f} against 0.525 passes: {passes}")
-    assert (decomposition.judge(terms(mismatch_duty=duty)) == []) == passes
+    assert (decomposition.judge(measured(mismatch_duty=duty)) == []) == passes
 
 
 @pytest.mark.parametrize("name", ["t_delay", "r", "mismatch_duty"])
 def test_missing_term_fails(name):
     print(f"check-decomposition: without {name} the check fails")
-    values = terms()
+    values = measured()
     del values[name]
     assert decomposition.judge(values) == [f"no value for {name}"]
     values[name] = math.nan
@@ -87,7 +94,7 @@ def test_period_deck_runs_the_tran_card_once(tmp_path):
     assert not re.search(r"^\.tran", deck, re.M)
     assert len(re.findall(r"^tran 100n 600u 0 100n$", deck, re.M)) == 1
     assert not re.search(r"^run\s*$", deck, re.M)
-    assert deck.index("stop when time > 20u") < deck.index("tran 100n 600u 0 100n")
+    assert deck.index("stop when time > 50u") < deck.index("tran 100n 600u 0 100n")
 
 
 @pytest.mark.parametrize("change", [
@@ -101,3 +108,68 @@ def test_period_deck_of_a_bench_without_one_tran_and_one_run_fails(tmp_path, cha
     bench.write_text(change(decomposition.BENCH.read_text()))
     with pytest.raises(decomposition.DecompositionError):
         decomposition.period_deck("/kit/sky130.lib.spice", [tmp_path / "a.spice"], bench)
+
+
+def measured(**changes):
+    """Terms of a bench whose period is the sum of its measured terms and 0.5% more."""
+    values = terms()
+    values.update({"vr_mean": 0.29584, "dec": 0.29606, "switch": 0.00108, "start": 0.02439,
+                   "c1_eff": 6.9472e-12, "c2_eff": 6.9475e-12, "i": 0.5e-6})
+    seconds, _ = decomposition.term_seconds(values)
+    predicted = decomposition.predicted_period_s(values["c1"], values["c2"], values["r"],
+                                                 values["t_delay"])
+    values["period"] = (predicted + sum(seconds.values())) * 1.005
+    values.update(changes)
+    return values
+
+
+def test_terms_by_hand():
+    print("check-decomposition: each term by hand, from a tt run's bench figures")
+    values = measured()
+    seconds, unexplained = decomposition.term_seconds(values)
+    c = 2 * 6.34e-12
+    # kick: 12.68 pF x 0.22 mV / 0.5 uA = 5.579 ns
+    assert seconds["kick"] == pytest.approx(c * 0.22e-3 / 0.5e-6, rel=1e-6)
+    assert seconds["kick"] == pytest.approx(5.579e-9, rel=1e-3)
+    # switch: -12.68 pF x 1.08 mV / 0.5 uA = -27.39 ns
+    assert seconds["switch"] == pytest.approx(-27.389e-9, rel=1e-3)
+    # start: -12.68 pF x 24.39 mV / 0.5 uA = -618.5 ns
+    assert seconds["start"] == pytest.approx(-618.53e-9, rel=1e-3)
+    # resistance: 12.68 pF x (591.68 - 592) kOhm = -4.06 ns
+    assert seconds["resistance"] == pytest.approx(c * (0.29584 / 0.5e-6 - 592e3), rel=1e-6)
+    # charge: (13.8947 - 12.68) pF x (296.06 - 1.08 - 24.39) mV / 0.5 uA = 657.4 ns
+    assert seconds["charge"] == pytest.approx(1.2147e-12 * 0.27063 / 0.5e-6, rel=1e-3)
+    assert unexplained / values["period"] == pytest.approx(0.005 / 1.005, rel=1e-6)
+
+
+@pytest.mark.parametrize("share, passes", [(0.0099, True), (0.0101, False),
+                                           (-0.0099, True), (-0.0101, False)])
+def test_unexplained_edges(share, passes):
+    print(f"check-decomposition: {share * 100:+.2f}% of the period unexplained passes: {passes}")
+    values = measured()
+    seconds, _ = decomposition.term_seconds(values)
+    explained = decomposition.predicted_period_s(values["c1"], values["c2"], values["r"],
+                                                 values["t_delay"]) + sum(seconds.values())
+    values["period"] = explained / (1 - share)
+    assert (decomposition.judge(values) == []) == passes
+
+
+@pytest.mark.parametrize("name", ["dec", "start", "c2_eff", "i"])
+def test_missing_measured_term_fails(name):
+    print(f"check-decomposition: without the bench's {name} the check fails")
+    values = measured()
+    del values[name]
+    assert decomposition.judge(values) == [f"no value for {name}"]
+
+
+def test_zero_current_fails():
+    print("check-decomposition: a bench current of zero fails rather than dividing by it")
+    assert decomposition.judge(measured(i=0.0)) == ["i must be above zero"]
+
+
+def test_table_sums_to_the_period():
+    print("check-decomposition: the printed terms and the rest add up to the period's distance")
+    lines = decomposition.terms_table(measured())
+    shares = [float(line.rstrip("%").split()[-1]) for line in lines]
+    # seven figures rounded to 0.001% each
+    assert shares[0] == pytest.approx(sum(shares[1:]), abs=4e-3)

@@ -192,6 +192,36 @@ def test_comparator_size_off_the_grid_stops():
         comp.build(data)
 
 
+def test_comparator_input_row_ends_in_one_inp_and_one_inn_unit():
+    print("layout: the comparator's input row has a dummy at each end, one INP and one INN unit "
+          "next to them, and its centroids within a fifth of a pair")
+    _, _, inputs, _ = comp.rows(sizing.load())
+    units = inputs.units
+    ends = [units[0].name, units[-1].name]
+    inner = {units[1].gate, units[-2].gate}
+    centroids = {net: sum(unit.x for unit in units if unit.gate == net)
+                 / sum(unit.gate == net for unit in units) for net in ("INP", "INN")}
+    pair = 2 * units[0].device.pitch
+    print(f"layout: ends {ends}, next to them {units[1].name} and {units[-2].name}; centroids "
+          f"INP {centroids['INP']} nm, INN {centroids['INN']} nm, a pair is {pair} nm")
+    assert [name.rsplit("_", 1)[0] for name in ends] == ["XDI", "XDI"]
+    assert inner == {"INP", "INN"}
+    assert abs(centroids["INP"] - centroids["INN"]) <= pair / 5
+
+
+def test_comparator_matched_rows_start_and_end_with_a_dummy():
+    print("layout: every matched row of the comparator starts and ends with a dummy and holds "
+          "no other")
+    upper, lower, inputs, loads = comp.rows(sizing.load())
+    for row in [upper, lower, inputs] + loads:
+        names = [unit.name for unit in row.units[:row.matched]]
+        dummies = [index for index, name in enumerate(names) if name.startswith("XD")]
+        print(f"layout: {names[0]} ... {names[-1]}, {len(names)} units, then "
+              f"{[unit.name for unit in row.units[row.matched:]]}")
+        assert dummies == [0, len(names) - 1]
+    assert [unit.name for unit in loads[0].units[loads[0].matched:]] == ["XS2", "XS"]
+
+
 def test_flip_flop_size_off_the_grid_stops():
     print("layout: a flip-flop width off the 10 nm grid must stop")
     data = sizing.load()

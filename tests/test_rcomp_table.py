@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from elk_trim import rcomp_table, sizing
+from elk_trim import rcomp_parts, rcomp_table, sizing
 
 CASES = Path(__file__).parent / "cases"
 UNIT = 1 / 40e3
@@ -23,20 +23,10 @@ def figures_at(data, scale):
     return figures
 
 
-def test_segment_against_hand_value():
-    print("rcomp-table: one 40 um segment against the model card equation")
-    # weff = 0.35 - 0.001 - 0.0672 * 0.34 = 0.326152 um
-    hand = 325 * 40.247 / 0.326152 + 345.8312 / (0.326152 + 0.1558)
-    assert rcomp_table.segment_ohm(40.0) == pytest.approx(hand, rel=1e-9)
-    assert rcomp_table.segment_ohm(40.0) == pytest.approx(40.82e3, rel=2e-3)
-
-
-def test_code_units(data):
-    print("rcomp-table: units on at each code")
-    assert [rcomp_table.code_units(data, code) for code in (0, 1, 2, 128, 255)] == [
-        1, 2, 3, 129, 256]
-    with pytest.raises(rcomp_table.TableError, match="outside 0 to 255"):
-        rcomp_table.code_units(data, 256)
+def test_hand_value_stops_outside_the_codes(data):
+    print("rcomp-table: the hand value of code 256 must stop")
+    with pytest.raises(rcomp_parts.CodeError, match="outside 0 to 255"):
+        rcomp_table.hand_ohm(data, 256, UNIT)
 
 
 def test_hand_value_falls_with_code(data):

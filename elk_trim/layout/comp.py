@@ -1,157 +1,256 @@
 """Comparator layout"""
 
+from elk_trim import netlist
 from elk_trim import sizing as sizing_file
 from elk_trim.layout.channel import (
-    NFET, PFET, SPINE_PITCH, Channel, Row, Unit, abutted, add_drops, make_devices, mos,
-    spine)
+    COLUMN, DIFFUSION_GAP, NFET, PFET, SHIFT_LIMIT, SPINE_PITCH, Channel, Row, Unit, add_drops,
+    diffusion, make_devices, mos, repeated, row_units, shift, spine, take)
 from elk_trim.layout.common import (
-    BUILD_DIR, Drawing, LayoutError, count, entry, make_cell, nanometres, section, write_script)
+    BUILD_DIR, Drawing, LayoutError, count, entry, make_cell, nanometres, rendered, section,
+    write_script)
 
 CELL = "pdro_comp"
+TEMPLATE = netlist.TEMPLATE_DIR / f"{CELL}.spice"
 PORTS = ("INP", "INN", "OUT", "IB", "VDD", "VSS")
+SIZE_KEYS = ("bias_unit_w_um", "bias_unit_l_um", "input_unit_w_um", "input_l_um",
+             "load_unit_w_um", "load_l_um", "output_w_um", "output_l_um")
+
+# Input pairs left to right between the dummies, P on INP and N on INN, the two units of a pair
+# sharing their drain. Ten pairs whose end pairs differ cannot have one centroid, because the
+# positions 0 to 9 sum to 45. This order puts INP at 0, 3, 4, 7 and 8 and INN at 1, 2, 5, 6 and
+# 9, so the centroids lie one fifth of a pair apart, and both sides have the same sum of squared
+# distances from the middle, so a gradient that bends about the middle cancels as well.
+INPUT_PAIRS = "PNNPPNNPPN"
+
+# Load rows top down, D a pair of diode units (drain N1) and M a pair of mirror units (drain
+# N2). The two rows around one channel take one order, so that their drains meet drops of their
+# own net. The diode pairs' centroid lies one fifth of a pair from the mirror pairs'.
+LOAD_ROWS = ("MD", "DM", "DM", "MD", "MD")
 
 # Floorplan distances, in nm
 # The input well and the bias well are on different nets, 1.27 um apart at least
 WELL_SPACING = 2300
 RING_MARGIN = 1000
-SECOND_STAGE_GAP = 700
+# Half width of the metal1 that ties a dummy's gate pad to its rail
+TIE_HALF_WIDTH = 150
 
 
 class Plan:
-    """Sizes and unit counts from the [comparator] section."""
+    """Unit counts from the [comparator] section, once every size is known to fit the grid."""
 
     def __init__(self, sizing):
         table = section(sizing, "comparator")
-
-        def size(key):
-            return nanometres(entry(table, "comparator", key), f"comparator.{key}")
+        for key in SIZE_KEYS:
+            nanometres(entry(table, "comparator", key), f"comparator.{key}")
 
         def units(key, smallest=1):
             return count(entry(table, "comparator", key), f"comparator.{key}", smallest)
 
-        self.bias_w, self.bias_l = size("bias_unit_w_um"), size("bias_unit_l_um")
-        self.input_w, self.input_l = size("input_unit_w_um"), size("input_l_um")
-        self.load_w, self.load_l = size("load_unit_w_um"), size("load_l_um")
-        self.second_w, self.second_l = size("second_w_um"), size("second_l_um")
-        self.tail_units = units("tail_units")
-        self.second_load_units = units("second_load_units")
+        self.tail_units = units("tail_units", 2)
         self.input_units = units("input_units")
         self.load_units = units("load_units", 2)
         if self.load_units % 2 or (self.load_units // 2) % 2 == 0:
             raise LayoutError("comparator.load_units must be an odd number of pairs, so that "
                               f"the load rows stack around their channels, not {self.load_units}")
+        if self.tail_units % 2:
+            raise LayoutError("comparator.tail_units must be even, so that the tail units of "
+                              f"each bias row pair on their drains, not {self.tail_units}")
+
+        # Patterns against counts
+        for side in "PN":
+            if 2 * INPUT_PAIRS.count(side) != self.input_units:
+                raise LayoutError(f"the input order {INPUT_PAIRS} places "
+                                  f"{2 * INPUT_PAIRS.count(side)} units a side, but "
+                                  f"comparator.input_units is {self.input_units}")
+        if 2 * len(LOAD_ROWS) != self.load_units:
+            raise LayoutError(f"the {len(LOAD_ROWS)} load rows hold {2 * len(LOAD_ROWS)} units "
+                              f"a side, but comparator.load_units is {self.load_units}")
+        expected = {"input_dummies": 2, "load_dummies": 2 * len(LOAD_ROWS), "bias_dummies": 4}
+        for key, number in expected.items():
+            if units(key) != number:
+                raise LayoutError(f"comparator.{key} must be {number}, one at each end of "
+                                  f"each row, not {table[key]}")
 
 
-def source_shared(names, drains, source, device, gate, drain_first):
-    """Units with one source net, turned so that neighbours share a contact."""
-    contacts = []
-    for index, drain in enumerate(drains):
-        drain_left = (index % 2 == 0) == drain_first
-        pair = (drain, source) if drain_left else (source, drain)
-        if contacts and contacts[-1] != pair[0]:
-            raise LayoutError(f"{names[index]} would share a contact of {contacts[-1]} "
-                              f"with its {pair[0]}")
-        contacts[len(contacts):] = pair if not contacts else pair[1:]
-    return abutted(names, device, [gate] * len(names), contacts, 0)
+class Transistor:
+    """One transistor of the rendered netlist: drain, gate, source and body nets, model and size."""
+
+    def __init__(self, line):
+        fields = line.split()
+        self.name = fields[0]
+        self.drain, self.gate, self.source, self.body = fields[1:5]
+        self.model = fields[5]
+        if self.model not in (NFET, PFET):
+            raise LayoutError(f"{self.name} is a {self.model}, which this layout does not "
+                              "draw")
+        sizes = dict(field.split("=", 1) for field in fields[6:])
+        try:
+            self.w = nanometres(sizes["w"], f"{self.name} w")
+            self.l = nanometres(sizes["l"], f"{self.name} l")
+        except KeyError:
+            raise LayoutError(f"{self.name} has no w or l in the netlist") from None
+
+
+def read_devices(sizing):
+    text = rendered(TEMPLATE, sizing)
+    devices = [Transistor(line) for line in text.splitlines() if line.startswith("X")]
+    return {device.name: device for device in devices}
+
+
+class MatchedRow(Row):
+    """A row whose matched units stand between two dummies, with any lone devices after them."""
+
+    def __init__(self, units, channel_below, rail, strap, matched=None):
+        super().__init__(units, channel_below, rail)
+        self.gates_strapped = strap
+        self.matched = matched or len(units)
+        for dummy in self.dummies():
+            if {dummy.gate, dummy.left, dummy.right} != {rail}:
+                raise LayoutError(f"{dummy.name} ends a row on {rail} but is not wholly on it")
+            # Turn the gate pad to face the rail, which it is tied to
+            device = dummy.device
+            dummy.device = mos(device.generator, device.w, device.l, not channel_below)
+        inner = self.inner()
+        if strap and len({unit.gate for unit in inner}) != 1:
+            raise LayoutError(f"the strapped row of {inner[0].name} has several gate nets")
+
+    def dummies(self):
+        return [self.units[0], self.units[self.matched - 1]]
+
+    def inner(self):
+        return self.units[1:self.matched - 1]
+
+    def gate_columns(self):
+        inner = self.inner()
+        if self.gates_strapped:
+            inner = [inner[len(inner) // 2]]
+        return [(unit.gate, unit.x, unit.device.pad_y)
+                for unit in inner + self.units[self.matched:]]
+
+    def draw(self, drawing, variables):
+        super().draw(drawing, variables)
+        y, sign = self.y, self.sign()
+
+        # Strap the matched gates
+        if self.gates_strapped:
+            first, last = self.inner()[0], self.inner()[-1]
+            pad = y + sign * first.device.pad_y
+            drawing.paint("m1", first.x - first.device.pad_half_width, pad - 115,
+                          last.x + last.device.pad_half_width, pad + 115)
+
+        # Tie each dummy's gate pad to the rail
+        for dummy in self.dummies():
+            pad = y - sign * dummy.device.pad_y
+            drawing.paint("m1", dummy.x - TIE_HALF_WIDTH, pad, dummy.x + TIE_HALF_WIDTH,
+                          self.rail_y)
+
+
+def rows(sizing):
+    """The upper and lower bias rows, the input row and the load rows top down."""
+    plan = Plan(sizing)
+    devices = read_devices(sizing)
+    placed = set()
+
+    def units(prefix):
+        return [take(devices, placed, name) for name in repeated(devices, prefix)]
+
+    def one(name):
+        return take(devices, placed, name)
+
+    bias_dummies = iter(units("XDB"))
+    input_dummies = iter(units("XDI"))
+    load_dummies = iter(units("XDL"))
+
+    # Bias rows, the diode and half the tail above the rest of the tail and the stage loads
+    # A lone unit's drain ends a diffusion, where it shares its contact with no other net
+    tails = units("XT")
+    half = 2 * (plan.tail_units // 4)
+    upper = MatchedRow(row_units([[next(bias_dummies), one("XB")],
+                                  tails[:half] + [next(bias_dummies)]], 0, True),
+                       True, "VDD", True)
+    lower = MatchedRow(row_units([[next(bias_dummies)] + tails[half:] + units("XS2L"),
+                                  units("XSL") + [next(bias_dummies)]], 0, False),
+                       False, "VDD", True)
+
+    # Input row in the pair order, every unit with its own gate drop
+    sides = {"P": iter(units("XIP")), "N": iter(units("XIN"))}
+    order = [next(sides[side]) for side in INPUT_PAIRS for _ in range(2)]
+    inputs = MatchedRow(diffusion([next(input_dummies)] + order + [next(input_dummies)], 0, True),
+                        True, "TAIL", False)
+
+    # Load rows, the second and output stages at the right end of the first
+    pairs = {"D": iter(units("XLD")), "M": iter(units("XLM"))}
+    loads = []
+    for index, pattern in enumerate(LOAD_ROWS):
+        channel_below = index % 2 == 1
+        matched = ([next(load_dummies)] + [next(pairs[letter]) for letter in pattern
+                                           for _ in range(2)] + [next(load_dummies)])
+        if index:
+            loads.append(MatchedRow(diffusion(matched, 0, channel_below), channel_below, "VSS",
+                                    True))
+            continue
+        row = row_units([matched, [one("XS2")]], 0, channel_below)
+        output = one("XS")
+        # Contacts stand out to the drop columns, so that the short gate's drop clears them
+        last = row[-1]
+        x = last.x + last.reach + DIFFUSION_GAP + COLUMN
+        row.append(Unit(output.name, mos(output.model, output.w, output.l, channel_below),
+                        output.gate, output.source, output.drain, x, COLUMN))
+        loads.append(MatchedRow(row, channel_below, "VSS", True, len(matched)))
+
+    # Check each body against its row's well
+    for row, body in [(upper, "VDD"), (lower, "VDD"), (inputs, "TAIL")] + [
+            (row, "VSS") for row in loads]:
+        for unit in row.units:
+            if devices[unit.name].body != body:
+                raise LayoutError(f"{unit.name} has its body on {devices[unit.name].body}, but "
+                                  f"its row stands on {body}")
+    left_out = sorted(set(devices) - placed)
+    if left_out:
+        raise LayoutError(f"the floorplan has no place for {left_out}")
+    return upper, lower, inputs, loads
+
+
+def route_by_shifting(name, above, below, moved):
+    """Shift the moved rows right until the channel between above and below can be routed."""
+    for _ in range(0, SHIFT_LIMIT, 5):
+        trial = Channel(name)
+        add_drops(trial, above, below)
+        try:
+            trial.assign()
+            return
+        except LayoutError:
+            for row in moved:
+                shift(row.units, 5)
+    raise LayoutError(f"no shift of the rows under the {name} channel lets it be routed")
 
 
 def build(sizing):
     """Return the Magic Tcl that draws pdro_comp and the cell's size in nm."""
-    plan = Plan(sizing)
+    upper, lower, inputs, stacked = rows(sizing)
+    first = stacked[0]
     drawing = Drawing()
 
-    # Devices; the rows above a channel face down
-    bias_down = mos(PFET, plan.bias_w, plan.bias_l, True)
-    bias_up = mos(PFET, plan.bias_w, plan.bias_l, False)
-    input_device = mos(PFET, plan.input_w, plan.input_l, True)
-    load_up = mos(NFET, plan.load_w, plan.load_l, False)
-    load_down = mos(NFET, plan.load_w, plan.load_l, True)
-    second = mos(NFET, plan.second_w, plan.second_l, False)
-
-    # Bias rows: the diode and the first half of the tail, then the rest and the load
-    tails = [f"XT_{index}" for index in range(1, plan.tail_units + 1)]
-    loads = [f"XSL_{index}" for index in range(1, plan.second_load_units + 1)]
-    half = (plan.tail_units + 1) // 2
-    upper_names = ["XB"] + tails[:half]
-    lower_names = tails[half:] + loads
-    if not lower_names[:-len(loads)]:
-        raise LayoutError("comparator.tail_units must be at least 2")
-
-    # Input pair in A B B A order, symmetric when the units make whole groups of four
-    count_input = 2 * plan.input_units
-    order = ["P" if index % 4 in (0, 3) else "N" for index in range(count_input)]
-    names = {"P": iter(f"XIP_{i}" for i in range(1, plan.input_units + 1)),
-             "N": iter(f"XIN_{i}" for i in range(1, plan.input_units + 1))}
-    input_names = [next(names[side]) for side in order]
-    input_gates = ["INP" if side == "P" else "INN" for side in order]
-    input_contacts = ["TAIL" if index % 2 else ("N1" if index % 4 == 0 else "N2")
-                      for index in range(count_input + 1)]
-
-    # Load rows of four, diode and mirror units in A B B A order
-    diodes = iter(f"XLD_{i}" for i in range(1, plan.load_units + 1))
-    mirrors = iter(f"XLM_{i}" for i in range(1, plan.load_units + 1))
-    load_rows = []
-    for _ in range(plan.load_units // 2):
-        load_rows.append([next(diodes), next(mirrors), next(mirrors), next(diodes)])
-
-    # Rows, left edges aligned at x = 0
-    # The diode's drain ends the upper row on the left, the load's the lower row on the right
-    upper = Row(source_shared(upper_names, ["IB"] + ["TAIL"] * half, "VDD", bias_down, "IB",
-                              True), True, "VDD", True)
-    lower = Row(source_shared(lower_names, ["TAIL"] * (len(lower_names) - len(loads))
-                              + ["OUT"] * len(loads), "VDD", bias_up, "IB",
-                              len(lower_names) % 2 == 0), False, "VDD", True)
-    inputs = Row(abutted(input_names, input_device, input_gates, input_contacts, 0), True,
-                 "TAIL", False)
-    load_contacts = ["N1", "VSS", "N2", "VSS", "N1"]
-    stacked = []
-    for index, names_in_row in enumerate(load_rows):
-        channel_below = index % 2 == 1
-        device = load_down if channel_below else load_up
-        stacked.append(Row(abutted(names_in_row, device, ["N1"] * 4, load_contacts, 0),
-                           channel_below, "VSS", True))
-
-    # Second stage at the right end of the first load row
-    first = stacked[0]
-    end = first.extent()[1]
-    first.units.append(Unit("XS", second, "N2", "VSS", "OUT",
-                            end + second.contact_x + SECOND_STAGE_GAP))
-    first.strap = False
+    # Shift the lower bias row, then the load rows together, until their channels route
+    route_by_shifting("bias", [upper], [lower], [lower])
+    route_by_shifting("input", [inputs], [first], stacked)
 
     # Channels: bias, input, then one between each pair of load rows
     bias_channel = Channel("bias")
     input_channel = Channel("input")
     load_channels = [Channel(f"load{index}") for index in range(1, len(stacked) // 2 + 1)]
 
-    # The first load row shifts until the input channel's drops can be ordered
-    starts = [unit.x for unit in first.units]
-    for shift in range(0, 6000, 5):
-        for unit, start in zip(first.units, starts):
-            unit.x = start + shift
-        trial = Channel("input")
-        add_drops(trial, [inputs], [first])
-        try:
-            trial.assign()
-        except LayoutError:
-            continue
-        break
-    else:
-        raise LayoutError("no shift of the first load row lets the input channel be routed")
-    for row in stacked[1:]:
-        for unit in row.units:
-            unit.x += shift
-
     # Long drop from the tail strip into the bias channel, right of the bias rows
     right = max(row.extent()[1] for row in [upper, lower, inputs] + stacked)
     tail_drop_x = max(upper.extent()[1], lower.extent()[1]) + 900
     spine_x = {net: max(right, tail_drop_x) + 1200 + index * SPINE_PITCH
-               for index, net in enumerate(["OUT", "N1", "N2"])}
+               for index, net in enumerate(["OUT", "N3", "N1", "N2"])}
 
     add_drops(bias_channel, [upper], [lower], extra_below=[("TAIL", tail_drop_x)])
     add_drops(input_channel, [inputs], [first])
     for index, channel in enumerate(load_channels):
         add_drops(channel, [stacked[2 * index + 1]], [stacked[2 * index + 2]])
-    bias_channel.spines = {"OUT": spine_x["OUT"]}
+    bias_channel.spines = {"OUT": spine_x["OUT"], "N3": spine_x["N3"]}
     input_channel.spines = dict(spine_x)
     for channel in load_channels:
         channel.spines = {"N1": spine_x["N1"], "N2": spine_x["N2"]}
@@ -188,17 +287,16 @@ def build(sizing):
     upper.rail_y = bias_top
 
     # Geometry along x
-    rows = [upper, lower, inputs] + stacked
-    nfet_right = max(row.extent()[1] for row in stacked)
+    rows_all = [upper, lower, inputs] + stacked
     bias_left = min(upper.extent()[0], lower.extent()[0]) - RING_MARGIN
     bias_right = max(upper.extent()[1], lower.extent()[1], tail_drop_x) + RING_MARGIN
     input_left = inputs.extent()[0] - RING_MARGIN
     input_right = max(inputs.extent()[1], tail_drop_x) + RING_MARGIN
     ring_left = min(row.extent()[0] for row in stacked) - RING_MARGIN
-    ring_right = nfet_right + RING_MARGIN
+    ring_right = max(row.extent()[1] for row in stacked) + RING_MARGIN
 
     drawing.begin(CELL)
-    variables = make_devices(drawing, rows)
+    variables = make_devices(drawing, rows_all)
 
     drawing.emit("# bias rows")
     upper.draw(drawing, variables)
@@ -212,14 +310,9 @@ def build(sizing):
                   input_well_top)
     drawing.tap_side("n", input_left, tail_strip, input_right, tail_strip, True)
 
-    drawing.emit("# load rows and second stage")
+    drawing.emit("# load rows and second stages")
     for row in stacked:
         row.draw(drawing, variables)
-    # The first row's load gates share one strap; the second stage's gate stands apart
-    loads_of_first = first.units[:-1]
-    pad = first.y + loads_of_first[0].device.pad_y
-    drawing.paint("m1", loads_of_first[0].x - load_up.pad_half_width, pad - 115,
-                  loads_of_first[-1].x + load_up.pad_half_width, pad + 115)
     drawing.ring("p", ring_left, ring_bottom, ring_right, ring_top)
     for strip in strips:
         drawing.tap_side("p", ring_left, strip, ring_right, strip, True)
@@ -233,7 +326,8 @@ def build(sizing):
         above = stacked[2 * index + 1]
         channel.draw(drawing, above.y - above.pad_reach(), above.terminals(),
                      stacked[2 * index + 2].terminals())
-    spine(drawing, spine_x["OUT"], [bias_channel, input_channel], "OUT")
+    for net in ("OUT", "N3"):
+        spine(drawing, spine_x[net], [bias_channel, input_channel], net)
     for net in ("N1", "N2"):
         spine(drawing, spine_x[net], [input_channel] + load_channels, net)
 

@@ -1,5 +1,6 @@
 """Composite resistor layout"""
 
+from elk_trim import rcomp_parts
 from elk_trim import sizing as sizing_file
 from elk_trim.layout.common import (
     BUILD_DIR, GATE_TO_POLY_CONTACT_NFET, GATE_TO_POLY_CONTACT_PFET, GRID_NM, Drawing, LayoutError,
@@ -79,14 +80,17 @@ class Plan:
                         GATE_TO_POLY_CONTACT_PFET, True, True)
 
         # Switch groups along the row, left to right, each with its gate net
-        groups = [("VG", [f"XSG0_{i}" for i in
-                          range(1, count(entry(psa, "psa", "g0_units"), "psa.g0_units") + 1)])]
+        # Check the keys first, so that a missing one is named as the sizing file names it
+        entry(psa, "psa", "g0_units")
         weights = entry(psa, "psa", "bit_units")
-        if not isinstance(weights, list) or len(weights) != 8:
-            raise LayoutError("psa.bit_units must list 8 weights")
-        for bit, units in enumerate(weights):
-            units = count(units, f"psa.bit_units[{bit}]")
-            groups.append((f"G[{bit}]", [f"XS{bit}_{i}" for i in range(1, units + 1)]))
+        if not isinstance(weights, list) or len(weights) != rcomp_parts.BITS:
+            raise LayoutError(f"psa.bit_units must list {rcomp_parts.BITS} weights")
+        groups = []
+        for switch, units in rcomp_parts.switch_units(psa).items():
+            units = count(units, f"psa.{switch}_units")
+            prefix = rcomp_parts.INSTANCES[switch]
+            groups.append((rcomp_parts.GATES[switch],
+                           [f"{prefix}_{i}" for i in range(1, units + 1)]))
         self.groups = groups
         self.fingers = ([("XSD1", "VSS")]
                         + [(name, net) for net, names in groups for name in names]

@@ -64,15 +64,15 @@ Each switch is written as repeated unit instances, not as one device with finger
 
 With the start values the PSA cannot trim the TC to zero. A unit switch at VG = 0.66 V and 0.5 uA is about 37 kOhm (codes 0 and 255 of the resistance table differ by 37.2 kOhm), so R_ON is about 6% of R at code 0 and falls as 1/(1 + code). Above code 16 the code hardly moves R at all.
 
-The rcomp_tc bench prints the TC at both ends of the code range with VG held at 0.66 V. In the sign-off run (`signoff run signoff/pdro.toml`, extracted netlist) the cell gave:
+The rcomp_tc bench prints the TC at both ends of the code range with VG held at 0.66 V. It also prints the TC of the resistor body alone, from the voltage between RTOP and RBOT, the internal node where the series section meets the switch array. Row rcomp_body_tc holds the body at 300 ppm/K or more, so it still checks the body's material once the switch array cancels the TC of the whole cell. The extracted netlist keeps the net name RBOT. In the sign-off run (`signoff run signoff/pdro.toml`, extracted netlist) the cell gave:
 
-| Corner | TC at code 255 (ppm/K) | TC at code 0 (ppm/K) |
-|---|---:|---:|
-| tt | 529.3 | 469.0 |
-| ss_cold | 528.9 | 325.3 |
-| ff_hot | 529.3 | 523.9 |
-| sf | 529.5 | 542.6 |
-| fs | 528.6 | 155.6 |
+| Corner | TC at code 255 (ppm/K) | TC at code 0 (ppm/K) | TC of the body (ppm/K) |
+|---|---:|---:|---:|
+| tt | 529.3 | 469.0 | 529.4 |
+| ss_cold | 528.9 | 325.3 | 529.4 |
+| ff_hot | 529.3 | 523.9 | 529.3 |
+| sf | 529.5 | 542.6 | 529.4 |
+| fs | 528.6 | 155.6 | 529.4 |
 
 The whole code range therefore trims about 60 ppm/K at tt, and the trim range spreads by a factor of ten over the corners, because a slow nfet at a fixed VG sits near its threshold. In the block VG comes from a diode-connected nfet and follows the threshold, so the spread will be smaller there, and device characterisation will give the figure.
 
