@@ -85,19 +85,15 @@ let vr5 = -1
 let vr6 = -1
 let vk3 = -1
 let va3 = -1
-let vb3 = -1
 let c3 = -1
 let vk4 = -1
 let va4 = -1
-let vb4 = -1
 let c4 = -1
 let vk5 = -1
 let va5 = -1
-let vb5 = -1
 let c5 = -1
 let vk6 = -1
 let va6 = -1
-let vb6 = -1
 let c6 = -1
 
 * CLK rises after 40 us, skipping the first period, and the fall after each rise
@@ -154,39 +150,32 @@ if r2 > 0 & r6 > 0 & x3 > 0 & x4 > 0 & x5 > 0 & x6 > 0
   meas tran vr6 find v(VR) at=$&x6
 end
 
-* the charging capacitor's top plate at each decision, and at a quarter and three quarters of its
-* ramp from the swap that closed its switch; C2 charges before x3 and x5, C1 before x4 and x6.
-* The comparator's output falls between each crossing and the swap after it
+* the charging capacitor's top plate at each decision and 5% into its ramp from the swap that closed
+* its switch, when the charge that VC's node shares at the swap has settled; C2 charges before x3
+* and x5, C1 before x4 and x6. The comparator's output falls between each crossing and the swap
+* after it
 if x3 > 0 & x4 > 0 & x5 > 0 & x6 > 0 & p2r1 > 0 & p1r2 > 0 & p2r2 > 0 & p1r3 > 0
-  let ta3 = p2r1 + 0.25 * (x3 - p2r1)
-  let tb3 = p2r1 + 0.75 * (x3 - p2r1)
+  let ta3 = p2r1 + 0.05 * (x3 - p2r1)
   meas tran vk3 find v(xcore.v2) at=$&x3
   meas tran va3 find v(xcore.v2) at=$&ta3
-  meas tran vb3 find v(xcore.v2) at=$&tb3
   meas tran c3 when v(xcore.cmpo)=half fall=1 td=$&x3
-  let ta4 = p1r2 + 0.25 * (x4 - p1r2)
-  let tb4 = p1r2 + 0.75 * (x4 - p1r2)
+  let ta4 = p1r2 + 0.05 * (x4 - p1r2)
   meas tran vk4 find v(xcore.v1) at=$&x4
   meas tran va4 find v(xcore.v1) at=$&ta4
-  meas tran vb4 find v(xcore.v1) at=$&tb4
   meas tran c4 when v(xcore.cmpo)=half fall=1 td=$&x4
-  let ta5 = p2r2 + 0.25 * (x5 - p2r2)
-  let tb5 = p2r2 + 0.75 * (x5 - p2r2)
+  let ta5 = p2r2 + 0.05 * (x5 - p2r2)
   meas tran vk5 find v(xcore.v2) at=$&x5
   meas tran va5 find v(xcore.v2) at=$&ta5
-  meas tran vb5 find v(xcore.v2) at=$&tb5
   meas tran c5 when v(xcore.cmpo)=half fall=1 td=$&x5
-  let ta6 = p1r3 + 0.25 * (x6 - p1r3)
-  let tb6 = p1r3 + 0.75 * (x6 - p1r3)
+  let ta6 = p1r3 + 0.05 * (x6 - p1r3)
   meas tran vk6 find v(xcore.v1) at=$&x6
   meas tran va6 find v(xcore.v1) at=$&ta6
-  meas tran vb6 find v(xcore.v1) at=$&tb6
   meas tran c6 when v(xcore.cmpo)=half fall=1 td=$&x6
 end
 
 * figures from four whole periods, printed only when every edge was found and the four periods
 * agree within 1%
-if r2 > 0 & r3 > 0 & r4 > 0 & r5 > 0 & r6 > 0 & f2 > 0 & f3 > 0 & f4 > 0 & f5 > 0 & p1r1 > 0 & p2r1 > 0 & p1r2 > 0 & p2r2 > 0 & p1r3 > 0 & p2r3 > 0 & p2f2 > 0 & x3 > 0 & x4 > 0 & x5 > 0 & x6 > 0 & vr_mean > 0 & vr3 > 0 & vr4 > 0 & vr5 > 0 & vr6 > 0 & va3 > -1 & vb3 > va3 & c3 > 0 & va4 > -1 & vb4 > va4 & c4 > 0 & va5 > -1 & vb5 > va5 & c5 > 0 & va6 > -1 & vb6 > va6 & c6 > 0
+if r2 > 0 & r3 > 0 & r4 > 0 & r5 > 0 & r6 > 0 & f2 > 0 & f3 > 0 & f4 > 0 & f5 > 0 & p1r1 > 0 & p2r1 > 0 & p1r2 > 0 & p2r2 > 0 & p1r3 > 0 & p2r3 > 0 & p2f2 > 0 & x3 > 0 & x4 > 0 & x5 > 0 & x6 > 0 & vr_mean > 0 & vr3 > 0 & vr4 > 0 & vr5 > 0 & vr6 > 0 & va3 > -1 & vk3 > va3 & c3 > 0 & va4 > -1 & vk4 > va4 & c4 > 0 & va5 > -1 & vk5 > va5 & c5 > 0 & va6 > -1 & vk6 > va6 & c6 > 0
   let p1 = r3 - r2
   let p2 = r4 - r3
   let p3 = r5 - r4
@@ -203,10 +192,10 @@ if r2 > 0 & r3 > 0 & r4 > 0 & r5 > 0 & r6 > 0 & f2 > 0 & f3 > 0 & f4 > 0 & f5 > 
   let vr_mv = 1e3 * vr_mean
   let dec_mv = 1e3 * (vr3 + vr4 + vr5 + vr6) / 4
   let switch_mv = 1e3 * ((vr3 - vk3) + (vr4 - vk4) + (vr5 - vk5) + (vr6 - vk6)) / 4
-  let slope3 = (vb3 - va3) / (tb3 - ta3)
-  let slope4 = (vb4 - va4) / (tb4 - ta4)
-  let slope5 = (vb5 - va5) / (tb5 - ta5)
-  let slope6 = (vb6 - va6) / (tb6 - ta6)
+  let slope3 = (vk3 - va3) / (x3 - ta3)
+  let slope4 = (vk4 - va4) / (x4 - ta4)
+  let slope5 = (vk5 - va5) / (x5 - ta5)
+  let slope6 = (vk6 - va6) / (x6 - ta6)
   let start_mv = 1e3 * ((va3 - slope3 * (ta3 - p2r1)) + (va4 - slope4 * (ta4 - p1r2)) + (va5 - slope5 * (ta5 - p2r2)) + (va6 - slope6 * (ta6 - p1r3))) / 4
   let c1_eff_pf = 1e12 * ibench * (1 / slope4 + 1 / slope6) / 2
   let c2_eff_pf = 1e12 * ibench * (1 / slope3 + 1 / slope5) / 2

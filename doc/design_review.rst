@@ -219,7 +219,7 @@ These cases were found at the review of the block in schematic, from a clean-clo
      - pdro_rcomp holds 350 of the block's 600 device instances, and the stacked switch array of the trim structure has a bit of 512 units in series, so each block transient would cost several times more.
      - medium
      - The block has a budget of 690 device instances (doc/ci_budget.md, Device instances). A probe of the period deck with each switch unit split into stacks of two and four devices cost 1.65 and 3.41 times as much at 840 and 1,352 instances, about as the count to the power 1.4, and the plan fits 220 CPU-minutes only if a block transient costs at most 1.33 times today's. The trim structure's stacks are therefore to be drawn as few long devices as the kit's bins allow (nfet_01v8_lvt has bins to L = 100 um at W = 0.42 um), with their TC checked against the stack by the trim structure's work.
-     - The unit test that holds the schematic to the budget (584 instances today), and elk:part:search in signoff/pending for the trim structure.
+     - The unit test that holds the schematic to the budget (604 instances today), and elk:part:search in signoff/pending for the trim structure.
    * - C4
      - With Gear at ngspice's default reltol and trtol and a 10 ns step limit, the two-phase flip-flop of C2 still lost its toggle: the block at tt stopped after its second CLK rise, a period at ff_hot differed by 78% from the first, and the core at ff, -20 C and 1.8 V gave no CLK edge after the reset (the three listed misses of `make solver-sweep`). A probe of the tt run with the latch nodes saved showed one step of about 10 ns in which the comparator output fell from 0.54 V to 0.01 V: within it the slave closed, the master opened, and the slave's state node T fell from 1.2 V to 0 V with its transmission gate off, so the master took the old state back and Q did not toggle. T and M held about 3 fC, below ngspice's charge tolerance of 10 fC. At the end of a step long against the node's own time constant the latch's equations have two solutions, Newton's iterations picked one, and the truncation-error control did not see the jump.
      - medium
@@ -234,7 +234,7 @@ These cases were found at the review of the block in schematic, from a clean-clo
 Findings on the oscillator core at its crossings
 ------------------------------------------------
 
-These cases come from the core bench run at crossings of corner, temperature and supply outside the sign-off corners, with its deck unchanged behind a corner section, a temperature and a supply of their own. The comparator's kick of V_R and the comparator's dummies, also found there, are not done yet and have no row.
+These cases come from the core bench run at crossings of corner, temperature and supply outside the sign-off corners, with its deck unchanged behind a corner section, a temperature and a supply of their own. K1 and K5 were then traced with probe decks of the core at the same crossings and at the sign-off corners (not kept in the repository), and K4 in the comparator's layout.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +245,11 @@ These cases come from the core bench run at crossings of corner, temperature and
      - Severity
      - Fix
      - Covered by
+   * - K1
+     - The comparator's input pair sits in an n-well at its tail. With the load mirror's diode on the V_C side, the V_C device carried the whole tail current during the ramp, so the tail followed V_C and jumped about 0.22 V at each swap, and the V_R device's gate took a displacement current over the whole half period. With C3 at 1.58 pF, V_R at the decision sat 2.34 to 3.76% above its mean over the five corners and seven crossings (3.42% at tt), moved about 0.65% with temperature at ff, and depended on R and so on the trim code. It explained most of the +2.78% that the decomposition check left over.
+     - high
+     - The load mirror's diode is on the V_R side. While V_C is below V_R the V_C device can carry only what the mirror sinks, so N2 rises to the tail, that device runs in triode at half the tail current, and the tail stays at V_R plus one source-gate voltage. N2 now falls at the crossing, so a second stage (one load unit against a 0.1 uA pfet) inverts it before the output stage, whose nfet still pulls the output down hard. In probes of the core bench from 50 us the kick was 0.06 to 0.19% at 1.58 pF, 0.05 to 0.10% at 4.7 pF and 0.03 to 0.06% at 9.4 pF. C3 is 3 units (4.7 pF), not the plan's 10 pF: the kick is a fifth of the 0.5% row, it moves 0.016% from -20 to 100 C at tt (within the temperature budget's 0.05%), R C3 of about 2.8 us lets V_R settle before the block benches' windows (in a probe with the 8.5/2 um input units, rises 4 to 8 of the period bench were within 0.014% of rises 12 to 16 at every corner), and it takes three fewer 28 x 28 um units (about 2,350 um2) than 9.4 pF. The core bench now measures from 40 us, ten of the slowest R C3 after the reset. The comparator still reads V_C below V_R after the reset at every corner (the start-up bench and the crossings). Start-up takes 12.4 to 20.3 us instead of 4.7 to 11.4 us. The decomposition check breaks the period into measured terms (doc/core.md, Period decomposition).
+     - The row core_vr_kick of signoff/pdro.toml (0.066 to 0.110% over the corners), the kick column of `make crossings` (0.070 to 0.115%), the core bench's kick tests, `make check-decomposition`, and the review rows V1 to V3.
    * - K2
      - At ff, -20 C and 1.8 V the core bench with the six-NAND flip-flop, at Gear, trtol = 1 and a 1 ns step, had one period of 1.90 us among periods of 8.07 us, so it printed no figure: a latch of the flip-flop flipped within one 0.2 ns step with its inputs unchanged. In a clean run the comparator output fell only to 0.66 V at 1.8 V and came back about 0.5 V within 20 ns, so the clock was a pulse of about 28 ns.
      - high
@@ -255,6 +260,46 @@ These cases come from the core bench run at crossings of corner, temperature and
      - medium
      - The bench runs in 2 us steps until the sixth CLK rise after the reset, at most 600 us, and still prints no figure from fewer than four whole periods, a missing edge or a missing crossing. The block's period, current and start-up benches already stop on their edges.
      - `make crossings` (94.61 kHz at hh, 100 C and 1.1 V) and the core bench's stand-in tests.
+   * - K4
+     - The comparator's 20 input units stood in one row with INP at both ends, and neither the input row nor the load rows had dummies, so stress and well-proximity effects at the row ends fell on INP only, a systematic offset outside the 1.7 mV mismatch estimate (each mV is 0.33% of f at V_R = 0.30 V).
+     - medium
+     - Every matched row has a dummy at each end (the input row's in the tail's well with all terminals on TAIL, the load rows' on VSS, the bias rows' on VDD), and the dummies are in the schematic. The input row holds ten drain-sharing pairs between its dummies in the order P N N P P N N P P N, so one end is INP and the other INN. Ten pairs cannot have equal centroids with unlike ends, since their positions add up to 45, so the centroids are a fifth of a pair (916 nm at the old unit size) apart, the least possible, and both sides have the same sum of squared distances from the middle. The load rows keep their dummies' shared sources, so their diode and mirror centroids are also a fifth of a pair apart in x, where the old D M M D rows were exact. The cell grew from 2,160 to 3,225 um2, also for the second stage and the longer input units of V2.
+     - DRC and LVS of pdro_comp in sign-off, and the layout tests of the row ends.
+   * - K5
+     - The core's static supply current was about 5.8 uA at ff, 100 C and 1.1 V against 2.8 uA at tt and 1.2 V. A probe of the core bench that averaged every device's current from VDD over four periods gave 5.19 uA there, 1.0 uA of it the bench's I1 and I2 and 1.83 uA the comparator's tail, diode and second stage. About 2.3 uA was the off leakage of the 0.35 um lvt pfets of the flip-flop and the output buffer: the flip-flop's arming pfet (2/0.35 um) 605 nA, its latch and output inverters 182 to 308 nA each, the discharge drivers 159 nA each, and the buffer 160 and 326 nA.
+     - low
+     - The buffer's pfets are 1 um long (outside the timing path), which took the core from 5.19 to 4.71 uA at ff, 100 C and 1.1 V and from 7.49 to 6.79 uA at ff_hot, with f and t_delay unchanged to four digits. Longer logic devices elsewhere were not cheap: logic nfets at 0.3 um changed nothing (5.18 uA), all logic pfets at 0.5 um gave 3.21 uA but stopped the core at ss, -20 C and 1.1 V and at ss_cold, and with the transmission gates kept at 0.35 um the core ran everywhere at 3.42 uA but t_delay at ss_cold rose by 20 ns (2 t_delay +0.44% of the period). No row is stated there, and the datasheet is to print the figure.
+     - The probe alone. The current_split bench gives the comparator's branches at the block corners.
+
+Review of the comparator arranged against the kick
+--------------------------------------------------
+
+One fresh reviewer had only the core repairs issue's part on the kick, the specification's rows and corners, the plan, and the change of K1 (with input units of 8.5/2 um and C3 of 4.7 pF) with its netlists. It ran probe decks of the core and the block on kit devices, and DC runs of the comparator alone with an ideal 0.1 uA bias and V_R at 0.3 V, which show only the comparator. Its decks were not kept in the repository, so their figures are quoted as the review gave them. It also checked, without a failing case: the kick over temperature at tt (0.082, 0.074 and 0.066% at -20, 27 and 100 C), over supply (0.0736 to 0.0741% from 1.1 to 1.8 V), t_delay over supply (6.8 ns, within the ±0.25% share), the output staying high for every V_R from 0 to 0.45 V with V_C at 0 V at 45 DC points, V_R's settling before the period bench's window, and no stuck output in any transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The second stage's node N3 rises on 0.1 uA before the output falls, so a slow edge now sits inside t_delay, where the plan keeps the slow edge after the swap. At tt in the core bench, N2 met N1 94 ns after the crossing, N3 reached 0.4 V at 120 ns and the output crossed VDD/2 at 133 ns. In the block period bench 2 t_delay was 4.67% of the period at ss_cold and 4.84% at sf (4.41 and 4.37% with the old comparator and the same C3), above the plan's 4.5%, and from -20 to 100 C at 1.2 V 2 t_delay moved 76 ns at ss and 52 ns at sf against 22 and 19 ns. The part left after the trim's linear correction was 0.03 to 0.04% of the period against 0.02%.
+     - medium
+     - None taken. The reviewer proposed 0.3 to 0.4 uA on N3. In probes of the core bench a 0.3 uA load with a second-stage device sized to trip at the load diode's current density (7.5/2 um) raised t_delay by 77 to 103 ns at ss, sf and tt, since its gate loads N2, and a 10/2 um device on a wider load did worse. The first stage, not N3, sets most of t_delay. With the input units of V2, the core bench's 2 t_delay at 1.2 V moves 0.10% of the period from -20 to 100 C at ss and 0.04% at sf, and in the block 2 t_delay is 3.0 to 5.0% of the period over the corners, still above the plan's 4.5% at ss_cold (4.8%) and sf (5.0%) (doc/block.md).
+     - pdro:spec:f_temperature and elk:bench:tempco in signoff/pending, which will judge the drift once the tempco bench runs.
+   * - V2
+     - The second stage trips with N2 about 9 mV above N1, since each load unit carries 0.08 uA and the second stage's load 0.1 uA. While the first stage has gain that is harmless, but at fs and 100 C the tail sat at 0.430 V and N1 at 0.384 V, so the input pair had 46 mV across it, ran in triode, and the first stage's gain fell to about 1.6. In a DC run of the comparator alone the trip was about 11 mV below V_R there (0.67 mV with the old comparator), and in the core bench at fs and 1.2 V t_delay was 108.0, 90.5 and 29.6 ns at -20, 27 and 100 C, a bow of 0.35% of the period in 2 t_delay against the budget's 0.05% line. The mismatch of the single second-stage device reaches the input the same way there.
+     - medium
+     - The input units are 5.67/3 um instead of 8.5/2 um, the same 170 um2 a side, so the pair's source-gate voltage is higher and the pair keeps more voltage against the load diode. In probes of the core bench at fs and 1.2 V t_delay is then 115.4, 102.5 and 74.2 ns, a bow of 0.084%. Units 4 um long gave 0.048%, but then the tail lost 5.6% of its current with 0.1 V less supply at ss_cold, over the comp_tail_margin row's 5%. At 3 um it loses 3.9%. A second-stage device matched to the load's current density (2.5/2 um) made fs at 100 C slow instead (152.6 ns) and was not taken. The bow is still above the 0.05% line, and the DC trip sweep that the reviewer proposed as a check is not written.
+     - comp_tail_margin in sign-off, and pdro:spec:f_temperature and elk:bench:tempco in signoff/pending.
+   * - V3
+     - A copy of the core bench that the reviewer started at 50 us printed a duty cycle of -50% at ss and fs, -20 C, because the bench took the second CLK fall after its start time, which comes before the second rise when the first edge after it is a fall. The bench's own start time hid it at the sign-off corners.
+     - low
+     - The bench takes each fall after its rise, and each switch phase after the one before it, from the first PH1 rise after the start.
+     - The core bench's stand-in test whose first edge after 40 us is a fall.
 
 Review of the bias cell, regulator feed and start-up
 ----------------------------------------------------

@@ -510,6 +510,16 @@ def test_core_period_of_a_steady_stand_in(tmp_path):
                                                  * 1e12, rel=1e-4)
 
 
+def test_core_period_with_a_fall_first_after_40_us(tmp_path):
+    print("core_period: rises from 13 us put a fall at 41.8 us before the rise at 45 us, and "
+          "the duty cycle is still 60% and t_delay 120 ns")
+    rises = steady(13e-6, PERIOD, CORE_COUNT)
+    _, figures = run_core_bench(core_stand_in(rises, HIGH, DELAY, 3e-9), tmp_path)
+    assert figures["duty_pct"] == pytest.approx(60.0, abs=0.01)
+    assert figures["t_delay_ns"] == pytest.approx(120.0, abs=0.1)
+    assert figures["f_khz"] == pytest.approx(125.0, rel=1e-4)
+
+
 def expected_kick_pct(rises, kick):
     """V_R at the decision against its mean from the second to the sixth CLK rise after 40 us,
     the mean taken on a 1 ns grid of the stand-in's V_R."""

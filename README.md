@@ -54,7 +54,8 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | pdro_rcomp DRC | clean in the kit's KLayout deck and Magic's full rules | `signoff run signoff/pdro.toml` |
 | pdro_rcomp LVS | 350 devices and 12 ports match | same run |
 | pdro_rcomp area | 11,966 um2 (206.05 x 57.92 um) | same run |
-| pdro_rcomp TC at code 255 | 528.6 to 529.5 ppm/K over the five corners, the row asks at least 300 | same run, extracted netlist |
+| pdro_rcomp body TC, RTOP to RBOT | 529.3 to 529.4 ppm/K over the five corners, the row asks at least 300 | same run, extracted netlist |
+| pdro_rcomp TC at code 255 | 528.6 to 529.5 ppm/K over the five corners | same run, extracted netlist |
 | pdro_rcomp TC at code 0 | 155.6 to 542.6 ppm/K over the corners, 469.0 at tt | same run, extracted netlist |
 | V_R at codes 0 and 255 with a PTAT I1 | at most 0.455 V (ss_cold, 100 C, code 0), the row asks at most 0.45 V, so it is pending | same run, extracted netlist |
 | pdro_rcomp at code 255, 27 C | 591.65 kOhm at tt, 522 to 651.6 kOhm over the corners | same run, extracted netlist |
@@ -62,14 +63,15 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | unit switch R_ON at 0.5 uA, gate from the regulator diode | 22.04 kOhm and -740 ppm/K at tt, -302 to -1,272 ppm/K over the corners | `make characterise` |
 | res_high_po_0p35 segment, 40 um | 498.5 ppm/K at tt, the card's TC within 0.03% | same run |
 | pdro_rcomp TC with the gate from the PTAT-fed diode | 453.6 ppm/K at code 0 and 498.1 ppm/K at code 255, predicted 454.1 and 498.4 | `make check-composite` |
-| pdro_comp and pdro_ff | DRC and LVS clean, 2,160 um2 and 1,023 um2 | `signoff run signoff/pdro.toml` |
-| pdro_core at tt, 27 C, 1.2 V | 124.54 kHz, duty cycle 50.00%, 2 t_delay 3.9% of the period, f within 0.48% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
-| pdro_core at the other sign-off corners | 104.2 to 149.7 kHz, as the resistor and capacitor corners move R C | same |
+| pdro_comp and pdro_ff | DRC and LVS clean, 3,225 um2 and 1,023 um2 | `signoff run signoff/pdro.toml` |
+| pdro_core at tt, 27 C, 1.2 V | 128.74 kHz, duty cycle 50.00%, 2 t_delay 3.8% of the period, f within 0.21% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
+| pdro_core at the other sign-off corners | 106.7 to 159.3 kHz, as the resistor and capacitor corners move R C | same |
+| V_R at the comparator's decision against its mean | 0.066 to 0.110% over the corners, the own row asks at most 0.5% | same |
 | pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 2,368 um2 | `signoff run signoff/pdro.toml` |
-| pdro on the schematic, f at the default code | 123.98 kHz at tt, 102.80 to 151.72 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
-| pdro on the schematic, supply current | 3.78 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
-| pdro on the schematic, start-up time | 4.7 to 11.4 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
-| pdro modes (ST_UP cases of the plan) | 16 of 16 runs pass at tt and ff_hot. After every pulse the first CLK rise comes 0.40 to 0.53 of a period later | `make check-modes` |
+| pdro on the schematic, f at the default code | 128.14 kHz at tt, 105.34 to 158.61 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
+| pdro on the schematic, supply current | 3.85 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
+| pdro on the schematic, start-up time | 12.4 to 20.3 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
+| pdro modes (ST_UP cases of the plan) | 16 of 16 runs pass at tt and ff_hot. After every pulse the first CLK rise comes 0.49 to 0.61 of a period later | `make check-modes` |
 | the block's layout | not drawn, so every row of the specification is pending | |
 
 The resistance between RTOP and VSS at 27 C and tt, with VG at 0.66 V and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch array's resistance, taken from the simulated conductance of one unit times its number of units.

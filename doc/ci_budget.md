@@ -39,7 +39,7 @@ CPU seconds for one run on the schematic with Gear, trtol = 1, reltol = 3e-4 and
 | startup (block, to about 150 us) | 65 | mean of the five corners, 8 runs at a time | 5 | sign-off |
 | current (block) | 31 | tt, 8 runs at a time | 1 | sign-off |
 | current_split (block) | 54 | mean of the five corners, 21 runs at a time | 0 | `signoff sim` only |
-| core_period (core) | 21 | tt and ss_cold, 8 runs at a time | 0, and 2 in the decomposition check | `signoff sim` only |
+| core_period (core, to the 6th CLK rise after 40 us) | 32 | alone at tt, a probe of the bench with the project's runner | 7: 5 corners for the kick row, and 2 in the decomposition check | sign-off and `make check-decomposition` |
 | modes (block, one case) | 36 | `make check-modes`, 582 s for 16 runs, 8 at a time | 16 | `make check-modes` |
 | comp_headroom, rcomp_tc, rcomp_vg, rcomp_vr (DC) | under 1 | | 40 | sign-off |
 
@@ -49,17 +49,17 @@ The extracted netlist is slower. The core bench with the extracted pdro_comp, pd
 
 ## Device instances
 
-The block has 584 device instances in schematic: 350 in pdro_rcomp (290 MOSFETs and 60 resistor segments, with 256 switch units in parallel), 71 in pdro_bias, 59 in pdro_comp, 44 in pdro_ff, 41 in pdro_startup, 18 in pdro_core and 1 in pdro_vreg. A probe of the period deck at tt run to 70 us (three runs at a time, with the bench setting before this one, trtol = 1 and reltol = 1e-4; decks not kept in the repository) split each switch unit into a stack of two and then four devices in series:
+The block has 604 device instances in schematic: 350 in pdro_rcomp (290 MOSFETs and 60 resistor segments, with 256 switch units in parallel), 77 in pdro_comp (16 of them dummies), 71 in pdro_bias, 44 in pdro_ff, 41 in pdro_startup, 20 in pdro_core and 1 in pdro_vreg. The probe below was run at 584, before the comparator's second stage, its dummies and two more C3 units. A probe of the period deck at tt run to 70 us (three runs at a time, with the bench setting before this one, trtol = 1 and reltol = 1e-4; decks not kept in the repository) split each switch unit into a stack of two and then four devices in series:
 
 | Switch units as | Instances | CPU (s) | Against today |
 |---|---:|---:|---:|
-| one device each (today) | 584 | 48.9 | 1.00 |
+| one device each (at the probe) | 584 | 48.9 | 1.00 |
 | stacks of two | 840 | 80.5 | 1.65 |
 | stacks of four | 1,352 | 166.7 | 3.41 |
 
 The number of time steps stayed the same (6,864, 6,859 and 6,852 accepted), so the cost is per step, and it grows faster than the count: 0.12 s per added instance up to 840 and 0.15 s beyond. The cost of a block transient therefore goes about as the count to the power 1.4.
 
-The budget: in the projection below the block's transients (period, current, start-up, tempco, supply, jitter, the modes check and the core runs) take about 144 of 173 CPU-minutes. For the whole plan to stay within 220 CPU-minutes they may cost at most 1.33 times today's, which at 0.15 s per added instance allows about 100 more instances. **The block's budget is 690 device instances.** The trim structure of the plan, with bit k as a stack of 512/2^k units and g0 as a stack of 4, has about 1,030 switch units, which would put the block near the stacks-of-four probe, at 3.4 times today's transient cost. Its stacks must therefore be drawn as few devices as the kit's bins allow: the tt model card of nfet_01v8_lvt has bins up to L = 100 um at W = 0.42 um, so a stack of up to 100 units of 0.42/1 um can be one device in simulation, where its TC stays that of the stack (a check that the trim structure's issue owns). This budget counts instances in the schematic; the extracted netlist adds parasitic capacitors, whose cost the factor of 1.08 holds.
+The budget: in the projection below the block's transients (period, current, start-up, tempco, supply, jitter, the modes check and the core runs) take about 147 of 176 CPU-minutes. For the whole plan to stay within 220 CPU-minutes they may cost at most 1.33 times today's, which at 0.15 s per added instance allows about 100 more instances. **The block's budget is 690 device instances.** The trim structure of the plan, with bit k as a stack of 512/2^k units and g0 as a stack of 4, has about 1,030 switch units, which would put the block near the stacks-of-four probe, at 3.4 times today's transient cost. Its stacks must therefore be drawn as few devices as the kit's bins allow: the tt model card of nfet_01v8_lvt has bins up to L = 100 um at W = 0.42 um, so a stack of up to 100 units of 0.42/1 um can be one device in simulation, where its TC stays that of the stack (a check that the trim structure's issue owns). This budget counts instances in the schematic; the extracted netlist adds parasitic capacitors, whose cost the factor of 1.08 holds.
 
 ## Projection of the whole plan
 
@@ -70,11 +70,12 @@ The budget: in the projection below the block's transients (period, current, sta
 | period at 5 corners and 40 mismatch samples | 45 | 29 | 45 x 36 s x 1.08 |
 | current at tt | 1 | 1 | 31 s x 1.08 |
 | start-up at 5 corners | 5 | 6 | 65 s x 1.08 |
+| core bench at 5 corners, for the kick row | 5 | 3 | 32 s x 1.08 |
 | tempco, at most 22 transients per corner | 110 | 71 | each as a period run, 36 s x 1.08 |
 | supply, 6 voltages at 5 corners | 30 | 19 | each as a period run |
 | jitter | 5 | 6 | twice a period run each, an estimate |
 | bias over temperature | 5 | 1 | a DC run each, an estimate |
 | faults, each running only the check it names | 4 | 8 | the tc2 fault took 79 s; the others are estimated at 2 min each |
-| total | | 173 | |
+| total | | 176 | |
 
-173 CPU-minutes is about 87 minutes on 2 cores if both stay busy, inside 110, and about 22 minutes of computing on 8 cores, inside 60. Counting a period run at 36 s is about 18% above what sign-off's period runs took in the measured run. The tempco bench is still the largest item: stepping the code within one run after the block has settled, as the plan asks, would cost less than a new run per code, and it is not built yet. Each later issue that adds a run updates this table.
+176 CPU-minutes is about 88 minutes on 2 cores if both stay busy, inside 110, and about 22 minutes of computing on 8 cores, inside 60. Counting a period run at 36 s is about 18% above what sign-off's period runs took in the measured run. The tempco bench is still the largest item: stepping the code within one run after the block has settled, as the plan asks, would cost less than a new run per code, and it is not built yet. Each later issue that adds a run updates this table.

@@ -20,60 +20,80 @@ pdro_core holds two laid-out cells, pdro_comp and pdro_ff, with the switches S1 
 
 | Cell | Contents | Layout |
 |---|---|---|
-| pdro_comp | PMOS input pair (pfet_01v8_lvt, 10 units of 8.5/2 um each, 170 um2) in its own n-well at the tail, NMOS mirror load (10 units of 2/2 um each, 40 um2), a 1.6 uA tail and a second stage of an nfet (2/1 um) against a 0.1 uA pfet | 50.5 x 42.8 um, DRC and LVS clean |
+| pdro_comp | PMOS input pair (pfet_01v8_lvt, 10 units of 5.67/3 um each, 170 um2) in its own n-well at the tail, NMOS mirror load with its diode on the V_R side (10 units of 2/2 um each, 40 um2), a 1.6 uA tail, a second stage of one load unit against a 0.1 uA pfet, an output stage of an nfet (0.84/0.5 um) against a 0.1 uA pfet, and a dummy at each end of every matched row | 77.97 x 41.33 um, DRC and LVS clean |
 | pdro_ff | two-phase toggle flip-flop, a master and a slave latch that two thresholds on the comparator output open in turn, with reset, a 2/2 um gate capacitor on each latch's state node, and three-input NORs for the switch phases | 62.04 x 16.31 um, DRC and LVS clean |
 
-The comparator's output falls hard when VC crosses VR, because the second-stage nfet is much stronger than its 0.1 uA load. After the swap the output rises slowly on the 0.1 uA load, which is after the capacitors have swapped and so does not set the period.
+The comparator's load mirror has its diode on the V_R side. While VC is below VR, the VC device of the pair can carry only what the mirror sinks, so the first stage's output N2 rises to the tail and that device runs in triode at half the tail current. The tail then stays at V_R plus one source-gate voltage and does not follow VC, so the pair's well and gates no longer kick VR at each swap (design review K1). At the crossing N2 falls through the level of the diode node N1, where the second stage, one load unit against 0.1 uA, lets its output N3 rise, and the output stage's nfet pulls the output down hard. After the swap N2 rises again, N3 falls and the output rises slowly on its 0.1 uA load, which is after the capacitors have swapped and so does not set the period.
+
+The comparator's input row holds ten drain-sharing pairs between two dummies in the order P N N P P N N P P N, so that one end of the row is INP and the other INN. The load rows and the bias rows also have a dummy at each end (design review K4).
 
 The flip-flop toggles once for each fall and return of the comparator output. Its master latch M opens only while the output is well below mid-rail (LO high, from a gate with two 0.42/1 um pull-ups against a 2/0.15 um nfet) and takes TB, the inverse of the slave. Its slave latch T opens only while the output is near VDD (HI high, from a 2/0.35 um pfet against a 0.42/8 um nfet) and takes Q. A DC sweep of the two input gates (a probe deck, not kept in the repository) puts the thresholds at least 0.14 V apart at every corner from -20 to 100 C and 1.1 to 1.8 V (0.14 V at ss, -20 C and 1.1 V), so the latches are never open together. At a crossing the output falls through the slave's threshold, which closes the slave, and then through the master's, which opens the master, and Q toggles. On the slow return the master closes first and the slave copies Q. Each latch is a weak keeper (0.42/4 um devices) that a transmission gate from a driven node overwrites, so no node of the state floats between series devices, and RST pulls both latches low through nfets and holds the master closed. Each state node, M and T, also carries a 2/2 um nfet gate capacitor, whose gate charge moves by 24 fC from 0 to 1.1 V and 27 fC from 0 to 1.2 V, more than ngspice's charge tolerance of 10 fC, so that the simulator's truncation-error control sees a latch that flips (design review C4). This replaced a six-NAND flip-flop behind a Schmitt trigger, whose latches the simulator could flip within one step near the end of a clock pulse (design review C2).
 
-S1 and S2 (2/0.35 um) are closed by PH1 and PH2. Each phase is a three-input NOR of the flip-flop output, RST and the other phase, with weak pull-ups (0.42/1 um) and strong pull-downs (0.84/0.15 um), so that a phase rises only after the other has fallen. S3 and S4 (0.42/1 um) are driven from the inverted phases. C1 and C2 are four 28 x 28 um units of cap_mim_m3_1 each (6.34 pF), and C3 is one unit (1.58 pF).
+S1 and S2 (2/0.35 um) are closed by PH1 and PH2. Each phase is a three-input NOR of the flip-flop output, RST and the other phase, with weak pull-ups (0.42/1 um) and strong pull-downs (0.84/0.15 um), so that a phase rises only after the other has fallen. S3 and S4 (0.42/1 um) are driven from the inverted phases. C1 and C2 are four 28 x 28 um units of cap_mim_m3_1 each (6.34 pF), and C3 is three units (4.75 pF), so that R C3 is about 2.8 us at tt. The output buffer's pfets are 1 um long, because at 0.35 um their off leakage was 0.49 uA at ff, 100 C and 1.1 V (design review K5).
 
 ## Comparator currents
 
-From a DC operating point at tt, 27 C and 1.2 V with 0.1 uA drawn from IB and both inputs at 0.30 V, each tail unit carries 0.0998 uA, so the first stage takes 1.60 uA, and the second stage takes 0.103 uA. The comparator draws 1.80 uA from VDD with its reference.
+From a DC operating point at tt, 27 C and 1.2 V with 0.1 uA drawn from IB and both inputs at 0.30 V (a probe deck, not kept in the repository), each tail unit carries 0.0996 uA, so the first stage takes 1.59 uA, the second stage 0.093 uA and the output stage 0.103 uA. The comparator draws 1.89 uA from VDD with its reference. The tail sits at 0.723 V and N1 at 0.408 V, so the pair has 0.315 V across it. In the running block the second stage conducts during the ramp and the output stage only between the crossing and the swap, so they average 0.085 and 0.009 uA at tt (current_split bench).
 
-The design review (D6) asks that the tail keep 0.1 V above its saturation voltage at ss, -20 C and 1.1 V. The comp_headroom bench holds both inputs at a PTAT V_R (0.30 V at 27 C) with the bias PTAT too, and prints the tail's voltage and how much the comparator's supply current falls when VDD drops by 0.1 V. A tail with 0.1 V of margin loses only its channel-length modulation there, and the row comp_tail_margin of signoff/pdro.toml allows at most 5%. At ss_cold on the schematic (`signoff sim signoff/pdro.toml comp_headroom --schematic --corner ss_cold`) the tail keeps 0.281 V and the current falls by 2.7%. A DC run of the same point at ss_cold that read the tail device's own saturation voltage (0.106 V) gave a margin of 0.174 V. That probe cannot run in sign-off, where the extracted devices are renamed, and the 5% limit was set from the schematic's 2.7% without a run that forces the tail into triode.
+The design review (D6) asks that the tail keep 0.1 V above its saturation voltage at ss, -20 C and 1.1 V. The comp_headroom bench holds both inputs at a PTAT V_R (0.30 V at 27 C) with the bias PTAT too, and prints the tail's voltage and how much the comparator's supply current falls when VDD drops by 0.1 V. A tail with 0.1 V of margin loses only its channel-length modulation there, and the row comp_tail_margin of signoff/pdro.toml allows at most 5%. At ss_cold on the schematic (`signoff sim signoff/pdro.toml comp_headroom --schematic`) the tail keeps 0.257 V and the current falls by 3.9%, against 0.281 V and 2.7% with the 8.5/2 um input units that the pair had before design review V2. A DC run of the same point at ss_cold with the old input units that read the tail device's own saturation voltage (0.106 V) gave a margin of 0.174 V. That probe cannot run in sign-off, where the extracted devices are renamed, and the 5% limit was set from the schematic's 2.7% without a run that forces the tail into triode.
 
-The mirror load is 40 um2 per device in weak inversion, not the plan's 170 um2. Two faults set it. At 170 um2 and W/L = 1 the load's gate capacitance put the mirror's pole near 4 MHz, and t_delay at the crossing of a 79 mV/us ramp was 270 ns. With a smaller load in strong inversion (0.46/9.2 um units) the delay fell to about 100 ns, but the load's gate voltage then rose to the input pair's source voltage when VC starts a ramp at 0 V, the pair had no voltage left across it, and at fs the comparator reported VC above VR after the reset, so the core never started. In weak inversion the load's gate sits about 0.2 V lower, the output is right at VC = 0 V at every corner, and t_delay at the crossing is 93 to 114 ns over tt, ss at -20 C, fs and ff at 100 C (a run of the comparator alone on that ramp).
+The mirror load is 40 um2 per device in weak inversion, not the plan's 170 um2. Two faults set it, both found when the diode was still on the VC side. At 170 um2 and W/L = 1 the load's gate capacitance put the mirror's pole near 4 MHz, and t_delay at the crossing of a 79 mV/us ramp was 270 ns. With a smaller load in strong inversion (0.46/9.2 um units) the delay fell to about 100 ns, but the load's gate voltage then rose to the input pair's source voltage when VC starts a ramp at 0 V, the pair had no voltage left across it, and at fs the comparator reported VC above VR after the reset, so the core never started. In weak inversion the load's gate sits about 0.2 V lower, and the output was right at VC = 0 V at every corner. With the diode on the V_R side the diode carries half the tail from the start, and its low gate voltage keeps the pair out of triode at the balance point. At fs and 100 C the pair's margin is the thinnest, which the 3 um long input units widen (design review V2).
 
 The weak-inversion load has the input pair's gm/Id, so its threshold mismatch counts in full in the offset. With the kit's coefficients the offset sigma is sqrt(2) x sqrt((10.89 mV um)^2 / 170 um2 + (5.456 mV um)^2 / 40 um2), about 1.7 mV, or 0.57% of f at V_R = 0.30 V against the plan's 0.44%. The f_mismatch and f_sigma rows will judge it once the block is built.
 
 ## Core bench
 
-benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.25 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from the CLK edges and switch gates of four whole periods after the first one. The bench prints no figure when an edge or a crossing is missing or the four periods differ by more than 1% in all. It uses Gear integration with trtol = 1, reltol = 3e-4 and a 100 ns step limit, like the block's benches (see Solver settings).
+benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.25 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from four whole periods that start after 40 us, ten time constants R C3 at the slowest crossing. The bench prints no figure when an edge or a crossing is missing or the four periods differ by more than 1% in all. It uses Gear integration with trtol = 1, reltol = 3e-4 and a 100 ns step limit, like the block's benches (see Solver settings).
 
-These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at the five sign-off corners, and with `--corner tt --at vdd=1.1,1.8` for the two other tt rows, on the schematic. The old columns are the two-phase flip-flop without the state capacitors of design review C4, with reltol = 1e-4, from the previous version of this guide.
+Besides f, the duty cycle, t_delay (from VC crossing VR to the next switch gate rising) and the phase gap, the bench prints the kick: V_R at the four decisions against V_R's mean over the four periods, in %. The mean is I1 R, since the average current into C3 is zero. The row core_vr_kick of signoff/pdro.toml holds it within ±0.5% at every corner. For the decomposition check it also prints the steering switch's drop at the decision, the capacitor's voltage where its ramp starts, the mean capacitance that I2 sees over the ramp, and the comparator's share of t_delay.
 
-| Corner | VDD (V) | f old (kHz) | f new (kHz) | Period new (us) | Duty cycle new (%) | t_delay old (ns) | t_delay new (ns) | Phase gap new (ns) |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt, 27 C | 1.1 | 124.78 | 124.72 | 8.0177 | 49.99 | 155.6 | 157.5 | 3.75 |
-| tt, 27 C | 1.2 | 124.54 | 124.50 | 8.0322 | 49.99 | 155.2 | 156.5 | 3.10 |
-| tt, 27 C | 1.8 | 124.18 | 124.16 | 8.0542 | 50.00 | 158.4 | 158.9 | 1.50 |
-| ss_cold, -20 C | 1.1 | 104.21 | 104.11 | 9.6054 | 49.94 | 159.9 | 164.7 | 5.54 |
-| ff_hot, 100 C | 1.8 | 149.67 | 149.63 | 6.6830 | 50.00 | 221.5 | 222.4 | 1.31 |
-| sf, 27 C | 1.2 | 124.42 | 124.38 | 8.0401 | 49.98 | 158.0 | 159.3 | 4.39 |
-| fs, 27 C | 1.2 | 125.33 | 125.27 | 7.9827 | 50.00 | 170.3 | 172.0 | 2.36 |
+These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at the five sign-off corners, and with `--corner tt --at vdd=1.1,1.8` for the two other tt rows, on the schematic. The old columns are the comparator with its diode on the VC side, one C3 unit and the bench's earlier window, from the previous version of this guide.
 
-At tt and 1.2 V, 2 t_delay is 313 ns, 3.9% of the period, inside the plan's 4.5%, against 256 ns with the six-NAND flip-flop, since the master opens only once the comparator output is well below mid-rail. The state capacitors, with the benches' setting of reltol = 3e-4 (see Solver settings), add 0.5 to 4.8 ns to t_delay, the most at ss_cold, where the logic is slowest. At ff_hot the bench's fixed 0.1 uA comparator bias gives 2 t_delay of 6.7% of the period. In the block, whose comparator bias follows the PTAT I_B, it is 4.5% there (doc/block.md). From 1.1 to 1.8 V, t_delay moves by 1.4 ns and f by -0.45%, against -0.33% with the six-NAND flip-flop. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+| Corner | VDD (V) | f old (kHz) | f new (kHz) | Period new (us) | Duty cycle new (%) | t_delay old (ns) | t_delay new (ns) | Phase gap new (ns) | Kick new (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt, 27 C | 1.1 | 124.72 | 128.92 | 7.7567 | 50.00 | 157.5 | 151.0 | 3.67 | 0.089 |
+| tt, 27 C | 1.2 | 124.50 | 128.74 | 7.7676 | 50.00 | 156.5 | 149.2 | 3.02 | 0.089 |
+| tt, 27 C | 1.8 | 124.16 | 128.65 | 7.7731 | 50.01 | 158.9 | 144.2 | 1.46 | 0.088 |
+| ss_cold, -20 C | 1.1 | 104.11 | 106.70 | 9.3724 | 49.96 | 164.7 | 181.9 | 5.46 | 0.085 |
+| ff_hot, 100 C | 1.8 | 149.63 | 159.28 | 6.2783 | 50.01 | 222.4 | 101.0 | 1.29 | 0.091 |
+| sf, 27 C | 1.2 | 124.38 | 127.82 | 7.8233 | 50.01 | 159.3 | 176.8 | 4.33 | 0.110 |
+| fs, 27 C | 1.2 | 125.27 | 130.40 | 7.6687 | 50.00 | 172.0 | 102.5 | 2.30 | 0.066 |
 
-The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by -16% and +20% against tt. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
+f rose by 3.4% at tt, as V_R at the decision lost its 3.4% kick. At tt and 1.2 V, 2 t_delay is 298 ns, 3.8% of the period, inside the plan's 4.5%, and the comparator takes 141 ns of each t_delay from the crossing to its output's fall. From 1.1 to 1.8 V, t_delay moves by 6.8 ns and f by -0.21%, against 1.4 ns and -0.45% with the old comparator, whose kick moved with the supply. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+
+The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by -17% and +24% against tt. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
+
+## Period decomposition
+
+`make check-decomposition` runs pdro_rcomp alone at code 128 in a DC run for R, and the core bench at tt with C1 and C2 as drawn and with C1 at +5% and C2 at -5%. It checks that the period is within 5% of (C1 + C2) R + 2 t_delay, that the mismatched capacitors move f by at most 0.2% and the duty cycle to within 1% of C1 / (C1 + C2), and it breaks the period's distance from (C1 + C2) R + 2 t_delay into measured terms. Each term is the change in the period when the ramp's model takes one more of the bench's figures: the mean V_R against I1 R from the DC run, the kick, the switch's drop at the decision, the ramp's start above 0 V, and the capacitance on the ramp with any leakage, from the ramp's mean slope from 5% of the way to the decision. The terms must leave less than 1% of the period unexplained. The comparator's offset sits in t_delay, which runs from VC crossing VR. From `make check-decomposition` on the schematic:
+
+| Term | Share of the period (%) |
+|---|---:|
+| period less (C1 + C2) R + 2 t_delay | -0.419 |
+| mean V_R against I1 R of the DC run | +0.000 |
+| V_R at the decision against its mean (the kick) | +0.086 |
+| drop across the steering switch at the decision | -0.352 |
+| ramp start above 0 V, the charge VC's node shares at the swap | -9.538 |
+| capacitance on the ramp and leakage, from its slope | +9.387 |
+| left unexplained | -0.002 |
+
+The two large terms are one effect. The ramp sees 7.03 pF where C1 is 6.34 pF, about 0.69 pF more, mostly the input pair's gate in triode. That node holds about 0.30 V at the swap and shares its charge with the discharged capacitor, which by hand gives 0.69 x 0.30 / 7.03 = 29 mV against the 29.2 mV start that the bench measures. The charge that I2 brings to the node in one ramp comes back at the start of the next, so the two terms nearly cancel. Because the capacitance is taken from the ramp's own slope, the unexplained rest is small by construction, and its worth is the split into named terms. With the old comparator the check left +2.78% that it could not name.
 
 ## Crossings
 
-`make crossings` runs the core bench, as it stands, at seven crossings of corner, temperature and supply that the sign-off corners do not cover, with the kit's own sections (hh and ll are typical transistors with the high or low resistor and capacitor sets). It is not part of CI, and a case that prints no figure fails it unless it is a listed miss; it has none. The bench runs until it has the six CLK rises after the reset that its figures need, so a slow case such as hh, 100 C and 1.1 V (a 10.6 us period) gives its figures, where the earlier fixed stop at 65 us gave none. From `make crossings` on the schematic:
+`make crossings` runs the core bench, as it stands, at seven crossings of corner, temperature and supply that the sign-off corners do not cover, with the kit's own sections (hh and ll are typical transistors with the high or low resistor and capacitor sets). It is not part of CI, and a case that prints no figure fails it unless it is a listed miss; it has none. The bench runs until it has the six CLK rises after 40 us that its figures need, so a slow case such as hh, 100 C and 1.1 V (a 10.2 us period) gives its figures, where the earlier fixed stop at 65 us gave none. From `make crossings` on the schematic:
 
-| Case | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | 2 t_delay / period (%) | Phase gap (ns) |
-|---|---:|---:|---:|---:|---:|---:|
-| tt, 27 C, 1.2 V | 124.50 | 8.0322 | 49.99 | 156.5 | 3.90 | 3.10 |
-| ss, -20 C, 1.1 V | 131.44 | 7.6079 | 49.93 | 159.8 | 4.20 | 5.55 |
-| ff, 100 C, 1.1 V | 116.12 | 8.6117 | 50.00 | 172.4 | 4.00 | 2.71 |
-| ff, -20 C, 1.8 V | 122.98 | 8.1311 | 50.00 | 144.7 | 3.56 | 1.15 |
-| ss, 100 C, 1.8 V | 122.52 | 8.1623 | 50.00 | 181.1 | 4.44 | 1.96 |
-| hh, 100 C, 1.1 V | 94.61 | 10.5702 | 50.00 | 176.7 | 3.34 | 3.37 |
-| ll, -20 C, 1.1 V | 166.82 | 5.9946 | 49.97 | 144.3 | 4.81 | 3.88 |
+| Case | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | 2 t_delay / period (%) | Phase gap (ns) | Kick (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt, 27 C, 1.2 V | 128.74 | 7.7676 | 50.00 | 149.2 | 3.84 | 3.02 | +0.089 |
+| ss, -20 C, 1.1 V | 135.12 | 7.4008 | 49.95 | 172.5 | 4.66 | 5.46 | +0.102 |
+| ff, 100 C, 1.1 V | 120.68 | 8.2863 | 50.01 | 121.0 | 2.92 | 2.67 | +0.076 |
+| ff, -20 C, 1.8 V | 127.23 | 7.8595 | 50.00 | 135.2 | 3.44 | 1.11 | +0.087 |
+| ss, 100 C, 1.8 V | 127.42 | 7.8483 | 50.01 | 151.7 | 3.87 | 1.90 | +0.089 |
+| hh, 100 C, 1.1 V | 97.73 | 10.2318 | 50.00 | 155.2 | 3.03 | 3.31 | +0.070 |
+| ll, -20 C, 1.1 V | 172.64 | 5.7923 | 49.99 | 144.0 | 4.97 | 3.82 | +0.115 |
 
-2 t_delay is largest at ll, -20 C and 1.1 V (4.81%), where the low capacitor set shortens the period, and the phase gap is at least 1.15 ns (ff, -20 C, 1.8 V), so S1 and S2 are never on together. The bench does not yet print the comparator's kick of V_R at the decision.
+2 t_delay is largest at ll, -20 C and 1.1 V (4.97%), where the low capacitor set shortens the period, and the phase gap is at least 1.11 ns (ff, -20 C, 1.8 V), so S1 and S2 are never on together. The kick stays between 0.070 and 0.115%, where the old comparator gave 2.8 to 3.8% at these cases.
 
 ## Solver settings
 
