@@ -30,10 +30,10 @@ XCORE VC VR IB RST CLK VDD 0 pdro_core
 
 .control
 * V_R settles through R C3, about 3.3 us at hh, 100 C and 1.1 V, so the measures start at 40 us,
-* ten of those time constants after the reset. Run in 2 us steps until the sixth CLK rise after
-* 40 us, at most 600 us, so that a slow corner (10.2 us at hh, 100 C and 1.1 V) still has its
-* four whole periods. The rises are counted from the samples, since a measure that finds no edge
-* prints an error line
+* about ten of those time constants after the reset. Run in 2 us steps until the sixth CLK rise
+* after 40 us, at most 600 us, so that a slow corner (10.2 us at hh, 100 C and 1.1 V) still has
+* its four whole periods. The rises are counted from the samples, since a measure that finds no
+* edge prints an error line
 stop when time > 50u
 run
 let t_stop = 50u

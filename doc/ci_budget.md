@@ -27,7 +27,7 @@ Before, on a clean clone of ca68f46, the same steps took 980 s and 75 CPU-minute
 
 ## CI run
 
-`.ci/run` on a clean clone of 9ec7ad8, with an empty HOME and a bare environment (`env -i` with PATH and PDK_ROOT only), on 8 cores, under `/usr/bin/time`: green, 509 s of wall time (8.5 minutes) and 54 CPU-minutes (user 3,205 s, sys 57 s). It runs the steps side by side, so its wall time is 207 s less than that of the steps one after another, and its CPU time 6 CPU-minutes more, since runs that share the cores each take longer (sign-off's spec check took 397 s of wall time there against 232 s alone). On 2 cores it needs at least 27 minutes, an estimate from its CPU time, not a run on 2 cores.
+`.ci/run` on a clean clone of 29c4ea6, with an empty HOME and a bare environment (`env -i` with PATH, PDK_ROOT and an empty HOME only), on 8 cores, under `/usr/bin/time`: green, 626 s of wall time (10.4 minutes) and 70 CPU-minutes (user 4,137 s, sys 62 s). Against the run of 9ec7ad8 (509 s and 54 CPU-minutes) it adds the core bench at five corners for the kick row, core benches that run to 40 us plus six periods, and 55 more unit tests. It runs the steps side by side, so its wall time is shorter than that of the steps one after another. On 2 cores it needs at least 35 minutes, an estimate from its CPU time, not a run on 2 cores.
 
 ## Cost of each bench
 
