@@ -21,12 +21,12 @@ XR VR VG VDD 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
 * the core
 XCORE VC VR IB RST CLK VDD 0 pdro_core
 
-* Gear with trtol=1, reltol=3e-4 and a 100 ns step limit, the setting of the block's benches, whose
-* period agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot
+* Gear with reltol=1e-4 and a 20 ns step limit, the setting of the block's benches, whose period
+* agrees within 0.01% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot
 * klu selects ngspice's faster sparse solver
-.options method=gear trtol=1 reltol=3e-4 klu
+.options method=gear reltol=1e-4 klu
 .save v(VDD) v(CLK) v(VC) v(VR) v(xcore.ph1) v(xcore.ph2) v(xcore.v1) v(xcore.v2) v(xcore.cmpo)
-.tran 100n 600u 0 100n
+.tran 20n 600u 0 20n
 
 .control
 * V_R settles through R C3, about 3.3 us at hh, 100 C and 1.1 V, so the measures start at 40 us,

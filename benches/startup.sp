@@ -26,12 +26,12 @@ VD0 D0 0 PWL(0 0 5u {vdd * d0})
 
 XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro
 
-* Gear with trtol=1, reltol=3e-4 and a 100 ns step limit, the cheapest setting tried whose period
-* agrees within 0.02% with a 1 ns, reltol=1e-5 run at tt, ss_cold and ff_hot (doc/core.md)
+* Gear with reltol=1e-4 and a 20 ns step limit, whose period agrees within 0.01% with a 1 ns,
+* reltol=1e-5 run at tt, ss_cold and ff_hot (doc/core.md)
 * klu selects ngspice's faster sparse solver
-.options method=gear trtol=1 reltol=3e-4 klu
+.options method=gear reltol=1e-4 klu
 .save v(VDD) v(CLK)
-.tran 100n 600u 0 100n
+.tran 20n 600u 0 20n
 
 .control
 * run to 150 us, and on in 2 us steps until six whole periods start at or after 100 us, the

@@ -230,6 +230,11 @@ These cases were found at the review of the block in schematic, from a clean-clo
      - low
      - The check turns the bench's .tran card into a tran command in place of its run line, as the modes check's decks already start their analysis, and fails on a bench without exactly one .tran card and one run line. The check now takes 45 s of CPU.
      - The decomposition check's deck tests, and `make check-decomposition` in CI.
+   * - C6
+     - With the comparator of K1, the benches' setting (Gear, trtol = 1, reltol = 3e-4, a 100 ns step limit) put the period 0.073% off the 1 ns, reltol = 1e-5 reference at tt, 0.016% at ff_hot and 0.097% at the core's ff, -20 C and 1.8 V (`make solver-sweep`), and 0.064% at ss_cold in a probe of the same deck. Steps above 20 ns lose accuracy with the new comparator (0.04 to 0.06% at 50 and 100 ns with reltol = 1e-4), whose first stage now slews N2 through about 100 ns after each crossing.
+     - medium
+     - The benches and the modes check use Gear with reltol = 1e-4 and a 20 ns step limit (trtol at its default), which in the same runs gave -0.002% at tt, -0.001% at ff_hot, -0.009% at the core case and +0.002% at ss_cold, at about the CPU time of the old setting (47, 34, 44 and 43 s against 55, 36, 37 and 49 s).
+     - `make solver-sweep` (outside CI), whose table is in doc/core.md.
 
 Findings on the oscillator core at its crossings
 ------------------------------------------------
@@ -248,7 +253,7 @@ These cases come from the core bench run at crossings of corner, temperature and
    * - K1
      - The comparator's input pair sits in an n-well at its tail. With the load mirror's diode on the V_C side, the V_C device carried the whole tail current during the ramp, so the tail followed V_C and jumped about 0.22 V at each swap, and the V_R device's gate took a displacement current over the whole half period. With C3 at 1.58 pF, V_R at the decision sat 2.34 to 3.76% above its mean over the five corners and seven crossings (3.42% at tt), moved about 0.65% with temperature at ff, and depended on R and so on the trim code. It explained most of the +2.78% that the decomposition check left over.
      - high
-     - The load mirror's diode is on the V_R side. While V_C is below V_R the V_C device can carry only what the mirror sinks, so N2 rises to the tail, that device runs in triode at half the tail current, and the tail stays at V_R plus one source-gate voltage. N2 now falls at the crossing, so a second stage (one load unit against a 0.1 uA pfet) inverts it before the output stage, whose nfet still pulls the output down hard. In probes of the core bench from 50 us the kick was 0.06 to 0.19% at 1.58 pF, 0.05 to 0.10% at 4.7 pF and 0.03 to 0.06% at 9.4 pF. C3 is 3 units (4.7 pF), not the plan's 10 pF: the kick is a fifth of the 0.5% row, it moves 0.016% from -20 to 100 C at tt (within the temperature budget's 0.05%), R C3 of about 2.8 us lets V_R settle before the block benches' windows (in a probe with the 8.5/2 um input units, rises 4 to 8 of the period bench were within 0.014% of rises 12 to 16 at every corner), and it takes three fewer 28 x 28 um units (about 2,350 um2) than 9.4 pF. The core bench now measures from 40 us, ten of the slowest R C3 after the reset. The comparator still reads V_C below V_R after the reset at every corner (the start-up bench and the crossings). Start-up takes 12.4 to 20.3 us instead of 4.7 to 11.4 us. The decomposition check breaks the period into measured terms (doc/core.md, Period decomposition).
+     - The load mirror's diode is on the V_R side. While V_C is below V_R the V_C device can carry only what the mirror sinks, so N2 rises to the tail, that device runs in triode at half the tail current, and the tail stays at V_R plus one source-gate voltage. N2 now falls at the crossing, so a second stage (one load unit against a 0.1 uA pfet) inverts it before the output stage, whose nfet still pulls the output down hard. In probes of the core bench from 50 us the kick was 0.06 to 0.19% at 1.58 pF, 0.05 to 0.10% at 4.7 pF and 0.03 to 0.06% at 9.4 pF. C3 is 3 units (4.7 pF), not the plan's 10 pF: the kick is a fifth of the 0.5% row, it moves 0.016% from -20 to 100 C at tt (within the temperature budget's 0.05%), R C3 of about 2.8 us lets V_R settle before the block benches' windows (in a probe with the 8.5/2 um input units, rises 4 to 8 of the period bench were within 0.014% of rises 12 to 16 at every corner), and it takes three fewer 28 x 28 um units (about 2,350 um2) than 9.4 pF. The core bench now measures from 40 us, ten of the slowest R C3 after the reset. The comparator still reads V_C below V_R after the reset at every corner (the start-up bench and the crossings). Start-up takes 12.4 to 20.2 us instead of 4.7 to 11.4 us. The decomposition check breaks the period into measured terms (doc/core.md, Period decomposition).
      - The row core_vr_kick of signoff/pdro.toml (0.066 to 0.110% over the corners), the kick column of `make crossings` (0.070 to 0.115%), the core bench's kick tests, `make check-decomposition`, and the review rows V1 to V3.
    * - K2
      - At ff, -20 C and 1.8 V the core bench with the six-NAND flip-flop, at Gear, trtol = 1 and a 1 ns step, had one period of 1.90 us among periods of 8.07 us, so it printed no figure: a latch of the flip-flop flipped within one 0.2 ns step with its inputs unchanged. In a clean run the comparator output fell only to 0.66 V at 1.8 V and came back about 0.5 V within 20 ns, so the clock was a pulse of about 28 ns.

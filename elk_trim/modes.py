@@ -220,7 +220,7 @@ def bench_switch_lines(case):
 
 def tran_line(stop_us):
     """Start the analysis from the control section, since batch mode runs a .tran card again."""
-    return f"tran 100n {stop_us:g}u 0 100n"
+    return f"tran 20n {stop_us:g}u 0 20n"
 
 
 def stop_lines(last_end_us, half):
@@ -347,8 +347,8 @@ def deck(case, corner, library, netlists, code):
     lines += ["", "XDUT VDD 0 ST_UP D7 D6 D5 D4 D3 D2 D1 D0 CLK pdro",
               *bench_switch_lines(case),
               "",
-              "* Gear, trtol=1 and reltol=3e-4 with the block benches' 100 ns step limit",
-              ".options method=gear trtol=1 reltol=3e-4 klu",
+              "* Gear and reltol=1e-4 with the block benches' 20 ns step limit",
+              ".options method=gear reltol=1e-4 klu",
               f".save {SAVED}",
               "",
               *control_lines(case, vdd),

@@ -45,7 +45,7 @@ BLOCK_CELLS = modes.CELLS
 CORE_CELLS = ("pdro_rcomp", "pdro_comp", "pdro_ff", "pdro_core")
 
 # The reference, then the ten settings of the simulation cost review's table, then the setting
-# that the benches used before (tight at 100 ns) and the benches' own
+# that the benches used before and the benches' own
 REFERENCE = Setting("reference", 1, "method=gear trtol=1 reltol=1e-5 klu")
 SETTINGS = (
     REFERENCE,
@@ -59,8 +59,8 @@ SETTINGS = (
     Setting("reltol only", 10, "method=gear reltol=1e-4 klu"),
     Setting("trtol only", 10, "method=gear trtol=1 klu"),
     Setting("defaults", 10, "method=gear klu"),
-    Setting("tight", 100, "method=gear trtol=1 reltol=1e-4 klu"),
-    Setting("benches", 100, "method=gear trtol=1 reltol=3e-4 klu"),
+    Setting("before", 100, "method=gear trtol=1 reltol=3e-4 klu"),
+    Setting("benches", 20, "method=gear reltol=1e-4 klu"),
 )
 
 # Runs that print no frequency for a known reason, kept until they do

@@ -92,14 +92,14 @@ def test_period_deck_runs_the_tran_card_once(tmp_path):
     print("check-decomposition: the bench's .tran card becomes a tran command in place of run")
     deck = decomposition.period_deck("/kit/sky130.lib.spice", [tmp_path / "a.spice"])
     assert not re.search(r"^\.tran", deck, re.M)
-    assert len(re.findall(r"^tran 100n 600u 0 100n$", deck, re.M)) == 1
+    assert len(re.findall(r"^tran 20n 600u 0 20n$", deck, re.M)) == 1
     assert not re.search(r"^run\s*$", deck, re.M)
-    assert deck.index("stop when time > 50u") < deck.index("tran 100n 600u 0 100n")
+    assert deck.index("stop when time > 50u") < deck.index("tran 20n 600u 0 20n")
 
 
 @pytest.mark.parametrize("change", [
-    lambda text: text.replace(".tran 100n 600u 0 100n\n", ""),
-    lambda text: text.replace(".tran 100n 600u 0 100n\n", ".tran 100n 600u 0 100n\n" * 2),
+    lambda text: text.replace(".tran 20n 600u 0 20n\n", ""),
+    lambda text: text.replace(".tran 20n 600u 0 20n\n", ".tran 20n 600u 0 20n\n" * 2),
     lambda text: text.replace("\nrun\n", "\n"),
 ], ids=["no_tran", "two_tran", "no_run"])
 def test_period_deck_of_a_bench_without_one_tran_and_one_run_fails(tmp_path, change):

@@ -371,7 +371,7 @@ def test_deck_runs_the_analysis_once(tmp_path):
     for case in modes.CASES:
         deck = modes.deck(case, TT, "/kit/sky130.lib.spice", [tmp_path / "pdro.spice"], 128)
         assert ".tran" not in deck
-        assert deck.count("\ntran 100n ") == 1
+        assert deck.count("\ntran 20n ") == 1
         assert deck.index(ngspice.finish_line()) < deck.index(".endc")
         assert ".temp 27" in deck and ".param vdd=1.2" in deck
 

@@ -123,8 +123,8 @@ def test_listed_misses_alone_pass_with_their_list():
 
 def test_unlisted_run_without_a_frequency_fails():
     print("solver-sweep: a run without a frequency that is not listed must fail")
-    refused = set(LISTED) | {("block tt", "benches", 100)}
-    with pytest.raises(SweepError, match="block tt benches at 100 ns"):
+    refused = set(LISTED) | {("block tt", "benches", 20)}
+    with pytest.raises(SweepError, match="block tt benches at 20 ns"):
         solver_sweep.verdict(sweep_results(refused), LISTED)
 
 

@@ -2,7 +2,7 @@
 
 elk-trim sizes, lays out and signs off a trimmed relaxation-oscillator frequency reference (PDRO) on SKY130. The block gives a crystal-less 130 kHz wake-up clock for a wireless-sensor SoC from a 1.1 to 1.8 V supply, and an 8-bit programmable switch array (PSA) trims its temperature coefficient. The oscillator charges two interleaved capacitors from a current I2 and compares the ramp with V_R = I1 R, where R is a composite resistor that ends in the PSA.
 
-The whole block (pdro) exists in schematic: the composite resistor pdro_rcomp, the oscillator core pdro_core with its comparator pdro_comp and flip-flop pdro_ff, the bias cell pdro_bias, the PSA gate regulator pdro_vreg and the start-up circuit pdro_startup. Every sub-cell but pdro_core is laid out and clean in DRC and LVS. The block's benches (period, current and start-up) and its modes check run on the schematic in CI, with the device characterisation and the hand equations. The block's own layout and the rest of the plan are listed in signoff/pending. The block guide, doc/block.md, gives its design and figures.
+The whole block (pdro) exists in schematic: the composite resistor pdro_rcomp, the oscillator core pdro_core with its comparator pdro_comp and flip-flop pdro_ff, the bias cell pdro_bias, the PSA gate regulator pdro_vreg and the start-up circuit pdro_startup. Every sub-cell but pdro_core is laid out and clean in DRC and LVS. The block's benches (period, current and start-up), the core bench and the modes check run on the schematic in CI, with the device characterisation and the hand equations. The block's own layout and the rest of the plan are listed in signoff/pending. The block guide, doc/block.md, gives its design and figures.
 
 ## Getting started
 
@@ -64,13 +64,13 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | res_high_po_0p35 segment, 40 um | 498.5 ppm/K at tt, the card's TC within 0.03% | same run |
 | pdro_rcomp TC with the gate from the PTAT-fed diode | 453.6 ppm/K at code 0 and 498.1 ppm/K at code 255, predicted 454.1 and 498.4 | `make check-composite` |
 | pdro_comp and pdro_ff | DRC and LVS clean, 3,225 um2 and 1,023 um2 | `signoff run signoff/pdro.toml` |
-| pdro_core at tt, 27 C, 1.2 V | 128.74 kHz, duty cycle 50.00%, 2 t_delay 3.8% of the period, f within 0.21% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
-| pdro_core at the other sign-off corners | 106.7 to 159.3 kHz, as the resistor and capacitor corners move R C | same |
+| pdro_core at tt, 27 C, 1.2 V | 128.84 kHz, duty cycle 50.00%, 2 t_delay 3.8% of the period, f within 0.21% from 1.1 to 1.8 V | `signoff sim signoff/pdro.toml core_period --schematic` |
+| pdro_core at the other sign-off corners | 106.8 to 159.3 kHz, as the resistor and capacitor corners move R C | same |
 | V_R at the comparator's decision against its mean | 0.066 to 0.110% over the corners, the own row asks at most 0.5% | same |
 | pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 2,368 um2 | `signoff run signoff/pdro.toml` |
-| pdro on the schematic, f at the default code | 128.14 kHz at tt, 105.34 to 158.61 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
+| pdro on the schematic, f at the default code | 128.23 kHz at tt, 105.41 to 158.64 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
 | pdro on the schematic, supply current | 3.85 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
-| pdro on the schematic, start-up time | 12.4 to 20.3 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
+| pdro on the schematic, start-up time | 12.4 to 20.2 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
 | pdro modes (ST_UP cases of the plan) | 16 of 16 runs pass at tt and ff_hot. After every pulse the first CLK rise comes 0.49 to 0.61 of a period later | `make check-modes` |
 | the block's layout | not drawn, so every row of the specification is pending | |
 

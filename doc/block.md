@@ -65,20 +65,20 @@ ST_UP must be high for at least 2 us, which the benches use. At ss_cold the kick
 
 Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (128). A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period and current benches take the four periods between the 4th and 8th CLK rise after ST_UP falls, because the first three still settle the bias and V_R, and the period bench prints them only when each is within 1% of the first. In runs of the block to 150 us at tt, ss_cold and ff_hot (probe decks of the period bench with a fixed stop, not kept in the repository), the mean of periods 4 to 7 was within 0.002% of periods 9 to 14 with C3 at 1.58 pF. With C3 at 4.75 pF, V_R settles through R C3 of about 2.8 us, and in a probe of the period bench measured from the 12th to the 16th rise instead (with the comparator's 8.5/2 um input units) f moved by at most 0.014% (ff_hot) against rises 4 to 8. The start-up bench judges its start-up against six whole periods from 100 us on, the start-up row's limit, and runs to about 150 us. In 320 us runs of the start-up deck at the same three corners, the mean period of that window was within 4 ppm of six periods from 250 us on, where the window began before.
 
-Each figure is given with the comparator whose load diode sits on the V_R side, C3 at 4.75 pF and the buffer's 1 um pfets (new), beside the comparator with its diode on the V_C side and C3 at 1.58 pF (old, from the previous version of this guide). Both use the two-phase flip-flop with its state capacitors, reltol = 3e-4 and a 100 ns step limit. The duty cycle is 49.96 to 50.01% at every corner.
+Each figure is given with the comparator whose load diode sits on the V_R side, C3 at 4.75 pF and the buffer's 1 um pfets (new), beside the comparator with its diode on the V_C side and C3 at 1.58 pF (old, from the previous version of this guide). Both use the two-phase flip-flop with its state capacitors. The new column runs at reltol = 1e-4 and a 20 ns step limit, the old one at trtol = 1, reltol = 3e-4 and a 100 ns step limit (design review C6). The duty cycle is 49.96 to 50.01% at every corner.
 
 | Corner | f old (kHz) | f new (kHz) | Period new (us) | t_delay old (ns) | t_delay new (ns) | I_DD old (uA) | I_DD new (uA) | Start-up old (us) | Start-up new (us) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt, 27 C, 1.2 V | 123.98 | 128.14 | 7.8038 | 174.3 | 167.3 | 3.78 | 3.85 | 11.00 | 20.26 |
-| ss_cold, -20 C, 1.1 V | 102.80 | 105.34 | 9.4931 | 213.0 | 228.3 | 2.99 | 3.04 | 4.70 | 12.40 |
-| ff_hot, 100 C, 1.8 V | 151.72 | 158.61 | 6.3047 | 148.6 | 111.5 | 9.51 | 8.87 | 9.64 | 16.10 |
-| sf, 27 C, 1.2 V | 123.89 | 127.17 | 7.8636 | 175.1 | 197.1 | 3.72 | 3.79 | 11.41 | 20.24 |
-| fs, 27 C, 1.2 V | 124.76 | 129.92 | 7.6971 | 189.2 | 116.3 | 4.70 | 4.61 | 10.39 | 19.66 |
+| tt, 27 C, 1.2 V | 123.98 | 128.23 | 7.7983 | 174.3 | 168.3 | 3.78 | 3.85 | 11.00 | 20.24 |
+| ss_cold, -20 C, 1.1 V | 102.80 | 105.41 | 9.4869 | 213.0 | 228.2 | 2.99 | 3.04 | 4.70 | 12.39 |
+| ff_hot, 100 C, 1.8 V | 151.72 | 158.64 | 6.3037 | 148.6 | 111.4 | 9.51 | 8.88 | 9.64 | 16.10 |
+| sf, 27 C, 1.2 V | 123.89 | 127.28 | 7.8570 | 175.1 | 196.7 | 3.72 | 3.79 | 11.41 | 20.22 |
+| fs, 27 C, 1.2 V | 124.76 | 129.94 | 7.6958 | 189.2 | 116.4 | 4.70 | 4.61 | 10.39 | 19.65 |
 | limits of the specification | 117 to 143 at tt | | | | | | at most 5 at tt | | at most 100 |
 
-f rose by 3.4% at tt, since V_R at the comparator's decision no longer sits 3.4% above I1 R (design review K1). 2 t_delay is 4.3% of the period at tt, 4.8% at ss_cold, 3.5% at ff_hot, 5.0% at sf and 3.0% at fs, where the plan allows 4.5%. The slow second stage of the comparator now sits inside t_delay (design review V1). Start-up takes longer, as V_R settles through the larger C3, and stays well inside the row's 100 us. I_DD fell by 0.64 uA at ff_hot with the buffer's longer pfets (design review K5) and rose by 0.07 uA at tt with the comparator's second stage.
+f rose by 3.4% at tt, since V_R at the comparator's decision no longer sits 3.4% above I1 R (design review K1). 2 t_delay is 4.3% of the period at tt, 4.8% at ss_cold, 3.5% at ff_hot, 5.0% at sf and 3.0% at fs, where the plan allows 4.5%. The slow second stage of the comparator now sits inside t_delay (design review V1). Start-up takes longer, as V_R settles through the larger C3, and stays well inside the row's 100 us. I_DD fell by 0.63 uA at ff_hot with the buffer's longer pfets (design review K5) and rose by 0.07 uA at tt with the comparator's second stage.
 
-The new f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the start-up described above and the reset clamp. At ss_cold every period from the first CLK rise on is within 1% of the settled ones, so the start-up time is the first rise itself. At the other corners the first periods after a start from rest are more than 1% off, since the kick overshoots and the mirror set is still settling (design review M3), so the start-up time ends a period or so after the first rise. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 4.20 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -18% and +24% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to about 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up. In the core alone, most of the rest was the off leakage of the 0.35 um lvt pfets of the flip-flop and the output buffer (design review K5), and the rest of the block's 8.87 uA was not traced.
+The new f, the period, duty cycle and t_delay are from `signoff sim signoff/pdro.toml period --schematic --samples 0`, I_DD from `signoff sim signoff/pdro.toml current --schematic --samples 0` at tt and from the current_split bench (`signoff sim signoff/pdro.toml current_split --schematic --samples 0`) at the other corners, and the start-up time from `signoff sim signoff/pdro.toml startup --schematic`, all on the block with the start-up described above and the reset clamp. At ss_cold every period from the first CLK rise on is within 1% of the settled ones, so the start-up time is the first rise itself. At the other corners the first periods after a start from rest are more than 1% off, since the kick overshoots and the mirror set is still settling (design review M3), so the start-up time ends a period or so after the first rise. At sf, -20 C and 1.1 V, where the first latch did not start the bias (design review S1), the start-up bench gives 4.20 us and 127.41 kHz (`signoff sim signoff/pdro.toml startup --schematic --corner sf --at temp=-20 --at vdd=1.1`). The ss_cold and ff_hot corners use the kit's high and low resistor and capacitor sets, so f moves by -18% and +24% there. That spread is for the trim, and f_nominal is stated at tt only. The current row is stated at tt only. At ff_hot the listed branches of the bias cell and the comparator come to about 5.0 uA (the current_split bench), about 33% above tt as the PTAT bias and the 100 C leakage add up. In the core alone, most of the rest was the off leakage of the 0.35 um lvt pfets of the flip-flop and the output buffer (design review K5), and the rest of the block's 8.88 uA was not traced.
 
 With the earlier flip-flop, at two crossings that the corners do not cover, the period bench also gave figures: 162.25 kHz at ff_hot's models, -20 C and 1.8 V (`signoff sim signoff/pdro.toml period --schematic --samples 0 --corner ff_hot --at temp=-20`), and 94.96 kHz with a 10.53 us period at the kit's hh section (tt transistors, high resistors and capacitors), 100 C and 1.1 V, from the same deck run directly in ngspice with the corner's `.lib` line.
 
@@ -119,20 +119,20 @@ Equation (9) takes R_B from the kit's res_high_po equation (256.9 kOhm at 27 C) 
 
 | Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V |
 |---|---|---|
-| one pulse (reference) | pass, 7.8041 us, first rise 0.489 of a period | pass, 6.3045 us, first rise 0.509 of a period |
-| given twice | pass, first rise 0.607 of a period | pass, first rise 0.588 of a period |
-| held high for 10 us | pass, CLK at most 0.1 mV while high, first rise 0.608 of a period | pass, CLK at most 1 mV, first rise 0.588 of a period |
+| one pulse (reference) | pass, 7.7984 us, first rise 0.489 of a period | pass, 6.3037 us, first rise 0.509 of a period |
+| given twice | pass, first rise 0.608 of a period | pass, first rise 0.588 of a period |
+| held high for 10 us | pass, CLK at most 0.1 mV while high, first rise 0.608 of a period | pass, CLK at most 1 mV, first rise 0.589 of a period |
 | given while running | pass, first rise 0.550 of a period after the pulse, PB fell 2.1 mV in it | pass, first rise 0.568 of a period, PB fell 2.7 mV |
 | never given | pass, no CLK rise, the bias at rest | pass, no CLK rise, the bias started from leakage |
 | C1 and C2 precharged to VDD | pass, first rise 0.489 of a period | pass, first rise 0.509 of a period |
 | flip-flop Q high at the start | pass, first rise 0.489 of a period | pass, first rise 0.509 of a period |
 | flip-flop Q low at the start | pass, first rise 0.489 of a period | pass, first rise 0.509 of a period |
 
-These are from `make check-modes` in a `make test` run of the comparator with its diode on the V_R side and C3 at 4.75 pF. The flip-flop cases pull the master latch to the state and the slave to its inverse until just before the pulse. After a start from rest the kick ends once the bias runs and the booster brings the mirror gate near its operating point within the pulse, so the first rise comes 0.49 of a period after the pulse at tt and 0.51 at ff_hot, where the modes table asks about one half (0.40 and 0.48 with C3 at 1.58 pF, whose V_R settled sooner). After a pulse given while the bias runs, or a second pulse, the first rise comes 0.55 to 0.61 of a period later, against 0.50 to 0.53 with C3 at 1.58 pF. No run separated the cause, and every case stays inside the check's 0.3 to 0.7. The modes check runs at tt and ff_hot only; probes of the block add ss_cold and sf, -20 C and 1.1 V with one pulse (see Regulator and start-up). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
+These are from `make check-modes` with the comparator whose diode sits on the V_R side, C3 at 4.75 pF and the benches' setting of design review C6. The flip-flop cases pull the master latch to the state and the slave to its inverse until just before the pulse. After a start from rest the kick ends once the bias runs and the booster brings the mirror gate near its operating point within the pulse, so the first rise comes 0.49 of a period after the pulse at tt and 0.51 at ff_hot, where the modes table asks about one half (0.40 and 0.48 with C3 at 1.58 pF, whose V_R settled sooner). After a pulse given while the bias runs, or a second pulse, the first rise comes 0.55 to 0.61 of a period later, against 0.50 to 0.53 with C3 at 1.58 pF. No run separated the cause, and every case stays inside the check's 0.3 to 0.7. The modes check runs at tt and ff_hot only; probes of the block add ss_cold and sf, -20 C and 1.1 V with one pulse (see Regulator and start-up). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
 
 ## Simulator settings
 
-Every transient bench of the core and the block uses Gear integration, trtol = 1, reltol = 3e-4 and a 100 ns step limit, the cheapest setting tried whose period agrees within 0.02% with a 1 ns, reltol = 1e-5 run at tt, ss_cold and ff_hot: +0.010%, +0.010% and -0.001% (probe decks of the period bench, not kept in the repository; `make solver-sweep` repeats tt and ff_hot). Trtol = 1 or reltol = 1e-4 alone at 100 ns cost about a third less CPU but gave +0.024% and +0.022% at ff_hot, and trtol = 1 with reltol = 1e-4 at 100 ns, the setting before, cost about 7% more. A period run at tt takes 36 s of CPU alone (`signoff sim signoff/pdro.toml period --schematic --samples 0 --corner tt`), against 188 s with the six-NAND flip-flop and a 1 ns step limit. The flip-flop's state nodes carry gate capacitors, so that the simulator sees a latch that flips (design review C4), and the core guide gives the sweep of settings (`make solver-sweep`).
+Every transient bench of the core and the block uses Gear integration, reltol = 1e-4 and a 20 ns step limit, whose period agrees within 0.01% with a 1 ns, reltol = 1e-5 run at tt, ss_cold and ff_hot: -0.002%, +0.002% and -0.001% (`make solver-sweep` for tt and ff_hot, a probe of the period deck for ss_cold). The setting before, trtol = 1, reltol = 3e-4 and a 100 ns step limit, was 0.064 to 0.073% off at tt and ss_cold with the comparator of design review K1, whose first stage slews for about 100 ns after each crossing (design review C6). A period run at tt takes 49 to 55 s of CPU with eight runs at a time (`make solver-sweep`), against 188 s with the six-NAND flip-flop and a 1 ns step limit. The flip-flop's state nodes carry gate capacitors, so that the simulator sees a latch that flips (design review C4), and the core guide gives the sweep of settings.
 
 ## Layout
 
@@ -150,11 +150,11 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 - The comparator's first stage runs at 1.32 uA instead of the plan's 1.6 uA.
 - ST_UP must be high for at least 2 us. At ss_cold the kick and the booster take about 1.7 us, and a 1 us pulse there gave a first rise 0.09 us after the pulse and a first period of 19.6 us before the block ran at its normal period (a probe before the fixes of design review M1 and M2).
 - The first rise after a start from rest was probed at ss_cold and at sf, -20 C and 1.1 V, but the modes check runs only at tt and ff_hot.
-- After a start from rest V_R settles through R C3 of about 2.8 us, so the start-up time is 12.4 to 20.3 us over the corners (design review K1 and M3).
+- After a start from rest V_R settles through R C3 of about 2.8 us, so the start-up time is 12.4 to 20.2 us over the corners (design review K1 and M3).
 - The restart after a pulse while running was probed at ten crossings of corner, temperature and supply (design review B7), but the modes check runs only at tt and ff_hot.
 - The review of the bias cell found the VGA feed too weakly PTAT for the start-size switch array, a 6% sigma of I_B, and the feed's cascode out of saturation at 1.1 V (design review F1 to F3).
 - The reference branch adds 0.25 uA that the plan's budget did not hold.
-- At ff_hot the block draws 8.87 uA, of which about 3.9 uA is outside the listed branches. In the core most of it is the off leakage of the flip-flop's 0.35 um lvt pfets, which longer devices would cut only at a cost in t_delay at ss_cold (design review K5).
+- At ff_hot the block draws 8.88 uA, of which about 3.9 uA is outside the listed branches. In the core most of it is the off leakage of the flip-flop's 0.35 um lvt pfets, which longer devices would cut only at a cost in t_delay at ss_cold (design review K5).
 - 2 t_delay is 4.8% of the period at ss_cold and 5.0% at sf, above the plan's 4.5%, since the comparator's second stage rises on 0.1 uA inside t_delay (design review V1).
 - With ngspice's default reltol and trtol and a 10 ns step limit the block's period at tt is +0.024% from the reference, outside the 0.02% that the benches' setting keeps (`make solver-sweep`).
 - The headroom margins of pdro_bias come from a probe deck of the cell that is not kept as a bench.

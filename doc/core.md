@@ -43,41 +43,41 @@ The weak-inversion load has the input pair's gm/Id, so its threshold mismatch co
 
 ## Core bench
 
-benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.25 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from four whole periods that start after 40 us, ten time constants R C3 at the slowest crossing. The bench prints no figure when an edge or a crossing is missing or the four periods differ by more than 1% in all. It uses Gear integration with trtol = 1, reltol = 3e-4 and a 100 ns step limit, like the block's benches (see Solver settings).
+benches/core_period.sp runs pdro_core with bench current sources of 0.5 uA for I1 and I2, pdro_rcomp at code 128 as R (its gate from a diode-connected 0.42/17 um nfet at a PTAT 0.25 uA), and a 0.1 uA sink on IB. VDD ramps from 0 V in 5 us, RST is high from 6 to 8 us, and the figures come from four whole periods that start after 40 us, ten time constants R C3 at the slowest crossing. The bench prints no figure when an edge or a crossing is missing or the four periods differ by more than 1% in all. It uses Gear integration with reltol = 1e-4 and a 20 ns step limit, like the block's benches (see Solver settings).
 
 Besides f, the duty cycle, t_delay (from VC crossing VR to the next switch gate rising) and the phase gap, the bench prints the kick: V_R at the four decisions against V_R's mean over the four periods, in %. The mean is I1 R, since the average current into C3 is zero. The row core_vr_kick of signoff/pdro.toml holds it within ±0.5% at every corner. For the decomposition check it also prints the steering switch's drop at the decision, the capacitor's voltage where its ramp starts, the mean capacitance that I2 sees over the ramp, and the comparator's share of t_delay.
 
-These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at the five sign-off corners, and with `--corner tt --at vdd=1.1,1.8` for the two other tt rows, on the schematic. The old columns are the comparator with its diode on the VC side, one C3 unit and the bench's earlier window, from the previous version of this guide.
+These figures are from `signoff sim signoff/pdro.toml core_period --schematic` at the five sign-off corners, and with `--corner tt --at vdd=1.1,1.8` for the two other tt rows, on the schematic. The old columns are the comparator with its diode on the VC side, one C3 unit, the bench's earlier window and its earlier solver setting, from the previous version of this guide.
 
 | Corner | VDD (V) | f old (kHz) | f new (kHz) | Period new (us) | Duty cycle new (%) | t_delay old (ns) | t_delay new (ns) | Phase gap new (ns) | Kick new (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt, 27 C | 1.1 | 124.72 | 128.92 | 7.7567 | 50.00 | 157.5 | 151.0 | 3.67 | 0.089 |
-| tt, 27 C | 1.2 | 124.50 | 128.74 | 7.7676 | 50.00 | 156.5 | 149.2 | 3.02 | 0.089 |
-| tt, 27 C | 1.8 | 124.16 | 128.65 | 7.7731 | 50.01 | 158.9 | 144.2 | 1.46 | 0.088 |
-| ss_cold, -20 C | 1.1 | 104.11 | 106.70 | 9.3724 | 49.96 | 164.7 | 181.9 | 5.46 | 0.085 |
-| ff_hot, 100 C | 1.8 | 149.63 | 159.28 | 6.2783 | 50.01 | 222.4 | 101.0 | 1.29 | 0.091 |
-| sf, 27 C | 1.2 | 124.38 | 127.82 | 7.8233 | 50.01 | 159.3 | 176.8 | 4.33 | 0.110 |
-| fs, 27 C | 1.2 | 125.27 | 130.40 | 7.6687 | 50.00 | 172.0 | 102.5 | 2.30 | 0.066 |
+| tt, 27 C | 1.1 | 124.72 | 129.01 | 7.7511 | 50.00 | 157.5 | 151.0 | 3.67 | 0.089 |
+| tt, 27 C | 1.2 | 124.50 | 128.84 | 7.7616 | 50.00 | 156.5 | 149.1 | 3.03 | 0.089 |
+| tt, 27 C | 1.8 | 124.16 | 128.74 | 7.7674 | 50.01 | 158.9 | 144.1 | 1.45 | 0.088 |
+| ss_cold, -20 C | 1.1 | 104.11 | 106.80 | 9.3637 | 49.96 | 164.7 | 181.1 | 5.50 | 0.086 |
+| ff_hot, 100 C | 1.8 | 149.63 | 159.26 | 6.2793 | 50.01 | 222.4 | 100.8 | 1.29 | 0.091 |
+| sf, 27 C | 1.2 | 124.38 | 127.94 | 7.8160 | 50.01 | 159.3 | 176.4 | 4.34 | 0.110 |
+| fs, 27 C | 1.2 | 125.27 | 130.43 | 7.6668 | 50.00 | 172.0 | 102.3 | 2.32 | 0.066 |
 
-f rose by 3.4% at tt, as V_R at the decision lost its 3.4% kick. At tt and 1.2 V, 2 t_delay is 298 ns, 3.8% of the period, inside the plan's 4.5%, and the comparator takes 141 ns of each t_delay from the crossing to its output's fall. From 1.1 to 1.8 V, t_delay moves by 6.8 ns and f by -0.21%, against 1.4 ns and -0.45% with the old comparator, whose kick moved with the supply. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
+f rose by 3.5% at tt, as V_R at the decision lost its 3.4% kick. At tt and 1.2 V, 2 t_delay is 298 ns, 3.8% of the period, inside the plan's 4.5%, and the comparator takes 141 ns of each t_delay from the crossing to its output's fall. From 1.1 to 1.8 V, t_delay moves by 6.9 ns and f by -0.21%, against 1.4 ns and -0.45% with the old comparator, whose kick moved with the supply. The phase gap is the time from the falling phase crossing VDD/2 to the rising one crossing it, so S1 and S2 are never on together.
 
 The ss_cold and ff_hot rows use the kit's high and low resistor and capacitor corners, so f moves by -17% and +24% against tt. That spread is for the trim and the search to handle, and f_nominal is stated at tt only.
 
 ## Period decomposition
 
-`make check-decomposition` runs pdro_rcomp alone at code 128 in a DC run for R, and the core bench at tt with C1 and C2 as drawn and with C1 at +5% and C2 at -5%. It checks that the period is within 5% of (C1 + C2) R + 2 t_delay, that the mismatched capacitors move f by at most 0.2% and the duty cycle to within 1% of C1 / (C1 + C2), and it breaks the period's distance from (C1 + C2) R + 2 t_delay into measured terms. Each term is the change in the period when the ramp's model takes one more of the bench's figures: the mean V_R against I1 R from the DC run, the kick, the switch's drop at the decision, the ramp's start above 0 V, and the capacitance on the ramp with any leakage, from the ramp's mean slope from 5% of the way to the decision. The terms must leave less than 1% of the period unexplained. The comparator's offset sits in t_delay, which runs from VC crossing VR. From `make check-decomposition` on the schematic:
+`make check-decomposition` runs pdro_rcomp alone at code 128 in a DC run for R, and the core bench at tt with C1 and C2 as drawn and with C1 at +5% and C2 at -5%. It checks that the period is within 5% of (C1 + C2) R + 2 t_delay, that the mismatched capacitors move f by at most 0.2% and the duty cycle to within 1% of C1 / (C1 + C2), and it breaks the period's distance from (C1 + C2) R + 2 t_delay into measured terms. Each term is the change in the period when the ramp's model takes one more of the bench's figures: the mean V_R against I1 R from the DC run, the kick, the switch's drop at the decision, the ramp's start above 0 V, and the capacitance on the ramp with any leakage, from the ramp's mean slope from 5% of the way to the decision. The terms must leave less than 1% of the period unexplained. The comparator's offset sits in t_delay, which runs from VC crossing VR. C1 and C2 come from the netlist by the kit's capacitor equation, R between VR and VSS at 0.5 uA from the DC run, and the rest from the core bench. From `make check-decomposition` on the schematic, C1 and C2 are 6.3394 pF each, R at code 128 is 591.68 kOhm, t_delay is 149.1 ns, the period is 7.7616 us against 7.8000 us for (C1 + C2) R + 2 t_delay, and with C1 at +5% and C2 at -5% f is 128.844 kHz against 128.840 kHz and the duty cycle 52.43% against 52.50%. The terms:
 
 | Term | Share of the period (%) |
 |---|---:|
-| period less (C1 + C2) R + 2 t_delay | -0.419 |
+| period less (C1 + C2) R + 2 t_delay | -0.495 |
 | mean V_R against I1 R of the DC run | +0.000 |
 | V_R at the decision against its mean (the kick) | +0.086 |
 | drop across the steering switch at the decision | -0.352 |
-| ramp start above 0 V, the charge VC's node shares at the swap | -9.538 |
-| capacitance on the ramp and leakage, from its slope | +9.387 |
-| left unexplained | -0.002 |
+| ramp start above 0 V, the charge VC's node shares at the swap | -9.540 |
+| capacitance on the ramp and leakage, from its slope | +9.310 |
+| left unexplained | +0.001 |
 
-The two large terms are one effect. The ramp sees 7.03 pF where C1 is 6.34 pF, about 0.69 pF more, mostly the input pair's gate in triode. That node holds about 0.30 V at the swap and shares its charge with the discharged capacitor, which by hand gives 0.69 x 0.30 / 7.03 = 29 mV against the 29.2 mV start that the bench measures. The charge that I2 brings to the node in one ramp comes back at the start of the next, so the two terms nearly cancel. Because the capacitance is taken from the ramp's own slope, the unexplained rest is small by construction, and its worth is the split into named terms. With the old comparator the check left +2.78% that it could not name.
+The two large terms are one effect. The ramp sees 7.02 pF where C1 is 6.34 pF, about 0.68 pF more, mostly the input pair's gate in triode. That node holds about 0.30 V at the swap and shares its charge with the discharged capacitor, which by hand gives 0.68 x 0.30 / 7.02 = 29 mV against the 29.2 mV start that the bench measures. The charge that I2 brings to the node in one ramp comes back at the start of the next, so the two terms nearly cancel. Because the capacitance is taken from the ramp's own slope, the unexplained rest is small by construction, and its worth is the split into named terms. With the old comparator the check left +2.78% that it could not name.
 
 ## Crossings
 
@@ -85,15 +85,15 @@ The two large terms are one effect. The ramp sees 7.03 pF where C1 is 6.34 pF, a
 
 | Case | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | 2 t_delay / period (%) | Phase gap (ns) | Kick (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt, 27 C, 1.2 V | 128.74 | 7.7676 | 50.00 | 149.2 | 3.84 | 3.02 | +0.089 |
-| ss, -20 C, 1.1 V | 135.12 | 7.4008 | 49.95 | 172.5 | 4.66 | 5.46 | +0.102 |
-| ff, 100 C, 1.1 V | 120.68 | 8.2863 | 50.01 | 121.0 | 2.92 | 2.67 | +0.076 |
-| ff, -20 C, 1.8 V | 127.23 | 7.8595 | 50.00 | 135.2 | 3.44 | 1.11 | +0.087 |
-| ss, 100 C, 1.8 V | 127.42 | 7.8483 | 50.01 | 151.7 | 3.87 | 1.90 | +0.089 |
-| hh, 100 C, 1.1 V | 97.73 | 10.2318 | 50.00 | 155.2 | 3.03 | 3.31 | +0.070 |
-| ll, -20 C, 1.1 V | 172.64 | 5.7923 | 49.99 | 144.0 | 4.97 | 3.82 | +0.115 |
+| tt, 27 C, 1.2 V | 128.84 | 7.7616 | 50.00 | 149.1 | 3.84 | 3.03 | +0.089 |
+| ss, -20 C, 1.1 V | 135.25 | 7.3936 | 49.95 | 172.0 | 4.65 | 5.51 | +0.102 |
+| ff, 100 C, 1.1 V | 120.71 | 8.2845 | 50.01 | 120.9 | 2.92 | 2.66 | +0.077 |
+| ff, -20 C, 1.8 V | 127.35 | 7.8526 | 50.00 | 135.0 | 3.44 | 1.12 | +0.087 |
+| ss, 100 C, 1.8 V | 127.49 | 7.8438 | 50.01 | 151.9 | 3.87 | 1.91 | +0.089 |
+| hh, 100 C, 1.1 V | 97.78 | 10.2267 | 50.01 | 155.3 | 3.04 | 3.33 | +0.070 |
+| ll, -20 C, 1.1 V | 172.81 | 5.7866 | 49.99 | 143.6 | 4.96 | 3.83 | +0.115 |
 
-2 t_delay is largest at ll, -20 C and 1.1 V (4.97%), where the low capacitor set shortens the period, and the phase gap is at least 1.11 ns (ff, -20 C, 1.8 V), so S1 and S2 are never on together. The kick stays between 0.070 and 0.115%, where the old comparator gave 2.8 to 3.8% at these cases.
+2 t_delay is largest at ll, -20 C and 1.1 V (4.96%), where the low capacitor set shortens the period, and the phase gap is at least 1.12 ns (ff, -20 C, 1.8 V), so S1 and S2 are never on together. The kick stays between 0.070 and 0.115%, where the old comparator gave 2.8 to 3.8% at these cases.
 
 ## Solver settings
 
@@ -101,65 +101,44 @@ The two large terms are one effect. The ramp sees 7.03 pF where C1 is 6.34 pF, a
 
 | Case | Setting | Step limit (ns) | Options | f (kHz) | From reference | CPU (s) |
 |---|---|---:|---|---:|---:|---:|
-| block tt | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 123.967 | +0.000% | 266 |
-| block tt | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 123.964 | -0.002% | 233 |
-| block tt | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 123.966 | -0.001% | 130 |
-| block tt | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 123.971 | +0.003% | 89 |
-| block tt | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 123.971 | +0.003% | 83 |
-| block tt | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 123.969 | +0.002% | 65 |
-| block tt | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 123.970 | +0.002% | 62 |
-| block tt | reltol only | 20 | method=gear reltol=1e-4 klu | 123.978 | +0.009% | 46 |
-| block tt | reltol only | 10 | method=gear reltol=1e-4 klu | 123.979 | +0.010% | 58 |
-| block tt | trtol only | 10 | method=gear trtol=1 klu | 123.980 | +0.010% | 42 |
-| block tt | defaults | 10 | method=gear klu | 123.997 | +0.024% | 34 |
-| block tt | tight | 100 | method=gear trtol=1 reltol=1e-4 klu | 123.969 | +0.002% | 41 |
-| block tt | benches | 100 | method=gear trtol=1 reltol=3e-4 klu | 123.979 | +0.010% | 34 |
-| block ff_hot | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 151.725 | +0.000% | 207 |
-| block ff_hot | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 151.715 | -0.007% | 158 |
-| block ff_hot | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 151.720 | -0.003% | 103 |
-| block ff_hot | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 151.722 | -0.002% | 62 |
-| block ff_hot | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 151.716 | -0.006% | 52 |
-| block ff_hot | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 151.706 | -0.013% | 49 |
-| block ff_hot | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 151.712 | -0.009% | 46 |
-| block ff_hot | reltol only | 20 | method=gear reltol=1e-4 klu | 151.708 | -0.011% | 33 |
-| block ff_hot | reltol only | 10 | method=gear reltol=1e-4 klu | 151.720 | -0.003% | 44 |
-| block ff_hot | trtol only | 10 | method=gear trtol=1 klu | 151.719 | -0.004% | 29 |
-| block ff_hot | defaults | 10 | method=gear klu | 151.726 | +0.001% | 24 |
-| block ff_hot | tight | 100 | method=gear trtol=1 reltol=1e-4 klu | 151.716 | -0.006% | 38 |
-| block ff_hot | benches | 100 | method=gear trtol=1 reltol=3e-4 klu | 151.724 | -0.001% | 28 |
-| core ff, -20 C, 1.8 V | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 122.986 | +0.000% | 157 |
-| core ff, -20 C, 1.8 V | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 122.984 | -0.002% | 140 |
-| core ff, -20 C, 1.8 V | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 80 |
-| core ff, -20 C, 1.8 V | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 122.988 | +0.002% | 52 |
-| core ff, -20 C, 1.8 V | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 122.987 | +0.001% | 43 |
-| core ff, -20 C, 1.8 V | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 36 |
-| core ff, -20 C, 1.8 V | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 122.985 | -0.001% | 34 |
-| core ff, -20 C, 1.8 V | reltol only | 20 | method=gear reltol=1e-4 klu | 122.990 | +0.003% | 27 |
-| core ff, -20 C, 1.8 V | reltol only | 10 | method=gear reltol=1e-4 klu | 122.992 | +0.005% | 29 |
-| core ff, -20 C, 1.8 V | trtol only | 10 | method=gear trtol=1 klu | 122.992 | +0.005% | 28 |
-| core ff, -20 C, 1.8 V | defaults | 10 | method=gear klu | 123.005 | +0.015% | 21 |
-| core ff, -20 C, 1.8 V | tight | 100 | method=gear trtol=1 reltol=1e-4 klu | 122.982 | -0.003% | 30 |
-| core ff, -20 C, 1.8 V | benches | 100 | method=gear trtol=1 reltol=3e-4 klu | 122.985 | -0.001% | 23 |
+| block tt | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 128.236 | +0.000% | 294 |
+| block tt | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 128.228 | -0.006% | 266 |
+| block tt | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 128.233 | -0.002% | 137 |
+| block tt | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 128.228 | -0.006% | 98 |
+| block tt | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 128.223 | -0.010% | 70 |
+| block tt | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 128.209 | -0.021% | 59 |
+| block tt | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 128.183 | -0.041% | 51 |
+| block tt | reltol only | 20 | method=gear reltol=1e-4 klu | 128.233 | -0.002% | 49 |
+| block tt | reltol only | 10 | method=gear reltol=1e-4 klu | 128.226 | -0.008% | 60 |
+| block tt | trtol only | 10 | method=gear trtol=1 klu | 128.222 | -0.011% | 47 |
+| block tt | defaults | 10 | method=gear klu | 128.255 | +0.015% | 47 |
+| block tt | before | 100 | method=gear trtol=1 reltol=3e-4 klu | 128.142 | -0.073% | 49 |
+| block tt | benches | 20 | method=gear reltol=1e-4 klu | 128.233 | -0.002% | 55 |
+| block ff_hot | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 158.639 | +0.000% | 232 |
+| block ff_hot | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 158.630 | -0.006% | 201 |
+| block ff_hot | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 158.635 | -0.003% | 147 |
+| block ff_hot | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 158.626 | -0.008% | 110 |
+| block ff_hot | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 158.621 | -0.011% | 70 |
+| block ff_hot | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 158.604 | -0.022% | 61 |
+| block ff_hot | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 158.596 | -0.027% | 59 |
+| block ff_hot | reltol only | 20 | method=gear reltol=1e-4 klu | 158.638 | -0.001% | 46 |
+| block ff_hot | reltol only | 10 | method=gear reltol=1e-4 klu | 158.625 | -0.009% | 46 |
+| block ff_hot | trtol only | 10 | method=gear trtol=1 klu | 158.619 | -0.013% | 33 |
+| block ff_hot | defaults | 10 | method=gear klu | 158.652 | +0.008% | 28 |
+| block ff_hot | before | 100 | method=gear trtol=1 reltol=3e-4 klu | 158.613 | -0.016% | 29 |
+| block ff_hot | benches | 20 | method=gear reltol=1e-4 klu | 158.638 | -0.001% | 29 |
+| core ff, -20 C, 1.8 V | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 127.357 | +0.000% | 199 |
+| core ff, -20 C, 1.8 V | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 127.356 | -0.001% | 178 |
+| core ff, -20 C, 1.8 V | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 127.355 | -0.002% | 105 |
+| core ff, -20 C, 1.8 V | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 127.348 | -0.007% | 66 |
+| core ff, -20 C, 1.8 V | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 127.342 | -0.012% | 53 |
+| core ff, -20 C, 1.8 V | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 127.323 | -0.027% | 45 |
+| core ff, -20 C, 1.8 V | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 127.290 | -0.053% | 44 |
+| core ff, -20 C, 1.8 V | reltol only | 20 | method=gear reltol=1e-4 klu | 127.346 | -0.009% | 36 |
+| core ff, -20 C, 1.8 V | reltol only | 10 | method=gear reltol=1e-4 klu | 127.343 | -0.011% | 36 |
+| core ff, -20 C, 1.8 V | trtol only | 10 | method=gear trtol=1 klu | 127.341 | -0.013% | 33 |
+| core ff, -20 C, 1.8 V | defaults | 10 | method=gear klu | 127.362 | +0.004% | 30 |
+| core ff, -20 C, 1.8 V | before | 100 | method=gear trtol=1 reltol=3e-4 klu | 127.234 | -0.097% | 34 |
+| core ff, -20 C, 1.8 V | benches | 20 | method=gear reltol=1e-4 klu | 127.346 | -0.009% | 32 |
 
-Every setting gives the period within 0.024% of the reference, and every setting with trtol = 1 or reltol = 1e-4 within 0.013%. The benches use trtol = 1, reltol = 3e-4 and a 100 ns step limit (the last row of each case). It is the cheapest setting tried that keeps the period within 0.02% of the reference at tt, ss_cold and ff_hot: +0.010% at tt and -0.001% at ff_hot here, and +0.010% at ss_cold in a probe of the same deck against its own 1 ns, reltol = 1e-5 run (not kept in the repository). In the same probes trtol = 1 alone and reltol = 1e-4 alone, each at 100 ns, were about a third cheaper but gave +0.024% and +0.022% at ff_hot, and trtol = 1 alone at 10 ns gave +0.021% at ss_cold. The tight setting at 100 ns was the benches' before. Most of a run's time steps fall within a few hundred nanoseconds of each crossing, where the logic switches, and on the ramps the step limit sets the step, so a longer step limit saves little.
-
-## Decomposition check
-
-`make check-decomposition` measures each term of the period on the schematic at tt, 27 C and 1.2 V: C1 and C2 from the netlist by the kit's capacitor equation, R between VR and VSS at 0.5 uA by a DC run, t_delay and the period from the core bench. It passes when the simulated period is within 5% of (C1 + C2) R + 2 t_delay. The same command runs the core again with C1 at +5% and C2 at -5%, and passes when f stays within 0.2% and the duty cycle within 1% of C1 / (C1 + C2).
-
-From `make check-decomposition` on the start sizes, with the regulator at 0.25 uA, the two-phase flip-flop with its state capacitors and the benches' setting:
-
-| Term | Value |
-|---|---:|
-| C1 | 6.3394 pF |
-| C2 | 6.3394 pF |
-| R at code 128 | 591.68 kOhm |
-| t_delay | 156.5 ns |
-| (C1 + C2) R + 2 t_delay | 7.8149 us |
-| simulated period | 8.0322 us (+2.78%) |
-| 2 t_delay as a share of the period | 3.90% |
-| f with C1 at +5% and C2 at -5% | 124.506 kHz against 124.498 kHz (+0.006%) |
-| duty cycle with C1 at +5% and C2 at -5% | 52.37% against 52.50% from C1 / (C1 + C2) |
-
-The 2.78% left over (2.80% with the six-NAND flip-flop) was not broken down further. The capacitance of VC itself, the switches and the comparator offset at the ramp are the terms left out of the sum.
-
+Every setting gives a frequency. The benches use Gear with reltol = 1e-4 and a 20 ns step limit, trtol at its default (the last row of each case): -0.002% at tt, -0.001% at ff_hot and -0.009% at the core case here, and +0.002% at ss_cold in a probe of the same deck against its own 1 ns, reltol = 1e-5 run (not kept in the repository). The setting before (trtol = 1, reltol = 3e-4, 100 ns) was chosen with the comparator whose diode sat on the VC side. With the comparator of design review K1 it is -0.073% off at tt, -0.097% at the core case and -0.064% at ss_cold, since the first stage now slews N2 for about 100 ns after each crossing and steps above 20 ns lose that edge (design review C6). The new setting costs about what the old one did, and trtol = 1 with reltol = 1e-4 at 20 ns is both slower and further off (-0.021 to -0.027%).
