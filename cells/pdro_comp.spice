@@ -20,7 +20,8 @@ XB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comparator.bias_unit_w_um} l={co
 {repeat comparator.load_units} XLD N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={comparator.load_unit_w_um} l={comparator.load_l_um}
 {repeat comparator.load_units} XLM N2 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={comparator.load_unit_w_um} l={comparator.load_l_um}
 
-* second stage, one load unit on a 0.1 uA load, so that it trips where N2 meets N1
+* second stage, one load unit on 0.1 uA against the 0.08 uA of each diode unit, so that it
+* trips with N2 a few millivolts above N1
 XS2 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={comparator.load_unit_w_um} l={comparator.load_l_um}
 {repeat comparator.second_load_units} XS2L N3 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={comparator.bias_unit_w_um} l={comparator.bias_unit_l_um}
 

@@ -104,17 +104,25 @@ NEEDED = ("c1", "c2", "r", "t_delay", "period", "f", "mismatch_f", "mismatch_dut
           "i")
 
 
-def judge(terms):
-    """Return a message for each invariant the terms break, or that a missing term leaves open."""
+def unusable(terms):
+    """Return why the terms cannot be judged at all, or an empty string."""
     missing = [name for name in NEEDED if not isinstance(terms.get(name), (int, float))
                or not math.isfinite(terms[name])]
     if missing:
-        return [f"no value for {', '.join(missing)}"]
+        return f"no value for {', '.join(missing)}"
     positive = [name for name in ("c1", "c2", "r", "period", "f", "vr_mean", "dec", "c1_eff",
                                   "c2_eff", "i", "c1_mismatch", "c2_mismatch")
                 if not terms[name] > 0]
     if positive:
-        return [f"{', '.join(positive)} must be above zero"]
+        return f"{', '.join(positive)} must be above zero"
+    return ""
+
+
+def judge(terms):
+    """Return a message for each invariant the terms break, or that a missing term leaves open."""
+    reason = unusable(terms)
+    if reason:
+        return [reason]
     failures = []
     predicted = predicted_period_s(terms["c1"], terms["c2"], terms["r"], terms["t_delay"])
     error = terms["period"] / predicted - 1
@@ -240,9 +248,10 @@ def main(netlist_dir=NETLIST_DIR, run_root=RUN_ROOT):
              "switch": nominal["switch_mv"] * 1e-3, "start": nominal["start_mv"] * 1e-3,
              "c1_eff": nominal["c1_eff_pf"] * 1e-12, "c2_eff": nominal["c2_eff_pf"] * 1e-12,
              "i": nominal["i_ua"] * 1e-6}
+    reason = unusable(terms)
+    if reason:
+        raise DecompositionError(reason)
     failures = judge(terms)
-    if failures and failures[0].startswith(("no value", "must be above")):
-        raise DecompositionError(failures[0])
     predicted = predicted_period_s(c1, c2, terms["r"], terms["t_delay"])
     print(f"check-decomposition: C1 {c1 * 1e12:.4f} pF, C2 {c2 * 1e12:.4f} pF, "
           f"R {terms['r'] / 1e3:.2f} kOhm, t_delay {terms['t_delay'] * 1e9:.1f} ns")

@@ -44,8 +44,8 @@ class Case:
 BLOCK_CELLS = modes.CELLS
 CORE_CELLS = ("pdro_rcomp", "pdro_comp", "pdro_ff", "pdro_core")
 
-# The reference, then the ten settings of the simulation cost review's table, then the setting
-# that the benches used before and the benches' own
+# The reference, then the ten settings of the simulation cost review's table, of which reltol=1e-4
+# alone at 20 ns is the benches' own, then the setting that the benches used before
 REFERENCE = Setting("reference", 1, "method=gear trtol=1 reltol=1e-5 klu")
 SETTINGS = (
     REFERENCE,
@@ -55,12 +55,11 @@ SETTINGS = (
     Setting("tight", 10, "method=gear trtol=1 reltol=1e-4 klu"),
     Setting("tight", 20, "method=gear trtol=1 reltol=1e-4 klu"),
     Setting("tight", 50, "method=gear trtol=1 reltol=1e-4 klu"),
-    Setting("reltol only", 20, "method=gear reltol=1e-4 klu"),
+    Setting("benches", 20, "method=gear reltol=1e-4 klu"),
     Setting("reltol only", 10, "method=gear reltol=1e-4 klu"),
     Setting("trtol only", 10, "method=gear trtol=1 klu"),
     Setting("defaults", 10, "method=gear klu"),
     Setting("before", 100, "method=gear trtol=1 reltol=3e-4 klu"),
-    Setting("benches", 20, "method=gear reltol=1e-4 klu"),
 )
 
 # Runs that print no frequency for a known reason, kept until they do

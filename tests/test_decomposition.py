@@ -173,3 +173,10 @@ def test_table_sums_to_the_period():
     shares = [float(line.rstrip("%").split()[-1]) for line in lines]
     # seven figures rounded to 0.001% each
     assert shares[0] == pytest.approx(sum(shares[1:]), abs=4e-3)
+
+
+def test_unusable_terms_name_their_reason():
+    print("check-decomposition: a zero period or current is named before anything divides by it")
+    assert decomposition.unusable(measured(period=0.0)) == "period must be above zero"
+    assert decomposition.unusable(measured(i=-1e-6)) == "i must be above zero"
+    assert decomposition.unusable(measured()) == ""

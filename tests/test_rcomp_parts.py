@@ -41,23 +41,17 @@ def test_code_129_lists_its_switches():
     assert rcomp_parts.code_switches(129) == ["g0", "bit0", "bit7"]
 
 
-@pytest.mark.parametrize("code", [-1, 256])
-def test_code_just_outside_the_range_stops(code):
-    print(f"rcomp parts: code {code} must stop")
-    for helper in (rcomp_parts.code_switches, rcomp_parts.code_pins):
-        with pytest.raises(rcomp_parts.CodeError, match="outside 0 to 255"):
-            helper(code)
-    with pytest.raises(rcomp_parts.CodeError, match="outside 0 to 255"):
-        rcomp_parts.code_units(PSA, code)
-
-
-@pytest.mark.parametrize("code", ["12", 12.0, None, True])
-def test_garbled_code_stops(code):
+@pytest.mark.parametrize("code, message", [(-1, "outside 0 to 255"), (256, "outside 0 to 255"),
+                                           ("12", "not a whole number"),
+                                           (12.0, "not a whole number"),
+                                           (None, "not a whole number"),
+                                           (True, "not a whole number")])
+def test_code_outside_the_range_or_garbled_stops(code, message):
     print(f"rcomp parts: code {code!r} must stop")
     for helper in (rcomp_parts.code_switches, rcomp_parts.code_pins):
-        with pytest.raises(rcomp_parts.CodeError, match="not a whole number"):
+        with pytest.raises(rcomp_parts.CodeError, match=message):
             helper(code)
-    with pytest.raises(rcomp_parts.CodeError, match="not a whole number"):
+    with pytest.raises(rcomp_parts.CodeError, match=message):
         rcomp_parts.code_units(PSA, code)
 
 

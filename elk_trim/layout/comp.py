@@ -8,6 +8,7 @@ from elk_trim.layout.channel import (
 from elk_trim.layout.common import (
     BUILD_DIR, Drawing, LayoutError, count, entry, make_cell, nanometres, rendered, section,
     write_script)
+from elk_trim.layout.ff import Device
 
 CELL = "pdro_comp"
 TEMPLATE = netlist.TEMPLATE_DIR / f"{CELL}.spice"
@@ -72,28 +73,13 @@ class Plan:
                                   f"each row, not {table[key]}")
 
 
-class Transistor:
-    """One transistor of the rendered netlist: drain, gate, source and body nets, model and size."""
-
-    def __init__(self, line):
-        fields = line.split()
-        self.name = fields[0]
-        self.drain, self.gate, self.source, self.body = fields[1:5]
-        self.model = fields[5]
-        if self.model not in (NFET, PFET):
-            raise LayoutError(f"{self.name} is a {self.model}, which this layout does not "
-                              "draw")
-        sizes = dict(field.split("=", 1) for field in fields[6:])
-        try:
-            self.w = nanometres(sizes["w"], f"{self.name} w")
-            self.l = nanometres(sizes["l"], f"{self.name} l")
-        except KeyError:
-            raise LayoutError(f"{self.name} has no w or l in the netlist") from None
-
-
 def read_devices(sizing):
     text = rendered(TEMPLATE, sizing)
-    devices = [Transistor(line) for line in text.splitlines() if line.startswith("X")]
+    devices = [Device(line, tied=False) for line in text.splitlines() if line.startswith("X")]
+    for device in devices:
+        if device.model not in (NFET, PFET):
+            raise LayoutError(f"{device.name} is a {device.model}, which this layout does not "
+                              "draw")
     return {device.name: device for device in devices}
 
 

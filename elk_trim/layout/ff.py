@@ -24,7 +24,7 @@ WELL_MARGIN = 700
 class Device:
     """One transistor of the netlist: drain, gate, source and body nets, model and size."""
 
-    def __init__(self, line):
+    def __init__(self, line, tied=True):
         fields = line.split()
         self.name = fields[0]
         self.drain, self.gate, self.source, self.body = fields[1:5]
@@ -39,7 +39,8 @@ class Device:
         except KeyError:
             raise LayoutError(f"{self.name} has no w or l in the netlist") from None
         self.rail = "VDD" if self.model in PFETS else "VSS"
-        if self.body != self.rail:
+        # A cell whose wells sit on other nets checks its bodies itself
+        if tied and self.body != self.rail:
             raise LayoutError(f"{self.name} has its body on {self.body}; this layout ties "
                               f"{'pfet' if self.model in PFETS else 'nfet'} bodies to {self.rail}")
 

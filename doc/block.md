@@ -132,7 +132,7 @@ These are from `make check-modes` with the comparator whose diode sits on the V_
 
 ## Simulator settings
 
-Every transient bench of the core and the block uses Gear integration, reltol = 1e-4 and a 20 ns step limit, whose period agrees within 0.01% with a 1 ns, reltol = 1e-5 run at tt, ss_cold and ff_hot: -0.002%, +0.002% and -0.001% (`make solver-sweep` for tt and ff_hot, a probe of the period deck for ss_cold). The setting before, trtol = 1, reltol = 3e-4 and a 100 ns step limit, was 0.064 to 0.073% off at tt and ss_cold with the comparator of design review K1, whose first stage slews for about 100 ns after each crossing (design review C6). A period run at tt takes 49 to 55 s of CPU with eight runs at a time (`make solver-sweep`), against 188 s with the six-NAND flip-flop and a 1 ns step limit. The flip-flop's state nodes carry gate capacitors, so that the simulator sees a latch that flips (design review C4), and the core guide gives the sweep of settings.
+Every transient bench of the core and the block uses Gear integration, reltol = 1e-4 and a 20 ns step limit, whose period agrees within 0.01% with a 1 ns, reltol = 1e-5 run at tt, ss_cold and ff_hot: -0.002%, +0.002% and -0.001% (`make solver-sweep` for tt and ff_hot, a probe of the period deck for ss_cold). The setting before, trtol = 1, reltol = 3e-4 and a 100 ns step limit, was 0.064 to 0.073% off at tt and ss_cold with the comparator of design review K1, whose first stage slews for about 100 ns after each crossing (design review C6). A period run at tt took 42 s of CPU with eight runs at a time (`make solver-sweep`), against 188 s with the six-NAND flip-flop and a 1 ns step limit. The flip-flop's state nodes carry gate capacitors, so that the simulator sees a latch that flips (design review C4), and the core guide gives the sweep of settings.
 
 ## Layout
 

@@ -31,7 +31,7 @@ Before, on a clean clone of ca68f46, the same steps took 980 s and 75 CPU-minute
 
 ## Cost of each bench
 
-CPU seconds for one run on the schematic with Gear, trtol = 1, reltol = 3e-4 and a 100 ns step limit, the benches' setting before design review C6, with the number of runs in one CI run. The benches' present setting (reltol = 1e-4, 20 ns) cost about the same in `make solver-sweep` (49 to 55 s against 49 s for the period bench at tt, 29 s against 29 s at ff_hot, and 32 s against 34 s for the core bench, eight runs at a time). The CI run below was timed with the setting before. The CPU time of a run grows with the number of runs beside it: the period bench at tt took 36 s alone, 34 s with 8 runs at a time (`make solver-sweep`), and 55 s on average over the five corners with 21 runs at once on 8 cores.
+CPU seconds for one run on the schematic with Gear, trtol = 1, reltol = 3e-4 and a 100 ns step limit, the benches' setting before design review C6, with the number of runs in one CI run. The benches' present setting (reltol = 1e-4, 20 ns) cost about the same in `make solver-sweep` (42 s against 41 s for the period bench at tt, 27 s against 27 s at ff_hot, and 33 s against 39 s for the core bench, eight runs at a time). The CI run below was timed with the setting before. The CPU time of a run grows with the number of runs beside it: the period bench at tt took 36 s alone, 34 s with 8 runs at a time (`make solver-sweep`), and 55 s on average over the five corners with 21 runs at once on 8 cores.
 
 | Bench | CPU per run (s) | How measured | Runs in CI | Where |
 |---|---:|---|---:|---|

@@ -23,7 +23,7 @@ pdro_core holds two laid-out cells, pdro_comp and pdro_ff, with the switches S1 
 | pdro_comp | PMOS input pair (pfet_01v8_lvt, 10 units of 5.67/3 um each, 170 um2) in its own n-well at the tail, NMOS mirror load with its diode on the V_R side (10 units of 2/2 um each, 40 um2), a 1.6 uA tail, a second stage of one load unit against a 0.1 uA pfet, an output stage of an nfet (0.84/0.5 um) against a 0.1 uA pfet, and a dummy at each end of every matched row | 77.97 x 41.33 um, DRC and LVS clean |
 | pdro_ff | two-phase toggle flip-flop, a master and a slave latch that two thresholds on the comparator output open in turn, with reset, a 2/2 um gate capacitor on each latch's state node, and three-input NORs for the switch phases | 62.04 x 16.31 um, DRC and LVS clean |
 
-The comparator's load mirror has its diode on the V_R side. While VC is below VR, the VC device of the pair can carry only what the mirror sinks, so the first stage's output N2 rises to the tail and that device runs in triode at half the tail current. The tail then stays at V_R plus one source-gate voltage and does not follow VC, so the pair's well and gates no longer kick VR at each swap (design review K1). At the crossing N2 falls through the level of the diode node N1, where the second stage, one load unit against 0.1 uA, lets its output N3 rise, and the output stage's nfet pulls the output down hard. After the swap N2 rises again, N3 falls and the output rises slowly on its 0.1 uA load, which is after the capacitors have swapped and so does not set the period.
+The comparator's load mirror has its diode on the V_R side. While VC is below VR, the VC device of the pair can carry only what the mirror sinks, so the first stage's output N2 rises to the tail and that device runs in triode at half the tail current. The tail then stays at V_R plus one source-gate voltage and does not follow VC, so the pair's well and gates no longer kick VR at each swap (design review K1). At the crossing N2 falls to the level of the diode node N1. The second stage, one load unit against 0.1 uA where each diode unit carries 0.08 uA, lets its output N3 rise with N2 about 9 mV above N1, and the output stage's nfet pulls the output down hard. After the swap N2 rises again, N3 falls and the output rises slowly on its 0.1 uA load, which is after the capacitors have swapped and so does not set the period.
 
 The comparator's input row holds ten drain-sharing pairs between two dummies in the order P N N P P N N P P N, so that one end of the row is INP and the other INN. The load rows and the bias rows also have a dummy at each end (design review K4).
 
@@ -101,44 +101,41 @@ The two large terms are one effect. The ramp sees 7.02 pF where C1 is 6.34 pF, a
 
 | Case | Setting | Step limit (ns) | Options | f (kHz) | From reference | CPU (s) |
 |---|---|---:|---|---:|---:|---:|
-| block tt | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 128.236 | +0.000% | 294 |
-| block tt | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 128.228 | -0.006% | 266 |
-| block tt | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 128.233 | -0.002% | 137 |
-| block tt | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 128.228 | -0.006% | 98 |
-| block tt | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 128.223 | -0.010% | 70 |
-| block tt | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 128.209 | -0.021% | 59 |
+| block tt | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 128.236 | +0.000% | 234 |
+| block tt | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 128.228 | -0.006% | 197 |
+| block tt | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 128.233 | -0.002% | 120 |
+| block tt | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 128.228 | -0.006% | 73 |
+| block tt | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 128.223 | -0.010% | 51 |
+| block tt | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 128.209 | -0.021% | 55 |
 | block tt | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 128.183 | -0.041% | 51 |
-| block tt | reltol only | 20 | method=gear reltol=1e-4 klu | 128.233 | -0.002% | 49 |
-| block tt | reltol only | 10 | method=gear reltol=1e-4 klu | 128.226 | -0.008% | 60 |
-| block tt | trtol only | 10 | method=gear trtol=1 klu | 128.222 | -0.011% | 47 |
-| block tt | defaults | 10 | method=gear klu | 128.255 | +0.015% | 47 |
-| block tt | before | 100 | method=gear trtol=1 reltol=3e-4 klu | 128.142 | -0.073% | 49 |
-| block tt | benches | 20 | method=gear reltol=1e-4 klu | 128.233 | -0.002% | 55 |
-| block ff_hot | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 158.639 | +0.000% | 232 |
-| block ff_hot | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 158.630 | -0.006% | 201 |
-| block ff_hot | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 158.635 | -0.003% | 147 |
-| block ff_hot | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 158.626 | -0.008% | 110 |
-| block ff_hot | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 158.621 | -0.011% | 70 |
-| block ff_hot | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 158.604 | -0.022% | 61 |
-| block ff_hot | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 158.596 | -0.027% | 59 |
-| block ff_hot | reltol only | 20 | method=gear reltol=1e-4 klu | 158.638 | -0.001% | 46 |
-| block ff_hot | reltol only | 10 | method=gear reltol=1e-4 klu | 158.625 | -0.009% | 46 |
-| block ff_hot | trtol only | 10 | method=gear trtol=1 klu | 158.619 | -0.013% | 33 |
-| block ff_hot | defaults | 10 | method=gear klu | 158.652 | +0.008% | 28 |
-| block ff_hot | before | 100 | method=gear trtol=1 reltol=3e-4 klu | 158.613 | -0.016% | 29 |
-| block ff_hot | benches | 20 | method=gear reltol=1e-4 klu | 158.638 | -0.001% | 29 |
-| core ff, -20 C, 1.8 V | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 127.357 | +0.000% | 199 |
-| core ff, -20 C, 1.8 V | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 127.356 | -0.001% | 178 |
-| core ff, -20 C, 1.8 V | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 127.355 | -0.002% | 105 |
-| core ff, -20 C, 1.8 V | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 127.348 | -0.007% | 66 |
-| core ff, -20 C, 1.8 V | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 127.342 | -0.012% | 53 |
-| core ff, -20 C, 1.8 V | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 127.323 | -0.027% | 45 |
-| core ff, -20 C, 1.8 V | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 127.290 | -0.053% | 44 |
-| core ff, -20 C, 1.8 V | reltol only | 20 | method=gear reltol=1e-4 klu | 127.346 | -0.009% | 36 |
-| core ff, -20 C, 1.8 V | reltol only | 10 | method=gear reltol=1e-4 klu | 127.343 | -0.011% | 36 |
-| core ff, -20 C, 1.8 V | trtol only | 10 | method=gear trtol=1 klu | 127.341 | -0.013% | 33 |
-| core ff, -20 C, 1.8 V | defaults | 10 | method=gear klu | 127.362 | +0.004% | 30 |
-| core ff, -20 C, 1.8 V | before | 100 | method=gear trtol=1 reltol=3e-4 klu | 127.234 | -0.097% | 34 |
-| core ff, -20 C, 1.8 V | benches | 20 | method=gear reltol=1e-4 klu | 127.346 | -0.009% | 32 |
+| block tt | benches | 20 | method=gear reltol=1e-4 klu | 128.233 | -0.002% | 42 |
+| block tt | reltol only | 10 | method=gear reltol=1e-4 klu | 128.226 | -0.008% | 48 |
+| block tt | trtol only | 10 | method=gear trtol=1 klu | 128.222 | -0.011% | 41 |
+| block tt | defaults | 10 | method=gear klu | 128.255 | +0.015% | 39 |
+| block tt | before | 100 | method=gear trtol=1 reltol=3e-4 klu | 128.142 | -0.073% | 41 |
+| block ff_hot | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 158.639 | +0.000% | 174 |
+| block ff_hot | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 158.630 | -0.006% | 159 |
+| block ff_hot | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 158.635 | -0.003% | 85 |
+| block ff_hot | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 158.626 | -0.008% | 52 |
+| block ff_hot | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 158.621 | -0.011% | 43 |
+| block ff_hot | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 158.604 | -0.022% | 37 |
+| block ff_hot | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 158.596 | -0.027% | 38 |
+| block ff_hot | benches | 20 | method=gear reltol=1e-4 klu | 158.638 | -0.001% | 27 |
+| block ff_hot | reltol only | 10 | method=gear reltol=1e-4 klu | 158.625 | -0.009% | 32 |
+| block ff_hot | trtol only | 10 | method=gear trtol=1 klu | 158.619 | -0.013% | 30 |
+| block ff_hot | defaults | 10 | method=gear klu | 158.652 | +0.008% | 24 |
+| block ff_hot | before | 100 | method=gear trtol=1 reltol=3e-4 klu | 158.613 | -0.016% | 27 |
+| core ff, -20 C, 1.8 V | reference | 1 | method=gear trtol=1 reltol=1e-5 klu | 127.357 | +0.000% | 209 |
+| core ff, -20 C, 1.8 V | tight | 1 | method=gear trtol=1 reltol=1e-4 klu | 127.356 | -0.001% | 186 |
+| core ff, -20 C, 1.8 V | tight | 2 | method=gear trtol=1 reltol=1e-4 klu | 127.355 | -0.002% | 114 |
+| core ff, -20 C, 1.8 V | tight | 5 | method=gear trtol=1 reltol=1e-4 klu | 127.348 | -0.007% | 61 |
+| core ff, -20 C, 1.8 V | tight | 10 | method=gear trtol=1 reltol=1e-4 klu | 127.342 | -0.012% | 50 |
+| core ff, -20 C, 1.8 V | tight | 20 | method=gear trtol=1 reltol=1e-4 klu | 127.323 | -0.027% | 44 |
+| core ff, -20 C, 1.8 V | tight | 50 | method=gear trtol=1 reltol=1e-4 klu | 127.290 | -0.053% | 46 |
+| core ff, -20 C, 1.8 V | benches | 20 | method=gear reltol=1e-4 klu | 127.346 | -0.009% | 33 |
+| core ff, -20 C, 1.8 V | reltol only | 10 | method=gear reltol=1e-4 klu | 127.343 | -0.011% | 48 |
+| core ff, -20 C, 1.8 V | trtol only | 10 | method=gear trtol=1 klu | 127.341 | -0.013% | 40 |
+| core ff, -20 C, 1.8 V | defaults | 10 | method=gear klu | 127.362 | +0.004% | 36 |
+| core ff, -20 C, 1.8 V | before | 100 | method=gear trtol=1 reltol=3e-4 klu | 127.234 | -0.097% | 39 |
 
-Every setting gives a frequency. The benches use Gear with reltol = 1e-4 and a 20 ns step limit, trtol at its default (the last row of each case): -0.002% at tt, -0.001% at ff_hot and -0.009% at the core case here, and +0.002% at ss_cold in a probe of the same deck against its own 1 ns, reltol = 1e-5 run (not kept in the repository). The setting before (trtol = 1, reltol = 3e-4, 100 ns) was chosen with the comparator whose diode sat on the VC side. With the comparator of design review K1 it is -0.073% off at tt, -0.097% at the core case and -0.064% at ss_cold, since the first stage now slews N2 for about 100 ns after each crossing and steps above 20 ns lose that edge (design review C6). The new setting costs about what the old one did, and trtol = 1 with reltol = 1e-4 at 20 ns is both slower and further off (-0.021 to -0.027%).
+Every setting gives a frequency. The benches use Gear with reltol = 1e-4 and a 20 ns step limit, trtol at its default (the rows named benches, one of the review's ten settings): -0.002% at tt, -0.001% at ff_hot and -0.009% at the core case here, and +0.002% at ss_cold in a probe of the same deck against its own 1 ns, reltol = 1e-5 run (not kept in the repository). The setting before (trtol = 1, reltol = 3e-4, 100 ns) was chosen with the comparator whose diode sat on the VC side. With the comparator of design review K1 it is -0.073% off at tt, -0.097% at the core case and -0.064% at ss_cold, since the first stage now slews N2 for about 100 ns after each crossing and steps above 20 ns lose that edge (design review C6). The new setting costs about what the old one did, and trtol = 1 with reltol = 1e-4 at 20 ns is both slower and further off (-0.021 to -0.027%).
