@@ -8,7 +8,7 @@ CONFIG := signoff/pdro.toml
 # Jobs that make test runs side by side, and pytest's workers. Every ngspice run has one thread
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes solver-sweep crossings unit test clean
+.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes solver-sweep crossings startup-grid sigma-trace unit test clean
 
 all: netlist layout signoff
 
@@ -67,6 +67,14 @@ solver-sweep: netlist
 # Outside CI: the core bench at corners, temperatures and supplies outside the sign-off corners
 crossings: netlist
 	$(ELK) crossings
+
+# Outside CI: the block's period bench at every section of the kit at -20 and 100 C and 1.1 V
+startup-grid: netlist
+	$(ELK) startup-grid
+
+# Outside CI: the mismatch sigma of f traced to the thresholds of its devices
+sigma-trace: netlist
+	$(ELK) sigma-trace
 
 # Tests
 unit: setup

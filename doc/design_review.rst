@@ -425,3 +425,28 @@ One fresh reviewer had only the requirements of pdro_startup, the plan's modes t
      - low
      - None needed on these figures. A Monte Carlo of the block is still to come.
      - elk:bench:mismatch_mc in signoff/pending.
+
+Liveness after the reset
+------------------------
+
+Found by running the block's period bench, unchanged but for the kit's fs section, 100 C and 1.1 V, at code 128 on the netlists of 7372d38, and by the f_sigma row of a clean-clone CI run of the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At fs, 100 C and 1.1 V the block stops after its first CLK rise: the period bench prints no figure. The comparator's first stage has no headroom until V_R reaches about 0.17 V, so its output sits low through the reset. When RST falls at 8.01 us the master takes that as a crossing and Q toggles, the output then rises only to 0.92 V, below the slave's threshold of 1.03 V there, before the first ramp crosses V_R near 11 us, and the core stops with VC at the rail. A second pulse or a 100 us supply ramp starts it. The reset of R1 clears the dead state but did not keep the first ramp out of it.
+     - high
+     - A ready latch in pdro_core holds the core's reset, with VC clamped, after RST falls until the comparator's output has risen above a threshold that lies above the master's, so the reset ends with T equal to Q and the master closed. The VC clamp is 1/1 um instead of 0.42/4 um, so that its drop no longer steps VC at the release and flips the comparator while V_R is low. The reset then ends 1.49 us after RST at that corner and the first rise comes 0.65 of a period after the pulse. The dead state itself, forced, has no way out but a pulse: the core guide shows that it cannot be reached, with a least margin of 2.63 us from a slave opening to the next master opening (ff_hot) after a start from rest.
+     - `make check-modes` at tt, ff_hot and fs, 100 C, 1.1 V (every case, the core's reset and the slave's margin in case 1, and the dead state forced with each Q as listed misses). Run once on the netlists of 7372d38 (RST named RSTC in a probe copy), 7 of the 10 cases at fs, 100 C, 1.1 V failed. `make startup-grid` (outside CI) starts all nine kit sections at -20 and 100 C and 1.1 V.
+   * - L2
+     - f_sigma rose from 0.71% (40 samples, bb76248) to 0.92% (7372d38) of the stretch row's 1% when the comparator gained its second stage.
+     - medium
+     - None in this change. `make sigma-trace` traces the 0.918% to threshold mismatch, 0.879% in all: the comparator's load pair 0.40% each (its weak-inversion devices count 1.4 times the input pair per mV), the input pair 0.27% each, the I1 and I2 mirrors 0.36% each, the comparator's bias diode 0.17%, and the second stage's trip point only 0.094%. The fix of L1 puts no device in the path of the period. A larger load pair and bias diode would bring it to about 0.71%, for the search.
+     - The f_sigma row (40 samples in CI): 0.9179% after the fix against 0.9184% before (`signoff sim signoff/pdro.toml period --schematic --samples 40 --corner tt`). `make sigma-trace` (outside CI), whose input-pair slope agrees with 1/V_R within 4%.

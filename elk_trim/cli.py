@@ -4,7 +4,8 @@ import argparse
 import sys
 
 from elk_trim import (characterise, composite, crossings, decomposition, device_checks, modes,
-                      netlist, ngspice, rcomp_parts, rcomp_table, sizing, solver_sweep, spec)
+                      netlist, ngspice, rcomp_parts, rcomp_table, sigma_trace, sizing, solver_sweep,
+                      spec, startup_grid)
 from elk_trim.layout import LayoutError
 
 
@@ -29,11 +30,16 @@ COMMANDS = {
                         composite.main),
     "check-decomposition": ("check the period of pdro_core against (C1 + C2) R + 2 t_delay",
                             decomposition.main),
-    "check-modes": ("run the block through every ST_UP mode at tt and ff_hot", modes.main),
+    "check-modes": ("run the block through every ST_UP mode and the forced dead state at tt, "
+                    "ff_hot and fs, 100 C, 1.1 V", modes.main),
     "solver-sweep": ("run the period benches at the solver settings of the simulation cost review",
                      solver_sweep.main),
     "crossings": ("run the core bench at corners, temperatures and supplies outside sign-off's",
                   crossings.main),
+    "startup-grid": ("start the block at every kit section at -20 and 100 C and 1.1 V",
+                     startup_grid.main),
+    "sigma-trace": ("trace the mismatch sigma of f to the thresholds of its devices at tt",
+                    sigma_trace.main),
     "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
                     rcomp_table.main),
 }
@@ -52,7 +58,8 @@ def main(argv=None):
             rcomp_table.TableError, rcomp_parts.CodeError, device_checks.CheckError,
             characterise.CharacteriseError, ngspice.SimulationError,
             composite.CompositeError, decomposition.DecompositionError, modes.ModesError,
-            solver_sweep.SweepError, crossings.CrossingsError, LayoutError) as error:
+            solver_sweep.SweepError, crossings.CrossingsError, sigma_trace.TraceError,
+            LayoutError) as error:
         print(f"elk-trim {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

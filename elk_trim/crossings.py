@@ -41,10 +41,10 @@ CASES = (
 LISTED_MISSES = {}
 
 
-def read_figures(text, where):
-    """Return the bench's figures, or None with its reason when it printed none."""
+def read_figures(text, where, names=FIGURES, refusal=REFUSAL):
+    """Return a bench's figures, or None with its reason when it printed none."""
     values = {}
-    for name in FIGURES:
+    for name in names:
         found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
         if len(found) > 1:
             raise CrossingsError(f"{where}: {name} is printed {len(found)} times")
@@ -53,18 +53,18 @@ def read_figures(text, where):
                 values[name] = float(found[0])
             except ValueError:
                 raise CrossingsError(f"{where}: cannot read {name} = {found[0]}") from None
-    if values and len(values) < len(FIGURES):
-        missing = [name for name in FIGURES if name not in values]
+    if values and len(values) < len(names):
+        missing = [name for name in names if name not in values]
         raise CrossingsError(f"{where}: {', '.join(missing)} missing beside the other figures")
     if values:
         if not values["period_us"] > 0 or not values["f_khz"] > 0:
             raise CrossingsError(f"{where}: the period or frequency is not positive")
         return values, ""
-    refusal = REFUSAL.findall(text)
-    if not refusal:
+    reasons = refusal.findall(text)
+    if not reasons:
         raise CrossingsError(f"{where}: neither the figures nor the bench's reason for none "
                              "was printed")
-    return None, refusal[0].strip()
+    return None, reasons[0].strip()
 
 
 def delay_share_pct(values):
@@ -88,7 +88,7 @@ def table(results):
     return "\n".join(lines)
 
 
-def verdict(results, listed_misses=None):
+def verdict(results, listed_misses=None, tool="crossings"):
     """Return the last line, or fail on an unlisted case without figures, or a listed one that
     now gives them."""
     listed_misses = LISTED_MISSES if listed_misses is None else listed_misses
@@ -103,31 +103,41 @@ def verdict(results, listed_misses=None):
         raise CrossingsError(f"listed misses that now give figures must leave the list: "
                              f"{'; '.join(passing)}")
     if listed_misses:
-        return (f"crossings: {len(results) - len(listed_misses)} of {len(results)} cases give "
+        return (f"{tool}: {len(results) - len(listed_misses)} of {len(results)} cases give "
                 f"figures, listed misses: {'; '.join(sorted(listed_misses))}")
-    return f"crossings: all {len(results)} cases give figures"
+    return f"{tool}: all {len(results)} cases give figures"
 
 
-def run_case(case, library, netlist_dir, run_root):
+def run_case(case, library, netlist_dir, run_root, names=FIGURES, refusal=REFUSAL,
+             tool="crossings"):
     # The bench's own setting, so that the run is the bench as it stands
     setting = next(item for item in solver_sweep.SETTINGS if item.name == "benches")
     text, _, folder = solver_sweep.simulate(case, setting, library, netlist_dir, run_root,
-                                            tool="crossings")
-    return read_figures(text, folder)
+                                            tool=tool)
+    return read_figures(text, folder, names, refusal)
 
 
-def main(netlist_dir=modes.NETLIST_DIR, run_root=RUN_ROOT):
+def run_all(cases, cells, netlist_dir, run_root, names=FIGURES, refusal=REFUSAL,
+            tool="crossings"):
+    """Run every case, WORKERS at a time, and return the figures or reason of each by name."""
     library = ngspice.library()
-    for cell in solver_sweep.CORE_CELLS:
+    for cell in cells:
         if not (Path(netlist_dir) / f"{cell}.spice").is_file():
             raise CrossingsError(f"{netlist_dir}/{cell}.spice does not exist, so run "
                                  "'make netlist' first")
-    print(f"crossings: {len(CASES)} runs of {BENCH}, {WORKERS} at a time", flush=True)
+    bench = cases[0].bench
+    print(f"{tool}: {len(cases)} runs of {bench}, {WORKERS} at a time", flush=True)
     began = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {case.name: pool.submit(run_case, case, library, netlist_dir, run_root)
-                   for case in CASES}
+        futures = {case.name: pool.submit(run_case, case, library, netlist_dir, run_root, names,
+                                          refusal, tool)
+                   for case in cases}
         results = {name: future.result() for name, future in futures.items()}
-    print(f"crossings: every run ended after {time.monotonic() - began:.0f} s")
+    print(f"{tool}: every run ended after {time.monotonic() - began:.0f} s")
+    return results
+
+
+def main(netlist_dir=modes.NETLIST_DIR, run_root=RUN_ROOT):
+    results = run_all(CASES, solver_sweep.CORE_CELLS, netlist_dir, run_root)
     print(table(results))
     print(verdict(results))

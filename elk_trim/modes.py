@@ -26,6 +26,9 @@ NEVER_STOP_US = 80.0
 FIRST_CHECK_US = 50.0
 CHECK_STEP_US = 2.0
 LONGEST_US = 150.0
+# The forced dead state: bench switches closed while the block runs, then opened
+DEAD_FROM_US = 40.0
+DEAD_TO_US = 42.0
 
 # Pass rules
 SETTLING_RISES = 3
@@ -37,12 +40,20 @@ PULLED_FRACTION = 0.9
 # How far the mirror gate PB may fall in a pulse given while the bias runs, in mV
 PB_DIP_LIMIT_MV = 10.0
 
+# Master openings after the pulse over which the slave's margin is taken, the early periods
+# where V_R is still settling and the ramps are shortest
+MARGIN_OPENINGS = 8
+
 # Runs that fail for a known reason, printed on every run and kept until they pass
-LISTED_MISSES = {}
+DEAD_REASON = ("the dead state has no way out but a pulse on ST_UP, and the core guide shows "
+               "that it cannot be reached (Start-up and the dead state)")
+LISTED_MISSES = {(corner, key): DEAD_REASON for corner in ("tt", "ff_hot", "fs_hot_1v1")
+                 for key in ("dead_q_high", "dead_q_low")}
 
 PERIOD_NAMES = [f"period{k}_us" for k in range(1, PERIODS + 1)]
 SAVED = ("v(VDD) v(ST_UP) v(CLK) v(xdut.vr) v(xdut.vc) v(xdut.xcore.q) v(xdut.xcore.v1) "
-         "v(xdut.xcore.v2) v(xdut.nb) v(xdut.pb)")
+         "v(xdut.xcore.v2) v(xdut.nb) v(xdut.pb) v(xdut.xcore.cmpo) v(xdut.xcore.rstc) "
+         "v(xdut.xcore.xff.lo) v(xdut.xcore.xff.hi) v(xdut.xcore.xff.t) v(xdut.rst)")
 WAVES = f"write waves.raw {SAVED}"
 BIAS_NAMES = ["nb_v", "vr_v"]
 QUOTES = "\"'"
@@ -63,7 +74,10 @@ class Corner:
     temp: float
 
 
-CORNERS = (Corner("tt", "tt", "typical", 1.2, 27), Corner("ff_hot", "ff", "low", 1.8, 100))
+# fs at 100 C and 1.1 V, where the comparator's first stage has no headroom until V_R reaches
+# about 0.17 V after a reset (design review L1)
+CORNERS = (Corner("tt", "tt", "typical", 1.2, 27), Corner("ff_hot", "ff", "low", 1.8, 100),
+           Corner("fs_hot_1v1", "fs", "typical", 1.1, 100))
 
 
 @dataclass(frozen=True)
@@ -75,6 +89,8 @@ class Case:
     restarts: bool = False
     pulls: dict = field(default_factory=dict)
     forced_q: str = ""
+    pull_window: tuple = (0.0, RELEASE_US)
+    dead_q: str = ""
 
 
 # The flip-flop cases pull the master to the state and the slave to its inverse, which both
@@ -92,14 +108,35 @@ CASES = (
          pulls={"xdut.xcore.xff.m": "VDD", "xdut.xcore.xff.t": "0"}),
     Case("q_low", "7 flip-flop Q low", ((6.0, 8.01),), forced_q="low",
          pulls={"xdut.xcore.xff.m": "0", "xdut.xcore.xff.t": "VDD"}),
+    Case("dead_q_high", "8 dead state, Q high", ((6.0, 8.01),), dead_q="high",
+         pull_window=(DEAD_FROM_US, DEAD_TO_US),
+         pulls={"xdut.vc": "VDD", "xdut.xcore.xff.m": "VDD", "xdut.xcore.xff.t": "0"}),
+    Case("dead_q_low", "8 dead state, Q low", ((6.0, 8.01),), dead_q="low",
+         pull_window=(DEAD_FROM_US, DEAD_TO_US),
+         pulls={"xdut.vc": "VDD", "xdut.xcore.xff.m": "0", "xdut.xcore.xff.t": "VDD"}),
 )
+
+DEAD_NAMES = ["q_dead_v", "t_dead_v", "vc_dead_v", "vr_dead_v", "cmp_dead_v"]
+MARGIN_NAMES = ["ready_us", "master_openings", "slave_openings", "slave_margin_us"]
+
+
+def last_event(case):
+    """Return the end of the last pulse, or the release of a dead state forced after it."""
+    end = case.pulses[-1][1]
+    if case.dead_q:
+        end = max(end, case.pull_window[1])
+    return end
 
 
 def figure_names(case):
     """Return the figures that the deck of a case always prints."""
     if not case.pulses:
         return ["rises", *BIAS_NAMES, "nb_max_v"]
+    if case.dead_q:
+        return ["rises", *PERIOD_NAMES, *BIAS_NAMES, *DEAD_NAMES]
     names = ["rises", "first_rise_us", *PERIOD_NAMES, *BIAS_NAMES, "v1_reset_v", "v2_reset_v"]
+    if case.key == "normal":
+        names += MARGIN_NAMES
     if case.low_settling_us:
         names += ["low_rise_us", "low_max_v"]
     if case.restarts:
@@ -179,14 +216,14 @@ def start_points(pulses, vdd):
     return " ".join(points)
 
 
-def count_lines(name, half, after_us, before_us=None):
-    """Count CLK rises in a window from the samples, since a measure that finds no edge prints an
-    error line that fails the run."""
+def count_lines(name, half, after_us, before_us=None, node="v(CLK)"):
+    """Count a node's rises in a window from the samples, since a measure that finds no edge
+    prints an error line that fails the run."""
     window = f"(later gt {after_us:g}u)"
     if before_us is not None:
         window += f" * (later lt {before_us:g}u)"
     return ["let points = length(time)",
-            f"let high = v(CLK) gt {half:g}",
+            f"let high = {node} gt {half:g}",
             "let later = time[1,points - 1]",
             f"let rising = high[1,points - 1] * (1 - high[0,points - 2]) * {window}",
             f"let {name} = floor(mean(rising) * (points - 1) + 0.5)"]
@@ -207,11 +244,17 @@ def echo(name):
 
 
 def bench_switch_lines(case):
-    """Return the ideal switches that pull nodes to a rail until just before the pulse."""
+    """Return the ideal switches that pull nodes to a rail in the case's window."""
     if not case.pulls:
         return []
-    lines = ["", f"* bench switches, open from {RELEASE_US:g} us",
-             f"VPULL PULL 0 PWL(0 1 {RELEASE_US - EDGE_US:g}u 1 {RELEASE_US:g}u 0)",
+    closed, opened = case.pull_window
+    if closed > 0:
+        control = (f"PWL(0 0 {closed:g}u 0 {closed + EDGE_US:g}u 1 {opened - EDGE_US:g}u 1 "
+                   f"{opened:g}u 0)")
+    else:
+        control = f"PWL(0 1 {opened - EDGE_US:g}u 1 {opened:g}u 0)"
+    lines = ["", f"* bench switches, closed from {closed:g} us and open from {opened:g} us",
+             f"VPULL PULL 0 {control}",
              ".model bench_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
     for k, (node, rail) in enumerate(case.pulls.items(), 1):
         lines.append(f"SPULL{k} {node} {rail} PULL 0 bench_switch")
@@ -244,6 +287,63 @@ def stop_lines(last_end_us, half):
             "end"]
 
 
+def dead_lines(case):
+    """Read the forced state just before the bench switches open."""
+    at = case.pull_window[1] - 2 * EDGE_US
+    nodes = (("q_dead", "xdut.xcore.q"), ("t_dead", "xdut.xcore.xff.t"), ("vc_dead", "xdut.vc"),
+             ("vr_dead", "xdut.vr"), ("cmp_dead", "xdut.xcore.cmpo"))
+    lines = ["", f"* the forced state at {at:g} us, just before the switches open"]
+    for name, node in nodes:
+        lines += [f"meas tran {name} find v({node}) at={at:g}u", f"let {name}_v = {name}"]
+    return lines
+
+
+def margin_lines(last_end, half):
+    """Measure when the core's reset ends, and how long before each of the first master
+    openings after it the slave opened, which is the flip-flop's margin against the dead state."""
+    lo, hi = "v(xdut.xcore.xff.lo)", "v(xdut.xcore.xff.hi)"
+    release = last_end - 2 * EDGE_US
+    return ["", "* end of the core's reset after the fall of RST",
+            f"meas tran rst_fall when v(xdut.rst)={half:g} fall=1 td={release:g}u",
+            *count_lines("ready_falls", -half, release, node="-v(xdut.xcore.rstc)"),
+            "let ready_us = -1", "if ready_falls >= 1",
+            f"  meas tran ready_fall when v(xdut.xcore.rstc)={half:g} fall=1 td={release:g}u",
+            "  let ready_us = (ready_fall - rst_fall) * 1e6", "end",
+            "", f"* slave openings between the first {MARGIN_OPENINGS} master openings, and the "
+            "least time from a slave opening to the next master opening",
+            "let points = length(time)",
+            "let later = time[1,points - 1]",
+            f"let lo_high = {lo} gt {half:g}",
+            f"let lo_rising = lo_high[1,points - 1] * (1 - lo_high[0,points - 2]) * "
+            f"(later gt {last_end:g}u)",
+            f"let hi_high = {hi} gt {half:g}",
+            f"let hi_rising = hi_high[1,points - 1] * (1 - hi_high[0,points - 2]) * "
+            f"(later gt {last_end:g}u)",
+            "let master_openings = floor(mean(lo_rising) * (points - 1) + 0.5)",
+            f"if master_openings > {MARGIN_OPENINGS}",
+            f"  let master_openings = {MARGIN_OPENINGS}",
+            "end",
+            "let slave_openings = 0",
+            "let slave_margin_us = -1",
+            "let k = 1",
+            "while k < master_openings",
+            "  let next = k + 1",
+            f"  meas tran open_a when {lo}={half:g} rise=$&k td={last_end:g}u",
+            f"  meas tran open_b when {lo}={half:g} rise=$&next td={last_end:g}u",
+            "  let between = floor(mean(hi_rising * (later gt open_a) * (later lt open_b)) * "
+            "(points - 1) + 0.5)",
+            "  if between >= 1",
+            f"    meas tran slave_open when {hi}={half:g} rise=1 td=$&open_a",
+            "    let gap = (open_b - slave_open) * 1e6",
+            "    if slave_margin_us < 0 | gap < slave_margin_us",
+            "      let slave_margin_us = gap",
+            "    end",
+            "    let slave_openings = slave_openings + 1",
+            "  end",
+            "  let k = k + 1",
+            "end"]
+
+
 def control_lines(case, vdd):
     half = vdd / 2
     lines = [".control"]
@@ -269,27 +369,34 @@ def control_lines(case, vdd):
                   WAVES, ngspice.finish_line(), ".endc"]
         return lines
 
-    # Pulsed cases: rises after the last pulse
-    last_end = case.pulses[-1][1]
+    # Pulsed cases: rises after the last pulse, or after the release of a forced dead state
+    last_end = last_event(case)
     needed = SETTLING_RISES + PERIODS + 1
     lines += stop_lines(last_end, half)
-    lines += ["", "* CLK rises after the last pulse", *count_lines("rises", half, last_end),
-              *rise_lines("r", "rises", half, last_end, needed),
-              "let first_rise_us = -1", "if rises >= 1",
-              f"  let first_rise_us = (r1 - {last_end:g}u) * 1e6", "end"]
+    lines += ["", "* CLK rises after the last pulse or release",
+              *count_lines("rises", half, last_end),
+              *rise_lines("r", "rises", half, last_end, needed)]
+    if not case.dead_q:
+        lines += ["let first_rise_us = -1", "if rises >= 1",
+                  f"  let first_rise_us = (r1 - {last_end:g}u) * 1e6", "end"]
     lines += [f"let {name} = -1" for name in PERIOD_NAMES]
     lines.append(f"if rises >= {needed}")
     for k, name in enumerate(PERIOD_NAMES, SETTLING_RISES + 1):
         lines.append(f"  let {name} = (r{k + 1} - r{k}) * 1e6")
     lines.append("end")
 
-    # Reset state and bias
-    lines += ["", "* C1 and C2 at the end of the last pulse, and the bias at the end",
-              f"meas tran v1_reset find v(xdut.xcore.v1) at={last_end - EDGE_US:g}u",
-              f"meas tran v2_reset find v(xdut.xcore.v2) at={last_end - EDGE_US:g}u",
-              "let v1_reset_v = v1_reset", "let v2_reset_v = v2_reset",
-              f"let nb_v = v(xdut.nb)[{last_index}]",
+    # Reset state or forced state, and bias
+    if case.dead_q:
+        lines += dead_lines(case)
+    else:
+        lines += ["", "* C1 and C2 at the end of the last pulse",
+                  f"meas tran v1_reset find v(xdut.xcore.v1) at={last_end - EDGE_US:g}u",
+                  f"meas tran v2_reset find v(xdut.xcore.v2) at={last_end - EDGE_US:g}u",
+                  "let v1_reset_v = v1_reset", "let v2_reset_v = v2_reset"]
+    lines += ["", "* bias at the end", f"let nb_v = v(xdut.nb)[{last_index}]",
               f"let vr_v = v(xdut.vr)[{last_index}]"]
+    if case.key == "normal":
+        lines += margin_lines(last_end, half)
 
     # CLK low during the last pulse
     if case.low_settling_us:
@@ -317,8 +424,8 @@ def control_lines(case, vdd):
                   f"to={second_end + 1:g}u",
                   "let pb_dip_mv = (pb_before - pb_low) * 1000"]
 
-    # Bench switches held and released
-    if case.pulls:
+    # Bench switches held and released before the pulse
+    if case.pulls and not case.dead_q:
         probes = (("q", "xdut.xcore.q"),) if case.forced_q else \
             (("v1", "xdut.xcore.v1"), ("v2", "xdut.xcore.v2"))
         lines += ["", "* pulled nodes while the switches are closed and just before the pulse"]
@@ -464,6 +571,43 @@ def forced_failures(figures, forced_q, vdd):
     return []
 
 
+def dead_failures(figures, dead_q, vdd):
+    """Fail unless the forced state was dead: Q on its side, the slave on the other, VC above
+    V_R and the comparator's output low."""
+    q_high = figures["q_dead_v"] > vdd / 2
+    t_high = figures["t_dead_v"] > vdd / 2
+    failures = []
+    if q_high != (dead_q == "high"):
+        failures.append(f"Q was {figures['q_dead_v']:.3f} V at the release, not {dead_q}")
+    if t_high == q_high:
+        failures.append(f"the slave was {figures['t_dead_v']:.3f} V, on Q's side, so the state "
+                        "was not dead")
+    if not figures["vc_dead_v"] > figures["vr_dead_v"]:
+        failures.append(f"VC was {figures['vc_dead_v']:.3f} V, not above V_R "
+                        f"({figures['vr_dead_v']:.3f} V)")
+    if not figures["cmp_dead_v"] < vdd / 2:
+        failures.append(f"the comparator's output was {figures['cmp_dead_v']:.3f} V, not low")
+    return failures
+
+
+def margin_failures(figures):
+    """Fail unless the core's reset ended and the slave opened between every two of the first
+    master openings after it."""
+    failures = []
+    if not figures["ready_us"] >= 0:
+        failures.append("the core's reset did not end after the pulse")
+    openings = figures["master_openings"]
+    if not openings >= MARGIN_OPENINGS:
+        failures.append(f"only {openings:g} master openings after the pulse, not "
+                        f"{MARGIN_OPENINGS}")
+    elif not figures["slave_openings"] == openings - 1:
+        failures.append(f"the slave opened between only {figures['slave_openings']:g} of "
+                        f"{openings - 1:g} pairs of master openings")
+    elif not figures["slave_margin_us"] > 0:
+        failures.append("no time between a slave opening and the next master opening")
+    return failures
+
+
 def never_failures(figures, printed_periods):
     if not present(figures, "rises"):
         return ["no value for rises"]
@@ -487,6 +631,10 @@ def judge(case, vdd, figures, reference_us=None, printed_periods=(), error=None)
     failures = period_failures(figures)
     if case.key != "normal" and not failures:
         failures += reference_failures(figures, reference_us)
+    if case.dead_q:
+        return failures + dead_failures(figures, case.dead_q, vdd)
+    if case.key == "normal":
+        failures += margin_failures(figures)
     if case.low_settling_us:
         failures += low_failures(figures, low_window(case), vdd)
     # The first rise after the last pulse, against case 1's period or, in case 1, its own
@@ -565,6 +713,16 @@ def summary(case, figures, reference_us):
     if case.low_settling_us and not absent(figures, ["low_rise_us", "low_max_v"]):
         parts.append(f"CLK at most {figures['low_max_v']:.3f} V in the pulse, next rise at "
                      f"{figures['low_rise_us']:.3f} us")
+    if case.key == "normal" and not absent(figures, MARGIN_NAMES):
+        text = (f"core reset ended {figures['ready_us']:.3f} us after RST, slave open "
+                f"{figures['slave_margin_us']:.3f} us before the next master opening")
+        if reference_us:
+            text += f" ({figures['slave_margin_us'] / reference_us:.3f} T)"
+        parts.append(text)
+    if case.dead_q and not absent(figures, DEAD_NAMES):
+        parts.append(f"forced Q {figures['q_dead_v']:.3f} V, slave {figures['t_dead_v']:.3f} V, "
+                     f"VC {figures['vc_dead_v']:.3f} V, V_R {figures['vr_dead_v']:.3f} V, "
+                     f"comparator {figures['cmp_dead_v']:.3f} V at the release")
     if case.restarts and present(figures, "before_rises"):
         parts.append(f"{figures['before_rises']:g} rises before the second pulse")
     if case.restarts and present(figures, "pb_dip_mv"):
@@ -596,9 +754,9 @@ def main(netlist_dir=NETLIST_DIR, run_root=RUN_ROOT):
     for corner in CORNERS:
         model_lines(corner, library)
 
-    # Every case at both corners, the longest runs first
+    # Every case at every corner, the longest runs first
     runs = [(case, corner) for case in CASES for corner in CORNERS]
-    order = sorted(runs, key=lambda run: -(run[0].pulses[-1][1] if run[0].pulses else 0))
+    order = sorted(runs, key=lambda run: -(last_event(run[0]) if run[0].pulses else 0))
     print(f"check-modes: {len(runs)} runs at {', '.join(c.name for c in CORNERS)}, "
           f"default code {code}, {WORKERS} at a time", flush=True)
     began = time.monotonic()
@@ -626,7 +784,7 @@ def main(netlist_dir=NETLIST_DIR, run_root=RUN_ROOT):
             outcomes[(corner.name, case.key)] = failures
             listed = (corner.name, case.key) in LISTED_MISSES
             verdict = ("listed miss" if listed else "FAIL") if failures else "pass"
-            line = f"check-modes: {corner.name:6} {case.title:24} {verdict}"
+            line = f"check-modes: {corner.name:10} {case.title:24} {verdict}"
             about = summary(case, figures, reference)
             if about:
                 line += f", {about}"
@@ -652,4 +810,4 @@ def verdict_line(outcomes, count, listed_misses=None):
     if misses:
         return (f"check-modes: {count - len(misses)} of {count} runs pass, listed misses: "
                 f"{'; '.join(misses)}")
-    return f"check-modes: all {count} runs pass at both corners"
+    return f"check-modes: all {count} runs pass at every corner"

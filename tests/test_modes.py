@@ -11,7 +11,7 @@ from elk_trim import modes, ngspice
 
 ROOT = Path(__file__).parent.parent
 CASES = {case.key: case for case in modes.CASES}
-TT, FF_HOT = modes.CORNERS
+TT, FF_HOT, FS_HOT = modes.CORNERS
 REFERENCE_US = 8.0
 VDD = TT.vdd
 
@@ -65,10 +65,14 @@ def figures(case, period_us=REFERENCE_US, vdd=VDD, **changes):
                   "v1_reset_v": 0.0, "v2_reset_v": 0.0, "low_rise_us": case.pulses[-1][1] + 4,
                   "low_max_v": 0.01, "before_rises": 5, "v1_pulled_v": vdd, "v2_pulled_v": vdd,
                   "v1_start_v": vdd, "v2_start_v": 0.0, "q_pulled_v": 0.0, "q_start_v": 0.0,
-                  "pb_dip_mv": 1.0}
+                  "pb_dip_mv": 1.0, "ready_us": 0.001, "master_openings": 8,
+                  "slave_openings": 7, "slave_margin_us": 3.0}
         values.update({name: period_us for name in modes.PERIOD_NAMES})
         if case.forced_q == "high":
             values.update(q_pulled_v=vdd, q_start_v=vdd)
+        dead_high = case.dead_q == "high"
+        values.update(q_dead_v=vdd if dead_high else 0.0, t_dead_v=0.0 if dead_high else vdd,
+                      vc_dead_v=vdd, vr_dead_v=0.3, cmp_dead_v=0.0)
     values.update(changes)
     return {name: values[name] for name in modes.figure_names(case)}
 
@@ -107,11 +111,13 @@ def test_period_spread_edges(key, spread, passes, reverse):
 
 @pytest.mark.parametrize("scale, passes", [(1.0099, True), (1.0101, False),
                                            (0.9901, True), (0.9899, False)])
-@pytest.mark.parametrize("key", ["twice", "held", "running", "precharged", "q_high", "q_low"])
+@pytest.mark.parametrize("key", ["twice", "held", "running", "precharged", "q_high", "q_low",
+                                 "dead_q_high", "dead_q_low"])
 def test_mean_period_against_case_one(key, scale, passes):
     print(f"check-modes: {key} at {scale} of case 1's period passes: {passes}")
     changes = {name: REFERENCE_US * scale for name in modes.PERIOD_NAMES}
-    changes["first_rise_us"] = 0.5 * REFERENCE_US
+    if not CASES[key].dead_q:
+        changes["first_rise_us"] = 0.5 * REFERENCE_US
     assert (failures(key, **changes) == []) == passes
 
 
@@ -121,7 +127,8 @@ def test_case_one_needs_no_reference():
     assert modes.reference_period(CASES["normal"], figures(CASES["normal"])) == REFERENCE_US
 
 
-@pytest.mark.parametrize("key", ["twice", "held", "running", "precharged", "q_high", "q_low"])
+@pytest.mark.parametrize("key", ["twice", "held", "running", "precharged", "q_high", "q_low",
+                                 "dead_q_high", "dead_q_low"])
 def test_no_reference_fails(key):
     print(f"check-modes: {key} fails when case 1 gave no period")
     assert "no reference period from case 1 at this corner" in failures(key, reference_us=None)
@@ -170,7 +177,8 @@ def test_no_rise_after_the_window_start_keeps_the_window():
 
 @pytest.mark.parametrize("share, offset_ns, passes", [(0.3, -1, False), (0.3, 1, True),
                                                       (0.7, -1, True), (0.7, 1, False)])
-@pytest.mark.parametrize("key", [case.key for case in modes.CASES if case.pulses])
+@pytest.mark.parametrize("key", [case.key for case in modes.CASES
+                                 if case.pulses and not case.dead_q])
 def test_restart_window_edges(key, share, offset_ns, passes):
     rise = share * REFERENCE_US + offset_ns * 1e-3
     print(f"check-modes: {key}, a first rise {rise:.3f} us after the last pulse, {share} T "
@@ -261,6 +269,118 @@ def test_never_given(rises, periods, passes):
     assert (failures("never", rises=rises, printed_periods=periods) == []) == passes
 
 
+# Core reset and the slave's margin
+
+@pytest.mark.parametrize("ready_us, passes", [(-0.001, False), (0.0, True), (0.001, True)])
+def test_core_reset_must_end(ready_us, passes):
+    print(f"check-modes: the core's reset ending {ready_us} us after RST passes: {passes}, "
+          "and -1 means it never ended")
+    assert (failures("normal", ready_us=ready_us) == []) == passes
+    assert failures("normal", ready_us=-1) == ["the core's reset did not end after the pulse"]
+
+
+@pytest.mark.parametrize("openings, passes", [(modes.MARGIN_OPENINGS - 1, False),
+                                              (modes.MARGIN_OPENINGS, True)])
+def test_master_openings_after_the_pulse(openings, passes):
+    print(f"check-modes: {openings} master openings after the pulse passes: {passes}")
+    result = failures("normal", master_openings=openings, slave_openings=openings - 1)
+    assert (result == []) == passes
+
+
+@pytest.mark.parametrize("slave, passes", [(modes.MARGIN_OPENINGS - 2, False),
+                                           (modes.MARGIN_OPENINGS - 1, True)])
+def test_slave_opens_between_every_two_master_openings(slave, passes):
+    print(f"check-modes: the slave opening between {slave} of "
+          f"{modes.MARGIN_OPENINGS - 1} pairs of master openings passes: {passes}")
+    assert (failures("normal", slave_openings=slave) == []) == passes
+
+
+@pytest.mark.parametrize("margin_us, passes", [(0.0, False), (0.001, True), (-1, False)])
+def test_slave_margin_must_be_positive(margin_us, passes):
+    print(f"check-modes: a slave margin of {margin_us} us passes: {passes}")
+    assert (failures("normal", slave_margin_us=margin_us) == []) == passes
+
+
+def test_margin_lines_measure_after_the_pulse():
+    print("check-modes: case 1 measures the core's reset from RST's fall and the slave's margin "
+          "from LO and HI after the pulse, and no other case does")
+    deck = modes.deck(CASES["normal"], TT, "/kit/lib", [], 128)
+    assert "meas tran rst_fall when v(xdut.rst)=0.6 fall=1 td=7.99u" in deck
+    assert "let lo_high = v(xdut.xcore.xff.lo) gt 0.6" in deck
+    assert "(later gt 8.01u)" in deck
+    assert f"let master_openings = {modes.MARGIN_OPENINGS}" in deck
+    for key in ("twice", "dead_q_high"):
+        assert "slave_margin_us" not in modes.deck(CASES[key], TT, "/kit/lib", [], 128)
+
+
+# The forced dead state
+
+@pytest.mark.parametrize("key", ["dead_q_high", "dead_q_low"])
+def test_dead_state_pass_needs_periods(key):
+    print(f"check-modes: {key} passes only with four whole periods after the release")
+    assert failures(key) == []
+    assert failures(key, period1_us=-1) == ["no value for period1_us"]
+
+
+@pytest.mark.parametrize("key, q, passes", [("dead_q_high", 0.61, True),
+                                            ("dead_q_high", 0.59, False),
+                                            ("dead_q_low", 0.59, True),
+                                            ("dead_q_low", 0.61, False)])
+def test_dead_state_needs_q_on_its_side(key, q, passes):
+    slave = 0.0 if key == "dead_q_high" else VDD
+    print(f"check-modes: {key} with Q at {q} V at the release passes: {passes}")
+    assert (failures(key, q_dead_v=q, t_dead_v=slave) == []) == passes
+
+
+@pytest.mark.parametrize("key, slave, passes", [("dead_q_high", 0.59, True),
+                                                ("dead_q_high", 0.61, False),
+                                                ("dead_q_low", 0.61, True),
+                                                ("dead_q_low", 0.59, False)])
+def test_dead_state_needs_the_slave_on_the_other_side(key, slave, passes):
+    print(f"check-modes: {key} with the slave at {slave} V passes: {passes}")
+    result = failures(key, t_dead_v=slave)
+    assert (result == []) == passes
+    if not passes:
+        assert any("not dead" in line for line in result)
+
+
+@pytest.mark.parametrize("vc, vr, passes", [(0.301, 0.3, True), (0.299, 0.3, False),
+                                            (0.3, 0.301, False), (0.3, 0.299, True)])
+def test_dead_state_needs_vc_above_vr(vc, vr, passes):
+    print(f"check-modes: a dead state with VC {vc} V and V_R {vr} V passes: {passes}")
+    assert (failures("dead_q_high", vc_dead_v=vc, vr_dead_v=vr) == []) == passes
+
+
+@pytest.mark.parametrize("cmp, passes", [(0.59, True), (0.61, False)])
+def test_dead_state_needs_the_comparator_low(cmp, passes):
+    print(f"check-modes: a dead state with the comparator at {cmp} V passes: {passes}")
+    assert (failures("dead_q_low", cmp_dead_v=cmp) == []) == passes
+
+
+@pytest.mark.parametrize("key, master, slave", [("dead_q_high", "VDD", "0"),
+                                                ("dead_q_low", "0", "VDD")])
+def test_dead_state_is_forced_while_running(key, master, slave):
+    print(f"check-modes: {key} pulls VC to VDD, the master to {master} and the slave to {slave} "
+          "from 40 to 42 us, after the pulse, and counts rises from the release")
+    case = CASES[key]
+    deck = modes.deck(case, TT, "/kit/lib", [], 128)
+    assert "VPULL PULL 0 PWL(0 0 40u 0 40.01u 1 41.99u 1 42u 0)" in deck
+    assert "SPULL1 xdut.vc VDD PULL 0 bench_switch" in deck
+    assert f"SPULL2 xdut.xcore.xff.m {master} PULL 0 bench_switch" in deck
+    assert f"SPULL3 xdut.xcore.xff.t {slave} PULL 0 bench_switch" in deck
+    assert "meas tran q_dead find v(xdut.xcore.q) at=41.98u" in deck
+    assert "meas tran r1 when v(CLK)=0.6 rise=1 td=42u" in deck
+    assert modes.last_event(case) == 42.0 > case.pulses[-1][1]
+    assert "first_rise_us" not in modes.figure_names(case)
+
+
+def test_dead_states_are_listed_misses():
+    print("check-modes: both forced dead states at every corner are listed misses, and nothing "
+          "else is")
+    assert set(modes.LISTED_MISSES) == {(corner.name, key) for corner in modes.CORNERS
+                                        for key in ("dead_q_high", "dead_q_low")}
+
+
 # Missing and garbled figures
 
 @pytest.mark.parametrize("key, name", [(case.key, name) for case in modes.CASES
@@ -339,13 +459,13 @@ def test_verdict(monkeypatch, tmp_path, capsys, bad):
     if bad is None:
         modes.main(netlists, tmp_path / "runs")
         output = capsys.readouterr().out
-        assert output.strip().splitlines()[-1] == "check-modes: all 16 runs pass at both corners"
-        assert output.count(" pass,") == 16
+        assert output.strip().splitlines()[-1] == "check-modes: all 30 runs pass at every corner"
+        assert output.count(" pass,") == 30
     else:
         with pytest.raises(modes.ModesError) as raised:
             modes.main(netlists, tmp_path / "runs")
-        expected = 1 if bad[1] != "normal" else 7
-        assert str(raised.value).startswith(f"{expected} of 16 runs fail")
+        expected = 1 if bad[1] != "normal" else 9
+        assert str(raised.value).startswith(f"{expected} of 30 runs fail")
         print(f"check-modes: {raised.value}")
 
 
@@ -457,4 +577,4 @@ def test_verdict_with_a_listed_miss_that_no_run_has():
 def test_verdict_with_every_run_passing():
     print("modes: with no listed miss and every run passing, the last line says so")
     line = modes.verdict_line({("tt", "running"): [], ("ff_hot", "running"): []}, 2, {})
-    assert line == "check-modes: all 2 runs pass at both corners"
+    assert line == "check-modes: all 2 runs pass at every corner"

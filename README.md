@@ -71,7 +71,8 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | pdro on the schematic, f at the default code | 128.23 kHz at tt, 105.41 to 158.64 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
 | pdro on the schematic, supply current | 3.85 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
 | pdro on the schematic, start-up time | 12.4 to 20.2 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
-| pdro modes (ST_UP cases of the plan) | 16 of 16 runs pass at tt and ff_hot. After every pulse the first CLK rise comes 0.49 to 0.61 of a period later | `make check-modes` |
+| pdro modes (ST_UP cases of the plan and the forced dead state) | 24 of 30 runs pass at tt, ff_hot and fs, 100 C, 1.1 V. After every pulse the first CLK rise comes 0.51 to 0.65 of a period later. The forced dead state, which only a pulse leaves, is a listed miss at all three, and the core guide shows why it cannot be reached | `make check-modes` |
+| pdro start-up at 1.1 V | every kit section (tt, ss, ff, sf, fs, ll, hh, hl, lh) at -20 and 100 C gives a frequency, 97.44 to 172.15 kHz | `make startup-grid` |
 | the block's layout | not drawn, so every row of the specification is pending | |
 
 The resistance between RTOP and VSS at 27 C and tt, with VG at 0.66 V and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch array's resistance, taken from the simulated conductance of one unit times its number of units.
@@ -98,9 +99,11 @@ The same table is written to doc/rcomp_table.md on every run. With the start siz
 | `make characterise-check` | runs the characterisation and fails unless design/characterisation.csv is reproduced |
 | `make check-composite` | characterises the elements at tt again and checks the TC of the assembled pdro_rcomp against their weighted TCs |
 | `make check-decomposition` | checks the simulated period of pdro_core against (C1 + C2) R + 2 t_delay, and runs it again with C1 at +5% and C2 at -5% |
-| `make check-modes` | runs the block's schematic through the ST_UP cases of the modes table at tt and ff_hot |
+| `make check-modes` | runs the block's schematic through the ST_UP cases of the modes table and the forced dead state at tt, ff_hot and fs, 100 C, 1.1 V, with the margin of the flip-flop after a start from rest |
 | `make solver-sweep` | runs the period benches at the solver settings of the simulation cost review against a 1 ns, reltol = 1e-5 reference (outside CI) |
 | `make crossings` | runs the core bench at seven crossings of the kit's sections, temperature and supply that the sign-off corners do not cover (outside CI) |
+| `make startup-grid` | starts the block with the period bench at every section of the kit at -20 and 100 C and 1.1 V (outside CI) |
+| `make sigma-trace` | traces the mismatch sigma of f at tt to the threshold of each device group, from two period runs per group and the kit's Pelgrom coefficients (outside CI) |
 | `make unit` | the unit tests, on `JOBS` pytest workers |
 | `make test` | the unit tests, the characterisation check, the composite, decomposition and modes checks and the full sign-off, side by side on `JOBS` cores (all of them unless `JOBS=N` is given), then the resistance table |
 

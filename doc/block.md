@@ -55,9 +55,9 @@ The kick is decided when ST_UP rises. Four 2.5/1 um pfets on PBC copy about four
 
 The mirror gate PB drives about 14 pF of mirror gates (an estimate from their area), and the reference branch alone, at I_B, would take tens of microseconds to pull it down from VDD. So while ST_UP is high and the kick is over, a mirror sense compares a 2/9 um pfet on PB, about 1.2 times as dense as a mirror unit at its current (1.13 to 1.24 times over the five corners from -20 to 100 C in a DC probe), with an nfet copy of I_B built like M1 (four 2.5/4 um units). While the copy wins, node D is low, a three-input NOR of D, ST_UP's inverse and K raises E, and the 0.42/8 um booster XQB pulls PB down. Once the mirror carries about its current, D rises and the booster stops, a little short of the operating point, which the reference branch then closes. While ST_UP is low, a 0.42/1 um pfet holds D at VDD and an nfet in series with the copy cuts it off, so when a pulse comes while the bias runs, D starts high and stays high, since the sense wins by those 13 to 24%, and the booster stays off (design review M1).
 
-Probe decks of the whole block with one 2 us pulse from rest, as in the modes check (not kept in the repository), gave these on the netlist of this guide: at ss_cold the kick lasted about 0.8 us and the booster stopped about 0.1 us before the pulse ended, with PB 21 mV below its operating point; the first CLK rise came 0.48 of a period after the pulse at ss_cold and 0.54 at sf, -20 C and 1.1 V. At tt and ff_hot the modes check gives the first rise (see Modes). In the probes that chose the sizes, NB and NC lifted by 4 um long lvt pfets did not start the bias within the pulse at ss_cold and at sf, -20 C and 1.1 V (design review B5).
+Probe decks of the whole block with one 2 us pulse from rest, as in the modes check (not kept in the repository), gave these on the netlist of this guide: at ss_cold the kick lasted about 0.8 us and the booster stopped about 0.1 us before the pulse ended, with PB 21 mV below its operating point; the first CLK rise came 0.48 of a period after the pulse at ss_cold and 0.54 at sf, -20 C and 1.1 V. At tt, ff_hot and fs, 100 C, 1.1 V the modes check gives the first rise (see Modes). In the probes that chose the sizes, NB and NC lifted by 4 um long lvt pfets did not start the bias within the pulse at ss_cold and at sf, -20 C and 1.1 V (design review B5).
 
-ST_UP also drives RST of the core through two inverters. While RST is high the core's reset clamp, a 0.42/4 um nfet, holds VC at VSS, so that the comparator's tail does not follow VC to VDD and pull V_R down at the release (design review B7). Once ST_UP is low the sink, the kick and the mirror sense are off and E sits at VSS, and the cell draws only leakage.
+ST_UP also drives RST of the core through two inverters. While the core's reset is on, its clamp, a 1/1 um nfet, holds VC at VSS, so that the comparator's tail does not follow VC to VDD and pull V_R down at the release (design review B7). The core's reset lasts beyond RST until the comparator reports VC below V_R, which at fs, 100 C and 1.1 V takes 1.5 us after RST falls, because the comparator has no headroom there until V_R reaches about 0.17 V (design review L1, and the core guide's Start-up and the dead state). Once ST_UP is low the sink, the kick and the mirror sense are off and E sits at VSS, and the cell draws only leakage.
 
 ST_UP must be high for at least 2 us, which the benches use. At ss_cold the kick and the booster together take about 1.7 us. With a 1 us pulse, a probe of the block before the fixes of design review M1 and M2, whose kick was weaker, gave a first rise 0.09 us after the pulse and a first period of 19.6 us at ss_cold, and a first rise 0.54 of a period after it at tt. The block then ran at its normal period, but its first periods are not valid. While the kick acts, the block draws much more than its running current (design review F8, found on the earlier kick).
 
@@ -113,22 +113,82 @@ From the same bench with `--at temp=-20,27,100` at tt (`signoff sim signoff/pdro
 
 Equation (9) takes R_B from the kit's res_high_po equation (256.9 kOhm at 27 C) with a TC of +500 ppm/K. The simulated I_B is 20% above it at 27 C, because M1 and M2 run at an inversion coefficient of about 0.2, in moderate rather than weak inversion, so that the 54 mV across R_B needs more current than the weak-inversion law gives. R_B was sized from the simulation. I_B spreads by 22.8% of its 27 C value from -20 to 100 C, less than the 34% of equation (9), and the regulator and the trim take it up.
 
+## Start-up at 1.1 V
+
+The start-up race of design review L1 showed at one crossing that the sign-off corners do not cover, so `make startup-grid` starts the block at every section of the kit (tt, ss, ff, sf, fs, and ll, hh, hl and lh, which are typical transistors with the low or high resistor and capacitor sets) at -20 and 100 C and 1.1 V. Each case is the period bench as it stands, with its supply ramp and ST_UP pulse, at the kit's section instead of a sign-off corner. A case that prints no frequency fails the target unless it is a listed miss, and there are none. The target is not part of CI. From `make startup-grid` on the schematic with the ready latch:
+
+| Section | Temperature (C) | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | 2 t_delay / period (%) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | -20 | 130.37 | 7.6703 | 49.99 | 183.6 | 4.79 |
+| tt | 100 | 124.17 | 8.0533 | 50.01 | 152.7 | 3.79 |
+| ss | -20 | 134.06 | 7.4594 | 49.95 | 199.2 | 5.34 |
+| ss | 100 | 127.96 | 7.8147 | 50.00 | 166.9 | 4.27 |
+| ff | -20 | 126.61 | 7.8981 | 50.00 | 167.3 | 4.24 |
+| ff | 100 | 120.47 | 8.3009 | 50.01 | 133.5 | 3.22 |
+| sf | -20 | 129.24 | 7.7378 | 49.94 | 213.4 | 5.52 |
+| sf | 100 | 123.01 | 8.1295 | 50.01 | 184.6 | 4.54 |
+| fs | -20 | 132.12 | 7.5689 | 50.00 | 135.5 | 3.58 |
+| fs | 100 | 126.15 | 7.9270 | 50.00 | 100.3 | 2.53 |
+| ll | -20 | 172.15 | 5.8087 | 49.99 | 155.3 | 5.35 |
+| ll | 100 | 164.25 | 6.0883 | 50.01 | 129.5 | 4.25 |
+| hh | -20 | 102.44 | 9.7620 | 49.99 | 211.3 | 4.33 |
+| hh | 100 | 97.44 | 10.2629 | 50.01 | 173.2 | 3.38 |
+| hl | -20 | 128.97 | 7.7537 | 49.99 | 201.5 | 5.20 |
+| hl | 100 | 122.92 | 8.1356 | 50.01 | 165.6 | 4.07 |
+| lh | -20 | 136.77 | 7.3115 | 49.99 | 162.8 | 4.45 |
+| lh | 100 | 130.23 | 7.6785 | 50.01 | 136.9 | 3.57 |
+
+Before the fix, fs at 100 C and 1.1 V printed no figure (the issue's case, and case 1 of `make check-modes` run on the netlists of 7372d38). The widest 2 t_delay share is 5.52% at sf, -20 C, above the plan's 4.5%, as at sf and ss_cold in the table above (design review V1). The f spread follows the passive sets (ll and hh) and is for the trim.
+
+## Mismatch
+
+The f_sigma row asks sigma over mean of f over 40 mismatch samples at tt to stay within 1%. `signoff sim signoff/pdro.toml period --schematic --samples 40 --corner tt` gave 0.918% on the netlists of 7372d38 (before the fix of L1), with t_delay spreading from 107.9 to 224.0 ns (sigma 27.7 ns). After the fix of L1 the same run gives 0.918% again (0.9179% against 0.9184%), with t_delay from 108.7 to 226.5 ns (sigma 27.7 ns) and f at tt 128.21 kHz against 128.23 kHz. CI's own 40 samples are in the sign-off report of every run.
+
+`make sigma-trace` traces that sigma to its devices. For each group of devices that shares a gate net it runs the period bench at tt twice, with the group's threshold raised and lowered by 2 mV through a source in series with the gate in a copy of the netlist (an emulation of a threshold shift that is never part of the block), takes the slope of f and of t_delay, and multiplies it by the Pelgrom sigma of the group's threshold, the kit's coefficient (10.89 mV um for pfet_01v8_lvt, 5.456 mV um for nfet_01v8_lvt) over the root of the group's gate area. Resistors and capacitors are not in the trace. From `make sigma-trace` on the schematic with the ready latch:
+
+| Devices | Gate area (um2) | Threshold sigma (mV) | f per mV (%) | t_delay per mV (ns) | Sigma of f (%) | Sigma of t_delay (ns) |
+|---|---:|---:|---:|---:|---:|---:|
+| comparator input, V_C side | 170.1 | 0.83 | +0.3228 | -13.43 | 0.270 | 11.2 |
+| comparator input, V_R side | 170.1 | 0.83 | -0.3285 | +13.66 | 0.274 | 11.4 |
+| comparator load diode | 40.0 | 0.86 | +0.4616 | -19.27 | 0.398 | 16.6 |
+| comparator load mirror | 40.0 | 0.86 | -0.4696 | +19.36 | 0.405 | 16.7 |
+| comparator tail | 64.0 | 1.36 | -0.0154 | +0.61 | 0.021 | 0.8 |
+| comparator bias diode | 4.0 | 5.45 | +0.0306 | -1.24 | 0.167 | 6.7 |
+| second stage nfet | 4.0 | 2.73 | +0.0138 | -0.56 | 0.038 | 1.5 |
+| second stage load | 4.0 | 5.45 | -0.0156 | +0.64 | 0.085 | 3.5 |
+| output stage nfet | 0.4 | 8.42 | -0.0008 | +0.04 | 0.007 | 0.3 |
+| output stage load | 4.0 | 5.45 | +0.0002 | -0.00 | 0.001 | 0.0 |
+| I1 mirror | 504.0 | 0.49 | +0.7518 | -0.52 | 0.365 | 0.3 |
+| I2 mirror | 504.0 | 0.49 | -0.7483 | +0.29 | 0.363 | 0.1 |
+| VGA regulator diode | 7.1 | 2.04 | +0.0000 | +0.01 | 0.000 | 0.0 |
+| root sum square | | | | | 0.879 | 29.5 |
+
+The root sum square, 0.879% of f and 29.5 ns of t_delay, agrees with the 40 samples (0.918% and 27.7 ns) within 5% and 7%. The slope of the input pair, 0.323 and 0.329% per mV, agrees with the hand value 1/V_R = 1/0.298 V = 0.336% per mV within 4%, and the slope of the I1 and I2 mirrors, 0.75% per mV, with their gm/Id of about 2/V_ov = 2/0.26 V = 7.7 per V within 3%.
+
+The comparator's offset against V_R is the largest part: 0.68% from the input pair and the load pair together. The weak-inversion load pair counts 1.4 times as much per mV as the input pair (0.46 against 0.33% per mV), so its 40 um2 devices give 0.40% each where the plan's hand estimate, with a weight of 1, gave 0.29%. The I1 and I2 mirrors give 0.36% each and the comparator's bias diode, a single 1/4 um unit that sets every current of the comparator and so its delay, 0.17%. The second stage's trip point, which the comparator gained with its second stage, gives only 0.094% (its nfet 0.038% and its load 0.085%), so it does not explain the rise from 0.71% at bb76248 to 0.92%. The trace was not run on the comparator of bb76248, whose load diode sat on the V_C side, so the rise is not traced to a device.
+
+The fix of L1 adds no device in the path of the period, and the trace above ran with it. A larger load pair (the plan's 170 um2 would take the load's 0.40% to 0.19%) and a bias diode of four units would bring f_sigma to about 0.71% (the same sum with those two terms scaled by the root of the area), which is for the search and a later issue.
+
 ## Modes
 
-`make check-modes` runs the block's schematic at tt and ff_hot through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. A case passes when, after its last pulse, four whole periods from the fourth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise, and in the pulse given while running the mirror gate PB must not fall by more than 10 mV from its value just before the pulse, so that the pulse leaves the bias alone. After the last pulse of every case the first rise must come between 0.3 and 0.7 of a period, the modes table's "about one half period", measured against case 1's period at the corner, and in case 1 against its own. With ST_UP never given, no period may be printed.
+`make check-modes` runs the block's schematic at three corners through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. The corners are tt, ff_hot and fs at 100 C and 1.1 V with typical passives, where the start-up race of design review L1 showed. A case passes when, after its last pulse, four whole periods from the fourth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise, and in the pulse given while running the mirror gate PB must not fall by more than 10 mV from its value just before the pulse, so that the pulse leaves the bias alone. After the last pulse of every case the first rise must come between 0.3 and 0.7 of a period, the modes table's "about one half period", measured against case 1's period at the corner, and in case 1 against its own. With ST_UP never given, no period may be printed. In case 1 the core's reset must end after RST falls, and over the first eight openings of the flip-flop's master the slave must open between every two of them (the core guide, Start-up and the dead state).
 
-| Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V |
-|---|---|---|
-| one pulse (reference) | pass, 7.7984 us, first rise 0.489 of a period | pass, 6.3037 us, first rise 0.509 of a period |
-| given twice | pass, first rise 0.608 of a period | pass, first rise 0.588 of a period |
-| held high for 10 us | pass, CLK at most 0.1 mV while high, first rise 0.608 of a period | pass, CLK at most 1 mV, first rise 0.589 of a period |
-| given while running | pass, first rise 0.550 of a period after the pulse, PB fell 2.1 mV in it | pass, first rise 0.568 of a period, PB fell 2.7 mV |
-| never given | pass, no CLK rise, the bias at rest | pass, no CLK rise, the bias started from leakage |
-| C1 and C2 precharged to VDD | pass, first rise 0.489 of a period | pass, first rise 0.509 of a period |
-| flip-flop Q high at the start | pass, first rise 0.489 of a period | pass, first rise 0.509 of a period |
-| flip-flop Q low at the start | pass, first rise 0.489 of a period | pass, first rise 0.509 of a period |
+Case 8 forces the dead state from 40 to 42 us while the block runs: bench switches pull VC to VDD, the master to one side and the slave to the other, and the comparator's output falls by itself. It passes only if the block gives four whole periods after the switches open, without a new pulse. The dead state has no way out but a pulse, so case 8 fails at all three corners and is a listed miss, printed on every run. The core guide shows why the block cannot reach it.
 
-These are from `make check-modes` with the comparator whose diode sits on the V_R side, C3 at 4.75 pF and the benches' setting of design review C6. The flip-flop cases pull the master latch to the state and the slave to its inverse until just before the pulse. After a start from rest the kick ends once the bias runs and the booster brings the mirror gate near its operating point within the pulse, so the first rise comes 0.49 of a period after the pulse at tt and 0.51 at ff_hot, where the modes table asks about one half (0.40 and 0.48 with C3 at 1.58 pF, whose V_R settled sooner). After a pulse given while the bias runs, or a second pulse, the first rise comes 0.55 to 0.61 of a period later, against 0.50 to 0.53 with C3 at 1.58 pF. No run separated the cause, and every case stays inside the check's 0.3 to 0.7. The modes check runs at tt and ff_hot only; probes of the block add ss_cold and sf, -20 C and 1.1 V with one pulse (see Regulator and start-up). After a reset Q is low, so C2 charges first, not C1 as the modes table says.
+| Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V | fs, 100 C, 1.1 V |
+|---|---|---|---|
+| one pulse (reference) | pass, 7.7998 us, first rise 0.510 of a period | pass, 6.3052 us, first rise 0.519 | pass, 7.9270 us, first rise 0.651 |
+| given twice | pass, first rise 0.614 | pass, first rise 0.594 | pass, first rise 0.544 |
+| held high for 10 us | pass, CLK at most 0.1 mV while high, first rise 0.615 | pass, CLK at most 0.1 mV, first rise 0.595 | pass, CLK at most 0.1 mV, first rise 0.545 |
+| given while running | pass, first rise 0.556, PB fell 2.1 mV | pass, first rise 0.574, PB fell 2.7 mV | pass, first rise 0.567, PB fell 2.5 mV |
+| never given | pass, no CLK rise, the bias at rest | pass, no CLK rise, the bias started from leakage | pass, no CLK rise, the bias started from leakage |
+| C1 and C2 precharged to VDD | pass, first rise 0.510 | pass, first rise 0.518 | pass, first rise 0.651 |
+| flip-flop Q high at the start | pass, first rise 0.510 | pass, first rise 0.519 | pass, first rise 0.651 |
+| flip-flop Q low at the start | pass, first rise 0.510 | pass, first rise 0.519 | pass, first rise 0.652 |
+| dead state forced, Q high | listed miss, no CLK rise after the release | listed miss | listed miss |
+| dead state forced, Q low | listed miss, no CLK rise after the release | listed miss | listed miss |
+
+These are from `make check-modes` with the ready latch and the 1/1 um clamp of L1, the comparator whose diode sits on the V_R side, C3 at 4.75 pF and the benches' setting of design review C6. The first rise is given as a share of the period. The flip-flop cases pull the master latch to the state and the slave to its inverse until just before the pulse. After a start from rest the first rise comes 0.51 of a period after the pulse at tt and 0.52 at ff_hot, against 0.489 and 0.509 before the fix, and 0.65 at fs, 100 C and 1.1 V, where the core's reset lasts 1.5 us beyond RST. Before the fix the same check failed 7 of 10 cases at fs, 100 C and 1.1 V (the core guide). After a pulse given while the bias runs, or a second pulse, the first rise comes 0.54 to 0.62 of a period later. After a reset Q is low, so C2 charges first, not C1 as the modes table says.
 
 ## Simulator settings
 
@@ -149,9 +209,10 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 - The block has no layout yet, so the rows of the specification are judged on the schematic only and stay pending.
 - The comparator's first stage runs at 1.32 uA instead of the plan's 1.6 uA.
 - ST_UP must be high for at least 2 us. At ss_cold the kick and the booster take about 1.7 us, and a 1 us pulse there gave a first rise 0.09 us after the pulse and a first period of 19.6 us before the block ran at its normal period (a probe before the fixes of design review M1 and M2).
-- The first rise after a start from rest was probed at ss_cold and at sf, -20 C and 1.1 V, but the modes check runs only at tt and ff_hot.
+- The first rise after a start from rest was probed at ss_cold and at sf, -20 C and 1.1 V, but the modes check runs only at tt, ff_hot and fs, 100 C, 1.1 V. The start-up grid starts every kit section at -20 and 100 C and 1.1 V, outside CI, without judging the first rise.
+- The forced dead state of the core has no way out but a pulse on ST_UP. The ready latch keeps it out of reach, with a margin of 2.63 us at ff_hot (the core guide), but no circuit leaves it by itself, and case 8 of the modes check is a listed miss at every corner.
 - After a start from rest V_R settles through R C3 of about 2.8 us, so the start-up time is 12.4 to 20.2 us over the corners (design review K1 and M3).
-- The restart after a pulse while running was probed at ten crossings of corner, temperature and supply (design review B7), but the modes check runs only at tt and ff_hot.
+- The restart after a pulse while running was probed at ten crossings of corner, temperature and supply (design review B7), but the modes check runs only at tt, ff_hot and fs, 100 C, 1.1 V.
 - The review of the bias cell found the VGA feed too weakly PTAT for the start-size switch array, a 6% sigma of I_B, and the feed's cascode out of saturation at 1.1 V (design review F1 to F3).
 - The reference branch adds 0.25 uA that the plan's budget did not hold.
 - At ff_hot the block draws 8.88 uA, of which about 3.9 uA is outside the listed branches. In the core most of it is the off leakage of the flip-flop's 0.35 um lvt pfets, which longer devices would cut only at a cost in t_delay at ss_cold (design review K5).

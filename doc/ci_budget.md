@@ -49,7 +49,7 @@ The extracted netlist is slower. The core bench with the extracted pdro_comp, pd
 
 ## Device instances
 
-The block has 604 device instances in schematic: 350 in pdro_rcomp (290 MOSFETs and 60 resistor segments, with 256 switch units in parallel), 77 in pdro_comp (16 of them dummies), 71 in pdro_bias, 44 in pdro_ff, 41 in pdro_startup, 20 in pdro_core and 1 in pdro_vreg. The probe below was run at 584, before the comparator's second stage, its dummies and two more C3 units. A probe of the period deck at tt run to 70 us (three runs at a time, with the bench setting before this one, trtol = 1 and reltol = 1e-4; decks not kept in the repository) split each switch unit into a stack of two and then four devices in series:
+The block has 619 device instances in schematic: 350 in pdro_rcomp (290 MOSFETs and 60 resistor segments, with 256 switch units in parallel), 77 in pdro_comp (16 of them dummies), 71 in pdro_bias, 44 in pdro_ff, 41 in pdro_startup, 35 in pdro_core (15 of them the ready latch of design review L1) and 1 in pdro_vreg. The probe below was run at 584, before the comparator's second stage, its dummies and two more C3 units. A probe of the period deck at tt run to 70 us (three runs at a time, with the bench setting before this one, trtol = 1 and reltol = 1e-4; decks not kept in the repository) split each switch unit into a stack of two and then four devices in series:
 
 | Switch units as | Instances | CPU (s) | Against today |
 |---|---:|---:|---:|

@@ -9,14 +9,14 @@ pdro_core turns I1, I2 and the composite resistor into a clock. I2 enters at VC 
 | VC | input | I2 enters here, the node of the capacitor being charged |
 | VR | input | V_R, the top of the composite resistor, where I1 enters |
 | IB | input | comparator bias diode, the bias cell draws 0.1 uA from it |
-| RST | input | active high, resets the flip-flop, opens S1 and S2 and closes S3 and S4 |
+| RST | input | active high, resets the core: the flip-flop is reset, S1 and S2 open, S3 and S4 close and the clamp holds VC at VSS. The reset lasts until the comparator reports VC below V_R after RST falls (see Start-up and the dead state) |
 | CLK | output | the clock, buffered from the flip-flop output |
 | VDD | supply | 1.1 to 1.8 V |
 | VSS | ground | |
 
 ## Cells
 
-pdro_core holds two laid-out cells, pdro_comp and pdro_ff, with the switches S1 to S4, the capacitors and the output buffer. The capacitors and the placement of the whole core wait for the block's layout.
+pdro_core holds two laid-out cells, pdro_comp and pdro_ff, with the switches S1 to S4, the capacitors, the ready latch that ends the reset, the reset clamp on VC and the output buffer. The capacitors and the placement of the whole core wait for the block's layout.
 
 | Cell | Contents | Layout |
 |---|---|---|
@@ -30,6 +30,55 @@ The comparator's input row holds ten drain-sharing pairs between two dummies in 
 The flip-flop toggles once for each fall and return of the comparator output. Its master latch M opens only while the output is well below mid-rail (LO high, from a gate with two 0.42/1 um pull-ups against a 2/0.15 um nfet) and takes TB, the inverse of the slave. Its slave latch T opens only while the output is near VDD (HI high, from a 2/0.35 um pfet against a 0.42/8 um nfet) and takes Q. A DC sweep of the two input gates (a probe deck, not kept in the repository) puts the thresholds at least 0.14 V apart at every corner from -20 to 100 C and 1.1 to 1.8 V (0.14 V at ss, -20 C and 1.1 V), so the latches are never open together. At a crossing the output falls through the slave's threshold, which closes the slave, and then through the master's, which opens the master, and Q toggles. On the slow return the master closes first and the slave copies Q. Each latch is a weak keeper (0.42/4 um devices) that a transmission gate from a driven node overwrites, so no node of the state floats between series devices, and RST pulls both latches low through nfets and holds the master closed. Each state node, M and T, also carries a 2/2 um nfet gate capacitor, whose gate charge moves by 24 fC from 0 to 1.1 V and 27 fC from 0 to 1.2 V, more than ngspice's charge tolerance of 10 fC, so that the simulator's truncation-error control sees a latch that flips (design review C4). This replaced a six-NAND flip-flop behind a Schmitt trigger, whose latches the simulator could flip within one step near the end of a clock pulse (design review C2).
 
 S1 and S2 (2/0.35 um) are closed by PH1 and PH2. Each phase is a three-input NOR of the flip-flop output, RST and the other phase, with weak pull-ups (0.42/1 um) and strong pull-downs (0.84/0.15 um), so that a phase rises only after the other has fallen. S3 and S4 (0.42/1 um) are driven from the inverted phases. C1 and C2 are four 28 x 28 um units of cap_mim_m3_1 each (6.34 pF), and C3 is three units (4.75 pF), so that R C3 is about 2.8 us at tt. The output buffer's pfets are 1 um long, because at 0.35 um their off leakage was 0.49 uA at ff, 100 C and 1.1 V (design review K5).
+
+## Start-up and the dead state
+
+The core has one dead state. VC sits above V_R, the comparator's output is low, and the slave latch holds the inverse of Q. The master is then open but takes TB, which equals Q, so Q never toggles, no capacitor is swapped, and I2 pulls VC to the rail. Nothing but a pulse on ST_UP leaves this state. The modes check forces it at tt, ff_hot and fs, 100 C, 1.1 V (case 8 below), and the core stays there at all three, so the design must keep it out of reach.
+
+The flip-flop holds the slave against Q only between a toggle, when the comparator's output falls at a crossing, and the slave's next opening, when the output has risen past HI after the swap. The dead state is therefore reached only when a crossing comes before the slave has opened. Two things prevent it.
+
+- The reset ends in a known state. RST resets both latches, so T equals Q, and the ready latch holds the core's reset RSTC, with VC clamped at VSS, until the comparator's output has risen above the ready detector's threshold. That threshold lies above the master's, so the master is closed when the reset ends, and the first ramp starts with T equal to Q. The reset therefore ends only once the comparator works at the V_R that it has.
+- After each swap VC restarts near 0 V, and the comparator's output must rise past HI before VC reaches V_R again. The shortest ramps are the first ones after a reset, because V_R is still rising on C3, so that is the worst case.
+
+The ready latch is a NOR pair, RDY = NOR(RST, WAIT) and WAIT = NOR(RHI, RDY), with RSTC the inverse of RDY. RHI comes from a skewed inverter on the comparator's output (a 0.84/0.35 um pfet against a 0.42/2 um nfet) and a second inverter. WAIT carries a 2/2 um nfet gate capacitor, so that the latch powers up ready and a block whose ST_UP never comes behaves as it did without the latch. The clamp on VC is 1/1 um. At 0.42/4 um its drop at 0.5 uA put VC 44 mV above C2's 0 V at fs, 100 C and 1.1 V, and the step on VC when S2 closed at the end of the reset kicked the input pair's tail through its gate capacitance and flipped the comparator back while V_R was still 0.17 V. At 1/1 um the drop is 5 mV. Off, it leaks 29 pA at ff and 100 C with 0.45 V across it, against 5 pA at 0.42/4 um (a DC probe, not kept in the repository), which is 0.006% of I2.
+
+Before the fix the block stopped at fs, 100 C and 1.1 V. Its comparator's first stage has no headroom until V_R reaches about 0.17 V, because the tail sits only V_R plus one source-gate voltage above ground while the load diode needs 0.38 V, so its output sat low through the whole reset. When RST fell at 8.01 us the master took that low output as a crossing and Q toggled. The output then rose only to 0.92 V, below HI's threshold of 1.03 V at that corner, before the first ramp crossed V_R near 11 us, so the slave never opened and the core stopped with VC at the rail. With the fix the reset ends 1.49 us after RST, and the first rise comes 0.65 of a period after the pulse.
+
+The thresholds of the three gates on the comparator's output, from a DC sweep of pdro_ff beside the ready detector (a probe deck, not kept in the repository), in V:
+
+| Section, temperature, VDD | Master opens below | Ready above | Slave opens above |
+|---|---:|---:|---:|
+| tt, 27 C, 1.2 V | 0.520 | 0.755 | 0.884 |
+| ff, 100 C, 1.8 V | 0.495 | 1.233 | 1.578 |
+| fs, 100 C, 1.1 V | 0.550 | 0.870 | 1.031 |
+| ss, -20 C, 1.1 V | 0.499 | 0.613 | 0.682 |
+| sf, -20 C, 1.1 V | 0.405 | 0.549 | 0.630 |
+| ff, -20 C, 1.1 V | 0.496 | 0.701 | 0.806 |
+| fs, -20 C, 1.8 V | 0.701 | 1.175 | 1.427 |
+
+The ready threshold lies 0.11 to 0.74 V above the master's, so the reset never ends with the master open.
+
+`make check-modes` measures the margin after a start from rest (case 1): the time from RST's fall to the end of the core's reset, and over the first eight master openings after the pulse, the least time from a slave opening to the next master opening. Every pair of openings had a slave opening between them.
+
+| Corner | Core's reset ends after RST (us) | Least slave margin (us) | As a share of the period |
+|---|---:|---:|---:|
+| tt, 27 C, 1.2 V | 0.001 | 3.559 | 0.456 |
+| ff_hot, 100 C, 1.8 V | 0.000 | 2.631 | 0.417 |
+| fs, 100 C, 1.1 V | 1.492 | 3.239 | 0.409 |
+
+Case 1's deck of the check, run at five more crossings by a probe script (not kept in the repository), with the kit's typical passives except ll:
+
+| Section, temperature, VDD | Core's reset ends after RST (us) | Least slave margin (us) | As a share of the period | First rise (share of the period) |
+|---|---:|---:|---:|---:|
+| ll, -20 C, 1.1 V | 0.001 | 2.527 | 0.435 | 0.422 |
+| sf, -20 C, 1.1 V | 0.001 | 3.319 | 0.429 | 0.381 |
+| ss, -20 C, 1.1 V | 0.001 | 3.206 | 0.430 | 0.371 |
+| fs, -20 C, 1.8 V | 0.000 | 3.115 | 0.411 | 0.643 |
+| ff, 100 C, 1.1 V | 0.001 | 3.419 | 0.412 | 0.412 |
+
+The least margin is 2.53 us at ll, -20 C and 1.1 V, where the period is shortest (5.81 us), and 2.63 us at ff_hot among the check's corners. At ff_hot the half period is 3.15 us, so the slave opens within about 0.5 us of the master's opening, and the comparator could return about six times slower before a crossing overtook it. The same check run once on the core before the fix (the netlists of 7372d38, with RST named RSTC in a probe copy so that the measurements find the node) failed 7 of the 10 cases at fs, 100 C and 1.1 V: case 1, the precharged capacitors and both forced Q states gave one CLK rise 0.008 us after the pulse and then stopped, and the cases with a second pulse ran only after it. The forced dead state failed there as it does now.
+
+The start-up grid of the block (`make startup-grid`, the block guide) starts every kit section at -20 and 100 C at 1.1 V, but it does not measure the margin. The margin is measured at the three corners of the modes check only.
 
 ## Comparator currents
 
