@@ -142,7 +142,7 @@ Before the fix, fs at 100 C and 1.1 V printed no figure (the issue's case, and c
 
 ## Mismatch
 
-The f_sigma row asks sigma over mean of f over 40 mismatch samples at tt to stay within 1%. `signoff sim signoff/pdro.toml period --schematic --samples 40 --corner tt` gave 0.918% on the netlists of 7372d38 (before the fix of L1), with t_delay spreading from 107.9 to 224.0 ns (sigma 27.7 ns). After the fix of L1 the same run gives 0.918% again (0.9179% against 0.9184%), with t_delay from 108.7 to 226.5 ns (sigma 27.7 ns) and f at tt 128.21 kHz against 128.23 kHz. CI's own 40 samples are in the sign-off report of every run.
+The f_sigma row asks sigma over mean of f over 40 mismatch samples at tt to stay within 1%. `signoff sim signoff/pdro.toml period --schematic --samples 40 --corner tt` gave 0.918% on the netlists of 7372d38 (before the fix of L1), with t_delay spreading from 107.9 to 224.0 ns (sigma 27.7 ns). After the fix of L1 the same run gives 0.918% again (0.9179% against 0.9184%), with t_delay from 108.7 to 226.5 ns (sigma 27.7 ns) and f at tt 128.21 kHz against 128.23 kHz. CI's own 40 samples, in the sign-off run of `.ci/run` on a clean clone of 1ae2061, gave 0.9179% as well (0.009178576 in the sign-off report), against the 0.92% before the fix.
 
 `make sigma-trace` traces that sigma to its devices. For each group of devices that shares a gate net it runs the period bench at tt twice, with the group's threshold raised and lowered by 2 mV through a source in series with the gate in a copy of the netlist (an emulation of a threshold shift that is never part of the block), takes the slope of f and of t_delay, and multiplies it by the Pelgrom sigma of the group's threshold, the kit's coefficient (10.89 mV um for pfet_01v8_lvt, 5.456 mV um for nfet_01v8_lvt) over the root of the group's gate area. Resistors and capacitors are not in the trace. From `make sigma-trace` on the schematic with the ready latch:
 

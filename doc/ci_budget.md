@@ -27,7 +27,7 @@ Before, on a clean clone of ca68f46, the same steps took 980 s and 75 CPU-minute
 
 ## CI run
 
-`.ci/run` on a clean clone of 29c4ea6, with an empty HOME and a bare environment (`env -i` with PATH, PDK_ROOT and an empty HOME only), on 8 cores, under `/usr/bin/time`: green, 626 s of wall time (10.4 minutes) and 70 CPU-minutes (user 4,137 s, sys 62 s). Against the run of 9ec7ad8 (509 s and 54 CPU-minutes) it adds the core bench at five corners for the kick row, core benches that run to 40 us plus six periods, and 55 more unit tests. It runs the steps side by side, so its wall time is shorter than that of the steps one after another. On 2 cores it needs at least 35 minutes, an estimate from its CPU time, not a run on 2 cores.
+`.ci/run` on a clean clone of 1ae2061, with an empty HOME and a bare environment (`env -i` with PATH, PDK_ROOT and an empty HOME only), on 8 cores, under `/usr/bin/time`: green (sign-off OPEN with only listed items failing, exit 0), 1,148 s of wall time (19.1 minutes) and 84 CPU-minutes (user 4,945 s, sys 68 s). The machine was not idle during that run: up to nine DC probe runs of the composite resistor and a reviewer's transients ran beside it, with a load average of up to 34, so the wall time is longer than CI's own and the CPU time is somewhat inflated by the shared caches. Within it the unit tests (668 of them, on 8 workers) took 392 s of wall time and sign-off's spec check 1,027 s. Against the run of 29c4ea6 (626 s and 70 CPU-minutes on an idle machine) it adds the modes check's new cases (30 runs where there were 16, among them six dead-state runs of 150 us and the three cases at fs, 100 C and 1.1 V), the ready latch's 15 instances in every block transient, and 90 more unit tests. On 2 cores it needs at least 42 minutes, an estimate from its CPU time, not a run on 2 cores.
 
 ## Cost of each bench
 
@@ -40,7 +40,7 @@ CPU seconds for one run on the schematic with Gear, trtol = 1, reltol = 3e-4 and
 | current (block) | 31 | tt, 8 runs at a time | 1 | sign-off |
 | current_split (block) | 54 | mean of the five corners, 21 runs at a time | 0 | `signoff sim` only |
 | core_period (core, to the 6th CLK rise after 40 us) | 32 | alone at tt, a probe of the bench with the project's runner | 7: 5 corners for the kick row, and 2 in the decomposition check | sign-off and `make check-decomposition` |
-| modes (block, one case) | 36 | `make check-modes`, 582 s for 16 runs, 8 at a time | 16 | `make check-modes` |
+| modes (block, one case) | 36 | `make check-modes`, 582 s for 16 runs, 8 at a time, before the dead-state cases; a dead-state case runs to 150 us, the longest of the check | 30: 24 normal cases and 6 dead-state cases at tt, ff_hot and fs, 100 C, 1.1 V | `make check-modes` |
 | comp_headroom, rcomp_tc, rcomp_vg, rcomp_vr (DC) | under 1 | | 40 | sign-off |
 
 These costs overstate the sign-off step by 14%: 45 period runs at 36 s, 5 start-up runs at 65 s, the current run, the DC runs, DRC, LVS, extraction and the faults check's 79 s add up to 2,108 s against the 1,857 s measured. The period runs in sign-off therefore took about 30 s each on average.
@@ -59,13 +59,13 @@ The block has 619 device instances in schematic: 350 in pdro_rcomp (290 MOSFETs 
 
 The number of time steps stayed the same (6,864, 6,859 and 6,852 accepted), so the cost is per step, and it grows faster than the count: 0.12 s per added instance up to 840 and 0.15 s beyond. The cost of a block transient therefore goes about as the count to the power 1.4.
 
-The budget: in the projection below the block's transients (period, current, start-up, tempco, supply, jitter, the modes check and the core runs) take about 147 of 176 CPU-minutes. For the whole plan to stay within 220 CPU-minutes they may cost at most 1.33 times today's, which at 0.15 s per added instance allows about 100 more instances. **The block's budget is 690 device instances.** The trim structure of the plan, with bit k as a stack of 512/2^k units and g0 as a stack of 4, has about 1,030 switch units, which would put the block near the stacks-of-four probe, at 3.4 times today's transient cost. Its stacks must therefore be drawn as few devices as the kit's bins allow: the tt model card of nfet_01v8_lvt has bins up to L = 100 um at W = 0.42 um, so a stack of up to 100 units of 0.42/1 um can be one device in simulation, where its TC stays that of the stack (a check that the trim structure's issue owns). This budget counts instances in the schematic; the extracted netlist adds parasitic capacitors, whose cost the factor of 1.08 holds.
+The budget: in the projection below the block's transients (period, current, start-up, tempco, supply, jitter, the modes check and the core runs) take about 156 of 185 CPU-minutes (147 of 176 before the modes check's dead-state and fs cases). For the whole plan to stay within 220 CPU-minutes they may cost at most 1.22 times today's, which at 0.15 s per added instance allows about 70 instances more than the 619 of today. **The block's budget is 690 device instances.** The trim structure of the plan, with bit k as a stack of 512/2^k units and g0 as a stack of 4, has about 1,030 switch units, which would put the block near the stacks-of-four probe, at 3.4 times today's transient cost. Its stacks must therefore be drawn as few devices as the kit's bins allow: the tt model card of nfet_01v8_lvt has bins up to L = 100 um at W = 0.42 um, so a stack of up to 100 units of 0.42/1 um can be one device in simulation, where its TC stays that of the stack (a check that the trim structure's issue owns). This budget counts instances in the schematic; the extracted netlist adds parasitic capacitors, whose cost the factor of 1.08 holds.
 
 ## Projection of the whole plan
 
 | CI step | Runs | CPU (min) | Source |
 |---|---:|---:|---|
-| install, unit tests, characterisation, composite, decomposition and modes checks | | 17 | measured above |
+| install, unit tests, characterisation, composite, decomposition and modes checks | | 26 | measured above, plus the modes check's 14 new runs at 36 s each, an estimate |
 | netlist, layout, DRC, LVS and extraction of the whole block | | 15 | the plan's figure, not measured: the block has no layout yet |
 | period at 5 corners and 40 mismatch samples | 45 | 29 | 45 x 36 s x 1.08 |
 | current at tt | 1 | 1 | 31 s x 1.08 |
@@ -76,6 +76,6 @@ The budget: in the projection below the block's transients (period, current, sta
 | jitter | 5 | 6 | twice a period run each, an estimate |
 | bias over temperature | 5 | 1 | a DC run each, an estimate |
 | faults, each running only the check it names | 4 | 8 | the tc2 fault took 79 s; the others are estimated at 2 min each |
-| total | | 176 | |
+| total | | 185 | |
 
-176 CPU-minutes is about 88 minutes on 2 cores if both stay busy, inside 110, and about 22 minutes of computing on 8 cores, inside 60. Counting a period run at 36 s is about 18% above what sign-off's period runs took in the measured run. The tempco bench is still the largest item: stepping the code within one run after the block has settled, as the plan asks, would cost less than a new run per code, and it is not built yet. Each later issue that adds a run updates this table.
+185 CPU-minutes is about 93 minutes on 2 cores if both stay busy, inside 110, and about 23 minutes of computing on 8 cores, inside 60. Counting a period run at 36 s is about 18% above what sign-off's period runs took in the measured run. The tempco bench is still the largest item: stepping the code within one run after the block has settled, as the plan asks, would cost less than a new run per code, and it is not built yet. Each later issue that adds a run updates this table.
