@@ -443,10 +443,40 @@ Found by running the block's period bench, unchanged but for the kit's fs sectio
    * - L1
      - At fs, 100 C and 1.1 V the block stops after its first CLK rise: the period bench prints no figure. The comparator's first stage has no headroom until V_R reaches about 0.17 V, so its output sits low through the reset. When RST falls at 8.01 us the master takes that as a crossing and Q toggles, the output then rises only to 0.92 V, below the slave's threshold of 1.03 V there, before the first ramp crosses V_R near 11 us, and the core stops with VC at the rail. A second pulse or a 100 us supply ramp starts it. The reset of R1 clears the dead state but did not keep the first ramp out of it.
      - high
-     - A ready latch in pdro_core holds the core's reset, with VC clamped, after RST falls until the comparator's output has risen above a threshold that lies above the master's, so the reset ends with T equal to Q and the master closed. The VC clamp is 1/1 um instead of 0.42/4 um, so that its drop no longer steps VC at the release and flips the comparator while V_R is low. The reset then ends 1.49 us after RST at that corner and the first rise comes 0.65 of a period after the pulse. The dead state itself, forced, has no way out but a pulse: the core guide shows that it cannot be reached, with a least margin of 2.63 us from a slave opening to the next master opening (ff_hot) after a start from rest.
+     - A ready latch in pdro_core holds the core's reset, with VC clamped, after RST falls until the comparator's output has risen above a threshold that lies above the master's, so the reset ends with T equal to Q and the master closed. The VC clamp is 1/1 um instead of 0.42/4 um, so that its drop no longer steps VC at the release and flips the comparator while V_R is low. The reset then ends 1.49 us after RST at that corner and the first rise comes 0.65 of a period after the pulse. The dead state itself, forced, has no way out but a pulse: the core guide shows that it cannot be reached after a pulse (before the first pulse it can, L3), with a least margin of 2.63 us from a slave opening to the next master opening (ff_hot) after a start from rest.
      - `make check-modes` at tt, ff_hot and fs, 100 C, 1.1 V (every case, the core's reset and the slave's margin in case 1, and the dead state forced with each Q as listed misses). Run once on the netlists of 7372d38 (RST named RSTC in a probe copy), 7 of the 10 cases at fs, 100 C, 1.1 V failed. `make startup-grid` (outside CI) starts all nine kit sections at -20 and 100 C and 1.1 V.
    * - L2
      - f_sigma rose from 0.71% (40 samples, bb76248) to 0.92% (7372d38) of the stretch row's 1% when the comparator gained its second stage.
      - medium
      - None in this change. `make sigma-trace` traces the 0.918% to threshold mismatch, 0.879% in all: the comparator's load pair 0.40% each (its weak-inversion devices count 1.4 times the input pair per mV), the input pair 0.27% each, the I1 and I2 mirrors 0.36% each, the comparator's bias diode 0.17%, and the second stage's trip point only 0.094%. The fix of L1 puts no device in the path of the period. A larger load pair and bias diode would bring it to about 0.71%, for the search.
      - The f_sigma row (40 samples in CI): 0.9179% after the fix against 0.9184% before (`signoff sim signoff/pdro.toml period --schematic --samples 40 --corner tt`). `make sigma-trace` (outside CI), whose input-pair slope agrees with 1/V_R within 4%.
+
+Review of the ready latch
+-------------------------
+
+One fresh reviewer had only the start-up race issue, the plan, the core guide's part on the start-up and the dead state, and the cells and sizes of the fix, without this document or the history. It ran probe decks of the block on kit devices, most of them written by the project's own deck builders with only the stimulus changed, and DC sweeps of the flip-flop beside the ready detector. Its decks were not kept in the repository, so their figures are quoted as the review gave them. It also ran, without a failing case: the three gate thresholds on the comparator's output (master below ready below slave at 81 points of nine kit sections, three temperatures and three supplies, least gap 0.110 V, and at least 0.073 V over 100 mismatch draws each of ss_mm at -20 C and fs_mm at 100 C, 1.1 V), starts at fs 60 and 80 C and 1.1 V, fs 100 C and 1.15 V, hh and sf 100 C and 1.1 V (least slave margin 3.16 to 4.76 us), four mismatch seeds at fs_mm, 100 C, 1.1 V (3.16 to 3.27 us), a 20 ns supply ramp, supply steps between 1.1 and 1.8 V and 2 us dips to 0.9 V while running, and t_delay and the kick with and without the detector's load (0.7 ns more, kick 0.115% either way). It did not run f_sigma, the start-up grid, the extracted netlists or dips longer than 2 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L3
+     - The dead state is reached before the first pulse. At 100 C the bias starts by itself while VDD ramps, and with a 100 us ramp at fs, 100 C and 1.1 or 1.8 V and at ff_hot, and with the modes check's 5 us ramp without a pulse at fs, 100 C, 1.1 V and ff_hot, the core ended with VC at the rail, the comparator low, Q high and the slave low. At tt, 27 C and ss, -20 C the bias stayed off until the pulse. The pulse cleared the state in every case, but the core guide and the modes check's listed misses said that the state could not be reached, and case 5 passed without saying where it ended.
+     - medium
+     - The core guide and the listed misses now say that the state cannot be reached after a pulse and can be before it, which the plan's modes table allows (the core is undefined until ST_UP is pulsed once VDD is up). Case 5 of the modes check prints whether its run ends in the dead state. No circuit change: a watchdog that resets the core when the comparator's output stays low for longer than a period would remove the dead end, and is not built.
+     - `make check-modes`, case 5 at tt, ff_hot and fs, 100 C, 1.1 V (ends in the dead state at ff_hot and fs, at rest at tt), and the forced dead state of case 8 as listed misses.
+   * - L4
+     - The ready detector's 0.84/0.35 um lvt pfet leaks at ff, 100 C and 1.8 V. The current bench at ff_hot gave 11.20 uA with the fix against 8.88 uA with the detector, the ready latch and the RSTC inverter taken out of a copy, and the detector's pfet averaged 1,229 nA, about half of it off-state leakage (519 nA with the comparator's output at VDD). At tt the same parts cost 0.08 uA (3.926 against 3.847 uA). This repeats K5.
+     - low
+     - None in this change: the current row is stated at tt only, where the block keeps 5 uA. A longer detector pfet, or a detector that turns off once RDY is set, would remove it, with the ready threshold checked again at every section.
+     - The idd row at tt. ff_hot has no current row.
+   * - L5
+     - Two figures predate the fix: the README's 3.85 uA at tt (the fixed block gives 3.926 uA) and the crossings table's row at ll, -20 C, 1.1 V (143.6 ns and 172.81 kHz, against 144.34 ns and 172.779 kHz with the detector's load).
+     - low
+     - The README and the core guide's crossings table are taken again from runs of the fixed block.
+     - `signoff sim signoff/pdro.toml current --schematic --samples 0 --corner tt` and `make crossings`.

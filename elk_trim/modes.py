@@ -45,8 +45,9 @@ PB_DIP_LIMIT_MV = 10.0
 MARGIN_OPENINGS = 8
 
 # Runs that fail for a known reason, printed on every run and kept until they pass
-DEAD_REASON = ("the dead state has no way out but a pulse on ST_UP, and the core guide shows "
-               "that it cannot be reached (Start-up and the dead state)")
+DEAD_REASON = ("the dead state has no way out but a pulse on ST_UP; the core guide shows that "
+               "it cannot be reached after a pulse, and case 5 shows where a block ends up "
+               "before its first pulse (Start-up and the dead state)")
 LISTED_MISSES = {(corner, key): DEAD_REASON for corner in ("tt", "ff_hot", "fs_hot_1v1")
                  for key in ("dead_q_high", "dead_q_low")}
 
@@ -117,6 +118,10 @@ CASES = (
 )
 
 DEAD_NAMES = ["q_dead_v", "t_dead_v", "vc_dead_v", "vr_dead_v", "cmp_dead_v"]
+END_NAMES = ["q_end_v", "t_end_v", "vc_end_v", "cmp_end_v"]
+
+# A resting bias leaves VC and V_R both near 0 V, so the dead state needs VC clearly above V_R
+END_MARGIN_V = 0.1
 MARGIN_NAMES = ["ready_us", "master_openings", "slave_openings", "slave_margin_us"]
 
 
@@ -131,7 +136,7 @@ def last_event(case):
 def figure_names(case):
     """Return the figures that the deck of a case always prints."""
     if not case.pulses:
-        return ["rises", *BIAS_NAMES, "nb_max_v"]
+        return ["rises", *BIAS_NAMES, "nb_max_v", *END_NAMES]
     if case.dead_q:
         return ["rises", *PERIOD_NAMES, *BIAS_NAMES, *DEAD_NAMES]
     names = ["rises", "first_rise_us", *PERIOD_NAMES, *BIAS_NAMES, "v1_reset_v", "v2_reset_v"]
@@ -362,10 +367,14 @@ def control_lines(case, vdd):
                   "", "* bias state at the end",
                   f"let nb_v = v(xdut.nb)[{last_index}]",
                   f"let vr_v = v(xdut.vr)[{last_index}]",
+                  f"let q_end_v = v(xdut.xcore.q)[{last_index}]",
+                  f"let t_end_v = v(xdut.xcore.xff.t)[{last_index}]",
+                  f"let vc_end_v = v(xdut.vc)[{last_index}]",
+                  f"let cmp_end_v = v(xdut.xcore.cmpo)[{last_index}]",
                   f"meas tran nb_max max v(xdut.nb) from={RAMP_US:g}u "
                   f"to={NEVER_STOP_US:g}u",
                   "let nb_max_v = nb_max",
-                  *map(echo, ["rises", "nb_v", "vr_v", "nb_max_v"]),
+                  *map(echo, ["rises", "nb_v", "vr_v", "nb_max_v", *END_NAMES]),
                   WAVES, ngspice.finish_line(), ".endc"]
         return lines
 
@@ -690,7 +699,15 @@ def run_one(case, corner, library, netlists, code, run_root):
     return {name: values[-1] for name, values in figures.items()}, periods, None
 
 
-def summary(case, figures, reference_us):
+def end_state(figures, vdd):
+    """Name the state in which a run without a pulse ends: the dead state, or another."""
+    half = vdd / 2
+    dead = (figures["vc_end_v"] > figures["vr_v"] + END_MARGIN_V and figures["cmp_end_v"] < half and
+            (figures["q_end_v"] > half) != (figures["t_end_v"] > half))
+    return "in the dead state" if dead else "not in the dead state"
+
+
+def summary(case, figures, reference_us, vdd):
     """Return the figures of a run as one short phrase."""
     parts = []
     if not case.pulses:
@@ -699,6 +716,10 @@ def summary(case, figures, reference_us):
         if not absent(figures, ["nb_v", "nb_max_v", "vr_v"]):
             parts.append(f"NB {figures['nb_v']:.3f} V at the end, at most "
                          f"{figures['nb_max_v']:.3f} V, V_R {figures['vr_v']:.3f} V")
+        if not absent(figures, ["vr_v", *END_NAMES]):
+            parts.append(f"{end_state(figures, vdd)} at the end (VC {figures['vc_end_v']:.3f} V, "
+                         f"comparator {figures['cmp_end_v']:.3f} V, Q {figures['q_end_v']:.3f} V, "
+                         f"slave {figures['t_end_v']:.3f} V)")
         return ", ".join(parts)
     if not absent(figures, PERIOD_NAMES) and min(figures[n] for n in PERIOD_NAMES) > 0:
         periods = [figures[name] for name in PERIOD_NAMES]
@@ -785,7 +806,7 @@ def main(netlist_dir=NETLIST_DIR, run_root=RUN_ROOT):
             listed = (corner.name, case.key) in LISTED_MISSES
             verdict = ("listed miss" if listed else "FAIL") if failures else "pass"
             line = f"check-modes: {corner.name:10} {case.title:24} {verdict}"
-            about = summary(case, figures, reference)
+            about = summary(case, figures, reference, corner.vdd)
             if about:
                 line += f", {about}"
             if failures:

@@ -59,7 +59,8 @@ XCORE stand_in_core
 def figures(case, period_us=REFERENCE_US, vdd=VDD, **changes):
     """Return a made-up set of figures with which the case passes."""
     if not case.pulses:
-        values = {"rises": 0, "nb_v": 0.01, "vr_v": 0.0, "nb_max_v": 0.02}
+        values = {"rises": 0, "nb_v": 0.01, "vr_v": 0.0, "nb_max_v": 0.02, "q_end_v": 0.0,
+                  "t_end_v": 0.0, "vc_end_v": 0.0, "cmp_end_v": 0.0}
     else:
         values = {"rises": 9, "first_rise_us": 0.5 * period_us, "nb_v": 0.4, "vr_v": 0.3,
                   "v1_reset_v": 0.0, "v2_reset_v": 0.0, "low_rise_us": case.pulses[-1][1] + 4,
@@ -267,6 +268,36 @@ def test_never_given(rises, periods, passes):
     print(f"check-modes: never given with {rises} rises and printed periods {periods} "
           f"passes: {passes}")
     assert (failures("never", rises=rises, printed_periods=periods) == []) == passes
+
+
+END = {"rises": 1, "nb_v": 0.39, "nb_max_v": 0.40, "vr_v": 0.37, "q_end_v": 1.09,
+       "t_end_v": 0.04, "vc_end_v": 1.10, "cmp_end_v": 0.001}
+
+
+@pytest.mark.parametrize("changes, dead", [
+    ({}, True),
+    ({"vc_end_v": 0.36}, False),
+    ({"vc_end_v": 0.46}, False),
+    ({"vc_end_v": 0.48}, True),
+    ({"vc_end_v": 0.0012, "vr_v": 0.0011, "cmp_end_v": 0.245}, False),
+    ({"cmp_end_v": 0.56}, False),
+    ({"cmp_end_v": 0.54}, True),
+    ({"t_end_v": 1.09}, False),
+    ({"q_end_v": 0.04, "t_end_v": 1.09}, True),
+    ({"q_end_v": 0.04}, False),
+])
+def test_never_given_names_its_end_state(changes, dead):
+    print(f"check-modes: a run without a pulse ending with {changes or 'the dead state'} is "
+          f"{'dead' if dead else 'not dead'}")
+    text = modes.summary(CASES["never"], dict(END, **changes), None, 1.1)
+    assert ("at the end (VC" in text) and (("not in the dead state" in text) != dead)
+
+
+def test_never_given_deck_reads_the_end_state():
+    print("check-modes: the deck without a pulse prints Q, the slave, VC and the comparator")
+    text = modes.deck(CASES["never"], TT, "/kit/lib", [], 128)
+    for name in modes.END_NAMES:
+        assert f'echo "{name} = $&{name}"' in text
 
 
 # Core reset and the slave's margin

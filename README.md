@@ -69,7 +69,7 @@ The cell guide, doc/rcomp.md, gives its devices, layout and the changes from the
 | V_R at the comparator's decision against its mean | 0.066 to 0.110% over the corners, the own row asks at most 0.5% | same |
 | pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean, 6,969 um2, 38 um2 and 2,368 um2 | `signoff run signoff/pdro.toml` |
 | pdro on the schematic, f at the default code | 128.23 kHz at tt, 105.41 to 158.64 kHz over the corners, the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
-| pdro on the schematic, supply current | 3.85 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
+| pdro on the schematic, supply current | 3.93 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
 | pdro on the schematic, start-up time | 12.4 to 20.2 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
 | pdro modes (ST_UP cases of the plan and the forced dead state) | 24 of 30 runs pass at tt, ff_hot and fs, 100 C, 1.1 V. After every pulse the first CLK rise comes 0.51 to 0.65 of a period later. The forced dead state, which only a pulse leaves, is a listed miss at all three, and the core guide shows why it cannot be reached | `make check-modes` |
 | pdro start-up at 1.1 V | every kit section (tt, ss, ff, sf, fs, ll, hh, hl, lh) at -20 and 100 C gives a frequency, 97.44 to 172.15 kHz | `make startup-grid` |

@@ -33,12 +33,14 @@ S1 and S2 (2/0.35 um) are closed by PH1 and PH2. Each phase is a three-input NOR
 
 ## Start-up and the dead state
 
-The core has one dead state. VC sits above V_R, the comparator's output is low, and the slave latch holds the inverse of Q. The master is then open but takes TB, which equals Q, so Q never toggles, no capacitor is swapped, and I2 pulls VC to the rail. Nothing but a pulse on ST_UP leaves this state. The modes check forces it at tt, ff_hot and fs, 100 C, 1.1 V (case 8 below), and the core stays there at all three, so the design must keep it out of reach.
+The core has one dead state. VC sits above V_R, the comparator's output is low, and the slave latch holds the inverse of Q. The master is then open but takes TB, which equals Q, so Q never toggles, no capacitor is swapped, and I2 pulls VC to the rail. Nothing but a pulse on ST_UP leaves this state. The modes check forces it at tt, ff_hot and fs, 100 C, 1.1 V (case 8 below), and the core stays there at all three, so the design must keep it out of reach once ST_UP has been pulsed.
 
 The flip-flop holds the slave against Q only between a toggle, when the comparator's output falls at a crossing, and the slave's next opening, when the output has risen past HI after the swap. The dead state is therefore reached only when a crossing comes before the slave has opened. Two things prevent it.
 
 - The reset ends in a known state. RST resets both latches, so T equals Q, and the ready latch holds the core's reset RSTC, with VC clamped at VSS, until the comparator's output has risen above the ready detector's threshold. That threshold lies above the master's, so the master is closed when the reset ends, and the first ramp starts with T equal to Q. The reset therefore ends only once the comparator works at the V_R that it has.
 - After each swap VC restarts near 0 V, and the comparator's output must rise past HI before VC reaches V_R again. The shortest ramps are the first ones after a reset, because V_R is still rising on C3, so that is the worst case.
+
+Before the first pulse the state can be reached. At 100 C the bias starts by itself while VDD ramps, the ready latch powers up ready, so the core is not held in reset, and the core can fall into the dead state as VDD rises (design review L3). The plan's modes table leaves the core undefined until ST_UP is pulsed once VDD is up, and that pulse clears the state like any other. Case 5 of the modes check (ST_UP never given) names the state in which its run ends. With a 5 us ramp it ended in the dead state at ff_hot and at fs, 100 C, 1.1 V, and at rest with the bias off at tt (`make check-modes`). The system must therefore pulse ST_UP after every power-up. A watchdog that resets the core when the comparator's output stays low for longer than a period would remove this last dead end, and is not built.
 
 The ready latch is a NOR pair, RDY = NOR(RST, WAIT) and WAIT = NOR(RHI, RDY), with RSTC the inverse of RDY. RHI comes from a skewed inverter on the comparator's output (a 0.84/0.35 um pfet against a 0.42/2 um nfet) and a second inverter. WAIT carries a 2/2 um nfet gate capacitor, so that the latch powers up ready and a block whose ST_UP never comes behaves as it did without the latch. The clamp on VC is 1/1 um. At 0.42/4 um its drop at 0.5 uA put VC 44 mV above C2's 0 V at fs, 100 C and 1.1 V, and the step on VC when S2 closed at the end of the reset kicked the input pair's tail through its gate capacitance and flipped the comparator back while V_R was still 0.17 V. At 1/1 um the drop is 5 mV. Off, it leaks 29 pA at ff and 100 C with 0.45 V across it, against 5 pA at 0.42/4 um (a DC probe, not kept in the repository), which is 0.006% of I2.
 
@@ -130,19 +132,19 @@ The two large terms are one effect. The ramp sees 7.02 pF where C1 is 6.34 pF, a
 
 ## Crossings
 
-`make crossings` runs the core bench, as it stands, at seven crossings of corner, temperature and supply that the sign-off corners do not cover, with the kit's own sections (hh and ll are typical transistors with the high or low resistor and capacitor sets). It is not part of CI, and a case that prints no figure fails it unless it is a listed miss; it has none. The bench runs until it has the six CLK rises after 40 us that its figures need, so a slow case such as hh, 100 C and 1.1 V (a 10.2 us period) gives its figures, where the earlier fixed stop at 65 us gave none. From `make crossings` on the schematic:
+`make crossings` runs the core bench, as it stands, at seven crossings of corner, temperature and supply that the sign-off corners do not cover, with the kit's own sections (hh and ll are typical transistors with the high or low resistor and capacitor sets). It is not part of CI, and a case that prints no figure fails it unless it is a listed miss; it has none. The bench runs until it has the six CLK rises after 40 us that its figures need, so a slow case such as hh, 100 C and 1.1 V (a 10.2 us period) gives its figures, where the earlier fixed stop at 65 us gave none. From `make crossings` on the schematic, with the ready latch of design review L1:
 
 | Case | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | 2 t_delay / period (%) | Phase gap (ns) | Kick (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt, 27 C, 1.2 V | 128.84 | 7.7616 | 50.00 | 149.1 | 3.84 | 3.03 | +0.089 |
-| ss, -20 C, 1.1 V | 135.25 | 7.3936 | 49.95 | 172.0 | 4.65 | 5.51 | +0.102 |
-| ff, 100 C, 1.1 V | 120.71 | 8.2845 | 50.01 | 120.9 | 2.92 | 2.66 | +0.077 |
-| ff, -20 C, 1.8 V | 127.35 | 7.8526 | 50.00 | 135.0 | 3.44 | 1.12 | +0.087 |
-| ss, 100 C, 1.8 V | 127.49 | 7.8438 | 50.01 | 151.9 | 3.87 | 1.91 | +0.089 |
-| hh, 100 C, 1.1 V | 97.78 | 10.2267 | 50.01 | 155.3 | 3.04 | 3.33 | +0.070 |
-| ll, -20 C, 1.1 V | 172.81 | 5.7866 | 49.99 | 143.6 | 4.96 | 3.83 | +0.115 |
+| tt, 27 C, 1.2 V | 128.82 | 7.7628 | 50.00 | 149.8 | 3.86 | 3.03 | +0.089 |
+| ss, -20 C, 1.1 V | 135.24 | 7.3945 | 49.95 | 172.5 | 4.67 | 5.49 | +0.102 |
+| ff, 100 C, 1.1 V | 120.68 | 8.2866 | 50.01 | 121.8 | 2.94 | 2.66 | +0.077 |
+| ff, -20 C, 1.8 V | 127.33 | 7.8539 | 50.00 | 135.7 | 3.46 | 1.11 | +0.087 |
+| ss, 100 C, 1.8 V | 127.46 | 7.8456 | 50.01 | 152.8 | 3.89 | 1.90 | +0.089 |
+| hh, 100 C, 1.1 V | 97.77 | 10.2285 | 50.01 | 156.1 | 3.05 | 3.32 | +0.070 |
+| ll, -20 C, 1.1 V | 172.78 | 5.7877 | 49.99 | 144.3 | 4.99 | 3.83 | +0.115 |
 
-2 t_delay is largest at ll, -20 C and 1.1 V (4.96%), where the low capacitor set shortens the period, and the phase gap is at least 1.12 ns (ff, -20 C, 1.8 V), so S1 and S2 are never on together. The kick stays between 0.070 and 0.115%, where the old comparator gave 2.8 to 3.8% at these cases.
+2 t_delay is largest at ll, -20 C and 1.1 V (4.99%), where the low capacitor set shortens the period, and the phase gap is at least 1.11 ns (ff, -20 C, 1.8 V), so S1 and S2 are never on together. The kick stays between 0.070 and 0.115%, where the old comparator gave 2.8 to 3.8% at these cases.
 
 ## Solver settings
 
