@@ -8,7 +8,7 @@ CONFIG := signoff/pdro.toml
 # Jobs that make test runs side by side, and pytest's workers. Every ngspice run has one thread
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes solver-sweep crossings startup-grid sigma-trace unit test clean
+.PHONY: all setup netlist layout signoff extract rcomp-table characterise characterise-check check-composite check-decomposition check-modes solver-sweep crossings startup-grid sigma-trace best-code unit test clean
 
 all: netlist layout signoff
 
@@ -71,6 +71,10 @@ crossings: netlist
 # Outside CI: the block's period bench at every section of the kit at -20 and 100 C and 1.1 V
 startup-grid: netlist
 	$(ELK) startup-grid
+
+# Outside CI: the rcomp_best bench's code against every code at tt
+best-code: netlist
+	$(ELK) best-code
 
 # Outside CI: the mismatch sigma of f traced to the thresholds of its devices
 sigma-trace: netlist

@@ -13,10 +13,11 @@ BI2 VDD VC I = {ibench} * (1 - exp(-max(v(VDD, VC), 0) / 0.03))
 * comparator bias, 0.1 uA drawn from its diode
 BIB IB 0 I = 0.1u * (1 - exp(-max(v(IB), 0) / 0.03))
 
-* PSA gate from a diode-connected nfet at a PTAT 0.25 uA, code 128
-XREG VG VG 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=17
-BREG 0 VG I = 0.25u * (temper + 273.15) / 300.15
-XR VR VG VDD 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
+* gate regulators fed with PTAT currents as the bias cell feeds them, code 128
+XVREG VGA VGB 0 pdro_vreg
+BGA 0 VGA I = 0.25u * (temper + 273.15) / 300.15
+BGB 0 VGB I = 0.25u * (temper + 273.15) / 300.15
+XR VR VGA VGB VDD 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
 
 * the core
 XCORE VC VR IB RST CLK VDD 0 pdro_core

@@ -6,20 +6,21 @@
 .options savecurrents=0
 
 VDD VDD 0 1.2
-VG VG 0 {vg}
+
+* gate regulators, kit diodes at their 27 C feeds
+{regulators}
 
 * one instance per code, each fed with I1 into RTOP
 {instances}
 
-* one switch unit alone, for the hand calculation
-XU UD VG 0 0 {switch} w={unit_w} l={unit_l}
-VU UD 0 {unit_vds}
+* one switch unit on VGA and one correction device on VGB at each drain voltage, for the hand
+* calculation
+{elements}
 
 .control
 op
 {measures}
-let g_unit = -i(VU) / {unit_vds}
-echo "g_unit = $&g_unit"
+{element_measures}
 {finish}
 .endc
 .end

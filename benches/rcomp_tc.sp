@@ -1,14 +1,18 @@
 * pdro_rcomp temperature coefficient at codes 0 and 255, and of its resistor body
 
 VDD VDD 0 {vdd}
-VG VG 0 0.66
+
+* gate regulators fed with PTAT currents as the bias cell feeds them
+XVREG VGA VGB 0 pdro_vreg
+BGA 0 VGA I = 0.25u * (temper + 273.15) / 300.15
+BGB 0 VGB I = 0.25u * (temper + 273.15) / 300.15
 
 * code 255, where the switches are the smallest share of R
-X255 T255 VG VDD VDD VDD VDD VDD VDD VDD VDD VDD 0 pdro_rcomp
+X255 T255 VGA VGB VDD VDD VDD VDD VDD VDD VDD VDD VDD 0 pdro_rcomp
 I255 0 T255 0.5u
 
 * code 0, where they are the largest
-X0 T0 VG 0 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
+X0 T0 VGA VGB 0 0 0 0 0 0 0 0 VDD 0 pdro_rcomp
 I0 0 T0 0.5u
 
 .control

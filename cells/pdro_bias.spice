@@ -2,11 +2,11 @@
 ** A subthreshold beta multiplier with N = 8 sets I_B = ln N V_T / R_B in the core, whose
 ** mirrors are cascoded with low-voltage cascodes on both sides. An nfet sink copies I_B into the
 ** strong-inversion reference diode PB, and the mirror set gives I1 and I2 at twice I_B, the VGA
-** regulator feed at I_B and the comparator's 0.1 uA sink. Each mirror unit is a series stack of
+** and VGB regulator feeds at I_B each and the comparator's 0.1 uA sink. Each mirror unit is a series stack of
 ** four devices, because the pfet model ends at L = 20 um. The start-up cell kicks NB, NC and PC,
 ** senses the core's current on PBC, copies I_B from NB and pulls the mirror gate PB.
 
-.subckt pdro_bias I1 I2 ICMP IVGA PBC PC NB NC PB VDD VSS
+.subckt pdro_bias I1 I2 ICMP IVGA IVGB PBC PC NB NC PB VDD VSS
 
 * core, branch 1: nfet diode through its cascode
 XMP1 A1 PBC VDD VDD sky130_fd_pr__pfet_01v8_lvt w={bias.pfet_w_um} l={bias.pfet_l_um}
@@ -73,7 +73,14 @@ XGA_3 GA_3 PB GA_2 VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirro
 XGA_4 O3 PB GA_3 VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
 XGAC IVGA PC O3 VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.casc_w_um} l={mirror.casc_l_um}
 
-* mirror dummies: one column at each end and the column kept for the VGB feed
+* VGB regulator feed, one unit and a cascode
+XGB_1 GB_1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
+XGB_2 GB_2 PB GB_1 VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
+XGB_3 GB_3 PB GB_2 VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
+XGB_4 O4 PB GB_3 VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
+XGBC IVGB PC O4 VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.casc_w_um} l={mirror.casc_l_um}
+
+* mirror dummies, one column at each end
 XMDA_1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
 XMDA_2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
 XMDA_3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
@@ -82,9 +89,5 @@ XMDB_1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirro
 XMDB_2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
 XMDB_3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
 XMDB_4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
-XMDS_1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
-XMDS_2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
-XMDS_3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
-XMDS_4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w={mirror.unit_w_um} l={mirror.unit_l_um}
 
 .ends pdro_bias

@@ -480,3 +480,113 @@ One fresh reviewer had only the start-up race issue, the plan, the core guide's 
      - low
      - The README and the core guide's crossings table are taken again from runs of the fixed block.
      - `signoff sim signoff/pdro.toml current --schematic --samples 0 --corner tt` and `make crossings`.
+
+Findings on the trim structure
+------------------------------
+
+S6 and T1 carry the ids that the plan's own review gave them. U1 to U3 were found while the composite resistor was rebuilt on S6's structure, in DC probe decks of its elements on kit devices (every resistor and switch a kit device, ideal PTAT sources for I1 and the two regulator feeds, the regulators' diodes from the kit). The probe decks were not kept in the repository, so their figures are quoted as they ran. The rebuilt cell's figures come from the benches named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S6
+     - A res_high_po body and one switch array cannot meet the temperature row. Both R_ON of a switch with a negative TC and res_high_po bow upwards over temperature in this kit's models, so cancelling the first-order TC leaves a bow. In the plan's study no sizing of 1,584 switch and regulator pairs did better than 1.57% from the 27 C value with a constant I1, or 0.79% with a PTAT I1. The landed cell, with identical units in parallel, trimmed only about 60 ppm/K over its whole code range.
+     - high
+     - pdro_rcomp is rebuilt as three elements: the body, a PSA of series stacks of one unit spanning about 3:1 in conductance, and a correction device in weak inversion on its own gate regulator VGB, which carries the negative TC (U4) and bends R down at the hot end. The best code of every corner leaves R within 0.032% (ss_cold) to 0.325% (sf) of its 27 C value.
+     - Row rcomp_best_dev (at most 0.5% at every corner, `signoff sim signoff/pdro.toml rcomp_best --schematic`, and the extracted netlist in sign-off). `make best-code` (outside CI) compares the bench's code at tt with every code.
+   * - T1
+     - The composite TC check predicted R from two elements, the body in series with the switch at the full I1. With the correction device the switch carries only part of I1, and the correction device's equivalent resistance has a TC of about -21,000 to -33,000 ppm/K. In the plan's probe at code 0 the prediction gave -270 against -912 ppm/K measured at tt, ratios of 2.4 to 11.3 at ss, ff and sf with a constant test current, and the opposite sign at every corner with a PTAT one, so the check would fail a correct design and could no longer show that the tc2 fault changes its verdict.
+     - high
+     - The check fits the correction device as a third element (V_X / I_c at the check code's 27 C node voltage), fits the switch at its own share of the current, and predicts the body in series with the switch and the correction in parallel, at codes 0, 255 and the default code.
+     - `make check-composite` and the fault tc2_sign_flip in signoff/pdro.toml.
+   * - U1
+     - The plan's unit (0.42/1 um, g0 a stack of 4, bit 0 a stack of 512) needs 1,028 switch units, which breaks the block's budget of 690 device instances (C3). One long device per unit of the stacks does not behave like the stack. With one 0.42/4 um device as the unit (256 units), the best code at ss and fs fell below code 0 (0.72% and 0.84% left at code 0). With 0.42/6 um and the plan's 4 x 2/0.15 um correction the best codes were 34 to 146, but R bowed downwards: 0.40% at tt, 0.56% at ss and 0.63% at fs. Two or three correction devices left the same bow (0.39 to 0.58%), so the short correction device bends too hard for the long unit. The plan's own stacks, run in the same probe at tt, gave code 73 and 0.187%, with R 586.81, 585.80 and 586.90 kOhm at -20, 27 and 100 C, which reproduces the plan's study.
+     - medium
+     - The unit became 0.42/6 um (256 units, g0 one unit, bit k a stack of 128/2^k) and the correction device 4 x 2/0.25 um, with ideal PTAT feeds. In the probe the correction length moved the worst deviation at tt, ss and fs from 0.40 to 0.63% (0.15 um) to 0.10 to 0.26% (0.20 um), 0.02 to 0.12% (0.25 um) and 0.17 to 0.31% (0.30 um). Q1 then moved both, to 0.42/7 um and 2/0.35 um, for the bias cell's own currents, and Q6 to sixteen correction devices. The longer device also sits further from the weak-inversion model's minimum length.
+     - Row rcomp_best_dev at every corner. R and its first-order TC were monotonic in the code at all 256 codes at tt, ss, ff, sf, fs, ss_cold and ff_hot in the probe, by summation of the element currents.
+   * - U2
+     - With the plan's body (two strings of 24 segments of 40 um) and the new PSA, V_R at code 0 and 100 C reached 0.474 V at ss_cold (high resistor set) in the probe, above the 0.45 V of row rcomp_vr_code0.
+     - medium
+     - Two strings of 22 segments. With the sizes of Q1 and Q6 the best codes are 72 to 79 at every corner.
+     - Rows rcomp_vr_code0 and rcomp_vr_code255: 0.419 V and 0.358 V at ss_cold, 100 C with the final sizes (`signoff sim signoff/pdro.toml rcomp_vr --schematic`).
+   * - U3
+     - The plan feeds the VGB diode (2/2 um) with a PTAT 62.5 nA, a quarter of a mirror unit of the bias cell, which its array of equal units cannot give without a narrower device that breaks the common-centroid pattern.
+     - low
+     - The spare column of the mirror array, kept for this feed, becomes a whole unit with its cascode, into 2/2 um diodes in parallel (four at first, sixteen after Q6). The feed costs 0.19 uA more than the plan's: I_DD at tt rose from 3.93 to 4.18 uA against the 5 uA row.
+     - Row idd on the block (`signoff sim signoff/pdro.toml current --schematic --samples 0 --corner tt`).
+   * - U4
+     - The plan takes the negative TC from R_ON of the switches in moderate inversion. In the rebuilt cell R_ON rises with temperature: g0 at 1 mV gave +686 to +757 ppm/K over the corners (`make characterise`), and at their share of 0.5 uA at tt the switches gave +555 ppm/K at code 0 and +692 ppm/K at code 255 (`make check-composite`). Equation (8) with the switches as the negative element then has no solution, and a guide that explains the trim by R_ON's TC is wrong.
+     - medium
+     - The negative TC comes from the correction device, whose V_X / I_c has a TC of about -13,000 ppm/K at tt. The code sets the switches' share of I1 and so the shunt's TC, from about -2,080 ppm/K at code 0 to -1,020 ppm/K at code 255 (the composite check guide). The composite check prints equation (8) for the body against the switches and against the shunt, and the cell guide explains the trim by the shunt.
+     - `make check-composite` (element TCs and both forms of equation (8) at codes 0, 255 and the best tt code).
+
+Review of the rebuilt composite resistor
+----------------------------------------
+
+One fresh reviewer had only the composite resistor issue, the plan, and the cells, sizes, benches and rows of the rebuild as it stood with the 0.42/6 um unit, the 4 x 2/0.25 um correction device and ideal PTAT feeds in the cell's benches, without this document, the cell guide or the history. It ran the cell's benches through `signoff sim` at the five sign-off corners (every row passed) and its own decks that sweep every code from -20 to 100 C in 1 C steps, fed either as the benches feed the cell or by the bias cell's own currents, replayed or from pdro_bias itself. Its decks were not kept in the repository, so their figures are quoted as the review gave them. It did not run layout, extraction, the composite check, the tc2 fault, mismatch with the bias cell or at corners other than tt, or switching transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With the bias cell's own currents the best code left R 0.63% from its 27 C value at fs (code 4) and 0.54% at ss (code 9), above the 0.5% of row rcomp_best_dev. I_B is ln 8 V_T / R_B with R_B of res_high_po, so I1 and the gate feeds rise less than PTAT: at tt I1 was 1.095 times the bench's PTAT source at -20 C and 0.928 times it at 100 C. The bow was symmetric, so no code could remove it, and at fs code 0 left almost no trim range. The cell's benches fed ideal PTAT sources and showed only themselves.
+     - high
+     - rcomp_best takes I1 and both gate feeds from pdro_bias (with pdro_startup, ST_UP low), as in the block, and prints no figure when I1 falls below 0.3 uA at any point. The unit became 0.42/7 um and the correction device 2/0.35 um, found in DC probes of the elements fed by the bias cell: 0.42/6 um with 0.25 um left 0.43% at tt and 0.63% at fs, 0.30 um 0.15% and 0.38%, 0.35 um 0.07% and 0.22%, and 0.42/7 um with 0.35 um moved the best codes from about 25 to about 45, away from code 0. With the final sizes the bench gives 0.078% (ss_cold) to 0.448% (sf). rcomp_vr keeps its ideal PTAT I1, which at 100 C is about 20% above the bias cell's and so bounds V_R from above.
+     - Row rcomp_best_dev at every corner (`signoff sim signoff/pdro.toml rcomp_best --schematic`, and the extracted netlist in sign-off). `make best-code` at tt.
+   * - Q2
+     - The VGA feed loses headroom at 1.1 V. VGA sits at 0.74 to 0.84 V, and at fs and 100 C the feed's current fell 3.6% from 1.8 to 1.1 V, which moved R by +0.27% at 27 C and +0.84% at 100 C (code 4 of the earlier sizes), against the supply budget's 0.05% for the regulated gates.
+     - medium
+     - None in this change. The supply bench of the block measures f_supply, which stays pending. A lower VGA (a wider or shorter diode) or a feed without the four-device stack would keep the feed saturated, and moves the trim, so it is for the search.
+     - Row f_supply (pending, no supply bench yet).
+   * - Q3
+     - R is two to three times more sensitive to VGB than the plan says: -0.15 to -0.27%/mV at code 21 and -0.11 to -0.19%/mV at code 62 over -20 to 100 C, against -0.03 to -0.08%/mV. The plan's sensitivity to VGA held (-0.08 to -0.18%/mV).
+     - medium
+     - The threshold mismatch of the correction devices against their diodes is what this sensitivity turns into a spread of f, so Q6 gives both sides four times the gate area. The sensitivity itself is for the search's constraint.
+     - `make sigma-trace` (Q6).
+   * - Q4
+     - Over twelve mismatch samples at tt with ideal feeds, sigma of R at code 62 was 0.578% against the plan's 0.30%. R was not monotonic from code 127 to 128 in one sample (+0.85 LSB), and its TC not from 127 to 128 or 63 to 64 in four, because bit 7 and g0 are single 0.42/6 um units. Re-trimmed, the samples' best codes were 53 to 78 with at most 0.218% left, and the bench's pick matched every-code's in all twelve.
+     - medium
+     - None in this change. Drawing g0 and the upper bits from several units in series and parallel, or a redundant bit, would keep the steps monotonic under mismatch, and the search carries the monotonicity and Pelgrom constraints (design review D10).
+     - elk:part:search in signoff/pending.
+   * - Q5
+     - rcomp_vg held VGA at 0.7 V and VGB at 0.45 V, below the regulators' highest outputs (0.832 V and 0.464 V at fs). At 0.85 and 0.47 V the VGA load stayed under 0.18 nA. The VGB rows read exactly 0, because only gates hang on VGB and the kit's model has no DC gate current, so they can fail only on a wiring fault.
+     - low
+     - rcomp_vg holds VGA at 0.85 V and VGB at 0.47 V, and the rows say what the VGB rows can catch.
+     - Rows rcomp_vg_load_code0 and _code255 (at most 0.18 nA) and rcomp_vgb_load_code0 and _code255.
+   * - Q6
+     - f_sigma, a stretch row of 1%, rose from 0.92% to 1.58% (40 samples at tt in a clean-clone CI run on the sizes that the review saw), and it is 1.56% on the final sizes at code 79 (`signoff sim signoff/pdro.toml period --schematic --samples 40 --corner tt`), with the 40 samples from 132.6 to 141.1 kHz against the f_mismatch row's 117 to 143 kHz. The threshold trace at code 79 names the new terms: the correction devices 0.427% (-0.262% of f per mV), the VGB diodes 0.177%, the VGA diode 0.150% and g0 0.142%, beside the comparator's 0.28 to 0.42% per device group and the mirrors' 0.36 to 0.40%, 1.051% in all. The rest of the 40-sample figure is not traced: resistors, capacitors, the bias core and its R_B are not in the trace, and the composite's R now depends on the level of I_B through the gate feeds.
+     - medium
+     - Sixteen correction devices and sixteen VGB diodes in place of four each, at the same sizes, so that the mismatch between the two sides averages over four times the gate area. It moved the best codes from about 45 to 72 to 79 and left sf at 0.448% of row rcomp_best_dev, and f_sigma stayed above 1.5%, so the untraced rest dominates. That rest, and C1 + C2 for 130 kHz at tt (f is 135.57 kHz at code 79), are for the search.
+     - The f_sigma row (stretch) in CI, and `make sigma-trace` with the groups of pdro_rcomp, pdro_vreg and the gate feeds.
+
+Settling of the switch gates
+----------------------------
+
+Found by the block's benches on the final sizes of the composite resistor, at the default code 79.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q7
+     - At ss_cold the period bench prints no frequency: periods 4 to 7 fell from 9.502 to 9.391 us, 1.2% apart, against the bench's 1%. The start-up bench gives 61.2 us at ss_cold (20.1 to 26.7 us at the other corners), where the earlier sizes gave 12.4 to 20.2 us. At code 79 the gates of 714 um2 of switch units hang on VGA, about 6 pF by hand at about 8.4 fF/um2 for the 4.1 nm gate oxide, and the 0.25 uA feed charges them to about 0.75 V in about 18 us at 27 C and more slowly at -20 C, where I_B is lower. Until VGA settles R falls and f rises.
+     - medium
+     - None in this change. The start-up row holds (61.2 us against 100 us) and f_corners is a stretch row. A VGA precharge while ST_UP is high, a stronger feed with a wider diode, or fewer gates on VGA would shorten it, each with its own effect on the trim.
+     - The startup bench at every corner (`signoff sim signoff/pdro.toml startup --schematic`), and f_corners at ss_cold, which prints no value.

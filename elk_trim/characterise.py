@@ -14,10 +14,15 @@ TEMPERATURES_C = (-20, 0, 27, 50, 75, 100)
 REFERENCE_C = 27.0
 FIT_RANGE_C = (-20.0, 100.0)
 FIT_LEAST_POINTS = 5
-VDS_V = (3e-5, 1e-4, 3e-4, 1e-3, 3e-3, 1e-2, 3e-2, 1e-1)
-CODES = (1, 128, 255)
-BISECTION_STEPS = 80
+CODES = (0, 1, 128, 255)
 WORKERS = 2
+
+# Node sweep; the CSV keeps the element currents at NODE_MV only
+SWEEP_STEP_MV = 25
+SWEEP_STOP_MV = 450
+NODE_MV = (25, 50, 75, 100, 125, 150, 175, 200, 300, 450)
+RON_MV = 1
+BISECTION_STEPS = 80
 
 RUN_ROOT = Path("build/characterise")
 CSV_PATH = Path("design/characterisation.csv")
@@ -26,6 +31,8 @@ COLUMNS = ["corner", "item", "unit"] + [f"t{t}" for t in TEMPERATURES_C] + \
     ["tc1_ppm_k", "tc2_ppm_k2"]
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
+SEGMENT_ITEM = "r_res_high_po_0p35"
+KELVIN_27 = 300.15
 
 
 class CharacteriseError(Exception):
@@ -56,21 +63,56 @@ def fit_tc(temperatures, values):
     return float(constant), float(first / constant), float(second / constant)
 
 
+# Elements
+
+def i1_at(sizing, temperature_c):
+    """Return I1 at a temperature, PTAT as the bias cell gives it, in A."""
+    return sizing["operating"]["i1_ua"] * 1e-6 * (temperature_c + 273.15) / KELVIN_27
+
+
+def elements():
+    """Return the element names at the node, g0 first and the correction last."""
+    names = ["g0"]
+    for k in range(rcomp_parts.BITS):
+        names += [f"bit{k}_on", f"bit{k}_off"]
+    return names + ["correction"]
+
+
+def code_elements(code):
+    """Return the elements that a code connects to the node, each bit on or off."""
+    bits = rcomp_parts.code_bits(code)
+    return ["g0"] + [f"bit{k}_{'on' if k in bits else 'off'}"
+                     for k in range(rcomp_parts.BITS)] + ["correction"]
+
+
+def current_item(element, millivolts):
+    return f"i_{element}_at_{millivolts}mV"
+
+
+def body_ohm(sizing, segment_ohm):
+    """Return the body, two parallel strings of main_segments, from one segment's value."""
+    return sizing["rcomp"]["main_segments"] * segment_ohm / 2
+
+
 # Deck
 
 def regulator_lines(sizing):
-    """Return the gate regulator, a diode-connected nfet fed with I_B, PTAT, on node VG."""
+    """Return the gate regulators, kit diodes on VGA and VGB fed with PTAT currents."""
     vreg = sizing["vreg"]
-    return [f"XREG VG VG 0 0 {NFET} w={vreg['diode_w_um']} l={vreg['diode_l_um']}",
-            f"BREG 0 VG I = {vreg['current_ua'] * 1e-6:.6g} * (temper + 273.15) / 300.15"]
+    ptat = "(temper + 273.15) / 300.15"
+    lines = [f"XDA VGA VGA 0 0 {NFET} w={vreg['diode_w_um']} l={vreg['diode_l_um']}",
+             f"BDA 0 VGA I = {vreg['current_ua'] * 1e-6:.6g} * {ptat}"]
+    lines += [f"XDB_{i} VGB VGB 0 0 {NFET} w={vreg['vgb_diode_w_um']} l={vreg['vgb_diode_l_um']}"
+              for i in range(1, vreg["vgb_diodes"] + 1)]
+    lines.append(f"BDB 0 VGB I = {vreg['vgb_current_ua'] * 1e-6:.6g} * {ptat}")
+    return lines
 
 
 def resistor_items(sizing):
     """Return (item, device, width or None, length, body node) for each resistor."""
     rcomp, candidates = sizing["rcomp"], sizing["candidates"]
     return [
-        ("r_res_high_po_0p35", "sky130_fd_pr__res_high_po_0p35", None,
-         rcomp["main_segment_l_um"], "0"),
+        (SEGMENT_ITEM, "sky130_fd_pr__res_high_po_0p35", None, rcomp["main_segment_l_um"], "0"),
         ("r_res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_0p35", None,
          candidates["xhigh_po_l_um"], "0"),
         ("r_res_generic_nd", "sky130_fd_pr__res_generic_nd", candidates["generic_nd_w_um"],
@@ -80,27 +122,46 @@ def resistor_items(sizing):
     ]
 
 
+def stack_lines(name, drain, gate, count, unit):
+    """Return count units in series from drain to VSS, one gate."""
+    nodes = [drain] + [f"{name}_{i}" for i in range(1, count)] + ["0"]
+    return [f"X{name}_{i + 1} {nodes[i]} {gate} {nodes[i + 1]} 0 {unit}" for i in range(count)]
+
+
+def element_lines(sizing, prefix, drain, element):
+    """Return one element on a drain: a switch stack, on or off, or the correction devices."""
+    psa, correction = sizing["psa"], sizing["correction"]
+    if element == "correction":
+        return [f"X{prefix}correction_{i} {drain} VGB 0 0 {correction['device']} "
+                f"w={correction['w_um']} l={correction['l_um']}"
+                for i in range(1, correction["devices"] + 1)]
+    switch, _, state = element.partition("_")
+    unit = f"{psa['device']} w={psa['unit_w_um']} l={psa['l_um']}"
+    gate = "0" if state == "off" else "VGA"
+    count = rcomp_parts.switch_stacks(psa)[switch]
+    return stack_lines(f"{prefix}{element}", drain, gate, count, unit)
+
+
 def names(sizing):
     """Return every figure name that the deck prints, once per temperature."""
-    result = ["temp_c", "vg"] + [item for item, *_ in resistor_items(sizing)]
-    result += ["ron_g0", "ron_bit0", "vth_regulator", "vth_g0"]
-    result += [f"g_{switch}_{index}" for switch in rcomp_parts.SWITCHES
-               for index in range(len(VDS_V))]
-    result += [f"ron_code{code}" for code in CODES]
+    result = ["temp_c", "vga", "vgb", "vth_regulator", "vth_g0", "vth_correction", "ron_g0"]
+    result += [item for item, *_ in resistor_items(sizing)]
+    result += [f"vx_at_{mv}mV" for mv in NODE_MV]
+    result += [current_item(element, mv) for element in elements() for mv in NODE_MV]
+    result += [f"v_code{code}" for code in CODES]
     return result
 
 
-def unit_lines(prefix, drain, switches, units, unit):
-    """Return one instance line for every unit of the switches, all on one drain."""
-    return [f"{prefix}_{switch}_{u} {drain} VG 0 0 {unit}"
-            for switch in switches for u in range(1, units[switch] + 1)]
+def sweep_index(millivolts):
+    if millivolts % SWEEP_STEP_MV or not 0 < millivolts <= SWEEP_STOP_MV:
+        raise CharacteriseError(f"{millivolts} mV is not a point of the 0 to {SWEEP_STOP_MV} mV "
+                                f"sweep in {SWEEP_STEP_MV} mV steps")
+    return millivolts // SWEEP_STEP_MV
 
 
 def deck(sizing, corner, library):
-    psa = sizing["psa"]
     i1 = sizing["operating"]["i1_ua"] * 1e-6
-    unit = f"{NFET} w={psa['unit_w_um']} l={psa['l_um']}"
-    units = rcomp_parts.switch_units(psa)
+    rcomp = sizing["rcomp"]
     lines = [f"* elk-trim device characterisation at {corner}",
              f".lib {library} {corner}",
              "VDD VDD 0 1.2",
@@ -115,33 +176,31 @@ def deck(sizing, corner, library):
         lines.append(f"I{node} 0 {node} {i1:.6g}")
     lines.append("")
 
-    # Gate regulator at a PTAT I_B
-    lines.append("* gate regulator, a diode-connected nfet at a PTAT current")
+    # Regulators
+    lines.append("* gate regulators, kit diodes at PTAT currents")
     lines += regulator_lines(sizing)
     lines.append("")
 
-    # R_ON of g0 and of bit 0 at I1
-    lines.append("* on-resistance of g0 and bit 0 at I1")
-    for switch in ("g0", "bit0"):
-        lines += unit_lines("XON", f"DON_{switch}", [switch], units, unit)
-        lines.append(f"ION_{switch} 0 DON_{switch} {i1:.6g}")
+    # Elements on the swept node, one ammeter each
+    lines.append(f"* elements on the node VX, held at {RON_MV} mV for the operating point")
+    lines.append(f"VX X 0 {RON_MV * 1e-3:g}")
+    for element in elements():
+        lines.append(f"VA{element} X A{element} 0")
+        lines += element_lines(sizing, "E", f"A{element}", element)
     lines.append("")
 
-    # Conductance of every switch at fixed drain voltages
-    lines.append("* conductance of each switch at fixed drain voltages")
-    for switch in rcomp_parts.SWITCHES:
-        for index, vds in enumerate(VDS_V):
-            drain = f"DG_{switch}_{index}"
-            lines += unit_lines(f"XG{index}", drain, [switch], units, unit)
-            lines.append(f"VG_{switch}_{index} {drain} 0 {vds:.6g}")
-    lines.append("")
-
-    # Whole codes at I1
-    lines.append("* whole codes at I1")
+    # Whole codes, assembled with the body and a PTAT I1
+    lines.append("* whole codes: body, stacks and correction, fed with a PTAT I1")
     for code in CODES:
-        switches = rcomp_parts.code_switches(code)
-        lines += unit_lines(f"XC{code}", f"DC{code}", switches, units, unit)
-        lines.append(f"IC{code} 0 DC{code} {i1:.6g}")
+        top, node = f"T{code}", f"N{code}"
+        for string in ("A", "B"):
+            ends = [top] + [f"R{code}{string}_{i}" for i in range(1, rcomp["main_segments"])] \
+                + [node]
+            lines += [f"XR{code}{string}{i + 1} {ends[i]} {ends[i + 1]} 0 {rcomp['device']} "
+                      f"l={rcomp['main_segment_l_um']}" for i in range(rcomp["main_segments"])]
+        for element in code_elements(code):
+            lines += element_lines(sizing, f"C{code}", node, element)
+        lines.append(f"BI{code} 0 {top} I = {i1:.6g} * (temper + 273.15) / {KELVIN_27}")
     lines.append("")
 
     # Temperature sweep
@@ -150,24 +209,29 @@ def deck(sizing, corner, library):
     lines.append("  option temp=$t")
     lines.append("  op")
     lines.append('  echo "temp_c = $t"')
-    lines.append('  echo "vg = $&v(vg)"')
+    lines.append('  echo "vga = $&v(vga)"')
+    lines.append('  echo "vgb = $&v(vgb)"')
     for item, *_ in resistor_items(sizing):
         lines.append(f"  let {item} = v({item.upper()}) / {i1:.6g}")
         lines.append(f'  echo "{item} = $&{item}"')
-    for switch in ("g0", "bit0"):
-        lines.append(f"  let ron_{switch} = v(DON_{switch}) / {i1:.6g}")
-        lines.append(f'  echo "ron_{switch} = $&ron_{switch}"')
-    for name, instance in (("vth_regulator", "xreg"), ("vth_g0", "xon_g0_1")):
+    for name, instance in (("vth_regulator", "xda"), ("vth_g0", "xeg0_1"),
+                           ("vth_correction", "xecorrection_1")):
         lines.append(f"  let {name} = @m.{instance}.m{NFET}[vth]")
         lines.append(f'  echo "{name} = $&{name}"')
-    for switch in rcomp_parts.SWITCHES:
-        for index, vds in enumerate(VDS_V):
-            name = f"g_{switch}_{index}"
-            lines.append(f"  let {name} = -i(VG_{switch}_{index}) / {vds:.6g}")
-            lines.append(f'  echo "{name} = $&{name}"')
+    lines.append(f"  let ron_g0 = {RON_MV * 1e-3:g} / i(VAg0)")
+    lines.append('  echo "ron_g0 = $&ron_g0"')
     for code in CODES:
-        lines.append(f"  let ron_code{code} = v(DC{code}) / {i1:.6g}")
-        lines.append(f'  echo "ron_code{code} = $&ron_code{code}"')
+        lines.append(f'  echo "v_code{code} = $&v(T{code})"')
+    lines.append(f"  dc VX 0 {SWEEP_STOP_MV * 1e-3:g} {SWEEP_STEP_MV * 1e-3:g}")
+    lines.append("  let node = v(X)")
+    for mv in NODE_MV:
+        lines.append(f"  let point = node[{sweep_index(mv)}]")
+        lines.append(f'  echo "vx_at_{mv}mV = $&point"')
+    for element in elements():
+        lines.append(f"  let current = i(VA{element})")
+        for mv in NODE_MV:
+            lines.append(f"  let point = current[{sweep_index(mv)}]")
+            lines.append(f'  echo "{current_item(element, mv)} = $&point"')
     lines.append("end")
     lines.append(ngspice.finish_line())
     lines.append(".endc")
@@ -175,35 +239,85 @@ def deck(sizing, corner, library):
     return "\n".join(lines) + "\n"
 
 
-# Summation of switch conductances
+# Summation at the node
 
-def conductance_at(table, vds):
-    """Interpolate one switch's conductance, linear in Vds, inside the characterised range."""
-    low, high = VDS_V[0], VDS_V[-1]
-    if not low <= vds <= high:
-        raise CharacteriseError(f"Vds of {vds:.3g} V is outside the characterised "
-                                f"{low:g} to {high:g} V")
-    # A switch in triode has I = k (Vov Vds - Vds^2 / 2), so I / Vds is linear in Vds
-    return float(numpy.interp(vds, numpy.array(VDS_V), numpy.array(table)))
+def monotone_cubic(xs, ys, x):
+    """Interpolate with a monotone cubic (Fritsch and Carlson) through the points."""
+    xs, ys = numpy.asarray(xs, float), numpy.asarray(ys, float)
+    steps = numpy.diff(xs)
+    slopes = numpy.diff(ys) / steps
+    tangents = numpy.empty_like(ys)
+    tangents[0], tangents[-1] = slopes[0], slopes[-1]
+    for i in range(1, len(xs) - 1):
+        if slopes[i - 1] * slopes[i] <= 0:
+            tangents[i] = 0.0
+        else:
+            left, right = steps[i - 1], steps[i]
+            tangents[i] = 3 * (left + right) / ((2 * right + left) / slopes[i - 1] +
+                                                 (right + 2 * left) / slopes[i])
+    i = min(max(int(numpy.searchsorted(xs, x)) - 1, 0), len(steps) - 1)
+    s = (x - xs[i]) / steps[i]
+    return float((2 * s ** 3 - 3 * s ** 2 + 1) * ys[i] + (s ** 3 - 2 * s ** 2 + s) * steps[i] *
+                 tangents[i] + (-2 * s ** 3 + 3 * s ** 2) * ys[i + 1] +
+                 (s ** 3 - s ** 2) * steps[i] * tangents[i + 1])
 
 
-def summed_ron(tables, switches, current):
-    """Return the R_ON of switches in parallel at a drain current, from their conductance tables."""
-    def excess(vds):
-        return vds * sum(conductance_at(tables[s], vds) for s in switches) - current
+def element_current(currents, vx):
+    """Return one element's current at a node voltage from its currents at NODE_MV."""
+    if len(currents) != len(NODE_MV):
+        raise CharacteriseError(f"an element needs {len(NODE_MV)} currents, not {len(currents)}")
+    if not 0 <= vx <= NODE_MV[-1] * 1e-3:
+        raise CharacteriseError(f"a node voltage of {vx * 1e3:.4g} mV is outside the "
+                                f"characterised 0 to {NODE_MV[-1]} mV")
+    # Every element passes no current at zero volts
+    return monotone_cubic([0.0] + [mv * 1e-3 for mv in NODE_MV], [0.0] + list(currents), vx)
 
-    low, high = math.log(VDS_V[0]), math.log(VDS_V[-1])
-    if excess(VDS_V[0]) > 0 or excess(VDS_V[-1]) < 0:
-        raise CharacteriseError(f"{'+'.join(switches)} needs a Vds outside the characterised "
-                                f"{VDS_V[0]:g} to {VDS_V[-1]:g} V at {current:g} A")
+
+def solve_node(currents, current):
+    """Return the node voltage at which the elements' currents add to current."""
+    totals = [sum(values[i] for values in currents.values()) for i in range(len(NODE_MV))]
+    if not all(b > a for a, b in zip([0.0] + totals, totals)):
+        raise CharacteriseError("the summed element current does not rise with the node voltage")
+    if not 0 < current <= totals[-1]:
+        raise CharacteriseError(f"{current:g} A is outside the 0 to {totals[-1]:g} A that the "
+                                f"elements carry up to {NODE_MV[-1]} mV")
+    low, high = 0.0, NODE_MV[-1] * 1e-3
     for _ in range(BISECTION_STEPS):
         middle = (low + high) / 2
-        if excess(math.exp(middle)) > 0:
+        if element_current(totals, middle) > current:
             high = middle
         else:
             low = middle
-    vds = math.exp((low + high) / 2)
-    return vds / current
+    return (low + high) / 2
+
+
+def table_currents(table, corner, temperature_c, names_wanted):
+    """Return {element: currents at NODE_MV} at one temperature from a characterisation table."""
+    column = f"t{temperature_c}"
+    result = {}
+    for element in names_wanted:
+        values = []
+        for mv in NODE_MV:
+            item = current_item(element, mv)
+            try:
+                values.append(float(table[(corner, item)][column]))
+            except KeyError:
+                raise CharacteriseError(f"the characterisation has no {column} of {item} "
+                                        f"at {corner}") from None
+        result[element] = values
+    return result
+
+
+def summed_code(table, corner, temperature_c, code, sizing):
+    """Return (R, VX) of a code by summation at the node, with the body from its segment."""
+    try:
+        segment = float(table[(corner, SEGMENT_ITEM)][f"t{temperature_c}"])
+    except KeyError:
+        raise CharacteriseError(f"the characterisation has no t{temperature_c} of "
+                                f"{SEGMENT_ITEM} at {corner}") from None
+    current = i1_at(sizing, temperature_c)
+    vx = solve_node(table_currents(table, corner, temperature_c, code_elements(code)), current)
+    return body_ohm(sizing, segment) + vx / current, vx
 
 
 # Rows
@@ -214,7 +328,10 @@ def corner_rows(corner, values, sizing):
     if [round(t) for t in temperatures] != list(TEMPERATURES_C):
         raise CharacteriseError(f"{corner}: the run printed temperatures {temperatures}, "
                                 f"not {list(TEMPERATURES_C)}")
-    i1 = sizing["operating"]["i1_ua"] * 1e-6
+    for mv in NODE_MV:
+        points = values[f"vx_at_{mv}mV"]
+        if not all(abs(point - mv * 1e-3) < 1e-9 for point in points):
+            raise CharacteriseError(f"{corner}: the sweep point for {mv} mV is at {points} V")
     rows = []
 
     def add(item, unit, series):
@@ -227,24 +344,15 @@ def corner_rows(corner, values, sizing):
 
     for item, *_ in resistor_items(sizing):
         add(item, "Ohm", values[item])
-    add("vg", "V", values["vg"])
+    for item in ("vga", "vgb", "vth_regulator", "vth_g0", "vth_correction"):
+        add(item, "V", values[item])
     add("ron_g0", "Ohm", values["ron_g0"])
-    add("ron_bit0", "Ohm", values["ron_bit0"])
-    add("vth_regulator", "V", values["vth_regulator"])
-    add("vth_g0", "V", values["vth_g0"])
-    for switch in rcomp_parts.SWITCHES:
-        for index, vds in enumerate(VDS_V):
-            add(f"g_{switch}_at_{vds * 1e3:g}mV", "S", values[f"g_{switch}_{index}"])
-
-    # Codes by summation and by direct simulation
+    for element in elements():
+        for mv in NODE_MV:
+            add(current_item(element, mv), "A", values[current_item(element, mv)])
     for code in CODES:
-        summed = []
-        for t in range(len(TEMPERATURES_C)):
-            tables = {s: [values[f"g_{s}_{i}"][t] for i in range(len(VDS_V))]
-                      for s in rcomp_parts.SWITCHES}
-            summed.append(summed_ron(tables, rcomp_parts.code_switches(code), i1))
-        add(f"ron_code{code}_direct", "Ohm", values[f"ron_code{code}"])
-        add(f"ron_code{code}_summed", "Ohm", [float(f"{v:.6g}") for v in summed])
+        add(f"r_code{code}_direct", "Ohm",
+            [v / i1_at(sizing, t) for v, t in zip(values[f"v_code{code}"], TEMPERATURES_C)])
     return rows
 
 
@@ -285,6 +393,11 @@ def read_csv(path=CSV_PATH):
     if not table:
         raise CharacteriseError(f"{path}: holds no rows")
     return table
+
+
+def rows_table(rows):
+    """Return the rows in the form that read_csv gives."""
+    return {(row[0], row[1]): dict(zip(COLUMNS, row)) for row in rows}
 
 
 # Command

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from elk_trim import (characterise, composite, crossings, decomposition, device_checks, modes,
+from elk_trim import (best_code, characterise, composite, crossings, decomposition, device_checks, modes,
                       netlist, ngspice, rcomp_parts, rcomp_table, sigma_trace, sizing, solver_sweep,
                       spec, startup_grid)
 from elk_trim.layout import LayoutError
@@ -40,6 +40,8 @@ COMMANDS = {
                      startup_grid.main),
     "sigma-trace": ("trace the mismatch sigma of f to the thresholds of its devices at tt",
                     sigma_trace.main),
+    "best-code": ("compare the rcomp_best bench's code with every code of pdro_rcomp at tt",
+                  best_code.main),
     "rcomp-table": ("simulate the extracted pdro_rcomp at four codes against the hand value",
                     rcomp_table.main),
 }
@@ -55,7 +57,7 @@ def main(argv=None):
     try:
         COMMANDS[arguments.command][1]()
     except (spec.SpecError, sizing.SizingError, netlist.NetlistError,
-            rcomp_table.TableError, rcomp_parts.CodeError, device_checks.CheckError,
+            rcomp_table.TableError, best_code.BestCodeError, rcomp_parts.CodeError, device_checks.CheckError,
             characterise.CharacteriseError, ngspice.SimulationError,
             composite.CompositeError, decomposition.DecompositionError, modes.ModesError,
             solver_sweep.SweepError, crossings.CrossingsError, sigma_trace.TraceError,

@@ -5,7 +5,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from elk_trim import characterise, kitcard, ngspice, rcomp_parts
+from elk_trim import kitcard, ngspice, rcomp_parts
 from elk_trim import sizing as sizing_file
 
 CORNER = "tt"
@@ -19,7 +19,7 @@ CODE = 128
 
 BENCH = Path("benches/core_period.sp")
 NETLIST_DIR = Path("build/netlist")
-CELLS = ("pdro_rcomp", "pdro_comp", "pdro_ff", "pdro_core")
+CELLS = ("pdro_rcomp", "pdro_vreg", "pdro_comp", "pdro_ff", "pdro_core")
 RUN_ROOT = Path("build/check_decomposition")
 FIGURES = ["f_khz", "period_us", "duty_pct", "t_delay_ns", "gap_ns", "kick_pct", "vr_mv",
            "dec_mv", "switch_mv", "start_mv", "c1_eff_pf", "c2_eff_pf", "comp_ns", "i_ua"]
@@ -158,15 +158,18 @@ def terms_table(terms):
 
 # Runs
 
-def resistance_deck(sizing, library, netlist):
+def resistance_deck(sizing, library, netlists):
     i1 = sizing["operating"]["i1_ua"] * 1e-6
+    vreg = sizing["vreg"]
     return "\n".join([
-        f"* pdro_rcomp at code {CODE} and I1, gate from the regulator diode",
+        f"* pdro_rcomp at code {CODE} and I1, gates from pdro_vreg at PTAT feeds",
         f".lib {library} {CORNER}",
-        f".include {Path(netlist).resolve()}",
+        *[f".include {Path(netlist).resolve()}" for netlist in netlists],
         f"VDD VDD 0 {VDD_V}",
-        *characterise.regulator_lines(sizing),
-        f"XR VR VG {rcomp_parts.code_pins(CODE)} VDD 0 pdro_rcomp",
+        "XVREG VGA VGB 0 pdro_vreg",
+        f"BGA 0 VGA I = {vreg['current_ua'] * 1e-6:.6g} * (temper + 273.15) / 300.15",
+        f"BGB 0 VGB I = {vreg['vgb_current_ua'] * 1e-6:.6g} * (temper + 273.15) / 300.15",
+        f"XR VR VGA VGB {rcomp_parts.code_pins(CODE)} VDD 0 pdro_rcomp",
         f"I1 0 VR {i1:.6g}",
         ".control", "op", f"let r_ohm = v(VR) / {i1:.6g}", 'echo "r_ohm = $&r_ohm"',
         ngspice.finish_line(), ".endc", ".end", ""])
@@ -225,7 +228,7 @@ def main(netlist_dir=NETLIST_DIR, run_root=RUN_ROOT):
     # Three runs, two at a time
     print("check-decomposition: R by a DC run, the period and the mismatched period")
     jobs = {
-        "resistance": (resistance_deck(sizing, library, netlists[0]), ["r_ohm"]),
+        "resistance": (resistance_deck(sizing, library, netlists[:2]), ["r_ohm"]),
         "nominal": (period_deck(library, netlists), FIGURES),
         "mismatch": (period_deck(library, mismatched), FIGURES),
     }

@@ -90,9 +90,10 @@ def equation5_ohm(bias_current, mu_cox, switch_ratio, diode_ratio):
 
 
 def equation5_checks(table, corners, sizing, pdk_root=None):
-    """Compare R_ON of the g0 switch at 27 C with equation (5), at each corner."""
+    """Compare R_ON of the g0 stack at 27 C with equation (5), at each corner."""
     psa, vreg = sizing["psa"], sizing["vreg"]
-    switch_ratio = psa["g0_units"] * psa["unit_w_um"] / psa["l_um"]
+    # A stack of n units of W/L conducts about as one device of W/(nL)
+    switch_ratio = psa["unit_w_um"] / (psa["g0_stack"] * psa["l_um"])
     diode_ratio = vreg["diode_w_um"] / vreg["diode_l_um"]
     bias_current = 2 * vreg["current_ua"] * 1e-6
     rows = []
@@ -100,7 +101,7 @@ def equation5_checks(table, corners, sizing, pdk_root=None):
         card = kitcard.mos_bin(characterise.NFET, psa["unit_w_um"], psa["l_um"], corner, pdk_root)
         expected = equation5_ohm(bias_current, card.mu_cox, switch_ratio, diode_ratio)
         simulated = value(table, corner, "ron_g0", "t27")
-        gate = value(table, corner, "vg", "t27")
+        gate = value(table, corner, "vga", "t27")
         rows.append({"corner": corner, "mu_cox": card.mu_cox, "model": card.model,
                      "simulated": simulated, "equation5": expected,
                      "error": relative_error(simulated, expected),
@@ -109,15 +110,19 @@ def equation5_checks(table, corners, sizing, pdk_root=None):
     return rows
 
 
-def summation_checks(table, corners):
-    """Compare R_ON of whole codes by summation with their direct simulation."""
+def summation_checks(table, corners, sizing):
+    """Compare R of whole codes by summation of the element currents with their direct
+    simulation."""
     rows = []
     for code in characterise.CODES:
         errors = []
         for corner in corners:
             for t in characterise.TEMPERATURES_C:
-                direct = value(table, corner, f"ron_code{code}_direct", f"t{t}")
-                summed = value(table, corner, f"ron_code{code}_summed", f"t{t}")
+                direct = value(table, corner, f"r_code{code}_direct", f"t{t}")
+                try:
+                    summed, _ = characterise.summed_code(table, corner, t, code, sizing)
+                except characterise.CharacteriseError as error:
+                    raise CheckError(f"code {code} at {corner} {t} C: {error}") from None
                 errors.append((f"{corner} {t} C", relative_error(summed, direct)))
         label, error = worst(errors)
         rows.append({"code": code, "where": label, "error": error})
@@ -156,7 +161,8 @@ def tables_text(table, corners, sizing, cards, equation5, sums):
                   "|---|---:|---:|---:|"]
         for item, unit in (("r_res_high_po_0p35", "Ohm"), ("r_res_xhigh_po_0p35", "Ohm"),
                            ("r_res_generic_nd", "Ohm"), ("r_res_generic_pd", "Ohm"),
-                           ("ron_g0", "Ohm"), ("ron_code128_direct", "Ohm"), ("vg", "V")):
+                           ("ron_g0", "Ohm"), ("r_code0_direct", "Ohm"),
+                           ("r_code255_direct", "Ohm"), ("vga", "V"), ("vgb", "V")):
             row = table[(corner, item)]
             lines.append(f"| {item} | {row['t27']} {unit} | {float(row['tc1_ppm_k']):.1f} | "
                          f"{float(row['tc2_ppm_k2']):.3f} |")
@@ -174,9 +180,9 @@ def tables_text(table, corners, sizing, cards, equation5, sums):
     lines.append("")
 
     # Equation (5)
-    lines += ["### R_ON of the g0 switch against equation (5) at 27 C", "",
+    lines += ["### R_ON of the g0 stack against equation (5) at 27 C", "",
               "| Corner | Switch bin | mu Cox (uA/V2) | Simulated (kOhm) | Equation (5) (kOhm) | Error "
-              "| VG - Vth, diode (mV) | VG - Vth, switch (mV) |",
+              "| VGA - Vth, diode (mV) | VGA - Vth, switch (mV) |",
               "|---|---|---:|---:|---:|---:|---:|---:|"]
     for row in equation5:
         lines.append(f"| {row['corner']} | {row['model']} | {row['mu_cox'] * 1e6:.1f} | "
@@ -186,7 +192,7 @@ def tables_text(table, corners, sizing, cards, equation5, sums):
     lines.append("")
 
     # Summation
-    lines += ["### R_ON by summation against direct simulation", "",
+    lines += ["### R by summation at the node against direct simulation", "",
               "| Code | Largest difference | Where |", "|---:|---:|---|"]
     for row in sums:
         lines.append(f"| {row['code']} | {percent(row['error'])} | {row['where']} |")
@@ -206,7 +212,7 @@ def main(csv_path=characterise.CSV_PATH, tables_path=TABLES_PATH, pdk_root=None)
         equation5 = equation5_checks(table, corners, sizing, pdk_root)
     except kitcard.KitCardError as error:
         raise CheckError(str(error)) from None
-    sums = summation_checks(table, corners)
+    sums = summation_checks(table, corners, sizing)
     Path(tables_path).write_text(tables_text(table, corners, sizing, cards, equation5, sums))
     print(f"characterise: wrote {tables_path}")
 

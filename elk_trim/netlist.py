@@ -13,6 +13,7 @@ BUILD_DIR = Path("build/netlist")
 FIELD = re.compile(r"\{([a-z_]+)\.([a-z0-9_]+)\}")
 CHAIN = re.compile(r"^\{chain (\S+) (\S+) (\S+) (?:([a-z_]+)\.)?([a-z_]+)\}$")
 REPEAT = re.compile(r"^\{repeat ([a-z_]+)\.([a-z0-9_]+)\} (\S+) (.*)$")
+STACK = re.compile(r"^\{stack ([a-z_]+)\.([a-z0-9_]+)\} (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$")
 LENGTH = re.compile(r"\s(sky130_fd_pr__[np]fet_01v8_lvt)\s.*\bl=(\S+)")
 
 # The kit's lvt models end at this length in ngspice, so longer devices are stacks
@@ -57,6 +58,19 @@ def chain(name, start, end, table, section, sizing, where):
     ]
 
 
+def count_field(sizing, section, key, place):
+    count = field(sizing, section, key, place)
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise NetlistError(f"{place}: {section}.{key} must be a whole count of at least 1")
+    return count
+
+
+def stack(name, drain, gate, source, body, rest, count):
+    """Expand a stack line into devices in series from drain to source, one gate."""
+    nodes = [drain] + [f"{name[1:]}_{i}" for i in range(1, count)] + [source]
+    return [f"{name}_{i + 1} {nodes[i]} {gate} {nodes[i + 1]} {body} {rest}" for i in range(count)]
+
+
 def render(template_text, sizing, where="template"):
     lines = []
     for number_of_line, line in enumerate(template_text.splitlines(), 1):
@@ -73,10 +87,14 @@ def render(template_text, sizing, where="template"):
         match = REPEAT.match(line.strip())
         if match:
             section, key, name, rest = match.groups()
-            count = field(sizing, section, key, place)
-            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-                raise NetlistError(f"{place}: {section}.{key} must be a whole count of at least 1")
+            count = count_field(sizing, section, key, place)
             lines.extend(fill(f"{name}_{i} {rest}", sizing, place) for i in range(1, count + 1))
+            continue
+        match = STACK.match(line.strip())
+        if match:
+            section, key, *terminals = match.groups()
+            count = count_field(sizing, section, key, place)
+            lines.extend(fill(text, sizing, place) for text in stack(*terminals, count))
             continue
         lines.append(fill(line, sizing, place))
     return "\n".join(lines) + "\n"

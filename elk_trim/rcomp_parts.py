@@ -7,7 +7,7 @@ LARGEST_CODE = 2 ** BITS - 1
 SWITCHES = ("g0",) + tuple(f"bit{k}" for k in range(BITS))
 
 # Gate net and instance name of each switch in the cell
-GATES = {"g0": "VG", **{f"bit{k}": f"G[{k}]" for k in range(BITS)}}
+GATES = {"g0": "VGA", **{f"bit{k}": f"G[{k}]" for k in range(BITS)}}
 INSTANCES = {"g0": "XSG0", **{f"bit{k}": f"XS{k}" for k in range(BITS)}}
 
 # res_high_po model card constants at tt
@@ -45,18 +45,18 @@ def code_pins(code):
     return " ".join("VDD" if k in bits else "0" for k in reversed(range(BITS)))
 
 
-def switch_units(psa):
-    """Return the unit count of each switch from the [psa] table, g0 first."""
-    units = {"g0": psa["g0_units"]}
-    for k, weight in enumerate(psa["bit_units"]):
-        units[f"bit{k}"] = weight
-    return units
+def switch_stacks(psa):
+    """Return the stack length of each switch from the [psa] table, g0 first."""
+    stacks = {"g0": psa["g0_stack"]}
+    for k, length in enumerate(psa["bit_stacks"]):
+        stacks[f"bit{k}"] = length
+    return stacks
 
 
-def code_units(psa, code):
-    """Return the switch units that are on at a code."""
-    units = switch_units(psa)
-    return sum(units[switch] for switch in code_switches(code))
+def code_conductance(psa, code):
+    """Return the conductance of the switches that are on at a code, in units of one unit's."""
+    stacks = switch_stacks(psa)
+    return sum(1 / stacks[switch] for switch in code_switches(code))
 
 
 # Segments

@@ -3,39 +3,76 @@
 import re
 from pathlib import Path
 
-from elk_trim import ngspice, rcomp_parts
+import numpy
+
+from elk_trim import characterise, ngspice, rcomp_parts
 from elk_trim import sizing as sizing_file
 
 CODES = (0, 1, 128, 255)
-TOLERANCE = 0.15
-UNIT_VDS = 0.01
+# The hand value solves the switch node from the current of one switch unit and of one
+# correction device, each simulated alone against its drain voltage, and reads a stack of n
+# units as one unit carrying 1/n of the current, which holds for long devices in triode
+TOLERANCE = 0.05
+VOLTAGES_V = (0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.15, 0.2, 0.3, 0.45)
+BISECTION_STEPS = 60
 DECK_TEMPLATE = Path("benches/rcomp_codes.sp")
 EXTRACTED = Path("build/extracted/pdro_rcomp.spice")
 RUN_DIR = Path("build/rcomp_table")
 TABLE_PATH = Path("doc/rcomp_table.md")
 
-NAMES = [f"r_code{code}" for code in CODES] + ["g_unit"]
+NAMES = ([f"r_code{code}" for code in CODES] + [f"i_unit{j}" for j in range(len(VOLTAGES_V))]
+         + [f"i_corr{j}" for j in range(len(VOLTAGES_V))])
 
 
 class TableError(Exception):
     pass
 
 
-def hand_ohm(sizing, code, unit_siemens):
-    """Return R from RTOP to VSS: two parallel strings, the series section and the switches."""
-    if not unit_siemens > 0:
-        raise TableError(f"the unit switch conductance must be above zero, not {unit_siemens}")
+def current_at(curve, vx):
+    """Interpolate a simulated current against drain voltage, from 0 A at 0 V."""
+    voltages = (0.0,) + VOLTAGES_V
+    currents = [0.0] + list(curve)
+    if len(currents) != len(voltages):
+        raise TableError(f"a current curve needs {len(VOLTAGES_V)} points, not {len(curve)}")
+    return float(numpy.interp(vx, voltages, currents))
+
+
+def hand_ohm(sizing, code, unit_curve, correction_curve):
+    """Return R from RTOP to VSS: the body's two parallel strings, then the switch node at
+    which the code's switches and the correction devices carry I1, over I1."""
     rcomp = sizing["rcomp"]
-    main = rcomp["main_segments"] * rcomp_parts.segment_ohm(rcomp["main_segment_l_um"]) / 2
-    series = rcomp["series_segments"] * rcomp_parts.segment_ohm(rcomp["series_segment_l_um"])
-    return main + series + 1 / (rcomp_parts.code_units(sizing["psa"], code) * unit_siemens)
+    body = rcomp["main_segments"] * rcomp_parts.segment_ohm(rcomp["main_segment_l_um"]) / 2
+    i1 = sizing["operating"]["i1_ua"] * 1e-6
+    share = rcomp_parts.code_conductance(sizing["psa"], code)
+    devices = sizing["correction"]["devices"]
+
+    def node_current(vx):
+        return share * current_at(unit_curve, vx) + devices * current_at(correction_curve, vx)
+
+    low, high = 0.0, VOLTAGES_V[-1]
+    if not node_current(high) > i1:
+        raise TableError(f"code {code}: the switches and the correction carry less than I1 at "
+                         f"{high:g} V")
+    for _ in range(BISECTION_STEPS):
+        middle = (low + high) / 2
+        if node_current(middle) > i1:
+            high = middle
+        else:
+            low = middle
+    return body + (low + high) / 2 / i1
+
+
+def curves(figures):
+    """Return the unit's and the correction device's current curves from the figures."""
+    return ([figures[f"i_unit{j}"] for j in range(len(VOLTAGES_V))],
+            [figures[f"i_corr{j}"] for j in range(len(VOLTAGES_V))])
 
 
 def instance_lines(sizing):
     current = sizing["operating"]["i1_ua"] * 1e-6
     lines = []
     for code in CODES:
-        lines.append(f"X{code} T{code} VG {rcomp_parts.code_pins(code)} VDD 0 pdro_rcomp")
+        lines.append(f"X{code} T{code} VGA VGB {rcomp_parts.code_pins(code)} VDD 0 pdro_rcomp")
         lines.append(f"I{code} 0 T{code} {current:g}")
     return "\n".join(lines)
 
@@ -49,18 +86,37 @@ def measure_lines(sizing):
     return "\n".join(lines)
 
 
+def element_lines(sizing):
+    """One switch unit on VGA and one correction device on VGB at each drain voltage."""
+    psa, correction = sizing["psa"], sizing["correction"]
+    lines = []
+    for j, volts in enumerate(VOLTAGES_V):
+        lines += [f"XU{j} UD{j} VGA 0 0 {psa['device']} w={psa['unit_w_um']:g} l={psa['l_um']:g}",
+                  f"VU{j} UD{j} 0 {volts:g}",
+                  f"XK{j} KD{j} VGB 0 0 {correction['device']} w={correction['w_um']:g} "
+                  f"l={correction['l_um']:g}",
+                  f"VK{j} KD{j} 0 {volts:g}"]
+    return lines
+
+
+def element_measures():
+    lines = []
+    for j in range(len(VOLTAGES_V)):
+        lines += [f"let i_unit{j} = -i(VU{j})", f'echo "i_unit{j} = $&i_unit{j}"',
+                  f"let i_corr{j} = -i(VK{j})", f'echo "i_corr{j} = $&i_corr{j}"']
+    return lines
+
+
 def write_deck(sizing, library, netlist, run_dir=RUN_DIR, template=DECK_TEMPLATE):
     psa = sizing["psa"]
     fields = {
         "library": str(library),
         "netlist": str(Path(netlist).resolve()),
-        "vg": f"{sizing['operating']['vg_v']:g}",
+        "regulators": "\n".join(characterise.regulator_lines(sizing)),
         "instances": instance_lines(sizing),
         "measures": measure_lines(sizing),
-        "switch": psa["device"],
-        "unit_w": f"{psa['unit_w_um']:g}",
-        "unit_l": f"{psa['l_um']:g}",
-        "unit_vds": f"{UNIT_VDS:g}",
+        "elements": "\n".join(element_lines(sizing)),
+        "element_measures": "\n".join(element_measures()),
         "finish": ngspice.finish_line(),
     }
     text = Path(template).read_text()
@@ -99,7 +155,7 @@ def compare(sizing, figures, tolerance=TOLERANCE):
     rows = []
     for code in CODES:
         simulated = figures[f"r_code{code}"]
-        hand = hand_ohm(sizing, code, figures["g_unit"])
+        hand = hand_ohm(sizing, code, *curves(figures))
         difference = (simulated - hand) / hand
         rows.append({"code": code, "simulated": simulated, "hand": hand,
                      "difference": difference, "within": abs(difference) <= tolerance})

@@ -47,6 +47,12 @@ GROUPS = (
     Group("I1 mirror", "pdro_bias", r"XI[AB]_\d+"),
     Group("I2 mirror", "pdro_bias", r"XJ[AB]_\d+"),
     Group("VGA regulator diode", "pdro_vreg", r"XDA"),
+    Group("VGB regulator diodes", "pdro_vreg", r"XDB_\d+"),
+    Group("VGA feed", "pdro_bias", r"XGA_\d+"),
+    Group("VGB feed", "pdro_bias", r"XGB_\d+"),
+    Group("correction devices", "pdro_rcomp", r"XC_\d+"),
+    Group("switch g0", "pdro_rcomp", r"XSG0_\d+"),
+    *(Group(f"switch bit {k}", "pdro_rcomp", rf"XS{k}_\d+") for k in range(8)),
 )
 
 

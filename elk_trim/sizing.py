@@ -19,21 +19,21 @@ def load(path=SIZING_PATH):
 
 
 def _derive(sizing, path):
-    """Add the unit count of each switch, which the netlist and layout repeat."""
+    """Add the stack length of each switch, which the netlist and layout draw in series."""
     try:
         psa = sizing["psa"]
-        weights = [int(units) for units in psa["bit_units"]]
-        g0_units = int(psa["g0_units"])
+        stacks = [int(units) for units in psa["bit_stacks"]]
+        g0_stack = int(psa["g0_stack"])
         float(psa["unit_w_um"])
         float(psa["l_um"])
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(
-            f"{path}: [psa] needs unit_w_um, l_um, g0_units and bit_units ({error})") from None
-    if len(weights) != 8:
-        raise SizingError(f"{path}: [psa] bit_units must list 8 weights, not {len(weights)}")
-    if min(weights + [g0_units]) < 1:
+            f"{path}: [psa] needs unit_w_um, l_um, g0_stack and bit_stacks ({error})") from None
+    if len(stacks) != 8:
+        raise SizingError(f"{path}: [psa] bit_stacks must list 8 stacks, not {len(stacks)}")
+    if min(stacks + [g0_stack]) < 1:
         raise SizingError(f"{path}: [psa] every switch needs at least one unit")
 
-    # Name the unit count of each bit
-    for k, units in enumerate(weights):
-        psa[f"bit{k}_units"] = units
+    # Name the stack length of each bit
+    for k, units in enumerate(stacks):
+        psa[f"bit{k}_stack"] = units

@@ -42,7 +42,7 @@ class Case:
 
 
 BLOCK_CELLS = modes.CELLS
-CORE_CELLS = ("pdro_rcomp", "pdro_comp", "pdro_ff", "pdro_core")
+CORE_CELLS = ("pdro_rcomp", "pdro_vreg", "pdro_comp", "pdro_ff", "pdro_core")
 
 # The reference, then the ten settings of the simulation cost review's table, of which reltol=1e-4
 # alone at 20 ns is the benches' own, then the setting that the benches used before

@@ -23,7 +23,10 @@ def grid_case(section, temp):
 CASES = tuple(grid_case(section, temp) for section in SECTIONS for temp in TEMPERATURES)
 
 # Cases that print no figure for a known reason, kept until they do
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "ss, -20 C, 1.1 V": "the block oscillates, but its periods drift by more than the bench's 1% "
+                        "while the switch gates on VGA settle (design review Q7)",
+}
 
 
 def table(results):

@@ -451,7 +451,7 @@ def core_stand_in(rises, high, delay, gap, crossing=True, kick=0.0):
         comparator += [(fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0), (rise - EDGE / 2, 0.0),
                        (rise + EDGE / 2, VDD)]
     return f"""
-* stand-ins for pdro_core, pdro_rcomp and the kit device, ideal elements only
+* stand-ins for pdro_core, pdro_rcomp, pdro_vreg and the kit device, ideal elements only
 .subckt pdro_core VC VR IB RST CLK VDD VSS
 VCLK CLK VSS {waveform(logic(rises, falls))}
 VPH1 ph1 VSS {waveform(first_points)}
@@ -464,9 +464,14 @@ VVR VR VSS {reference(crossings, kick)}
 RIB IB VDD 1meg
 .ends pdro_core
 
-.subckt pdro_rcomp RTOP VG D7 D6 D5 D4 D3 D2 D1 D0 VDD VSS
+.subckt pdro_rcomp RTOP VGA VGB D7 D6 D5 D4 D3 D2 D1 D0 VDD VSS
 RR RTOP VSS 600k
 .ends pdro_rcomp
+
+.subckt pdro_vreg VGA VGB VSS
+RA VGA VSS 1meg
+RB VGB VSS 1meg
+.ends pdro_vreg
 
 .subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1
 RD d s 1meg

@@ -55,42 +55,116 @@ def test_fit_refuses_values_that_are_not_finite():
         characterise.fit_tc(TEMPERATURES, values)
 
 
-def test_summed_on_resistance_of_linear_switches():
-    print("characterise: two constant 1 uS and 3 uS switches give 250 kOhm at any current")
-    tables = {"g0": [1e-6] * len(characterise.VDS_V), "bit0": [3e-6] * len(characterise.VDS_V)}
-    resistance = characterise.summed_ron(tables, ["g0", "bit0"], 1e-7)
-    assert resistance == pytest.approx(250e3, rel=1e-9)
+def linear(siemens):
+    """Return the currents at the stored node voltages of an element of constant conductance."""
+    return [siemens * mv * 1e-3 for mv in characterise.NODE_MV]
 
 
-def test_summed_on_resistance_follows_the_drain_voltage():
-    print("characterise: a switch whose conductance halves from 1 mV to 10 mV is read at its Vds")
-    table = [2e-6 if v <= 1e-3 else 1e-6 if v >= 1e-2 else None for v in characterise.VDS_V]
-    table[characterise.VDS_V.index(3e-3)] = 2e-6 - 1e-6 * 2 / 9  # linear from 1 mV to 10 mV
-    tables = {"g0": table}
-    # 2 nA across 2 uS is 1 mV, at the end of the flat part
-    assert characterise.summed_ron(tables, ["g0"], 2e-9) == pytest.approx(5e5, rel=1e-9)
-    # 50 nA across 1 uS is 50 mV, inside the other flat part
-    assert characterise.summed_ron(tables, ["g0"], 5e-8) == pytest.approx(1e6, rel=1e-9)
+def test_node_of_linear_elements():
+    print("characterise: 1 uS and 3 uS at the node carry 0.1 uA at 25 mV")
+    vx = characterise.solve_node({"g0": linear(1e-6), "correction": linear(3e-6)}, 1e-7)
+    assert vx == pytest.approx(0.025, rel=1e-9)
 
 
-def test_summed_on_resistance_outside_the_table_stops():
-    print("characterise: a current that needs more than 100 mV must stop")
-    tables = {"g0": [1e-6] * len(characterise.VDS_V)}
+def test_node_between_stored_points_of_a_triode_curve():
+    print("characterise: a square-law triode element is read between its stored points")
+    # I = k (Vov V - V^2 / 2) with k = 20 uA/V2 and Vov = 0.5 V
+    def triode(v):
+        return 20e-6 * (0.5 * v - v * v / 2)
+    currents = {"g0": [triode(mv * 1e-3) for mv in characterise.NODE_MV]}
+    for vx in (0.012, 0.063, 0.137, 0.26):
+        found = characterise.solve_node(currents, triode(vx))
+        print(f"characterise: {vx * 1e3:.0f} mV found at {found * 1e3:.4f} mV")
+        assert found == pytest.approx(vx, rel=1e-2)
+
+
+def test_node_outside_the_stored_range_stops():
+    print("characterise: a current that needs more than 450 mV must stop")
+    with pytest.raises(characterise.CharacteriseError, match="outside the 0 to"):
+        characterise.solve_node({"g0": linear(1e-6)}, 0.46e-6)
     with pytest.raises(characterise.CharacteriseError, match="outside the characterised"):
-        characterise.summed_ron(tables, ["g0"], 1e-6)
+        characterise.element_current(linear(1e-6), 0.451)
 
 
-def test_deck_repeats_every_unit():
-    print("characterise: the deck holds each switch unit once per drain voltage")
+def test_node_of_a_falling_sum_stops():
+    print("characterise: a summed current that falls with the node voltage must stop")
+    currents = linear(1e-6)
+    currents[3] = currents[2] * 0.9
+    with pytest.raises(characterise.CharacteriseError, match="does not rise"):
+        characterise.solve_node({"g0": currents}, 1e-8)
+
+
+def synthetic_table(segment, conductances):
+    """Return a characterisation table at tt with one segment and linear elements."""
+    table = {("tt", characterise.SEGMENT_ITEM): {f"t{t}": str(segment) for t in TEMPERATURES}}
+    for element in characterise.elements():
+        for mv, current in zip(characterise.NODE_MV, linear(conductances.get(element, 1e-15))):
+            table[("tt", characterise.current_item(element, mv))] = {
+                f"t{t}": repr(current) for t in TEMPERATURES}
+    return table
+
+
+@pytest.mark.parametrize("code, siemens", [(0, 5e-6 + 1e-6 + 8e-15),
+                                           (129, 5e-6 + 1e-6 + 3e-6 + 6e-15)])
+def test_summed_code_is_body_and_node(code, siemens):
+    print(f"characterise: code {code} is 10 segments of 40 kOhm and the node at I1 over "
+          f"{siemens * 1e6:.2f} uS")
+    data = {"rcomp": {"main_segments": 20}, "operating": {"i1_ua": 0.5}}
+    table = synthetic_table(40e3, {"g0": 5e-6, "correction": 1e-6, "bit0_on": 2e-6,
+                                   "bit7_on": 1e-6})
+    resistance, vx = characterise.summed_code(table, "tt", 27, code, data)
+    assert vx == pytest.approx(0.5e-6 / siemens, rel=1e-6)
+    assert resistance == pytest.approx(400e3 + 1 / siemens, rel=1e-6)
+    hot, _ = characterise.summed_code(table, "tt", 100, code, data)
+    assert hot == pytest.approx(resistance, rel=1e-6)
+
+
+def test_summed_code_needs_every_element():
+    print("characterise: a table without the correction's currents must stop")
+    data = {"rcomp": {"main_segments": 20}, "operating": {"i1_ua": 0.5}}
+    table = synthetic_table(40e3, {"g0": 5e-6})
+    del table[("tt", "i_correction_at_75mV")]
+    with pytest.raises(characterise.CharacteriseError, match="no t27 of i_correction_at_75mV"):
+        characterise.summed_code(table, "tt", 27, 0, data)
+
+
+def test_code_elements_take_each_bit_on_or_off():
+    print("characterise: code 165 connects g0, bits 0, 2, 5 and 7 on, the rest off, and the "
+          "correction")
+    assert characterise.code_elements(165) == [
+        "g0", "bit0_on", "bit1_off", "bit2_on", "bit3_off", "bit4_off", "bit5_on", "bit6_off",
+        "bit7_on", "correction"]
+
+
+def test_i1_is_ptat():
+    print("characterise: I1 is 0.5 uA at 27 C and rises with the absolute temperature")
+    data = {"operating": {"i1_ua": 0.5}}
+    assert characterise.i1_at(data, 27) == pytest.approx(0.5e-6, rel=1e-12)
+    assert characterise.i1_at(data, 100) == pytest.approx(0.5e-6 * 373.15 / 300.15, rel=1e-12)
+
+
+def test_deck_holds_every_stack_on_and_off():
+    print("characterise: the deck holds each stack on and off at the node, and every code")
     data = sizing.load()
     text = characterise.deck(data, "tt", "/kit/sky130.lib.spice")
-    units = sum(1 for line in text.splitlines() if line.startswith("XG"))
-    expected = (data["psa"]["g0_units"] + sum(data["psa"]["bit_units"])) * len(characterise.VDS_V)
-    print(f"characterise: {units} conductance units, {expected} expected")
-    assert units == expected
+    stacks = data["psa"]["g0_stack"] + 2 * sum(data["psa"]["bit_stacks"])
+    devices = data["correction"]["devices"]
+    on_node = sum(1 for line in text.splitlines() if line.startswith("XE"))
+    print(f"characterise: {on_node} devices on the node, {stacks + devices} expected")
+    assert on_node == stacks + devices
+    for code in characterise.CODES:
+        assert f"BI{code} 0 T{code} I = " in text
+    assert "XEbit3_off_1 Abit3_off 0 Ebit3_off_1 0 " in text
     assert ".lib /kit/sky130.lib.spice tt" in text
     assert " m=" not in text
     assert text.rstrip().endswith(".end")
+
+
+def test_sweep_points_are_checked():
+    print("characterise: a node voltage off the 25 mV steps must stop")
+    with pytest.raises(characterise.CharacteriseError, match="not a point of the 0 to 450 mV"):
+        characterise.sweep_index(60)
+    assert characterise.sweep_index(450) == 18
 
 
 def test_read_csv_stops_on_bad_files(tmp_path):
@@ -104,6 +178,6 @@ def test_read_csv_stops_on_bad_files(tmp_path):
     garbled = tmp_path / "garbled.csv"
     garbled.write_text("\n".join([
         characterise.HEADER, ",".join(characterise.COLUMNS),
-        "tt,vg,V,0.653174,0.655267,0.658922,0.66x,0.667476,0.672827,227.439,0.84454"]) + "\n")
+        "tt,vga,V,0.73127,0.740638,0.75428,0.76x,0.781092,0.796235,694.215,0.928041"]) + "\n")
     with pytest.raises(characterise.CharacteriseError, match="not a number"):
         characterise.read_csv(garbled)

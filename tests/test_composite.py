@@ -59,37 +59,102 @@ def test_direct_fit_interval_widens_with_scatter():
     assert fit["tc2_low"] < 0 < fit["tc2_high"]
 
 
-def elements():
-    rows = {}
-    for item, r27, tc1, tc2 in (("r_res_high_po_0p35", "40761", "498.5", "1.2"),
-                                ("ron_g0", "37582.8", "-1862.6", "11.54"),
-                                ("ron_code255_direct", "137.733", "-1323.3", "7.96")):
-        rows[item] = {"t27": r27, "tc1_ppm_k": tc1, "tc2_ppm_k2": tc2}
-    return rows
+def element_table(correction_siemens=1e-6):
+    """Return a tt characterisation with 40 kOhm segments at +500 ppm/K and +1.2 ppm/K2, g0 at
+    5 uS, each bit on at 2^k / 128 of it, and the correction, all linear and flat."""
+    def row(values, tc1="0", tc2="0"):
+        result = {f"t{t}": repr(v) for t, v in zip(TEMPERATURES, values)}
+        return dict(result, tc1_ppm_k=tc1, tc2_ppm_k2=tc2)
+
+    table = {("tt", characterise.SEGMENT_ITEM): row(
+        [40e3 * (1 + 500e-6 * (t - 27) + 1.2e-6 * (t - 27) ** 2) for t in TEMPERATURES],
+        "500", "1.2")}
+    siemens = {"g0": 5e-6, "correction": correction_siemens}
+    siemens.update({f"bit{k}_on": 5e-6 * 2 ** k / 128 for k in range(8)})
+    for element in characterise.elements():
+        for mv in characterise.NODE_MV:
+            current = siemens.get(element, 1e-15) * mv * 1e-3
+            table[("tt", characterise.current_item(element, mv))] = row([current] * 6)
+    return table
 
 
-def test_prediction_weights_the_sections():
-    print("check-composite: code 0 is 13 main segments, the series section and one unit")
+def test_prediction_is_body_and_shunt():
+    print("check-composite: code 0 is 11 segments and g0 in parallel with the correction")
     data = sizing.load()
-    predicted = composite.predict(elements(), data, 0)
+    data["rcomp"]["main_segments"] = 22
+    predicted = composite.predict(element_table(), data, 0)
     print(f"check-composite: predicted {predicted['r27']:.0f} Ohm, "
-          f"{predicted['tc1'] * 1e6:.2f} ppm/K")
-    # 13 x 40761 + 2 x 40761 x 30.84 / 40.84 (the 30 um segments) + 37582.8
-    assert predicted["r27"] == pytest.approx(629098, rel=2e-4)
-    assert 300e-6 < predicted["tc1"] < 498.5e-6
+          f"{predicted['tc1'] * 1e6:.2f} ppm/K, V_X {predicted['vx27'] * 1e3:.2f} mV")
+    # 11 x 40 kOhm and 1 / (5 uS + 1 uS + 8 fS of the off stacks)
+    assert predicted["r27"] == pytest.approx(440e3 + 1 / 6e-6, rel=1e-6)
+    assert predicted["switches"][0] == pytest.approx(1 / 5e-6, rel=1e-6)
+    assert predicted["correction"][0] == pytest.approx(1 / 1e-6, rel=1e-6)
+    # the flat elements dilute the body's TCs by its share of R
+    share = 440e3 / predicted["r27"]
+    assert predicted["tc1"] == pytest.approx(500e-6 * share, rel=1e-6)
+    assert predicted["tc2"] == pytest.approx(1.2e-6 * share, rel=1e-6)
+
+
+def test_parallel_by_hand():
+    print("check-composite: two equal parts at +1,000 and -1,000 ppm/K in parallel are flat "
+          "to first order and bend down by 1 ppm/K2")
+    # 1 / R = 1 / (2 (1 + a x)) + 1 / (2 (1 - a x)) gives R = 1 - a^2 x^2
+    r27, tc1, tc2 = composite.combined_fit(lambda t: 1 / (
+        1 / composite.part_ohm((2.0, 1e-3, 0.0), t) + 1 / composite.part_ohm((2.0, -1e-3, 0.0), t)))
+    print(f"check-composite: {r27:.6f} Ohm, {tc1 * 1e6:.6f} ppm/K, {tc2 * 1e6:.6f} ppm/K2")
+    assert r27 == pytest.approx(1.0, rel=1e-12)
+    assert tc1 == pytest.approx(0.0, abs=1e-15)
+    assert tc2 == pytest.approx(-1e-6, rel=1e-9)
+
+
+def test_combination_that_is_not_positive_stops():
+    print("check-composite: parts that combine to zero or less at some temperature must stop")
+    with pytest.raises(composite.NotPositive, match="combine to"):
+        composite.combined_fit(lambda t: composite.part_ohm((1.0, -0.02, 0.0), t))
+
+
+@pytest.mark.parametrize("switch_tc1, ratio", [(-1000e-6, 2.0), (-250e-6, 0.5), (100e-6, None)])
+def test_equation8_ratio(switch_tc1, ratio):
+    print(f"check-composite: a switch at {switch_tc1 * 1e6:+.0f} ppm/K against a +500 ppm/K "
+          f"body cancels at R_body / R_switch = {ratio}")
+    found = composite.cancelling_ratio((1.0, 500e-6, 0.0), (1.0, switch_tc1, 0.0))
+    assert found == (pytest.approx(ratio) if ratio is not None else None)
+
+
+@pytest.mark.parametrize("default, codes", [(62, (0, 255, 62)), (255, (0, 255)),
+                                            (0, (0, 255))])
+def test_check_codes(default, codes):
+    print(f"check-composite: default code {default} gives the codes {codes}")
+    assert composite.check_codes({"operating": {"default_code": default}}) == codes
+
+
+@pytest.mark.parametrize("operating, message", [({}, "no \\[operating\\] default_code"),
+                                                ({"default_code": "62"}, "not a whole number"),
+                                                ({"default_code": 256}, "outside 0 to 255")])
+def test_check_codes_stop_on_a_bad_default(operating, message):
+    print(f"check-composite: a missing or garbled default code must stop ({message})")
+    with pytest.raises(composite.CompositeError, match=message):
+        composite.check_codes({"operating": operating})
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda rows: rows.pop("ron_g0"), "no t27 of ron_g0"),
-    (lambda rows: rows["r_res_high_po_0p35"].update(tc1_ppm_k="49x.5"), "as '49x.5'"),
-    (lambda rows: rows["r_res_high_po_0p35"].update(t27="nan"), "as nan"),
+    (lambda rows: rows.pop(("tt", "r_res_high_po_0p35")), "no t27 of r_res_high_po_0p35"),
+    (lambda rows: rows[("tt", "r_res_high_po_0p35")].update(tc1_ppm_k="49x.5"), "as '49x.5'"),
+    (lambda rows: rows[("tt", "r_res_high_po_0p35")].update(t27="nan"), "as nan"),
+    (lambda rows: rows.pop(("tt", "i_correction_at_125mV")), "no t27 of i_correction_at_125mV"),
 ])
 def test_prediction_stops_on_bad_elements(change, message):
     print(f"check-composite: a missing or garbled element must stop ({message})")
-    rows = elements()
+    rows = element_table()
     change(rows)
     with pytest.raises(composite.CompositeError, match=message):
         composite.predict(rows, sizing.load(), 0)
+
+
+def test_prediction_stops_without_correction_current():
+    print("check-composite: a correction that carries no current has no resistance to fit")
+    with pytest.raises(composite.CompositeError, match="code 0: the correction carries 0 A"):
+        composite.predict(element_table(0.0), sizing.load(), 0)
 
 
 def run_check(tree):
@@ -124,4 +189,7 @@ def test_planted_tc2_sign_flip_is_caught(tmp_path):
     print(result.stdout[-600:])
     assert result.returncode != 0
     assert composite.DISAGREE in result.stdout
-    assert "opposite signs" in result.stdout
+    # codes 0 and 255 pass on the clean copy, so the flipped tc2 must fail both, as a tc2 that
+    # disagrees or as a prediction that bends below zero by 100 C
+    for code in (0, 255):
+        assert f"check-composite: code {code}: " in result.stdout

@@ -13,7 +13,7 @@ from elk_trim.layout import bias, comp, ff, rcomp, startup, vreg
 CASES = Path(__file__).parent / "cases"
 PLACED = re.compile(r"^put_device \$(\w+) (\S+) ")
 MADE = re.compile(r"^set (\w+) \[make_device (\S+) ")
-NEW_CELLS = [comp, ff, bias, vreg, startup]
+CELLS = [rcomp, comp, ff, bias, vreg, startup]
 
 # Netlist device name to the generated cell that draws it
 CELL_OF_DEVICE = {
@@ -22,54 +22,6 @@ CELL_OF_DEVICE = {
     "sky130_fd_pr__pfet_01v8_lvt": "pfet",
     "sky130_fd_pr__pfet_01v8": "standard-threshold pfet",
 }
-CELL_OF_VARIABLE = {
-    "main_resistor": "resistor",
-    "series_resistor": "resistor",
-    "switch": "nfet",
-    "driver_nfet": "nfet",
-    "driver_pfet": "pfet",
-}
-
-
-def netlist_devices(data):
-    text = netlist.render(Path("cells/pdro_rcomp.spice").read_text(), data)
-    devices = {}
-    for line in text.splitlines():
-        if line.startswith("X"):
-            fields = line.split()
-            model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
-            devices[fields[0]] = CELL_OF_DEVICE[model]
-    return devices
-
-
-def test_tcl_places_every_netlist_device(tmp_path):
-    print("layout: the Tcl for the start sizing places each netlist device once")
-    data = sizing.load()
-    script, (width, height) = rcomp.write(data, tmp_path)
-    placed = {}
-    for line in script.read_text().splitlines():
-        match = PLACED.match(line)
-        if match:
-            variable, name = match.groups()
-            assert name not in placed, f"{name} is placed twice"
-            placed[name] = CELL_OF_VARIABLE[variable]
-    expected = netlist_devices(data)
-    print(f"layout: {len(placed)} placed, {len(expected)} in the netlist, "
-          f"by type {dict(Counter(placed.values()))}")
-    assert Counter(placed.values()) == Counter(expected.values())
-    assert placed == expected
-    assert width > 0 and height > 0
-
-
-def test_tcl_labels_every_port(tmp_path):
-    print("layout: the Tcl labels each schematic port as a port, in order")
-    script, _ = rcomp.write(sizing.load(), tmp_path)
-    lines = script.read_text().splitlines()
-    labels = [re.match(r"label \{(.+)\} c", line).group(1) for line in lines
-              if line.startswith("label ")]
-    indices = [int(line.split()[-1]) for line in lines if line.startswith("port make")]
-    assert sorted(labels) == sorted(rcomp.PORTS)
-    assert [rcomp.PORTS[index - 1] for index in indices] == labels
 
 
 def test_missing_sizing_file_stops(tmp_path):
@@ -85,8 +37,8 @@ def test_garbled_sizing_file_stops(tmp_path):
 
 
 def test_size_off_the_grid_stops(tmp_path):
-    print("layout: a switch length off the 5 nm grid must stop")
-    with pytest.raises(rcomp.LayoutError, match=r"psa.l_um = 0.505 um cannot be drawn"):
+    print("layout: a switch length off the 10 nm grid must stop")
+    with pytest.raises(rcomp.LayoutError, match=r"psa.l_um = 6.005 um cannot be drawn"):
         rcomp.main(CASES / "layout_off_grid.toml", build_dir=tmp_path)
 
 
@@ -94,7 +46,7 @@ def test_odd_main_segments_stop():
     print("layout: an odd number of main segments must stop")
     data = sizing.load()
     data["rcomp"]["main_segments"] = 25
-    with pytest.raises(rcomp.LayoutError, match="main_segments must be even"):
+    with pytest.raises(rcomp.LayoutError, match="main_segments must be even, so that RBOT"):
         rcomp.build(data)
 
 
@@ -118,15 +70,6 @@ def test_failing_magic_stops(tmp_path, monkeypatch):
         rcomp.main(build_dir=tmp_path / "layout")
 
 
-def test_real_magic_writes_the_gds(tmp_path):
-    print("layout: running the real magic for the start sizing")
-    rcomp.main(build_dir=tmp_path)
-    gds = tmp_path / "pdro_rcomp.gds"
-    print(f"layout: {gds} holds {gds.stat().st_size} bytes")
-    assert gds.stat().st_size > 0
-    assert (tmp_path / "pdro_rcomp.mag").is_file()
-
-
 def rendered_devices(cell, data):
     """Netlist device name to the type that draws it, from the cell's template."""
     text = netlist.render(Path(f"cells/{cell}.spice").read_text(), data)
@@ -138,8 +81,8 @@ def rendered_devices(cell, data):
     return devices
 
 
-@pytest.mark.parametrize("generator", NEW_CELLS, ids=lambda generator: generator.CELL)
-def test_new_cell_places_every_netlist_device(generator, tmp_path):
+@pytest.mark.parametrize("generator", CELLS, ids=lambda generator: generator.CELL)
+def test_cell_places_every_netlist_device(generator, tmp_path):
     print(f"layout: the {generator.CELL} Tcl places each netlist device once, by type")
     data = sizing.load()
     script, (width, height) = generator.write(data, tmp_path)
@@ -160,8 +103,8 @@ def test_new_cell_places_every_netlist_device(generator, tmp_path):
     assert placed == expected
 
 
-@pytest.mark.parametrize("generator", NEW_CELLS, ids=lambda generator: generator.CELL)
-def test_new_cell_labels_every_port(generator, tmp_path):
+@pytest.mark.parametrize("generator", CELLS, ids=lambda generator: generator.CELL)
+def test_cell_labels_every_port(generator, tmp_path):
     print(f"layout: the {generator.CELL} Tcl labels each schematic port as a port, in order")
     script, _ = generator.write(sizing.load(), tmp_path)
     lines = script.read_text().splitlines()
@@ -230,8 +173,8 @@ def test_flip_flop_size_off_the_grid_stops():
         ff.build(data)
 
 
-@pytest.mark.parametrize("generator", NEW_CELLS, ids=lambda generator: generator.CELL)
-def test_new_cell_real_magic_writes_the_gds(generator, tmp_path):
+@pytest.mark.parametrize("generator", CELLS, ids=lambda generator: generator.CELL)
+def test_cell_real_magic_writes_the_gds(generator, tmp_path):
     print(f"layout: running the real magic on {generator.CELL} for the start sizing")
     generator.main(build_dir=tmp_path)
     gds = tmp_path / f"{generator.CELL}.gds"
@@ -241,9 +184,9 @@ def test_new_cell_real_magic_writes_the_gds(generator, tmp_path):
 
 
 def test_layout_command_draws_every_cell(tmp_path):
-    print("layout: the layout command draws pdro_rcomp, pdro_comp and pdro_ff")
+    print("layout: the layout command draws every cell that has a generator")
     layout.main(build_dir=tmp_path)
-    for cell in ("pdro_rcomp", "pdro_comp", "pdro_ff"):
+    for cell in (generator.CELL for generator in CELLS):
         gds = tmp_path / f"{cell}.gds"
         print(f"layout: {gds.name} holds {gds.stat().st_size} bytes")
         assert gds.stat().st_size > 0

@@ -35,7 +35,7 @@ def placements(data, tmp_path):
 
 
 def test_mirror_columns_give_i1_and_i2_one_centroid(tmp_path):
-    print("bias layout: the mirror columns follow D A B R B A G S D and I1, I2 share a centroid")
+    print("bias layout: the mirror columns follow D A B R B A G V D and I1, I2 share a centroid")
     placed = placements(sizing.load(), tmp_path)
 
     def centroid(prefixes):
@@ -44,15 +44,27 @@ def test_mirror_columns_give_i1_and_i2_one_centroid(tmp_path):
         return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
 
     top_row = sorted((x, name.rsplit("_", 1)[0]) for name, (_, x, _) in placed.items()
-                     if re.fullmatch(r"X(MDA|MDB|MDS|IA|IB|JA|JB|RF|GA)_1", name))
+                     if re.fullmatch(r"X(MDA|MDB|IA|IB|JA|JB|RF|GA|GB)_1", name))
     letters = {"XMDA": "D", "XMDB": "D", "XIA": "A", "XIB": "A", "XJA": "B", "XJB": "B",
-               "XRF": "R", "XGA": "G", "XMDS": "S"}
+               "XRF": "R", "XGA": "G", "XGB": "V"}
     order = "".join(letters[prefix] for _, prefix in top_row)
     i1, i2, reference = centroid({"XIA", "XIB"}), centroid({"XJA", "XJB"}), centroid({"XRF"})
     print(f"bias layout: columns {order}; centroids in nm: I1 {i1}, I2 {i2}, reference "
           f"{reference}")
-    assert order == "DABRBAGSD"
+    assert order == "DABRBAGVD"
     assert i1 == i2 == reference
+
+
+def test_vgb_feed_is_drawn_like_the_vga_feed(tmp_path):
+    print("bias layout: the VGB feed's units stand in the column beside the VGA feed's, row by "
+          "row, and its cascode in the pfet row beside the VGA cascode")
+    placed = placements(sizing.load(), tmp_path)
+    for position in range(1, 5):
+        vga, vgb = placed[f"XGA_{position}"], placed[f"XGB_{position}"]
+        print(f"bias layout: position {position}: XGA at {vga[1:]}, XGB at {vgb[1:]} nm")
+        assert vgb[2] == vga[2] and vgb[1] > vga[1]
+    assert placed["XGBC"][2] == placed["XGAC"][2]
+    assert placed["XGBC"][1] > placed["XGAC"][1]
 
 
 def test_m1_stands_in_the_middle_of_m2(tmp_path):

@@ -18,6 +18,8 @@ def by_name(value):
 @pytest.mark.parametrize("generator, table, key", ids=by_name, argvalues=[
     (vreg, "vreg", "diode_w_um"),
     (vreg, "vreg", "diode_l_um"),
+    (vreg, "vreg", "vgb_diode_w_um"),
+    (vreg, "vreg", "vgb_diodes"),
     (startup, "startup", "kick_l_um"),
     (startup, "startup", "buffer_pfet_w_um"),
     (startup, "startup", "buffer_nfet_l_um"),
@@ -51,6 +53,9 @@ def test_missing_sizing_section_stops(generator, table, message):
     (vreg, "vreg", "diode_w_um", True, "must be a number"),
     (vreg, "vreg", "diode_l_um", 17.005, "cannot be drawn"),
     (vreg, "vreg", "diode_w_um", -0.42, "must be above zero"),
+    (vreg, "vreg", "vgb_diodes", 0, "must be a whole count of at least 1"),
+    (vreg, "vreg", "vgb_diodes", 2.0, "must be a whole count of at least 1"),
+    (vreg, "vreg", "vgb_diode_l_um", 2.005, "cannot be drawn"),
     (startup, "startup", "kick_w_um", [0.42], "must be a number"),
     (startup, "startup", "buffer_pfet_l_um", 1.005, "cannot be drawn"),
     (startup, "startup", "buffer_nfet_w_um", 0.2, "below 0.29 um"),
@@ -61,6 +66,21 @@ def test_garbled_sizing_entry_stops(generator, table, key, value, message):
     data[table][key] = value
     with pytest.raises(LayoutError, match=message):
         generator.build(data)
+
+
+@pytest.mark.parametrize("diodes", [1, 4, 5])
+def test_vgb_diodes_stand_in_one_row(diodes):
+    print(f"layout: {diodes} VGB diodes stand right of the VGA diode, one orientation and one "
+          "pitch")
+    data = sizing.load()
+    data["vreg"]["vgb_diodes"] = diodes
+    units = vreg.diode_row(data).units
+    names = [unit.name for unit in units]
+    xs = [unit.x for unit in units[1:]]
+    print(f"layout: {names} at x {[unit.x for unit in units]} nm")
+    assert names == ["XDA"] + [f"XDB_{index}" for index in range(1, diodes + 1)]
+    assert {(unit.left, unit.gate, unit.right) for unit in units[1:]} == {("VGB", "VGB", "VSS")}
+    assert len({right - left for left, right in zip(xs, xs[1:])}) <= 1
 
 
 @pytest.mark.parametrize("generator", GENERATORS, ids=by_name)

@@ -27,17 +27,17 @@ def test_counts_follow_the_sizing(rendered):
     rcomp, psa = data["rcomp"], data["psa"]
     assert len(device_lines(text, r"XRA\d+ ")) == rcomp["main_segments"]
     assert len(device_lines(text, r"XRB\d+ ")) == rcomp["main_segments"]
-    assert len(device_lines(text, r"XRS\d+ ")) == rcomp["series_segments"]
-    assert len(device_lines(text, r"XSG0_\d+ ")) == psa["g0_units"]
-    for k, units in enumerate(psa["bit_units"]):
-        assert len(device_lines(text, rf"XS{k}_\d+ RBOT G\[{k}\] ")) == units
+    assert len(device_lines(text, r"XSG0_\d+ ")) == psa["g0_stack"]
+    for k, units in enumerate(psa["bit_stacks"]):
+        assert len(device_lines(text, rf"XS{k}_\d+ \S+ G\[{k}\] ")) == units
+        assert len(device_lines(text, rf"XS{k}_1 RBOT G\[{k}\] ")) == 1
+    assert len(device_lines(text, r"XC_\d+ RBOT VGB VSS ")) == data["correction"]["devices"]
 
 
 def test_strings_run_from_rtop_to_rbot(rendered):
     print("netlist: following each string from RTOP to RBOT")
     _, text = rendered
-    for prefix, start, end in (("XRA", "RTOP", "MID"), ("XRB", "RTOP", "MID"),
-                               ("XRS", "MID", "RBOT")):
+    for prefix, start, end in (("XRA", "RTOP", "RBOT"), ("XRB", "RTOP", "RBOT")):
         lines = device_lines(text, rf"{prefix}\d+ ")
         node = start
         for line in lines:
@@ -65,9 +65,9 @@ def test_missing_size_stops():
 def test_bad_repeat_count_stops():
     print("netlist: a repeat count of zero must stop")
     data = sizing.load()
-    data["psa"]["bit0_units"] = 0
+    data["correction"]["devices"] = 0
     with pytest.raises(netlist.NetlistError, match="whole count of at least 1"):
-        netlist.render("{repeat psa.bit0_units} XS0 A B C D nfet", data, "t")
+        netlist.render("{repeat correction.devices} XC A B C D nfet", data, "t")
 
 
 def test_missing_sizing_file_stops():
@@ -84,7 +84,7 @@ def test_garbled_sizing_file_stops():
 
 def test_seven_weights_stop():
     print("netlist: a PSA with seven weights must stop")
-    with pytest.raises(sizing.SizingError, match="must list 8 weights, not 7"):
+    with pytest.raises(sizing.SizingError, match="must list 8 stacks, not 7"):
         sizing.load(CASES / "sizing_seven_weights.toml")
 
 
@@ -164,3 +164,25 @@ def test_block_within_its_instance_budget():
     count = flat_instances(texts, "pdro")
     print(f"netlist: the block has {count} device instances, the budget is {INSTANCE_BUDGET}")
     assert count <= INSTANCE_BUDGET
+
+
+def test_stack_runs_from_drain_to_source():
+    print("netlist: a stack of three devices in series from drain to source")
+    data = {"psa": {"bit5_units": 3}}
+    text = netlist.render("{stack psa.bit5_units} XS5 RBOT G[5] VSS VSS nfet w=1 l=4", data, "t")
+    assert text.splitlines() == ["XS5_1 RBOT G[5] S5_1 VSS nfet w=1 l=4",
+                                 "XS5_2 S5_1 G[5] S5_2 VSS nfet w=1 l=4",
+                                 "XS5_3 S5_2 G[5] VSS VSS nfet w=1 l=4"]
+
+
+def test_stack_of_one_is_one_device():
+    print("netlist: a stack of one is a single device")
+    text = netlist.render("{stack psa.g0_units} XSG0 RBOT VGA VSS VSS nfet", {"psa": {"g0_units": 1}}, "t")
+    assert text.splitlines() == ["XSG0_1 RBOT VGA VSS VSS nfet"]
+
+
+def test_bad_stack_count_stops():
+    print("netlist: a stack count of zero or a fraction must stop")
+    for count in (0, 2.5):
+        with pytest.raises(netlist.NetlistError, match="whole count of at least 1"):
+            netlist.render("{stack psa.g0_units} XSG0 A B C D nfet", {"psa": {"g0_units": count}}, "t")

@@ -4,8 +4,8 @@ import pytest
 
 from elk_trim import cli, rcomp_parts, sizing
 
-# Weights that no binary code could mistake for one another
-PSA = {"g0_units": 2, "bit_units": [1, 3, 5, 7, 11, 13, 17, 19]}
+# Stacks that no binary code could mistake for one another
+PSA = {"g0_stack": 2, "bit_stacks": [1, 3, 5, 7, 11, 13, 17, 19]}
 
 
 @pytest.fixture
@@ -17,14 +17,15 @@ def test_code_0_is_g0_alone():
     print("rcomp parts: code 0 turns on g0 alone and drives every D low")
     assert rcomp_parts.code_switches(0) == ["g0"]
     assert rcomp_parts.code_pins(0) == "0 0 0 0 0 0 0 0"
-    assert rcomp_parts.code_units(PSA, 0) == 2
+    assert rcomp_parts.code_conductance(PSA, 0) == pytest.approx(1 / 2)
 
 
 def test_code_255_is_every_switch():
     print("rcomp parts: code 255 turns on every switch and drives every D high")
     assert rcomp_parts.code_switches(255) == list(rcomp_parts.SWITCHES)
     assert rcomp_parts.code_pins(255) == " ".join(["VDD"] * 8)
-    assert rcomp_parts.code_units(PSA, 255) == 2 + 1 + 3 + 5 + 7 + 11 + 13 + 17 + 19
+    assert rcomp_parts.code_conductance(PSA, 255) == pytest.approx(
+        sum(1 / n for n in (2, 1, 3, 5, 7, 11, 13, 17, 19)))
 
 
 def test_code_165_by_hand():
@@ -32,8 +33,9 @@ def test_code_165_by_hand():
     assert rcomp_parts.code_switches(165) == ["g0", "bit0", "bit2", "bit5", "bit7"]
     # D[7] first, so the pins read as the code in binary
     assert rcomp_parts.code_pins(165) == "VDD 0 VDD 0 0 VDD 0 VDD"
-    # g0 2, bit 0 1, bit 2 5, bit 5 13, bit 7 19
-    assert rcomp_parts.code_units(PSA, 165) == 40
+    # g0 2, bit 0 1, bit 2 5, bit 5 13, bit 7 19 units in series
+    assert rcomp_parts.code_conductance(PSA, 165) == pytest.approx(
+        1 / 2 + 1 / 1 + 1 / 5 + 1 / 13 + 1 / 19)
 
 
 def test_code_129_lists_its_switches():
@@ -52,20 +54,20 @@ def test_code_outside_the_range_or_garbled_stops(code, message):
         with pytest.raises(rcomp_parts.CodeError, match=message):
             helper(code)
     with pytest.raises(rcomp_parts.CodeError, match=message):
-        rcomp_parts.code_units(PSA, code)
+        rcomp_parts.code_conductance(PSA, code)
 
 
-def test_switch_units_follow_the_sizing(data):
-    print("rcomp parts: unit counts of the sizing file, g0 first")
-    units = rcomp_parts.switch_units(data["psa"])
-    assert list(units) == list(rcomp_parts.SWITCHES)
-    assert [units[f"bit{k}"] for k in range(8)] == data["psa"]["bit_units"]
+def test_switch_stacks_follow_the_sizing(data):
+    print("rcomp parts: stack lengths of the sizing file, g0 first")
+    stacks = rcomp_parts.switch_stacks(data["psa"])
+    assert list(stacks) == list(rcomp_parts.SWITCHES)
+    assert [stacks[f"bit{k}"] for k in range(8)] == data["psa"]["bit_stacks"]
 
 
-def test_code_units_of_the_sizing(data):
-    print("rcomp parts: units on at each code of the sizing file")
-    assert [rcomp_parts.code_units(data["psa"], code) for code in (0, 1, 2, 128, 255)] == [
-        1, 2, 3, 129, 256]
+def test_code_conductance_of_the_sizing(data):
+    print("rcomp parts: bit k adds 2^k / 128 of g0 in the sizing file")
+    values = [rcomp_parts.code_conductance(data["psa"], code) for code in (0, 1, 2, 128, 255)]
+    assert values == pytest.approx([1, 1 + 1 / 128, 1 + 2 / 128, 2, 1 + 255 / 128])
 
 
 def test_segment_against_hand_value():

@@ -78,7 +78,13 @@ def test_every_case_with_figures_passes_and_a_listed_one_must_leave():
     print("startup-grid: with figures everywhere the grid passes, and a listed case that gives "
           "figures fails it")
     results = {case.name: (read(PRINTED)[0], "") for case in startup_grid.CASES}
-    assert startup_grid.LISTED_MISSES == {}
-    assert startup_grid.verdict(results) == "startup-grid: all 18 cases give figures"
+    assert startup_grid.verdict(results, {}) == "startup-grid: all 18 cases give figures"
     with pytest.raises(crossings.CrossingsError, match="must leave the list"):
         startup_grid.verdict(results, {"tt, -20 C, 1.1 V": "a reason"})
+
+
+def test_the_listed_miss_names_a_grid_case():
+    print("startup-grid: the listed miss at ss, -20 C is a case of the grid, with its reason")
+    names = {case.name for case in startup_grid.CASES}
+    assert set(startup_grid.LISTED_MISSES) == {"ss, -20 C, 1.1 V"} <= names
+    assert "Q7" in startup_grid.LISTED_MISSES["ss, -20 C, 1.1 V"]

@@ -6,26 +6,26 @@ from elk_trim.layout.channel import (
     DIFFUSION_GAP, NFET, PFET, SPINE_PITCH, Channel, Row, Unit, align, drops, local_nets,
     make_devices, mos, repeated, row_units, spine, take, terminals)
 from elk_trim.layout.common import (
-    BUILD_DIR, Drawing, LayoutError, POLY_CONTACT_HALF, make_cell, nanometres, rendered,
+    BUILD_DIR, Drawing, LayoutError, POLY_CONTACT_HALF, make_cell, rendered,
     write_script)
 from elk_trim.layout.ff import Device
-from elk_trim.layout.rcomp import RESISTOR, RESISTOR_PITCH, Resistor
+from elk_trim.layout.rcomp import RESISTOR, RESISTOR_PITCH, Resistor, resistor_segment
 
 CELL = "pdro_bias"
 TEMPLATE = netlist.TEMPLATE_DIR / f"{CELL}.spice"
-PORTS = ("I1", "I2", "ICMP", "IVGA", "PBC", "PC", "NB", "NC", "PB", "VDD", "VSS")
+PORTS = ("I1", "I2", "ICMP", "IVGA", "IVGB", "PBC", "PC", "NB", "NC", "PB", "VDD", "VSS")
 
 # Mirror array: one column per unit of four series pfets, rows are the stack positions from the
 # VDD rail down. D is a dummy, A an I1 unit, B an I2 unit, R the reference, G the VGA feed and
-# S the spare; each letter takes its units from the left.
-MIRROR_COLUMNS = "DABRBAGSD"
+# V the VGB feed; each letter takes its units from the left.
+MIRROR_COLUMNS = "DABRBAGVD"
 MIRROR_UNITS = {
     "D": ("XMDA", "XMDB"),
     "A": ("XIA", "XIB"),
     "B": ("XJA", "XJB"),
     "R": ("XRF",),
     "G": ("XGA",),
-    "S": ("XMDS",),
+    "V": ("XGB",),
 }
 STACK_POSITIONS = 4
 # N-tap strips under these positions keep every pfet within the 15 um latch-up distance of a
@@ -36,7 +36,7 @@ GATE_LINE_COLUMN = "R"
 
 # Rows under the array, left to right; each tuple is one diffusion whose devices share contacts
 PFET_ROW = (("XMPC1", "XMP1", "XMP2", "XMPC2"), ("XFN", "XFNC"), ("XDP",), ("XRFC",),
-            ("XI1C",), ("XI2C",), ("XGAC",))
+            ("XI1C",), ("XI2C",), ("XGAC",), ("XGBC",))
 # The nfet row ends with the units of M2 in two halves and M1 between them
 NFET_ROW = (("XRSC", "XRS"), ("XFPC", "XFP"), ("XCMPC", "XCMP"), ("XDN",), ("XMNC1",),
             ("XMNC2",))
@@ -63,13 +63,7 @@ def read_devices(sizing):
             continue
         fields = line.split()
         if len(fields) == 6 and fields[4].startswith("sky130_fd_pr__res"):
-            name, first, second, _, model, length = fields
-            if model != RESISTOR:
-                raise LayoutError(f"{name} is a {model}; this layout draws only {RESISTOR}")
-            if not length.startswith("l="):
-                raise LayoutError(f"{name} has no l in the netlist")
-            resistors.append((name, first, second,
-                              nanometres(length[2:], f"{name} l")))
+            resistors.append(resistor_segment(fields))
             continue
         device = Device(line)
         transistors[device.name] = device

@@ -1,75 +1,85 @@
 """Gate regulator layout"""
 
 from elk_trim import sizing as sizing_file
-from elk_trim.layout.channel import NFET, Row, Unit, make_devices, mos
+from elk_trim.layout.channel import DIFFUSION_GAP, NFET, Row, Unit, make_devices, mos
 from elk_trim.layout.common import (
-    BUILD_DIR, Drawing, LayoutError, entry, make_cell, nanometres, section, write_script)
+    BUILD_DIR, Drawing, LayoutError, count, entry, make_cell, nanometres, section,
+    write_script)
 from elk_trim.layout.ff import DIFFUSION_REACH
 
 CELL = "pdro_vreg"
-PORTS = ("VGA", "VSS")
+PORTS = ("VGA", "VGB", "VSS")
 
-# Diode-connected nfets bottom up: name, gate net, and their [vreg] sizes
-DIODES = (("XDA", "VGA", "diode_w_um", "diode_l_um"),)
+# Diode-connected nfets left to right on one centre line: name, gate net, their [vreg] sizes and
+# the [vreg] count of parallel copies, which are named name_1 to name_N (None for a single one)
+DIODES = (("XDA", "VGA", "diode_w_um", "diode_l_um", None),
+          ("XDB", "VGB", "vgb_diode_w_um", "vgb_diode_l_um", "vgb_diodes"))
 
 # Floorplan distances, in nm
 # From a diffusion edge to the ring's centre line
 DIFFUSION_TO_RING = 450
 # From a gate pad's centre line to the ring's
 PAD_CLEARANCE = 450
-# From a gate pad's centre line to the next row's diffusion, whose poly ends 130 nm below it
-ROW_CLEARANCE = 550
 JUMPER_OVERLAP = 200
 
 
-def diode_rows(sizing):
-    """One row for each diode, its drain contact at x = 0 and its pad above."""
+def diode_row(sizing):
+    """The diodes in one row, all with the drain on the left and the gate pad above."""
     table = section(sizing, "vreg")
-    rows = []
-    for name, net, width_key, length_key in DIODES:
+    units, x = [], 0
+    for name, net, width_key, length_key, count_key in DIODES:
         device = mos(NFET,
                      nanometres(entry(table, "vreg", width_key), f"vreg.{width_key}"),
                      nanometres(entry(table, "vreg", length_key), f"vreg.{length_key}"),
                      False)
-        rows.append(Row([Unit(name, device, net, net, "VSS", device.contact_x)], False))
-    return rows
+        if count_key is None:
+            names = [name]
+        else:
+            copies = count(entry(table, "vreg", count_key), f"vreg.{count_key}")
+            names = [f"{name}_{index}" for index in range(1, copies + 1)]
+        for copy in names:
+            units.append(Unit(copy, device, net, net, "VSS", x + device.contact_x))
+            x += 2 * device.contact_x + DIFFUSION_GAP
+    return Row(units, False)
 
 
 def build(sizing):
     """Return the Magic Tcl that draws pdro_vreg and the cell's size in nm."""
-    rows = diode_rows(sizing)
+    row = diode_row(sizing)
     drawing = Drawing()
 
-    # Heights, bottom up; each row's diffusion starts at line
+    # Heights, bottom up
     ring_bottom = 0
-    line = ring_bottom + DIFFUSION_TO_RING
-    for row in rows:
-        row.y = line + row.half_width()
-        line = row.y + row.pad_reach() + ROW_CLEARANCE
-    ring_top = rows[-1].y + rows[-1].pad_reach() + PAD_CLEARANCE
-
-    # Geometry along x
-    ring_left = min(row.extent()[0] for row in rows) - DIFFUSION_REACH - DIFFUSION_TO_RING
-    ring_right = max(row.extent()[1] for row in rows) + DIFFUSION_REACH + DIFFUSION_TO_RING
+    row.y = ring_bottom + DIFFUSION_TO_RING + row.half_width()
+    ring_top = row.y + row.pad_reach() + PAD_CLEARANCE
+    left, right = row.extent()
+    ring_left = left - DIFFUSION_REACH - DIFFUSION_TO_RING
+    ring_right = right + DIFFUSION_REACH + DIFFUSION_TO_RING
 
     drawing.begin(CELL)
-    variables = make_devices(drawing, rows)
-    labels = {}
-    for row in rows:
-        unit = row.units[0]
+    variables = make_devices(drawing, [row])
+    drawing.emit("# diodes")
+    row.draw(drawing, variables)
+    pads = {}
+    for unit in row.units:
         device = unit.device
-        drawing.emit(f"# {unit.name}")
-        row.draw(drawing, variables)
-
-        # Drain up to the gate pad, which holds the port label
         drain = unit.x - device.contact_x
         pad = row.y + device.pad_y
+        pads.setdefault(unit.gate, []).append((unit, pad))
+
+        # Drain up to the gate pad, source down to the ring
         drawing.paint("m1", drain - 115, row.y, unit.x - device.pad_half_width + JUMPER_OVERLAP,
                       pad + 115)
-        labels[unit.gate] = (unit.x - 100, pad - 100, unit.x + 100, pad + 100)
+        source = unit.x + device.contact_x
+        drawing.paint("m1", source - 115, ring_bottom, source + 115, row.y)
 
-        # Source out to the ring
-        drawing.paint("m1", unit.x + device.contact_x, row.y - 115, ring_right, row.y + 115)
+    # One strap over the gate pads of each net, which holds the port label
+    labels = {}
+    for net, units in pads.items():
+        (first, pad), (last, _) = units[0], units[-1]
+        drawing.paint("m1", first.x - first.device.pad_half_width, pad - 115,
+                      last.x + last.device.pad_half_width, pad + 115)
+        labels[net] = (first.x - 100, pad - 100, first.x + 100, pad + 100)
 
     drawing.emit("# ring")
     drawing.ring("p", ring_left, ring_bottom, ring_right, ring_top)

@@ -13,8 +13,8 @@ series_segment_l_um = 30.0
 device = "sky130_fd_pr__nfet_01v8_lvt"
 unit_w_um = 0.42
 l_um = 0.5
-g0_units = 1
-bit_units = [1, 2, 4, 8, 16, 32, 64]
+g0_stack = 1
+bit_stacks = [128, 64, 32, 16, 8, 4, 2]
 
 [driver]
 nfet_w_um = 0.42

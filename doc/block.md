@@ -1,6 +1,6 @@
 # The PDRO block
 
-pdro is the whole frequency reference: the bias cell pdro_bias gives I1 into the composite resistor pdro_rcomp, whose top is V_R, and I2 into the oscillator core pdro_core, which charges C1 or C2 from it and compares the ramp V_C with V_R. The PSA gate regulator pdro_vreg turns one PTAT mirror branch into the switch gate voltage VG, and pdro_startup starts the bias and resets the core while ST_UP is high. The block exists in schematic. pdro_bias, pdro_vreg and pdro_startup are laid out and pass DRC and LVS, and the block's own layout comes later, so every figure below is from the schematic.
+pdro is the whole frequency reference: the bias cell pdro_bias gives I1 into the composite resistor pdro_rcomp, whose top is V_R, and I2 into the oscillator core pdro_core, which charges C1 or C2 from it and compares the ramp V_C with V_R. The gate regulator pdro_vreg turns two PTAT mirror branches into the switch gate voltage VGA and the correction device's gate voltage VGB, and pdro_startup starts the bias and resets the core while ST_UP is high. The block exists in schematic. pdro_bias, pdro_vreg and pdro_startup are laid out and pass DRC and LVS, and the block's own layout comes later, so every figure below is from the schematic.
 
 ## Ports
 
@@ -31,7 +31,7 @@ The mirror set has its own reference. A strong-inversion pfet diode in the core 
 | kept for the VGB feed of the curvature correction | one dummy column | none yet |
 | comparator bias | cascoded nfet sink from the core's gate NB | 0.08 uA |
 
-The mirror units are placed common-centroid in four rows, one per stack position, with the columns in the order dummy, I1, I2, reference, I2, I1, VGA, spare, dummy. I1 and I2 share their centroid on the reference column. M1 sits in the middle of the eight M2 units.
+The mirror units are placed common-centroid in four rows, one per stack position, with the columns in the order dummy, I1, I2, reference, I2, I1, VGA, VGB, dummy. I1 and I2 share their centroid on the reference column. M1 sits in the middle of the eight M2 units.
 
 With the drain of I1 held at 0.45 V and VDD at 1.1 V, every mirror and cascode stays saturated over -20 to 100 C at all five process corners. A DC run of pdro_bias with the regulator diode and the comparator's bias diode as loads gave these least values over the corners and temperatures:
 
@@ -47,7 +47,7 @@ The overdrive of the mirror units (V_SG less the bottom device's V_TH) is 0.23 t
 
 ## Regulator and start-up
 
-pdro_vreg is the diode-connected nfet_01v8_lvt 0.42/17 um, fed with the VGA branch. VG is about 0.75 V at tt and 27 C.
+pdro_vreg holds the diode-connected nfet_01v8_lvt 0.42/17 um, fed with the VGA branch, and four diode-connected nfet_01v8_lvt 2/2 um in parallel, fed with the VGB branch, so that each carries a quarter of I_B. VGA is about 0.75 V and VGB about 0.40 V at tt and 27 C. The composite resistor guide, doc/rcomp.md, says what each gate does.
 
 pdro_startup does three things while ST_UP is high: it starts the bias core if it is at rest, it brings the mirror gate PB to its operating point, and it holds the core in reset.
 
@@ -63,7 +63,9 @@ ST_UP must be high for at least 2 us, which the benches use. At ss_cold the kick
 
 ## Figures on the schematic
 
-Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (128). A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period and current benches take the four periods between the 4th and 8th CLK rise after ST_UP falls, because the first three still settle the bias and V_R, and the period bench prints them only when each is within 1% of the first. In runs of the block to 150 us at tt, ss_cold and ff_hot (probe decks of the period bench with a fixed stop, not kept in the repository), the mean of periods 4 to 7 was within 0.002% of periods 9 to 14 with C3 at 1.58 pF. With C3 at 4.75 pF, V_R settles through R C3 of about 2.8 us, and in a probe of the period bench measured from the 12th to the 16th rise instead (with the comparator's 8.5/2 um input units) f moved by at most 0.014% (ff_hot) against rises 4 to 8. The start-up bench judges its start-up against six whole periods from 100 us on, the start-up row's limit, and runs to about 150 us. In 320 us runs of the start-up deck at the same three corners, the mean period of that window was within 4 ppm of six periods from 250 us on, where the window began before.
+Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (79, the best code of the composite resistor at tt). A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period and current benches take the four periods between the 4th and 8th CLK rise after ST_UP falls, because the first three still settle the bias and V_R, and the period bench prints them only when each is within 1% of the first. In runs of the block to 150 us at tt, ss_cold and ff_hot (probe decks of the period bench with a fixed stop, not kept in the repository), the mean of periods 4 to 7 was within 0.002% of periods 9 to 14 with C3 at 1.58 pF. With C3 at 4.75 pF, V_R settles through R C3 of about 2.8 us, and in a probe of the period bench measured from the 12th to the 16th rise instead (with the comparator's 8.5/2 um input units) f moved by at most 0.014% (ff_hot) against rises 4 to 8. The start-up bench judges its start-up against six whole periods from 100 us on, the start-up row's limit, and runs to about 150 us. In 320 us runs of the start-up deck at the same three corners, the mean period of that window was within 4 ppm of six periods from 250 us on, where the window began before.
+
+The table below was taken before the composite resistor's rebuild with curvature correction, at code 128 of the earlier switch array. On the present netlists at code 79 the period bench gives 135.57 kHz at tt, 178.45 kHz at ff_hot, 138.97 kHz at sf and 133.44 kHz at fs, and no figure at ss_cold, where its periods drift by 1.2% while the switch gates on VGA settle (design review Q7). The current bench gives 4.19 uA at tt and the start-up bench 20.1 to 61.2 us (`signoff sim signoff/pdro.toml period --schematic --samples 0`, `current` and `startup`).
 
 Each figure is given with the comparator whose load diode sits on the V_R side, C3 at 4.75 pF and the buffer's 1 um pfets (new), beside the comparator with its diode on the V_C side and C3 at 1.58 pF (old, from the previous version of this guide). Both use the two-phase flip-flop with its state capacitors. The new column runs at reltol = 1e-4 and a 20 ns step limit, the old one at trtol = 1, reltol = 3e-4 and a 100 ns step limit (design review C6). The duty cycle is 49.96 to 50.01% at every corner.
 
@@ -115,34 +117,36 @@ Equation (9) takes R_B from the kit's res_high_po equation (256.9 kOhm at 27 C) 
 
 ## Start-up at 1.1 V
 
-The start-up race of design review L1 showed at one crossing that the sign-off corners do not cover, so `make startup-grid` starts the block at every section of the kit (tt, ss, ff, sf, fs, and ll, hh, hl and lh, which are typical transistors with the low or high resistor and capacitor sets) at -20 and 100 C and 1.1 V. Each case is the period bench as it stands, with its supply ramp and ST_UP pulse, at the kit's section instead of a sign-off corner. A case that prints no frequency fails the target unless it is a listed miss, and there are none. The target is not part of CI. From `make startup-grid` on the schematic with the ready latch:
+The start-up race of design review L1 showed at one crossing that the sign-off corners do not cover, so `make startup-grid` starts the block at every section of the kit (tt, ss, ff, sf, fs, and ll, hh, hl and lh, which are typical transistors with the low or high resistor and capacitor sets) at -20 and 100 C and 1.1 V. Each case is the period bench as it stands, with its supply ramp and ST_UP pulse, at the kit's section instead of a sign-off corner. A case that prints no frequency fails the target unless it is a listed miss. The target is not part of CI. From `make startup-grid` on the schematic with the ready latch and the rebuilt composite resistor at code 79:
 
 | Section | Temperature (C) | f (kHz) | Period (us) | Duty cycle (%) | t_delay (ns) | 2 t_delay / period (%) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | -20 | 130.37 | 7.6703 | 49.99 | 183.6 | 4.79 |
-| tt | 100 | 124.17 | 8.0533 | 50.01 | 152.7 | 3.79 |
-| ss | -20 | 134.06 | 7.4594 | 49.95 | 199.2 | 5.34 |
-| ss | 100 | 127.96 | 7.8147 | 50.00 | 166.9 | 4.27 |
-| ff | -20 | 126.61 | 7.8981 | 50.00 | 167.3 | 4.24 |
-| ff | 100 | 120.47 | 8.3009 | 50.01 | 133.5 | 3.22 |
-| sf | -20 | 129.24 | 7.7378 | 49.94 | 213.4 | 5.52 |
-| sf | 100 | 123.01 | 8.1295 | 50.01 | 184.6 | 4.54 |
-| fs | -20 | 132.12 | 7.5689 | 50.00 | 135.5 | 3.58 |
-| fs | 100 | 126.15 | 7.9270 | 50.00 | 100.3 | 2.53 |
-| ll | -20 | 172.15 | 5.8087 | 49.99 | 155.3 | 5.35 |
-| ll | 100 | 164.25 | 6.0883 | 50.01 | 129.5 | 4.25 |
-| hh | -20 | 102.44 | 9.7620 | 49.99 | 211.3 | 4.33 |
-| hh | 100 | 97.44 | 10.2629 | 50.01 | 173.2 | 3.38 |
-| hl | -20 | 128.97 | 7.7537 | 49.99 | 201.5 | 5.20 |
-| hl | 100 | 122.92 | 8.1356 | 50.01 | 165.6 | 4.07 |
-| lh | -20 | 136.77 | 7.3115 | 49.99 | 162.8 | 4.45 |
-| lh | 100 | 130.23 | 7.6785 | 50.01 | 136.9 | 3.57 |
+| tt | -20 | 134.05 | 7.4601 | 50.04 | 181.9 | 4.88 |
+| tt | 100 | 136.61 | 7.3202 | 50.03 | 143.2 | 3.91 |
+| ss | -20 | none: period: a period differs by 0.0132619 of the first, so no figure is printed | | | | |
+| ss | 100 | 135.74 | 7.3671 | 50.03 | 162.8 | 4.42 |
+| ff | -20 | 134.38 | 7.4417 | 50.04 | 163.2 | 4.38 |
+| ff | 100 | 136.37 | 7.3332 | 50.03 | 120.9 | 3.30 |
+| sf | -20 | 136.22 | 7.3411 | 49.97 | 211.1 | 5.75 |
+| sf | 100 | 139.34 | 7.1767 | 50.03 | 177.8 | 4.96 |
+| fs | -20 | 132.51 | 7.5467 | 50.04 | 137.5 | 3.64 |
+| fs | 100 | 134.31 | 7.4456 | 50.03 | 93.3 | 2.51 |
+| ll | -20 | 174.52 | 5.7300 | 50.04 | 154.4 | 5.39 |
+| ll | 100 | 178.40 | 5.6053 | 50.03 | 123.0 | 4.39 |
+| hh | -20 | 106.50 | 9.3897 | 50.03 | 208.7 | 4.45 |
+| hh | 100 | 108.18 | 9.2438 | 50.03 | 163.0 | 3.53 |
+| hl | -20 | 133.59 | 7.4855 | 50.04 | 199.1 | 5.32 |
+| hl | 100 | 136.19 | 7.3430 | 50.03 | 156.8 | 4.27 |
+| lh | -20 | 139.19 | 7.1845 | 50.04 | 161.9 | 4.51 |
+| lh | 100 | 141.79 | 7.0525 | 50.03 | 129.0 | 3.66 |
 
-Before the fix, fs at 100 C and 1.1 V printed no figure (the issue's case, and case 1 of `make check-modes` run on the netlists of 7372d38). The widest 2 t_delay share is 5.52% at sf, -20 C, above the plan's 4.5%, as at sf and ss_cold in the table above (design review V1). The f spread follows the passive sets (ll and hh) and is for the trim.
+At ss, -20 C and 1.1 V the block oscillates, but its periods drift by 1.3% while the switch gates on VGA settle, so the bench prints no figure. That case is the grid's one listed miss (design review Q7). Before the fix, fs at 100 C and 1.1 V printed no figure (the issue's case, and case 1 of `make check-modes` run on the netlists of 7372d38). The widest 2 t_delay share is 5.75% at sf, -20 C, above the plan's 4.5%, as at sf and ss_cold in the table above (design review V1). The f spread follows the passive sets (ll and hh) and is for the trim.
 
 ## Mismatch
 
 The f_sigma row asks sigma over mean of f over 40 mismatch samples at tt to stay within 1%. `signoff sim signoff/pdro.toml period --schematic --samples 40 --corner tt` gave 0.918% on the netlists of 7372d38 (before the fix of L1), with t_delay spreading from 107.9 to 224.0 ns (sigma 27.7 ns). After the fix of L1 the same run gives 0.918% again (0.9179% against 0.9184%), with t_delay from 108.7 to 226.5 ns (sigma 27.7 ns) and f at tt 128.21 kHz against 128.23 kHz. CI's own 40 samples, in the sign-off run of `.ci/run` on a clean clone of 1ae2061, gave 0.9179% as well (0.009178576 in the sign-off report), against the 0.92% before the fix.
+
+The composite resistor's rebuild with curvature correction raised the figure above the stretch row: the same run gives 1.56% at code 79, with the 40 samples from 132.6 to 141.1 kHz, inside the f_mismatch row's 117 to 143 kHz. `make sigma-trace` on those netlists adds the composite's device groups to the trace below, and they add 0.427% for the correction devices, 0.177% for the VGB diodes, 0.150% for the VGA diode and 0.142% for g0, 1.051% in all with the comparator and the mirrors, which leaves the rest of the 1.56% untraced (design review Q6). The trace and its table below are from the netlists before the rebuild.
 
 `make sigma-trace` traces that sigma to its devices. For each group of devices that shares a gate net it runs the period bench at tt twice, with the group's threshold raised and lowered by 2 mV through a source in series with the gate in a copy of the netlist (an emulation of a threshold shift that is never part of the block), takes the slope of f and of t_delay, and multiplies it by the Pelgrom sigma of the group's threshold, the kit's coefficient (10.89 mV um for pfet_01v8_lvt, 5.456 mV um for nfet_01v8_lvt) over the root of the group's gate area. Resistors and capacitors are not in the trace. From `make sigma-trace` on the schematic with the ready latch:
 
@@ -173,6 +177,8 @@ The fix of L1 adds no device in the path of the period, and the trace above ran 
 
 `make check-modes` runs the block's schematic at three corners through the cases of the plan's modes table: ST_UP given twice, held high for 10 us, given while running and never given, and C1 and C2 precharged to VDD and each flip-flop state at the start, each followed by one ST_UP pulse. The corners are tt, ff_hot and fs at 100 C and 1.1 V with typical passives, where the start-up race of design review L1 showed. A case passes when, after its last pulse, four whole periods from the fourth rise on agree within 1% and lie within 1% of the normal case at the same corner. While ST_UP is held high, or given while running, CLK must stay below 0.1 VDD and must not rise, and in the pulse given while running the mirror gate PB must not fall by more than 10 mV from its value just before the pulse, so that the pulse leaves the bias alone. After the last pulse of every case the first rise must come between 0.3 and 0.7 of a period, the modes table's "about one half period", measured against case 1's period at the corner, and in case 1 against its own. With ST_UP never given, no period may be printed. In case 1 the core's reset must end after RST falls, and over the first eight openings of the flip-flop's master the slave must open between every two of them (the core guide, Start-up and the dead state).
 
+The figures of this section were taken before the composite resistor's rebuild, at code 128 of the earlier switch array. The check runs in CI on the present netlists, and its log gives the present figures.
+
 Case 8 forces the dead state from 40 to 42 us while the block runs: bench switches pull VC to VDD, the master to one side and the slave to the other, and the comparator's output falls by itself. It passes only if the block gives four whole periods after the switches open, without a new pulse. The dead state has no way out but a pulse, so case 8 fails at all three corners and is a listed miss, printed on every run. The core guide shows why the block cannot reach it.
 
 | Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V | fs, 100 C, 1.1 V |
@@ -198,8 +204,8 @@ Every transient bench of the core and the block uses Gear integration, reltol = 
 
 | Cell | Size (um) | Area (um2) | DRC | LVS |
 |---|---|---:|---|---|
-| pdro_bias | 91.38 x 76.17 | 6,969 | clean | 71 devices and 11 ports match |
-| pdro_vreg | 18.71 x 1.82 | 38 | clean | 1 device and 2 ports match |
+| pdro_bias | 91.38 x 76.87 | 7,033 | clean | 72 devices and 12 ports match |
+| pdro_vreg | 30.27 x 3.40 | 110 | clean | 5 devices and 3 ports match |
 | pdro_startup | 143.21 x 16.50 | 2,368 | clean | 41 devices and 9 ports match |
 
 The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias every pfet sits in one n-well with an n+ ring to VDD, with extra n-tap strips between the mirror rows so that no diffusion is further than 15 um from a tap, and the nfets and R_B sit in a p+ ring to VSS.

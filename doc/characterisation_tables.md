@@ -8,9 +8,11 @@
 | r_res_xhigh_po_0p35 | 294824 Ohm | -0.4 | -0.009 |
 | r_res_generic_nd | 4719.76 Ohm | 1422.0 | 0.655 |
 | r_res_generic_pd | 7943.78 Ohm | 1371.3 | 1.405 |
-| ron_g0 | 22035.3 Ohm | -740.0 | 5.761 |
-| ron_code128_direct | 166.53 Ohm | -577.9 | 4.890 |
-| vg | 0.75428 V | 694.2 | 0.928 |
+| ron_g0 | 238526 Ohm | 740.3 | 0.323 |
+| r_code0_direct | 626888 Ohm | -897.5 | 2.689 |
+| r_code255_direct | 509890 Ohm | 212.7 | 1.134 |
+| vga | 0.75428 V | 694.2 | 0.928 |
+| vgb | 0.345708 V | -2339.8 | 0.841 |
 
 ### ss
 
@@ -20,9 +22,11 @@
 | r_res_xhigh_po_0p35 | 294824 Ohm | -0.4 | -0.009 |
 | r_res_generic_nd | 4519.77 Ohm | 1422.0 | 0.655 |
 | r_res_generic_pd | 7489.85 Ohm | 1194.0 | 0.909 |
-| ron_g0 | 23938.6 Ohm | -714.2 | 5.842 |
-| ron_code128_direct | 180.631 Ohm | -544.3 | 4.920 |
-| vg | 0.801329 V | 770.8 | 0.942 |
+| ron_g0 | 254031 Ohm | 778.6 | 0.337 |
+| r_code0_direct | 649024 Ohm | -929.1 | 2.089 |
+| r_code255_direct | 502892 Ohm | 203.7 | 0.946 |
+| vga | 0.801329 V | 770.8 | 0.942 |
+| vgb | 0.367623 V | -2193.2 | 0.801 |
 
 ### ff
 
@@ -32,9 +36,11 @@
 | r_res_xhigh_po_0p35 | 294824 Ohm | -0.4 | -0.009 |
 | r_res_generic_nd | 4938.27 Ohm | 1422.0 | 0.655 |
 | r_res_generic_pd | 8192.02 Ohm | 1306.7 | 1.154 |
-| ron_g0 | 20326.8 Ohm | -699.7 | 5.400 |
-| ron_code128_direct | 153.878 Ohm | -550.7 | 4.617 |
-| vg | 0.711148 V | 625.7 | 0.917 |
+| ron_g0 | 225611 Ohm | 704.8 | 0.303 |
+| r_code0_direct | 610036 Ohm | -814.6 | 3.431 |
+| r_code255_direct | 518826 Ohm | 228.2 | 1.286 |
+| vga | 0.711148 V | 625.7 | 0.917 |
+| vgb | 0.323844 V | -2505.6 | 0.887 |
 
 ### sf
 
@@ -44,9 +50,11 @@
 | r_res_xhigh_po_0p35 | 294824 Ohm | -0.4 | -0.009 |
 | r_res_generic_nd | 4719.76 Ohm | 1422.0 | 0.655 |
 | r_res_generic_pd | 7943.78 Ohm | 1371.3 | 1.405 |
-| ron_g0 | 20310.7 Ohm | -301.7 | 3.699 |
-| ron_code128_direct | 154.002 Ohm | -181.8 | 3.136 |
-| vg | 0.719652 V | 711.0 | 0.935 |
+| ron_g0 | 237117 Ohm | 730.0 | 0.271 |
+| r_code0_direct | 583558 Ohm | -835.3 | 3.963 |
+| r_code255_direct | 502410 Ohm | 210.5 | 1.388 |
+| vga | 0.719652 V | 711.0 | 0.935 |
+| vgb | 0.316008 V | -2562.3 | 0.909 |
 
 ### fs
 
@@ -56,9 +64,11 @@
 | r_res_xhigh_po_0p35 | 294824 Ohm | -0.4 | -0.009 |
 | r_res_generic_nd | 4719.76 Ohm | 1422.0 | 0.655 |
 | r_res_generic_pd | 7943.78 Ohm | 1371.3 | 1.405 |
-| ron_g0 | 24099.2 Ohm | -1271.9 | 8.544 |
-| ron_code128_direct | 181.382 Ohm | -1048.8 | 7.180 |
-| vg | 0.789133 V | 678.9 | 0.919 |
+| ron_g0 | 240091 Ohm | 748.4 | 0.372 |
+| r_code0_direct | 667356 Ohm | -848.5 | 1.936 |
+| r_code255_direct | 516472 Ohm | 236.4 | 0.882 |
+| vga | 0.789133 V | 678.9 | 0.919 |
+| vgb | 0.375461 V | -2152.2 | 0.784 |
 
 ### Fitted TCs against the model cards
 
@@ -75,20 +85,21 @@
 | r_res_generic_nd | sf | 1422.0 | 1424.1 | -0.15% | 0.655 | 0.660 | -0.74% |
 | r_res_generic_nd | fs | 1422.0 | 1424.1 | -0.15% | 0.655 | 0.660 | -0.74% |
 
-### R_ON of the g0 switch against equation (5) at 27 C
+### R_ON of the g0 stack against equation (5) at 27 C
 
-| Corner | Switch bin | mu Cox (uA/V2) | Simulated (kOhm) | Equation (5) (kOhm) | Error | VG - Vth, diode (mV) | VG - Vth, switch (mV) |
+| Corner | Switch bin | mu Cox (uA/V2) | Simulated (kOhm) | Equation (5) (kOhm) | Error | VGA - Vth, diode (mV) | VGA - Vth, switch (mV) |
 |---|---|---:|---:|---:|---:|---:|---:|
-| tt | nlowvt_model.38 | 240.3 | 22.04 | 17.07 | +29.08% | 313.4 | 245.4 |
-| ss | nlowvt_model.38 | 252.8 | 23.94 | 16.64 | +43.84% | 335.3 | 262.0 |
-| ff | nlowvt_model.38 | 230.3 | 20.33 | 17.44 | +16.57% | 295.3 | 233.9 |
-| sf | nlowvt_model.38 | 240.3 | 20.31 | 17.07 | +18.98% | 312.8 | 263.5 |
-| fs | nlowvt_model.38 | 240.3 | 24.10 | 17.07 | +41.17% | 314.3 | 227.6 |
+| tt | nlowvt_model.34 | 259.8 | 238.53 | 229.86 | +3.77% | 313.4 | 308.6 |
+| ss | nlowvt_model.34 | 259.8 | 254.03 | 229.86 | +10.52% | 335.3 | 330.0 |
+| ff | nlowvt_model.34 | 259.8 | 225.61 | 229.86 | -1.85% | 295.3 | 291.0 |
+| sf | nlowvt_model.34 | 259.8 | 237.12 | 229.86 | +3.16% | 312.8 | 308.7 |
+| fs | nlowvt_model.34 | 259.8 | 240.09 | 229.86 | +4.45% | 314.3 | 308.8 |
 
-### R_ON by summation against direct simulation
+### R by summation at the node against direct simulation
 
 | Code | Largest difference | Where |
 |---:|---:|---|
-| 1 | -0.00% | fs -20 C |
-| 128 | +0.00% | tt -20 C |
-| 255 | +0.00% | ff 50 C |
+| 0 | -0.02% | tt 75 C |
+| 1 | -0.02% | tt 75 C |
+| 128 | +0.03% | sf 100 C |
+| 255 | +0.02% | ss 100 C |

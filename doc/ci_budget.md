@@ -42,6 +42,7 @@ CPU seconds for one run on the schematic with Gear, trtol = 1, reltol = 3e-4 and
 | core_period (core, to the 6th CLK rise after 40 us) | 32 | alone at tt, a probe of the bench with the project's runner | 7: 5 corners for the kick row, and 2 in the decomposition check | sign-off and `make check-decomposition` |
 | modes (block, one case) | 36 | `make check-modes`, 582 s for 16 runs, 8 at a time, before the dead-state cases; a dead-state case runs to 150 us, the longest of the check | 30: 24 normal cases and 6 dead-state cases at tt, ff_hot and fs, 100 C, 1.1 V | `make check-modes` |
 | comp_headroom, rcomp_tc, rcomp_vg, rcomp_vr (DC) | under 1 | | 40 | sign-off |
+| rcomp_best (DC with the bias cell, bisection and neighbours, about 40 operating points) | 37 | at tt, the deck that `signoff sim` wrote, run alone by ngspice in the kit's compatibility mode on the schematic (wall time of its one thread) | 5 | sign-off |
 
 These costs overstate the sign-off step by 14%: 45 period runs at 36 s, 5 start-up runs at 65 s, the current run, the DC runs, DRC, LVS, extraction and the faults check's 79 s add up to 2,108 s against the 1,857 s measured. The period runs in sign-off therefore took about 30 s each on average.
 
@@ -49,7 +50,7 @@ The extracted netlist is slower. The core bench with the extracted pdro_comp, pd
 
 ## Device instances
 
-The block has 619 device instances in schematic: 350 in pdro_rcomp (290 MOSFETs and 60 resistor segments, with 256 switch units in parallel), 77 in pdro_comp (16 of them dummies), 71 in pdro_bias, 44 in pdro_ff, 41 in pdro_startup, 35 in pdro_core (15 of them the ready latch of design review L1) and 1 in pdro_vreg. The probe below was run at 584, before the comparator's second stage, its dummies and two more C3 units. A probe of the period deck at tt run to 70 us (three runs at a time, with the bench setting before this one, trtol = 1 and reltol = 1e-4; decks not kept in the repository) split each switch unit into a stack of two and then four devices in series:
+The block has 642 device instances in schematic: 356 in pdro_rcomp (308 MOSFETs and 48 resistor segments, with 256 switch units in series stacks and 16 correction devices), 77 in pdro_comp (16 of them dummies), 72 in pdro_bias, 44 in pdro_ff, 41 in pdro_startup, 35 in pdro_core (15 of them the ready latch of design review L1) and 17 in pdro_vreg. The probe below was run at 584, before the comparator's second stage, its dummies and two more C3 units. A probe of the period deck at tt run to 70 us (three runs at a time, with the bench setting before this one, trtol = 1 and reltol = 1e-4; decks not kept in the repository) split each switch unit into a stack of two and then four devices in series:
 
 | Switch units as | Instances | CPU (s) | Against today |
 |---|---:|---:|---:|
@@ -59,7 +60,7 @@ The block has 619 device instances in schematic: 350 in pdro_rcomp (290 MOSFETs 
 
 The number of time steps stayed the same (6,864, 6,859 and 6,852 accepted), so the cost is per step, and it grows faster than the count: 0.12 s per added instance up to 840 and 0.15 s beyond. The cost of a block transient therefore goes about as the count to the power 1.4.
 
-The budget: in the projection below the block's transients (period, current, start-up, tempco, supply, jitter, the modes check and the core runs) take about 156 of 185 CPU-minutes (147 of 176 before the modes check's dead-state and fs cases). For the whole plan to stay within 220 CPU-minutes they may cost at most 1.22 times today's, which at 0.15 s per added instance allows about 70 instances more than the 619 of today. **The block's budget is 690 device instances.** The trim structure of the plan, with bit k as a stack of 512/2^k units and g0 as a stack of 4, has about 1,030 switch units, which would put the block near the stacks-of-four probe, at 3.4 times today's transient cost. Its stacks must therefore be drawn as few devices as the kit's bins allow: the tt model card of nfet_01v8_lvt has bins up to L = 100 um at W = 0.42 um, so a stack of up to 100 units of 0.42/1 um can be one device in simulation, where its TC stays that of the stack (a check that the trim structure's issue owns). This budget counts instances in the schematic; the extracted netlist adds parasitic capacitors, whose cost the factor of 1.08 holds.
+The budget: in the projection below the block's transients (period, current, start-up, tempco, supply, jitter, the modes check and the core runs) take about 156 of 185 CPU-minutes (147 of 176 before the modes check's dead-state and fs cases). For the whole plan to stay within 220 CPU-minutes they may cost at most 1.22 times today's, which at 0.15 s per added instance allows about 70 instances more than the 619 before the composite's rebuild, which now takes 23 of them. **The block's budget is 690 device instances.** The trim structure of the plan, with bit k as a stack of 512/2^k units of 0.42/1 um and g0 as a stack of 4, has about 1,030 switch units, which would put the block near the stacks-of-four probe, at 3.4 times today's transient cost. The rebuilt composite resistor therefore draws its stacks with a quarter as many devices, each of 0.42/7 um, so that bit k is a stack of 128/2^k devices and the array keeps 256 (design review U1, which also shows why the correction device had to change with it). This budget counts instances in the schematic; the extracted netlist adds parasitic capacitors, whose cost the factor of 1.08 holds.
 
 ## Projection of the whole plan
 

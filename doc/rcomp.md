@@ -1,85 +1,85 @@
-# Composite resistor with programmable switch array
+# Composite resistor with curvature correction
 
-pdro_rcomp sets the reference voltage V_R = I1 R of the oscillator. I1 enters at RTOP and leaves through VSS. The resistor is a main section of two parallel strings and a series section, and it ends in a programmable switch array (PSA) of nine nfet_01v8_lvt switches whose sources sit at VSS. Switch g_0 is always on, and the eight binary-weighted switches follow the trim code D[7:0]. The on-resistance of the array is
+pdro_rcomp sets the reference voltage V_R = I1 R of the oscillator. I1 enters at RTOP, runs through a res_high_po_0p35 body to the switch node RBOT, and leaves to VSS through two parts in parallel: the programmable switch array (PSA) on VGA and the correction device on VGB. With V_X the voltage of RBOT,
 
-    R_ON = 1 / (g_0 + sum over k of D_k g_k)
+    R = R_body + V_X / I1,   where   I_PSA(V_X) + I_c(V_X) = I1
 
-and the composite resistance is R = R_main + R_series + R_ON. Each switch is built from units of one size, so that bit k holds 2^k units and the conductance of every code is a whole multiple of the unit's.
+The body carries a positive TC, +530 ppm/K. The PSA switches run in moderate inversion, and with their gate from a diode at a current that rises with temperature their R_ON rises with temperature too. The negative TC comes from the correction device. It runs in weak inversion, its current rises about exponentially with temperature, and as a resistance V_X / I_c its TC is of the order of -13,000 ppm/K. The switches and the correction device in parallel form the shunt, whose TC is negative and least negative at code 255, because the more of I1 the switches carry, the less the correction device counts. The code therefore sets both the shunt's share of R and its TC, and one code of each corner cancels the first-order TC of the whole. The same exponential bends R down at the hot end, which cancels most of the upward bow of the body and the switches. The composite check guide gives each element's resistance and TC at codes 0, 255 and the best tt code, and the shunt's TC with them.
+
+Every switch is a series stack of one unit, nfet_01v8_lvt 0.42/7 um. g0 is one unit and always on. Bit k is a stack of 128/2^k units, so it adds 2^k/128 of g0's conductance, and the PSA's conductance runs from 1 to 1 + 255/128 times g0's (about 3:1). Every code therefore carries the same unit's TC, and R falls and its TC rises with the code at every one of the 256 codes.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| RTOP | inout | top of the composite resistor, the V_R node |
-| VG | input | regulated switch gate voltage, about 0.75 V at tt and 27 C (`make characterise`) |
+| RTOP | inout | top of the body, the V_R node, 0.19 to 0.42 V with a PTAT I1 |
+| VGA | input | switch gate voltage from pdro_vreg, 0.73 to 0.80 V at tt over -20 to 100 C; also the supply of the second inverter of every gate driver |
+| VGB | input | gate of the correction devices from pdro_vreg, 0.38 to 0.29 V at tt over -20 to 100 C; nothing else hangs on it |
 | D[7:0] | input | trim code at VDD level, D[7] is the most significant bit |
 | VDD | supply | first inverter of each gate driver, and the drivers' n-well |
-| VSS | ground | switch sources, resistor bodies and guard ring |
+| VSS | ground | switch and correction sources, resistor bodies and guard ring |
 
-D[k] high puts VG on the gate of bit k, and D[k] low puts VSS on it. Each gate driver is two inverters. The first runs from VDD and the second from VG, so that the switch gate sees VG or VSS, never VDD, and R_ON does not follow the supply.
-
-VG comes from a diode-connected nfet at about 0.25 uA, so every nA that the cell draws from VG moves the gate voltage and R_ON. An off pfet in the second inverter has VDD - VG on its gate, not zero, and all driver devices are 1 um long to keep their leakage down. The rcomp_vg bench holds VG at 0.7 V and prints the current between the cell and VG at codes 0 and 255, from -20 to 100 C at 1.1 and 1.8 V at every corner. The cell's own rows in signoff/pdro.toml hold it under 1 nA. In the full sign-off run the largest value was 0.17 nA, at sf, 100 C and 1.1 V with code 255, where the off nfets of the second inverters leak.
+D[k] high puts VGA on the gates of bit k's stack, and D[k] low puts VSS on them. Each gate driver is two inverters. The first runs from VDD and the second from VGA, so that the switch gates see VGA or VSS, never VDD, and R_ON does not follow the supply. The gate voltages are from `make characterise`.
 
 ## Devices
 
-| Part | Device | Size (start values) |
-|---|---|---|
-| main section | res_high_po_0p35 | two parallel strings of 26 segments, 40 um each |
-| series section | res_high_po_0p35 | 2 segments of 30 um |
-| resistor dummies | res_high_po_0p35 | one at each end of each string, every terminal at VSS |
-| switch unit | nfet_01v8_lvt | W/L = 0.42/0.5 um, g_0 is 1 unit and bit k is 2^k units |
-| switch dummies | nfet_01v8_lvt | one unit at each end of the row, every terminal at VSS |
-| gate drivers | pfet_01v8_lvt 0.42/1.0, nfet_01v8_lvt 0.42/1.0 | two inverters per bit |
+| Part | Device | Size | Count |
+|---|---|---|---|
+| body | res_high_po_0p35 | two parallel strings of 22 segments of 40 um, RTOP to RBOT | 44 |
+| resistor dummies | res_high_po_0p35 | one at each end of each string, every terminal at VSS | 4 |
+| g0 | nfet_01v8_lvt | one unit of 0.42/7 um, gate on VGA | 1 |
+| bit k | nfet_01v8_lvt | a stack of 128/2^k units of 0.42/7 um (bit 0 is 128, bit 7 is 1) | 255 |
+| switch dummies | nfet_01v8_lvt | one unit at each end of the array | 2 |
+| correction device | nfet_01v8_lvt | 16 devices of 2/0.35 um in parallel, RBOT to VSS, gate on VGB | 16 |
+| correction dummies | nfet_01v8_lvt | one 2/0.35 um device at each end | 2 |
+| gate drivers | pfet_01v8_lvt 0.42/1.0, nfet_01v8_lvt 0.42/1.0 | two inverters per bit | 32 |
 
-The sizes are start values from the hand equations in design/pdro.sizing.toml. The search will replace them.
+The sizes are in design/pdro.sizing.toml, whose [psa] table gives the unit and the stack lengths and whose [correction] table gives the correction device. The cell has 356 device instances.
+
+The regulators are in pdro_vreg. VGA is a diode-connected nfet_01v8_lvt of 0.42/17 um fed with one mirror unit of the bias cell (I_B, 0.25 uA at 27 C, PTAT less the TC of R_B). VGB is sixteen diode-connected nfet_01v8_lvt of 2/2 um in parallel on one more mirror unit. The correction devices and the VGB diodes are in weak inversion, so the correction current is the diodes' current scaled by the devices' size and by the threshold difference between 0.35 um and 2 um devices, and sixteen of each average their threshold mismatch. Both feeds come only from I_B, so VGA and VGB do not follow the supply.
+
+## Trim and temperature
+
+The rcomp_best bench finds the best code of a corner and prints how far R moves from its 27 C value at that code. It feeds the cell from pdro_bias, with pdro_startup and ST_UP low, as the block does: I1 into RTOP and the two regulator feeds into pdro_vreg. The bias cell's I_B is PTAT less the TC of R_B, about 9% above a PTAT current at -20 C and 7% below it at 100 C, and that moves the best code and the bow (design review Q1). The bench first bisects the code range on the sign of R(100 C) - R(-20 C), which rises with the code, then tries the code on each side of the sign change and steps on to a neighbour while the neighbour wins. R is V(RTOP) over the measured I1 at each temperature, and the deviation is the largest of |R(T)/R(27 C) - 1| over -20, 0, 50, 75 and 100 C, the temperatures of the tempco bench. A run in which I1 falls below 0.3 uA at any point, because the bias core rested, prints no figure. The cell's own row rcomp_best_dev holds the deviation at 0.5%, half of the f_temperature row, at every corner.
+
+From `signoff sim signoff/pdro.toml rcomp_best --schematic`:
+
+| Corner | Best code | Deviation from 27 C | R at 27 C |
+|---|---:|---:|---:|
+| tt | 79 | 0.098% | 556.1 kOhm |
+| ss_cold | 74 | 0.078% | 630.7 kOhm |
+| ff_hot | 79 | 0.243% | 480.1 kOhm |
+| sf | 72 | 0.448% | 539.1 kOhm |
+| fs | 73 | 0.190% | 577.0 kOhm |
+
+The best codes lie between 72 and 79, so every corner keeps more than 70 codes of room on either side for the mismatch of a real part. sf is within 0.052% of the row, with an upward bow that the correction does not fully cancel there. The tt code, 79, is the default code of the block's benches, where the period bench gives 135.57 kHz at tt (`signoff sim signoff/pdro.toml period --schematic --samples 0`).
+
+`make best-code` (outside CI) runs the same bench at tt and then every code from 0 to 255 at the six temperatures, four runs side by side, and fails unless the bench's code has the least deviation of them all, within 0.005%. In its run the bench chose code 79 at 0.0979%, and every code gave the least at 79 as well (0.0978%), with 78 at 0.099% and 80 at 0.128%.
+
+The rcomp_tc bench gives the first-order TC at both ends of the code range at a constant 0.5 uA, with the gates fed by PTAT sources, and the TC of the body alone from the voltage between RTOP and RBOT. In `signoff sim signoff/pdro.toml rcomp_tc --schematic` the TC ran from -1,819 to -1,333 ppm/K at code 0 and from +147 to +183 ppm/K at code 255 over the corners, so the code range spans the zero with room at both ends. The body gave +529.6 to +529.7 ppm/K, and row rcomp_body_tc holds it at 300 ppm/K or more, so that it still checks the body's material.
+
+## Headroom and regulator load
+
+The I1 cascode needs V_R + 0.6 V below the 1.1 V supply. The rcomp_vr bench feeds the cell a PTAT I1 and prints V_R at codes 0 and 255, which bound every code, and the cell's own rows hold it at 0.45 V at -20 and 100 C. Its ideal PTAT I1 is about 20% above the bias cell's at 100 C, so it bounds V_R from above. In `signoff sim signoff/pdro.toml rcomp_vr --schematic` code 0 gave at most 0.419 V (ss_cold, 100 C) and code 255 at most 0.358 V. The high resistor set of ss_cold and the current at 100 C make that the worst case, and it sets the body's length.
+
+The rcomp_vg bench holds VGA at 0.85 V and VGB at 0.47 V, above the regulators' highest outputs, and prints the current between the cell and each of them at codes 0 and 255, from -20 to 100 C at 1.1 and 1.8 V. The rows hold each under 1 nA. In `signoff sim signoff/pdro.toml rcomp_vg --schematic` VGA carried at most 0.18 nA (sf, 100 C, 1.1 V, code 255, the leakage of the off nfets of the second inverters), and VGB carried 0 nA, because only gates hang on VGB and the kit's nfet model has no DC gate current. The VGB rows therefore catch a driver or a drain wired to VGB, not leakage.
 
 ## Layout
 
-`make layout` writes build/layout/pdro_rcomp.tcl from the sizing file, and Magic runs it into pdro_rcomp.mag and pdro_rcomp.gds. Every device comes from Magic's sky130 generators and keeps its schematic name. The cell is 206.05 x 57.92 um.
+`make layout` writes build/layout/pdro_rcomp.tcl from the sizing file and the cell's template, and Magic runs it into pdro_rcomp.mag and pdro_rcomp.gds. Every device keeps its schematic name. The cell is 112.56 x 62.47 um.
 
 | Area | Contents |
 |---|---|
-| bottom | the switch row, 258 units at the generator's finger pitch with XSD1 and XSD2 at its ends, in a p+ ring at VSS |
-| middle | a channel of nine metal3 tracks that carries VG and G[7:0] from the drivers to the switch gates |
-| top left | the 60 resistor segments side by side (dummy, A1 to A26, dummy, dummy, S1, S2, dummy, dummy, B26 to B1, dummy) in a p+ ring at VSS |
-| top right | the eight gate drivers, the pfets in an n-well inside an n+ ring at VDD |
+| left | the 48 resistor segments side by side (dummy, A1 to A22, dummy, dummy, B22 to B1, dummy) in a p+ ring at VSS |
+| right | the switch array, about 57 x 52 um: the stacks in one chain in the order g0, bit 7, bit 6 and on to bit 0, folded into rows of 8 units that share diffusion, each row running the other way from the one above, with XSD1 and XSD2 at the chain's ends |
+| bottom | the correction row, XCD1, the sixteen correction devices and XCD2, all with the drain on the left, and the VGB pin |
+| top | a routing channel for VGA and G[7:0], and above it the eight gate drivers, the pfets in an n-well inside an n+ ring at VDD |
 
-VSS is the only net that taps the substrate. The D[k] labels sit on metal1 at the driver inputs inside the cell, so the level above must reach them there. The single switch row sets the width, and two rows would need two more dummies.
+Rows of the switch array stand back to back in pairs around a p-tap strip, so no device is more than about 0.7 um from a tap. Each stack has one vertical gate line on metal2. A stack that carries on into the next row keeps its column there, so the fold needs no long jumpers. The correction row is on the bottom edge, which faces pdro_vreg in the block, so the correction devices and the VGB diodes can share one orientation and one surrounding. VSS is the only net that taps the substrate. The D[k] labels sit on metal1 at the driver inputs inside the cell.
 
-In the sign-off run (`signoff run signoff/pdro.toml`) the cell was clean in the kit's KLayout deck and in Magic's full rules, and LVS matched 350 devices and 12 ports. The extraction keeps capacitance only (387.9 fF of wiring), since the resistor bodies dominate R.
+## Known limits
 
-## Changes from the plan
-
-The plan builds the main section from res_xhigh_po_0p35. That resistor's body is an expression of its terminal voltage in the kit's ngspice model, so ngspice applies none of the TC in its model card (about -2,470 ppm/K). The rcomp_tc bench at tt (`signoff sim signoff/pdro.toml rcomp_tc --schematic --corner tt`), run once more on a copy of the schematic netlist with res_xhigh_po_0p35 swapped in, gives -0.64 ppm/K for the whole cell from -20 to 100 C. A temperature bench would then pass on a composite resistor whose body, about 78% of R in the plan, would in silicon move f by about 13% from 27 to 100 C, and no PSA code could correct that.
-
-The main and series sections are therefore built from res_high_po_0p35, whose body TC ngspice applies. The same bench gives +529 ppm/K for the cell with the res_high_po_0p35 body. Its mismatch coefficient in the kit is 2.06% um against 4.64% um for xhigh_po, and the two strings hold about 730 um2 of body, so R itself contributes well under 0.1% to the sigma of f. The price is area. At 325 Ohm/sq each string of 26 segments of 40 um is about 1.06 MOhm (the model narrows the 0.35 um width and adds a head to every segment), and the two strings in parallel with the 62 kOhm series section make the 592 kOhm at code 255. The strings hold 2,080 um of poly.
-
-The +529 ppm/K must then be cancelled by the PSA. Short lvt switches (L = 0.5 um) have a strongly negative TC of R_ON, so the plan's mechanism is kept and its sign is used the other way round. Device characterisation gives the figure at each corner with the gate from the regulator's diode at a PTAT current. With the unit's TC at tt from that characterisation (`make characterise`), cancelling needs an R_ON share of R of about 40% at the chosen code.
-
-The plan supplies both inverters of each gate driver from VG. Their off devices then leak into the regulator's diode, and with both inverters on VG and 0.35 um pfets the rcomp_vg bench (`signoff sim signoff/pdro.toml rcomp_vg --schematic --corner fs`) found 1.5 uA drawn from a stiff 0.7 V VG at 100 C and 1.1 V at code 0, about five times the regulator's own current at 100 C (0.31 uA). The first inverter now runs from VDD, and the devices are 1 um long, which brings the worst case to 0.17 nA.
-
-Each switch is written as repeated unit instances, not as one device with fingers. The kit's nfet_01v8_lvt at L = 0.5 um stops with "Pclm negative" in ngspice for nf of 4 or more, and repeated units also make every code an exact multiple of one characterised conductance.
-
-## Known limits of the start values
-
-With the start values the PSA cannot trim the TC to zero. A unit switch at VG = 0.66 V and 0.5 uA is about 37 kOhm (codes 0 and 255 of the resistance table differ by 37.2 kOhm), so R_ON is about 6% of R at code 0 and falls as 1/(1 + code). Above code 16 the code hardly moves R at all.
-
-The rcomp_tc bench prints the TC at both ends of the code range with VG held at 0.66 V. It also prints the TC of the resistor body alone, from the voltage between RTOP and RBOT, the internal node where the series section meets the switch array. Row rcomp_body_tc holds the body at 300 ppm/K or more, so it still checks the body's material once the switch array cancels the TC of the whole cell. The extracted netlist keeps the net name RBOT. In the sign-off run (`signoff run signoff/pdro.toml`, extracted netlist) the cell gave:
-
-| Corner | TC at code 255 (ppm/K) | TC at code 0 (ppm/K) | TC of the body (ppm/K) |
-|---|---:|---:|---:|
-| tt | 529.3 | 469.0 | 529.4 |
-| ss_cold | 528.9 | 325.3 | 529.4 |
-| ff_hot | 529.3 | 523.9 | 529.3 |
-| sf | 529.5 | 542.6 | 529.4 |
-| fs | 528.6 | 155.6 | 529.4 |
-
-The whole code range therefore trims about 60 ppm/K at tt, and the trim range spreads by a factor of ten over the corners, because a slow nfet at a fixed VG sits near its threshold. In the block VG comes from a diode-connected nfet and follows the threshold, so the spread will be smaller there, and device characterisation will give the figure.
-
-A larger R_ON share does not cure this by itself. Raising the unit's resistance by a lower gate voltage puts the switch near threshold, where it acts as a current source rather than a resistor. The design review (findings D4 and D5) shows that such a share puts V_R far above the supply at low codes, moves R by 5% per mV of VG and spreads f by 2.7% over mismatch, and that no code then meets the 1% temperature row. The trim structure needs a decision that is still open (a wide g_0, series stacks of strong-inversion units, or another element with a negative TC), so the f_temperature row stays pending.
-
-The rcomp_vr bench feeds the cell a PTAT I1 and prints V_R at codes 0 and 255, which bound every code. The cell's own rows hold it under 0.45 V at -20 and 100 C, since the I1 cascode needs V_R + 0.6 V below the 1.1 V supply. In the sign-off run code 0 gave 0.455 V at ss_cold (high resistor corner) and 100 C, because the body's TC is not cancelled yet, and that row is pending.
-
-## Resistance by code
-
-The README gives the resistance between RTOP and VSS at codes 0, 1, 128 and 255 from one ngspice run of the extracted netlist, compared with a hand calculation.
+- The correction current rests on the kit's weak-inversion model of a short device, at 0.35 um rather than the 0.15 um minimum of the plan. Its threshold differs from the 2 um diodes' and sets the correction current exponentially, so silicon can differ from the model there. The trim absorbs a shift of the correction current as long as the curvature it leaves stays small.
+- The plan's unit is 0.42/1 um in stacks of four for g0, which would take 1,028 switch units and break the block's budget of device instances. A single long device bows less than a stack of four short ones, so it needs less correction, which is one reason the correction device is longer than the plan's 0.15 um (design review U1).
+- The composite's share of the mismatch of f is well above the plan's 0.30%. The correction devices against their diodes, the VGA diode and the single g0 unit are its largest terms, and the block's f_sigma rose above the stretch row's 1% (design review Q6). g0 and bit 7 are single units, so under mismatch the step from code 127 to 128 can go the wrong way (design review Q4).
+- The VGA feed loses headroom at 1.1 V, and R follows it (design review Q2). The supply bench of the block will measure it.
