@@ -586,7 +586,7 @@ Found by the block's benches on the final sizes of the composite resistor, at th
      - Fix
      - Covered by
    * - Q7
-     - At ss_cold the period bench prints no frequency: periods 4 to 7 fell from 9.502 to 9.391 us, 1.2% apart, against the bench's 1%. The start-up bench gives 61.2 us at ss_cold (20.1 to 26.7 us at the other corners), where the earlier sizes gave 12.4 to 20.2 us. At code 79 the gates of 714 um2 of switch units hang on VGA, about 6 pF by hand at about 8.4 fF/um2 for the 4.1 nm gate oxide, and the 0.25 uA feed charges them to about 0.75 V in about 18 us at 27 C and more slowly at -20 C, where I_B is lower. Until VGA settles R falls and f rises.
+     - At ss_cold the period bench prints no frequency: periods 4 to 7 fell from 9.502 to 9.391 us, 1.2% apart, against the bench's 1%. In the modes check at fs, 100 C and 1.1 V the first rise after a start from rest came 0.73 of a period after the pulse, where it came 0.65 before the rebuild. The start-up bench gives 61.2 us at ss_cold (20.1 to 26.7 us at the other corners), where the earlier sizes gave 12.4 to 20.2 us. At code 79 the gates of 714 um2 of switch units hang on VGA, about 6 pF by hand at about 8.4 fF/um2 for the 4.1 nm gate oxide, and the 0.25 uA feed charges them to about 0.75 V in about 18 us at 27 C and more slowly at -20 C, where I_B is lower. Until VGA settles R falls and f rises.
      - medium
      - None in this change. The start-up row holds (61.2 us against 100 us) and f_corners is a stretch row. A VGA precharge while ST_UP is high, a stronger feed with a wider diode, or fewer gates on VGA would shorten it, each with its own effect on the trim.
-     - The startup bench at every corner (`signoff sim signoff/pdro.toml startup --schematic`), and f_corners at ss_cold, which prints no value.
+     - The startup bench at every corner (`signoff sim signoff/pdro.toml startup --schematic`), f_corners at ss_cold, which prints no value, `make startup-grid` (ss, -20 C, 1.1 V is a listed miss) and `make check-modes`, where the first rise after the pulse comes 0.73 of a period after it at fs, 100 C, 1.1 V in cases 1, 6 and both of 7, against the check's 0.3 to 0.7, and those four are listed misses.

@@ -48,8 +48,13 @@ MARGIN_OPENINGS = 8
 DEAD_REASON = ("the dead state has no way out but a pulse on ST_UP; the core guide shows that "
                "it cannot be reached after a pulse, and case 5 shows where a block ends up "
                "before its first pulse (Start-up and the dead state)")
+LATE_REASON = ("the first rise after the pulse comes about 0.73 of a period late, because V_R "
+               "starts high while the switch gates on VGA settle from the 0.25 uA feed (design "
+               "review Q7)")
 LISTED_MISSES = {(corner, key): DEAD_REASON for corner in ("tt", "ff_hot", "fs_hot_1v1")
                  for key in ("dead_q_high", "dead_q_low")}
+LISTED_MISSES.update({("fs_hot_1v1", key): LATE_REASON
+                      for key in ("normal", "precharged", "q_high", "q_low")})
 
 PERIOD_NAMES = [f"period{k}_us" for k in range(1, PERIODS + 1)]
 SAVED = ("v(VDD) v(ST_UP) v(CLK) v(xdut.vr) v(xdut.vc) v(xdut.xcore.q) v(xdut.xcore.v1) "

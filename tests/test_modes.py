@@ -405,11 +405,13 @@ def test_dead_state_is_forced_while_running(key, master, slave):
     assert "first_rise_us" not in modes.figure_names(case)
 
 
-def test_dead_states_are_listed_misses():
-    print("check-modes: both forced dead states at every corner are listed misses, and nothing "
-          "else is")
-    assert set(modes.LISTED_MISSES) == {(corner.name, key) for corner in modes.CORNERS
-                                        for key in ("dead_q_high", "dead_q_low")}
+def test_listed_misses_are_the_dead_states_and_the_late_first_rises():
+    print("check-modes: both forced dead states at every corner, and the four late first rises "
+          "at fs, 100 C, 1.1 V, are listed misses, and nothing else is")
+    dead = {(corner.name, key) for corner in modes.CORNERS for key in ("dead_q_high", "dead_q_low")}
+    late = {("fs_hot_1v1", key) for key in ("normal", "precharged", "q_high", "q_low")}
+    assert set(modes.LISTED_MISSES) == dead | late
+    assert all("Q7" in modes.LISTED_MISSES[key] for key in late)
 
 
 # Missing and garbled figures

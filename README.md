@@ -55,7 +55,7 @@ The cell guide, doc/rcomp.md, gives its design, devices, layout and figures, and
 | Item | State | Run |
 |---|---|---|
 | pdro_rcomp, pdro_comp, pdro_ff, pdro_bias, pdro_vreg, pdro_startup | DRC and LVS clean | `signoff run signoff/pdro.toml` |
-| pdro_rcomp, best code of each corner, fed by the bias cell | codes 72 to 79, R within 0.078% (ss_cold) to 0.448% (sf) of its 27 C value over -20 to 100 C, the own row asks at most 0.5% | `signoff sim signoff/pdro.toml rcomp_best --schematic`, and the extracted netlist in sign-off |
+| pdro_rcomp, best code of each corner, fed by the bias cell | codes 72 to 79, R within 0.078% (ss_cold) to 0.448% (sf) of its 27 C value over -20 to 100 C, the own row asks at most 0.5% | `signoff sim signoff/pdro.toml rcomp_best --schematic`; 0.079 to 0.444% on the extracted netlist in the sign-off run of `.ci/run` on 984121c |
 | the bench's best code against every code at tt | the same code | `make best-code` |
 | V_R at codes 0 and 255 with a PTAT I1 | at most 0.419 V (ss_cold, 100 C, code 0), the own rows ask at most 0.45 V | `signoff sim signoff/pdro.toml rcomp_vr --schematic` |
 | pdro_rcomp TC at a constant 0.5 uA | -1,819 to -1,333 ppm/K at code 0 and +147 to +183 ppm/K at code 255 over the corners, the body +529.6 to +529.7 ppm/K | `signoff sim signoff/pdro.toml rcomp_tc --schematic` |
@@ -67,7 +67,7 @@ The cell guide, doc/rcomp.md, gives its design, devices, layout and figures, and
 | pdro on the schematic, f at the default code 79 | 135.57 kHz at tt, 133.44 to 178.45 kHz at the other corners but ss_cold, where the period bench prints no figure while the switch gates settle (design review Q7), the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
 | pdro on the schematic, supply current | 4.19 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
 | pdro on the schematic, start-up time | 20.1 to 61.2 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
-| pdro modes (ST_UP cases of the plan and the forced dead state) | 24 of 30 runs pass at tt, ff_hot and fs, 100 C, 1.1 V. The forced dead state, which only a pulse leaves, is a listed miss at all three. It cannot be reached after a pulse, and can be before the first one (design review L3) | `make check-modes` |
+| pdro modes (ST_UP cases of the plan and the forced dead state) | 20 of 30 runs pass at tt, ff_hot and fs, 100 C, 1.1 V, and 10 are listed misses. The forced dead state, which only a pulse leaves, is a listed miss at all three; it cannot be reached after a pulse, and can be before the first one (design review L3). At fs, 100 C, 1.1 V the first rise after a pulse comes 0.73 of a period late in four cases while the switch gates settle (design review Q7) | `make check-modes` |
 | the block's layout | not drawn, so every row of the specification is pending | |
 
 The resistance between RTOP and VSS at 27 C and tt, with the gates from their diodes at PTAT feeds and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch node's voltage over I1, where the node is solved from the simulated current of one switch unit and one correction device against drain voltage.

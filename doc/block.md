@@ -179,7 +179,7 @@ The fix of L1 adds no device in the path of the period, and the trace above ran 
 
 The figures of this section were taken before the composite resistor's rebuild, at code 128 of the earlier switch array. The check runs in CI on the present netlists, and its log gives the present figures.
 
-Case 8 forces the dead state from 40 to 42 us while the block runs: bench switches pull VC to VDD, the master to one side and the slave to the other, and the comparator's output falls by itself. It passes only if the block gives four whole periods after the switches open, without a new pulse. The dead state has no way out but a pulse, so case 8 fails at all three corners and is a listed miss, printed on every run. The core guide shows why the block cannot reach it.
+Case 8 forces the dead state from 40 to 42 us while the block runs: bench switches pull VC to VDD, the master to one side and the slave to the other, and the comparator's output falls by itself. It passes only if the block gives four whole periods after the switches open, without a new pulse. The dead state has no way out but a pulse, so case 8 fails at all three corners and is a listed miss, printed on every run. The core guide shows why the block cannot reach it after a pulse, and that it can before the first one (design review L3). With the rebuilt composite resistor, cases 1, 6 and both of 7 at fs, 100 C and 1.1 V are listed misses as well: the first rise after the pulse comes 0.73 of a period after it, outside the check's 0.3 to 0.7, while the switch gates on VGA settle (design review Q7).
 
 | Case | tt, 27 C, 1.2 V | ff_hot, 100 C, 1.8 V | fs, 100 C, 1.1 V |
 |---|---|---|---|

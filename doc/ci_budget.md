@@ -27,7 +27,9 @@ Before, on a clean clone of ca68f46, the same steps took 980 s and 75 CPU-minute
 
 ## CI run
 
-`.ci/run` on a clean clone of 1ae2061, with an empty HOME and a bare environment (`env -i` with PATH, PDK_ROOT and an empty HOME only), on 8 cores, under `/usr/bin/time`: green (sign-off OPEN with only listed items failing, exit 0), 1,148 s of wall time (19.1 minutes) and 84 CPU-minutes (user 4,945 s, sys 68 s). The machine was not idle during that run: up to nine DC probe runs of the composite resistor and a reviewer's transients ran beside it, with a load average of up to 34, so the wall time is longer than CI's own and the CPU time is somewhat inflated by the shared caches. Within it the unit tests (668 of them, on 8 workers) took 392 s of wall time and sign-off's spec check 1,027 s. Against the run of 29c4ea6 (626 s and 70 CPU-minutes on an idle machine) it adds the modes check's new cases (30 runs where there were 16, among them six dead-state runs of 150 us and the three cases at fs, 100 C and 1.1 V), the ready latch's 15 instances in every block transient, and 90 more unit tests. On 2 cores it needs at least 42 minutes, an estimate from its CPU time, not a run on 2 cores.
+`.ci/run` on a clean clone of 984121c (the composite resistor's rebuild), with an empty HOME and a bare environment (`env -i` with PATH, PDK_ROOT and an empty HOME only), on 8 cores and an otherwise idle machine, under `/usr/bin/time`: 1,100 s of wall time (18.3 minutes) and 127 CPU-minutes (user 7,567 s, sys 68 s). It failed only in the modes check, where four runs at fs, 100 C and 1.1 V gave a late first rise (design review Q7); those runs are listed misses since, and the runs themselves are the same. The unit tests (755) took 360 s of wall time, sign-off's spec check 951 s and its faults check 122 s. Against the run of 1ae2061 (84 CPU-minutes on a loaded machine) it adds the rcomp_best bench at five corners with the bias cell in each operating point, the characterisation's element sweeps and direct codes, the composite check's third code, and 87 more unit tests, and every block transient carries 23 more instances. On 2 cores it needs at least 64 minutes, an estimate from its CPU time, not a run on 2 cores. The added CPU time was not broken down by step in this run. The projection below predates it and undercounts today's checks: with 127 CPU-minutes measured now, the benches that the plan still adds (tempco, supply, jitter and bias) must fit in about 93 CPU-minutes for the whole to stay within 220.
+
+The run of 1ae2061 (the ready latch) took 1,148 s and 84 CPU-minutes while up to nine probe runs and a reviewer's transients shared the machine (load average up to 34).
 
 ## Cost of each bench
 

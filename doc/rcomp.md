@@ -52,7 +52,7 @@ From `signoff sim signoff/pdro.toml rcomp_best --schematic`:
 | sf | 72 | 0.448% | 539.1 kOhm |
 | fs | 73 | 0.190% | 577.0 kOhm |
 
-The best codes lie between 72 and 79, so every corner keeps more than 70 codes of room on either side for the mismatch of a real part. sf is within 0.052% of the row, with an upward bow that the correction does not fully cancel there. The tt code, 79, is the default code of the block's benches, where the period bench gives 135.57 kHz at tt (`signoff sim signoff/pdro.toml period --schematic --samples 0`).
+On the extracted netlist in the sign-off run of `.ci/run` (clean clone of 984121c) the row gave 0.079% to 0.444% (sf), at the same codes. The best codes lie between 72 and 79, so every corner keeps more than 70 codes of room on either side for the mismatch of a real part. sf is within 0.052% of the row, with an upward bow that the correction does not fully cancel there. The tt code, 79, is the default code of the block's benches, where the period bench gives 135.57 kHz at tt (`signoff sim signoff/pdro.toml period --schematic --samples 0`).
 
 `make best-code` (outside CI) runs the same bench at tt and then every code from 0 to 255 at the six temperatures, four runs side by side, and fails unless the bench's code has the least deviation of them all, within 0.005%. In its run the bench chose code 79 at 0.0979%, and every code gave the least at 79 as well (0.0978%), with 78 at 0.099% and 80 at 0.128%.
 
