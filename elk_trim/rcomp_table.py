@@ -3,18 +3,16 @@
 import re
 from pathlib import Path
 
-import numpy
-
 from elk_trim import characterise, ngspice, rcomp_parts
 from elk_trim import sizing as sizing_file
 
 CODES = (0, 1, 128, 255)
-# The hand value solves the switch node from the current of one switch unit and of one
-# correction device, each simulated alone against its drain voltage, and reads a stack of n
-# units as one unit carrying 1/n of the current, which holds for long devices in triode
+# The hand value solves the switch node as the characterisation does, from the current of one
+# switch unit and of one correction device, each simulated alone at the characterisation's node
+# voltages, and reads a stack of n units as one unit carrying 1/n of the current, which holds
+# for long devices in triode
 TOLERANCE = 0.05
-VOLTAGES_V = (0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.15, 0.2, 0.3, 0.45)
-BISECTION_STEPS = 60
+VOLTAGES_V = tuple(mv * 1e-3 for mv in characterise.NODE_MV)
 DECK_TEMPLATE = Path("benches/rcomp_codes.sp")
 EXTRACTED = Path("build/extracted/pdro_rcomp.spice")
 RUN_DIR = Path("build/rcomp_table")
@@ -28,15 +26,6 @@ class TableError(Exception):
     pass
 
 
-def current_at(curve, vx):
-    """Interpolate a simulated current against drain voltage, from 0 A at 0 V."""
-    voltages = (0.0,) + VOLTAGES_V
-    currents = [0.0] + list(curve)
-    if len(currents) != len(voltages):
-        raise TableError(f"a current curve needs {len(VOLTAGES_V)} points, not {len(curve)}")
-    return float(numpy.interp(vx, voltages, currents))
-
-
 def hand_ohm(sizing, code, unit_curve, correction_curve):
     """Return R from RTOP to VSS: the body's two parallel strings, then the switch node at
     which the code's switches and the correction devices carry I1, over I1."""
@@ -45,21 +34,16 @@ def hand_ohm(sizing, code, unit_curve, correction_curve):
     i1 = sizing["operating"]["i1_ua"] * 1e-6
     share = rcomp_parts.code_conductance(sizing["psa"], code)
     devices = sizing["correction"]["devices"]
-
-    def node_current(vx):
-        return share * current_at(unit_curve, vx) + devices * current_at(correction_curve, vx)
-
-    low, high = 0.0, VOLTAGES_V[-1]
-    if not node_current(high) > i1:
-        raise TableError(f"code {code}: the switches and the correction carry less than I1 at "
-                         f"{high:g} V")
-    for _ in range(BISECTION_STEPS):
-        middle = (low + high) / 2
-        if node_current(middle) > i1:
-            high = middle
-        else:
-            low = middle
-    return body + (low + high) / 2 / i1
+    for curve in (unit_curve, correction_curve):
+        if len(curve) != len(VOLTAGES_V):
+            raise TableError(f"a current curve needs {len(VOLTAGES_V)} points, not {len(curve)}")
+    currents = {"switches": [share * i for i in unit_curve],
+                "correction": [devices * i for i in correction_curve]}
+    try:
+        vx = characterise.solve_node(currents, i1)
+    except characterise.CharacteriseError as error:
+        raise TableError(f"code {code}: {error}") from None
+    return body + vx / i1
 
 
 def curves(figures):

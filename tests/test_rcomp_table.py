@@ -64,14 +64,14 @@ def test_hand_value_with_the_correction_by_hand():
 def test_node_beyond_the_curves_stops():
     print("rcomp-table: a node that would sit above the last simulated voltage must stop")
     weak = [i / 1000 for i in UNIT]
-    with pytest.raises(rcomp_table.TableError, match="carry less than I1"):
+    with pytest.raises(rcomp_table.TableError, match="code 0: .* is outside the 0 to"):
         rcomp_table.hand_ohm(hand_sizing(), 0, weak, NONE)
 
 
 def test_short_curve_stops():
     print("rcomp-table: a curve with a point missing must stop")
-    with pytest.raises(rcomp_table.TableError, match="needs 11 points"):
-        rcomp_table.current_at(UNIT[:-1], 0.05)
+    with pytest.raises(rcomp_table.TableError, match="needs 10 points, not 9"):
+        rcomp_table.hand_ohm(hand_sizing(), 0, UNIT[:-1], NONE)
 
 
 @pytest.mark.parametrize("scale, within", [
@@ -95,7 +95,7 @@ def test_parse_ngspice_output():
     print("rcomp-table: reading a committed ngspice output")
     figures = rcomp_table.parse((CASES / "rcomp_codes_ngspice.out").read_text(), "case")
     assert figures["r_code0"] == 626882
-    assert figures["i_corr3"] == pytest.approx(9.69702e-09)
+    assert figures["i_corr3"] == pytest.approx(1.20776e-08)
 
 
 END = "elk_trim_run_complete = 1\n"
@@ -133,5 +133,5 @@ def test_deck_has_every_field(data, tmp_path):
     assert text.count("pdro_rcomp\n") == len(rcomp_table.CODES)
     assert "X255 T255 VGA VGB VDD VDD VDD VDD VDD VDD VDD VDD VDD 0 pdro_rcomp" in text
     assert "X1 T1 VGA VGB 0 0 0 0 0 0 0 VDD VDD 0 pdro_rcomp" in text
-    assert "XU0 UD0 VGA 0 0 " in text and "XK10 KD10 VGB 0 0 " in text
+    assert "XU0 UD0 VGA 0 0 " in text and "XK9 KD9 VGB 0 0 " in text
     assert "XDA VGA VGA 0 0 " in text and "BDB 0 VGB I = " in text

@@ -70,14 +70,14 @@ The cell guide, doc/rcomp.md, gives its design, devices, layout and figures, and
 | pdro modes (ST_UP cases of the plan and the forced dead state) | 20 of 30 runs pass at tt, ff_hot and fs, 100 C, 1.1 V, and 10 are listed misses. The forced dead state, which only a pulse leaves, is a listed miss at all three; it cannot be reached after a pulse, and can be before the first one (design review L3). At fs, 100 C, 1.1 V the first rise after a pulse comes 0.73 of a period late in four cases while the switch gates settle (design review Q7) | `make check-modes` |
 | the block's layout | not drawn, so every row of the specification is pending | |
 
-The resistance between RTOP and VSS at 27 C and tt, with the gates from their diodes at PTAT feeds and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch node's voltage over I1, where the node is solved from the simulated current of one switch unit and one correction device against drain voltage.
+The resistance between RTOP and VSS at 27 C and tt, with the gates from their diodes at PTAT feeds and 0.5 uA into RTOP, from `make rcomp-table` on the extracted netlist. The hand value adds the kit's res_high_po_0p35 equation for every segment to the switch node's voltage over I1, where the node is solved, as the characterisation solves it, from the simulated current of one switch unit and one correction device at the characterisation's node voltages.
 
 | Code | Simulated (kOhm) | Hand (kOhm) | Difference |
 |---:|---:|---:|---:|
-| 0 | 626.88 | 628.28 | -0.22% |
-| 1 | 625.34 | 626.70 | -0.22% |
-| 128 | 536.61 | 537.97 | -0.25% |
-| 255 | 509.89 | 511.63 | -0.34% |
+| 0 | 626.88 | 627.49 | -0.10% |
+| 1 | 625.34 | 625.92 | -0.09% |
+| 128 | 536.61 | 537.38 | -0.14% |
+| 255 | 509.89 | 510.52 | -0.12% |
 
 The same table is written to doc/rcomp_table.md on every run.
 
