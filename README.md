@@ -66,7 +66,7 @@ The cell guide, doc/rcomp.md, gives its design, devices, layout and figures, and
 | V_R at the comparator's decision against its mean | 0.066 to 0.116% over the corners, the own row asks at most 0.5% | same |
 | pdro on the schematic, f at the default code 79 | 135.57 kHz at tt, 133.44 to 178.45 kHz at the other corners but ss_cold, where the period bench prints no figure while the switch gates settle (design review Q7), the row asks 117 to 143 kHz at tt | `signoff sim signoff/pdro.toml period --schematic --samples 0` |
 | pdro on the schematic, supply current | 4.19 uA at tt, the row asks at most 5 uA | `signoff sim signoff/pdro.toml current --schematic --samples 0` |
-| pdro on the schematic, start-up time | 20.1 to 61.2 us over the corners, the row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
+| pdro on the schematic, start-up time | 20.1 to 61.2 us over the corners, the longest at ss_cold (design review Q7), from the end of the ST_UP pulse to the first period after which every period lies within 1% of the settled one. The row asks at most 100 us | `signoff sim signoff/pdro.toml startup --schematic` |
 | pdro modes (ST_UP cases of the plan and the forced dead state) | 20 of 30 runs pass at tt, ff_hot and fs, 100 C, 1.1 V, and 10 are listed misses. The forced dead state, which only a pulse leaves, is a listed miss at all three; it cannot be reached after a pulse, and can be before the first one (design review L3). At fs, 100 C, 1.1 V the first rise after a pulse comes 0.73 of a period late in four cases while the switch gates settle (design review Q7) | `make check-modes` |
 | the block's layout | not drawn, so every row of the specification is pending | |
 

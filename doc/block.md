@@ -63,7 +63,7 @@ ST_UP must be high for at least 2 us, which the benches use. At ss_cold the kick
 
 ## Figures on the schematic
 
-Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (79, the best code of the composite resistor at tt). A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period and current benches take the four periods between the 4th and 8th CLK rise after ST_UP falls, because the first three still settle the bias and V_R, and the period bench prints them only when each is within 1% of the first. In runs of the block to 150 us at tt, ss_cold and ff_hot (probe decks of the period bench with a fixed stop, not kept in the repository), the mean of periods 4 to 7 was within 0.002% of periods 9 to 14 with C3 at 1.58 pF. With C3 at 4.75 pF, V_R settles through R C3 of about 2.8 us, and in a probe of the period bench measured from the 12th to the 16th rise instead (with the comparator's 8.5/2 um input units) f moved by at most 0.014% (ff_hot) against rises 4 to 8. The start-up bench judges its start-up against six whole periods from 100 us on, the start-up row's limit, and runs to about 150 us. In 320 us runs of the start-up deck at the same three corners, the mean period of that window was within 4 ppm of six periods from 250 us on, where the window began before.
+Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (79, the best code of the composite resistor at tt). Code 79 is the composite resistor's best code at tt, not the block's. With its laid-out cells the block at code 79 fails the f_temperature row at tt, where f lies 1.59% below its 27 C value at -20 C and 1.94% above it at 100 C, and the block's own code for each corner is not chosen yet. Those two figures come from a probe deck of the whole block, not kept in the repository, with pdro_bias, pdro_vreg, pdro_startup, pdro_rcomp, pdro_comp and pdro_ff taken from their extracted layouts and pdro_core and the top cell as schematics. A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period and current benches take the four periods between the 4th and 8th CLK rise after ST_UP falls, because the first three still settle the bias and V_R, and the period bench prints them only when each is within 1% of the first. In runs of the block to 150 us at tt, ss_cold and ff_hot (probe decks of the period bench with a fixed stop, not kept in the repository), the mean of periods 4 to 7 was within 0.002% of periods 9 to 14 with C3 at 1.58 pF. With C3 at 4.75 pF, V_R settles through R C3 of about 2.8 us, and in a probe of the period bench measured from the 12th to the 16th rise instead (with the comparator's 8.5/2 um input units) f moved by at most 0.014% (ff_hot) against rises 4 to 8. The start-up bench judges its start-up against six whole periods from 100 us on, the start-up row's limit, and runs to about 150 us. In 320 us runs of the start-up deck at the same three corners, the mean period of that window was within 4 ppm of six periods from 250 us on, where the window began before.
 
 The table below was taken before the composite resistor's rebuild with curvature correction, at code 128 of the earlier switch array. On the present netlists at code 79 the period bench gives 135.57 kHz at tt, 178.45 kHz at ff_hot, 138.97 kHz at sf and 133.44 kHz at fs, and no figure at ss_cold, where its periods drift by 1.2% while the switch gates on VGA settle (design review Q7). The current bench gives 4.19 uA at tt and the start-up bench 20.1 to 61.2 us (`signoff sim signoff/pdro.toml period --schematic --samples 0`, `current` and `startup`).
 
@@ -213,11 +213,12 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 ## Known limits
 
 - The block has no layout yet, so the rows of the specification are judged on the schematic only and stay pending.
+- With its laid-out cells the block fails the f_supply row at ff, 27 C (ff_hot's models and passives), where f at 1.8 V lies 1.085% below f at 1.2 V at code 252, the code with the least drift over -20 to 100 C there. The extracted comparator's delay grows with the supply. The figure comes from the probe deck with extracted cells named under Figures on the schematic.
 - The comparator's first stage runs at 1.32 uA instead of the plan's 1.6 uA.
 - ST_UP must be high for at least 2 us. At ss_cold the kick and the booster take about 1.7 us, and a 1 us pulse there gave a first rise 0.09 us after the pulse and a first period of 19.6 us before the block ran at its normal period (a probe before the fixes of design review M1 and M2).
 - The first rise after a start from rest was probed at ss_cold and at sf, -20 C and 1.1 V, but the modes check runs only at tt, ff_hot and fs, 100 C, 1.1 V. The start-up grid starts every kit section at -20 and 100 C and 1.1 V, outside CI, without judging the first rise.
 - The forced dead state of the core has no way out but a pulse on ST_UP. The ready latch keeps it out of reach, with a margin of 2.63 us at ff_hot (the core guide), but no circuit leaves it by itself, and case 8 of the modes check is a listed miss at every corner.
-- After a start from rest V_R settles through R C3 of about 2.8 us, so the start-up time is 12.4 to 20.2 us over the corners (design review K1 and M3).
+- The start-up bench gives 20.1 to 61.2 us over the corners, the longest at ss_cold, where the switch gates on VGA settle slowly (design review Q7). The start-up time runs from the end of the ST_UP pulse to the first period after which every period lies within 1% of the settled one.
 - The restart after a pulse while running was probed at ten crossings of corner, temperature and supply (design review B7), but the modes check runs only at tt, ff_hot and fs, 100 C, 1.1 V.
 - The review of the bias cell found the VGA feed too weakly PTAT for the start-size switch array, a 6% sigma of I_B, and the feed's cascode out of saturation at 1.1 V (design review F1 to F3).
 - The reference branch adds 0.25 uA that the plan's budget did not hold.
@@ -225,4 +226,3 @@ The areas are sign-off's, from `signoff run signoff/pdro.toml`. In pdro_bias eve
 - 2 t_delay is 4.8% of the period at ss_cold and 5.0% at sf, above the plan's 4.5%, since the comparator's second stage rises on 0.1 uA inside t_delay (design review V1).
 - With ngspice's default reltol and trtol and a 10 ns step limit the block's period at tt is +0.024% from the reference, outside the 0.02% that the benches' setting keeps (`make solver-sweep`).
 - The headroom margins of pdro_bias come from a probe deck of the cell that is not kept as a bench.
-- The trim structure is still the start sizes, so no code cancels the TC of R (see the composite resistor's guide).
