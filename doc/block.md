@@ -63,7 +63,7 @@ ST_UP must be high for at least 2 us, which the benches use. At ss_cold the kick
 
 ## Figures on the schematic
 
-Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (79, the best code of the composite resistor at tt). Code 79 is the composite resistor's best code at tt, not the block's. With its laid-out cells the block at code 79 fails the f_temperature row at tt, where f lies 1.59% below its 27 C value at -20 C and 1.94% above it at 100 C, and the block's own code for each corner is not chosen yet. Those two figures come from a probe deck of the whole block, not kept in the repository, with pdro_bias, pdro_vreg, pdro_startup, pdro_rcomp, pdro_comp and pdro_ff taken from their extracted layouts and pdro_core and the top cell as schematics. A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period and current benches take the four periods between the 4th and 8th CLK rise after ST_UP falls, because the first three still settle the bias and V_R, and the period bench prints them only when each is within 1% of the first. In runs of the block to 150 us at tt, ss_cold and ff_hot (probe decks of the period bench with a fixed stop, not kept in the repository), the mean of periods 4 to 7 was within 0.002% of periods 9 to 14 with C3 at 1.58 pF. With C3 at 4.75 pF, V_R settles through R C3 of about 2.8 us, and in a probe of the period bench measured from the 12th to the 16th rise instead (with the comparator's 8.5/2 um input units) f moved by at most 0.014% (ff_hot) against rises 4 to 8. The start-up bench judges its start-up against six whole periods from 100 us on, the start-up row's limit, and runs to about 150 us. In 320 us runs of the start-up deck at the same three corners, the mean period of that window was within 4 ppm of six periods from 250 us on, where the window began before.
+Every bench ramps VDD from 0 V in 5 us, holds ST_UP high from 6 to 8.01 us and drives D[7:0] at the default code of design/pdro.sizing.toml (79, the best code of the composite resistor at tt, not of the block). With its laid-out cells the block at code 79 fails the f_temperature row at tt, where f lies 1.59% below its 27 C value at -20 C and 1.94% above it at 100 C, and the block's own code for each corner is not chosen yet. Those two figures come from a probe deck of the whole block, not kept in the repository, with pdro_bias, pdro_vreg, pdro_startup, pdro_rcomp, pdro_comp and pdro_ff taken from their extracted layouts and pdro_core and the top cell as schematics. A bench runs on until it has the edges that its figures need, and prints no figure from fewer than 4 whole periods (6 in the start-up window). The period and current benches take the four periods between the 4th and 8th CLK rise after ST_UP falls, because the first three still settle the bias and V_R, and the period bench prints them only when each is within 1% of the first. In runs of the block to 150 us at tt, ss_cold and ff_hot (probe decks of the period bench with a fixed stop, not kept in the repository), the mean of periods 4 to 7 was within 0.002% of periods 9 to 14 with C3 at 1.58 pF. With C3 at 4.75 pF, V_R settles through R C3 of about 2.8 us, and in a probe of the period bench measured from the 12th to the 16th rise instead (with the comparator's 8.5/2 um input units) f moved by at most 0.014% (ff_hot) against rises 4 to 8. The start-up bench judges its start-up against six whole periods from 100 us on, the start-up row's limit, and runs to about 150 us. In 320 us runs of the start-up deck at the same three corners, the mean period of that window was within 4 ppm of six periods from 250 us on, where the window began before.
 
 The table below was taken before the composite resistor's rebuild with curvature correction, at code 128 of the earlier switch array. On the present netlists at code 79 the period bench gives 135.57 kHz at tt, 178.45 kHz at ff_hot, 138.97 kHz at sf and 133.44 kHz at fs, and no figure at ss_cold, where its periods drift by 1.2% while the switch gates on VGA settle (design review Q7). The current bench gives 4.19 uA at tt and the start-up bench 20.1 to 61.2 us (`signoff sim signoff/pdro.toml period --schematic --samples 0`, `current` and `startup`).
 
